@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+"""signoff playback bench"""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+
+from odpad_ivwatch import playback  # noqa: E402
+
+
+def main():
+    pad = sys.argv[1] if len(sys.argv) > 1 else "sky130_fd_io__top_gpiov2"
+    environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in
+                   ("CORNER", "HEADER", "NETLIST", "DIR")}
+    missing = [name for name, value in environment.items() if not value]
+    if missing:
+        sys.exit(f"playback bench: SIGNOFF_{', SIGNOFF_'.join(missing)} not set")
+
+    # play the corner back from the project's own build
+    os.chdir(ROOT)
+    expect = {"vddio": os.environ.get("SIGNOFF_VDDIO"), "vdd": os.environ.get("SIGNOFF_VDD"),
+              "temp": os.environ.get("SIGNOFF_TEMP")}
+    record, misses = playback.run(environment["CORNER"], environment["HEADER"], environment["NETLIST"],
+                                  f"pads/{pad}.toml", "build", environment["DIR"], expect=expect)
+    print(f"playback {record['corner']}: {record['points']} unseen points, {len(misses)} misses "
+          f"(list in {environment['DIR']}/misses.csv)")
+    for name, value in record["figures"].items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""odpad_ivwatch"""

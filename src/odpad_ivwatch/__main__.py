@@ -1,0 +1,5 @@
+"""ivwatch command"""
+
+from .cli import main
+
+main()

@@ -1,0 +1,261 @@
+"""Pad corners from Liberty"""
+
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+COLUMNS = ("typ", "min", "max")
+CORNER_KEYS = ("name", "process", "liberty")
+SUPPLY_KEYS = ("reference", "core", "pins")
+PAD_KEYS = ("cell", "pad", "corners", "supplies", "levels", "enable", "data")
+DEFAULT_KIT_ROOT = "/opt/pdk"
+
+# Tolerance for whole millivolts
+MILLIVOLT_TOLERANCE = 1e-6
+
+TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/', re.DOTALL)
+BRACE = re.compile(r'"(?:[^"\\]|\\.)*"|[{}]')
+CELL_START = re.compile(r"\bcell\s*\(")
+NOM_TEMPERATURE = re.compile(r"\bnom_temperature\s*:\s*([^;\n]+);")
+VOLTAGE_MAP = re.compile(r'\bvoltage_map\s*\(\s*"?([^",()\s]+)"?\s*,\s*([^,()\s]+)\s*\)')
+
+
+class CornerError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    column: str
+    name: str
+    process: str
+    liberty: Path
+    temp: float
+    supplies_mv: dict[str, int]
+    vcc_mv: int
+    vcore_mv: int
+    vinl: float
+    vinh: float
+    three_state: str
+
+
+def load_pad(path) -> dict:
+    path = Path(path)
+    try:
+        with path.open("rb") as stream:
+            pad = tomllib.load(stream)
+    except FileNotFoundError:
+        raise CornerError(f"pad file {path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"pad file {path} is not valid TOML: {error}") from None
+
+    # Check top-level keys
+    missing = [key for key in PAD_KEYS if key not in pad]
+    if missing:
+        raise CornerError(f"pad file {path} is missing {', '.join(missing)}")
+
+    # Check corner columns
+    corners = _table(pad, "corners", path)
+    for column in COLUMNS:
+        if column not in corners:
+            raise CornerError(f"pad file {path} has no [corners].{column}")
+        entry = _table(corners, column, path, f"corners.{column}")
+        for key in CORNER_KEYS:
+            if key not in entry:
+                raise CornerError(f"pad file {path} has no {key} in [corners].{column}")
+
+    # Check supplies
+    supplies = _table(pad, "supplies", path)
+    for key in SUPPLY_KEYS:
+        if key not in supplies:
+            raise CornerError(f"pad file {path} has no {key} in [supplies]")
+    _table(supplies, "pins", path, "supplies.pins")
+
+    return pad
+
+
+def read_liberty_header(path, input_group, pad_pin) -> dict:
+    path = Path(path)
+    try:
+        raw = path.read_text(encoding="utf-8", errors="replace")
+    except FileNotFoundError:
+        raise CornerError(f"Liberty file {path} does not exist") from None
+    text = _clean(raw)
+
+    # Split off the library header
+    cell = CELL_START.search(text)
+    header_end = cell.start() if cell else len(text)
+    header = text[:header_end]
+
+    # Read nominal temperature
+    found = NOM_TEMPERATURE.search(header)
+    if found is None:
+        raise CornerError(f"Liberty file {path} has no nom_temperature in its library header")
+    temp = _number(found.group(1), path, "nom_temperature")
+
+    # Read voltage maps
+    voltage_map = {}
+    for name, value in VOLTAGE_MAP.findall(header):
+        volts = _number(value, path, f"voltage_map {name}")
+        if name in voltage_map and voltage_map[name] != volts:
+            raise CornerError(f"Liberty file {path} gives voltage_map {name} twice with different values")
+        voltage_map[name] = volts
+
+    # Read input thresholds
+    group = _group(header, "input_voltage", input_group)
+    if group is None:
+        raise CornerError(f"Liberty file {path} has no input_voltage ({input_group}) group in its library header")
+    levels = {}
+    for key in ("vil", "vih"):
+        found = re.search(rf"\b{key}\s*:\s*([^;\n]+);", _top_level(group))
+        if found is None:
+            raise CornerError(f"Liberty file {path} has no {key} in input_voltage ({input_group})")
+        levels[key] = _number(found.group(1), path, f"input_voltage ({input_group}) {key}")
+
+    # Read the pad pin enable
+    pin = _group(text, "pin", pad_pin, header_end)
+    if pin is None:
+        raise CornerError(f"Liberty file {path} has no pin ({pad_pin}) group")
+    found = re.search(r'\bthree_state\s*:\s*("(?:[^"\\]|\\.)*"|[^;\n]+);', _top_level(pin))
+    if found is None:
+        raise CornerError(f"Liberty file {path} has no three_state in pin ({pad_pin})")
+    three_state = found.group(1).strip().strip('"').strip()
+
+    return {
+        "temp": temp,
+        "voltage_map": voltage_map,
+        "vil": levels["vil"],
+        "vih": levels["vih"],
+        "three_state": three_state,
+    }
+
+
+def read_corners(pad_path, kit_root=None) -> dict:
+    pad_path = Path(pad_path)
+    pad = load_pad(pad_path)
+    for key in ("liberty_dir", "liberty_input_voltage"):
+        if key not in pad:
+            raise CornerError(f"pad file {pad_path} is missing {key}")
+    if kit_root is None:
+        kit_root = os.environ.get("PDK_ROOT") or DEFAULT_KIT_ROOT
+    liberty_dir = _liberty_dir(pad["liberty_dir"], Path(kit_root), pad_path)
+
+    supplies = pad["supplies"]
+    pins = supplies["pins"]
+    reference = pins.get(supplies["reference"], supplies["reference"])
+    core = pins.get(supplies["core"], supplies["core"])
+
+    corners = {}
+    for column in COLUMNS:
+        entry = pad["corners"][column]
+        liberty = Path(os.path.abspath(liberty_dir / entry["liberty"]))
+        header = read_liberty_header(liberty, pad["liberty_input_voltage"], pad["pad"])
+
+        # Convert supplies to millivolts
+        supplies_mv = {name: _millivolts(volts, liberty, name) for name, volts in header["voltage_map"].items()}
+        for pin, name in pins.items():
+            if name not in supplies_mv:
+                raise CornerError(f"Liberty file {liberty} has no voltage_map entry {name} for supply pin {pin}")
+        for role, name in (("reference", reference), ("core", core)):
+            if name not in supplies_mv:
+                raise CornerError(f"Liberty file {liberty} has no voltage_map entry {name} for the {role} supply")
+
+        corners[column] = Corner(
+            column=column,
+            name=str(entry["name"]),
+            process=str(entry["process"]),
+            liberty=liberty,
+            temp=header["temp"],
+            supplies_mv=supplies_mv,
+            vcc_mv=supplies_mv[reference],
+            vcore_mv=supplies_mv[core],
+            vinl=header["vil"],
+            vinh=header["vih"],
+            three_state=header["three_state"],
+        )
+    return corners
+
+
+def _table(parent, key, path, label=None):
+    value = parent[key]
+    if not isinstance(value, dict):
+        raise CornerError(f"pad file {path}: [{label or key}] must be a table")
+    return value
+
+
+def _liberty_dir(pattern, kit_root, pad_path):
+    expanded = str(pattern).replace("${PDK_ROOT}", str(kit_root)).replace("$PDK_ROOT", str(kit_root))
+    folder = Path(expanded)
+    if not folder.is_absolute():
+        folder = pad_path.parent / folder
+    if folder.is_dir():
+        return folder
+
+    # Name the kit when the kit itself is absent
+    if str(pattern).startswith(("$PDK_ROOT/", "${PDK_ROOT}/")):
+        kit = str(pattern).split("/")[1]
+        if not (kit_root / kit).is_dir():
+            raise CornerError(
+                f"pad file {pad_path}: liberty_dir {pattern} names kit {kit}, "
+                f"which is not installed under {kit_root}"
+            )
+    raise CornerError(f"pad file {pad_path}: liberty_dir {folder} does not exist")
+
+
+def _clean(text):
+    # Drop comments and line continuations, keep strings
+    text = TOKEN.sub(lambda match: match.group(0) if match.group(0).startswith('"') else " ", text)
+    return re.sub(r"\\\r?\n", " ", text)
+
+
+def _group(text, kind, name, start=0):
+    opening = re.compile(rf'\b{kind}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{')
+    found = opening.search(text, start)
+    if found is None:
+        return None
+
+    # Find the matching close brace
+    depth = 1
+    for token in BRACE.finditer(text, found.end()):
+        if token.group(0) == "{":
+            depth += 1
+        elif token.group(0) == "}":
+            depth -= 1
+            if depth == 0:
+                return text[found.end():token.start()]
+    return text[found.end():]
+
+
+def _top_level(body):
+    # Keep only attributes of this group, not of its subgroups
+    parts = []
+    depth = 0
+    position = 0
+    for token in BRACE.finditer(body):
+        mark = token.group(0)
+        if mark not in ("{", "}"):
+            continue
+        if depth == 0:
+            parts.append(body[position:token.start()])
+        depth += 1 if mark == "{" else -1
+        depth = max(depth, 0)
+        position = token.end()
+    if depth == 0:
+        parts.append(body[position:])
+    return "\n".join(parts)
+
+
+def _number(value, path, label):
+    try:
+        return float(value.strip().strip('"'))
+    except ValueError:
+        raise CornerError(f"Liberty file {path}: {label} value {value.strip()!r} is not a number") from None
+
+
+def _millivolts(volts, path, name):
+    millivolts = round(volts * 1000)
+    if abs(volts - millivolts / 1000) > MILLIVOLT_TOLERANCE:
+        raise CornerError(f"Liberty file {path}: voltage_map {name} is {volts} V, not a whole millivolt")
+    return int(millivolts)

@@ -1,0 +1,76 @@
+"""Deck rendering"""
+
+import re
+from importlib import resources
+from string import Template
+
+from .netlist import subckt_ports
+
+SETTINGS = {"reltol": "1e-4", "gmin": "1e-12"}
+
+
+class DeckError(Exception):
+    pass
+
+
+def template(name):
+    return Template(resources.files("odpad_ivwatch.decks").joinpath(name).read_text())
+
+
+def node(pin):
+    """Node name for a pin; brackets would read as vector indices in ngspice."""
+    return re.sub(r"[^A-Za-z0-9_]", "_", pin)
+
+
+def level_mv(level, corner):
+    """Millivolts of a level given as 0 or as a supply name."""
+    if str(level) == "0":
+        return 0
+    if level not in corner.supplies_mv:
+        raise DeckError(f"level {level} names no supply of corner {corner.name}")
+    return corner.supplies_mv[level]
+
+
+def source_lines(prefix, mapping):
+    return "\n".join(f"V{prefix}{index} {node(pin)} 0 dc {volts}"
+                     for index, (pin, volts) in enumerate(mapping.items()))
+
+
+def index_table(voltage_v):
+    pairs = [f"{index}, {volts:.6f}" for index, volts in enumerate(voltage_v)]
+    return "\n".join("+ " + pair + ("," if number < len(pairs) - 1 else "")
+                     for number, pair in enumerate(pairs))
+
+
+def render(pad, corner, netlist_path, models, drive, enable_pin=None, data_pin=None):
+    """Return the pad fixture deck for one corner."""
+    cell = pad["cell"]
+    ports = subckt_ports(netlist_path, cell)
+    enable_pin = enable_pin or pad["enable"]["pin"]
+    data_pin = data_pin or pad["data"]["pin"]
+
+    supplies = {pin: corner.supplies_mv[name] / 1000 for pin, name in pad["supplies"]["pins"].items()}
+    levels = {pin: level_mv(level, corner) / 1000 for pin, level in pad["levels"].items()}
+    driven = set(supplies) | set(levels) | {enable_pin, data_pin, pad["pad"]}
+    open_pins = set(pad.get("open", []))
+    for port in ports:
+        if port not in driven and port not in open_pins:
+            raise DeckError(f"pin {port} of {cell} is neither driven nor listed as open in the pad file")
+    for pin in driven | open_pins:
+        if pin not in ports:
+            raise DeckError(f"the pad file names pin {pin}, which {cell} does not have")
+
+    return template("pad.spice").substitute(
+        cell=cell, corner=corner.name, models=models, netlist=netlist_path,
+        temp=f"{corner.temp:g}", reltol=SETTINGS["reltol"], gmin=SETTINGS["gmin"],
+        supplies=source_lines("supply", supplies), levels=source_lines("level", levels),
+        enable_node=node(enable_pin), data_node=node(data_pin), pad_node=node(pad["pad"]),
+        drive=drive, ports=" ".join(node(port) for port in ports))
+
+
+def sweep_drive():
+    return template("drive_sweep.spice").substitute()
+
+
+def index_drive(voltage_v):
+    return template("drive_index.spice").substitute(table=index_table(voltage_v))
