@@ -192,18 +192,7 @@ class Assembler:
         stuck = set()
         full = set()
         for _ in range(sum(len(rows) for rows in self.candidates.values())):
-            scores = self.excess()
-            worst = None
-            for (column, mode), (pad_mv, values) in scores.items():
-                for index in np.argsort(values)[::-1]:
-                    if values[index] <= TARGET:
-                        break
-                    point = (column, mode, int(pad_mv[index]))
-                    if point in stuck:
-                        continue
-                    if worst is None or values[index] > worst[1]:
-                        worst = (point, float(values[index]))
-                    break
+            worst = worst_point(self.excess(), stuck)
             if worst is None:
                 break
             (column, mode, pad_mv), _ = worst
@@ -240,6 +229,22 @@ class Assembler:
         stuck_points = sorted((column, mode, pad, float(scores[(column, mode)][1][
             np.flatnonzero(scores[(column, mode)][0] == pad)[0]])) for column, mode, pad in stuck)
         return TableSet(tables, excess, stuck_points, sorted(full))
+
+
+def worst_point(scores, stuck=()):
+    """The grid point of largest excess above the target that is not stuck, with its excess."""
+    worst = None
+    for (column, mode), (pad_mv, values) in scores.items():
+        for index in np.argsort(values)[::-1]:
+            if values[index] <= TARGET:
+                break
+            point = (column, mode, int(pad_mv[index]))
+            if point in stuck:
+                continue
+            if worst is None or values[index] > worst[1]:
+                worst = (point, float(values[index]))
+            break
+    return worst
 
 
 def assemble(corner_tables, vtyp_mv, vlow_mv):
