@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from odpad_ivwatch.ibis.model import IbisModel, IbisTable
+from odpad_ivwatch.ibis.model import MAX_LINE_LENGTH, IbisModel, IbisTable
 from odpad_ivwatch.ibis.parse import IbisParseError, parse_number, read_ibs
 from odpad_ivwatch.ibis.write import format_ibs, format_millivolts, format_number, write_ibs
 
@@ -264,3 +264,12 @@ def test_reader_refuses_swapped_ranges(tmp_path, good_text):
     line = next(line for line in good_text.splitlines() if line.startswith("[Voltage Range]"))
     swapped = line.replace("3.000", "X").replace("5.500", "3.000").replace("X", "5.500")
     refuse(tmp_path, good_text.replace(line, swapped), "min <= typ <= max")
+
+
+def test_wrapped_bracket_is_refused():
+    print("a note whose wrap would start a line with a bracket is refused")
+    words = "The table ends flat at every corner so the clamps add up exactly once, here."
+    note = words + " [GND Clamp] holds the rest."
+    assert len(words) < MAX_LINE_LENGTH < len(note)
+    with pytest.raises(ValueError, match="may not start with"):
+        format_ibs(make_model(notes=[note]))

@@ -84,3 +84,19 @@ def test_ngspice_playback_equals_the_interpolation():
             got = currents[f"vpad_{mode}_{convention}#branch"]
             print(f"  {mode} {convention}: {np.round(got * 1e3, 4)} mA")
             assert got == pytest.approx(expected, rel=1e-6, abs=1e-12)
+
+
+def test_bound_changes_at_one_milliampere():
+    print("the bound is 50 uA up to 1 mA and 5 % above")
+    from odpad_ivwatch.sweep import bound
+
+    assert bound(np.array([0.9e-3, 1e-3, 1.1e-3, -1.1e-3])) == pytest.approx([50e-6, 50e-6, 55e-6, 55e-6])
+
+
+def test_worse_convention_in_both_orders():
+    print("the figure takes the worse convention at each point, whichever it is")
+    reference = np.array([1e-3, 2e-3])
+    slope = np.array([1.1e-3, 2e-3])
+    hold = np.array([1e-3, 2.3e-3])
+    for currents in ({"slope": slope, "hold": hold}, {"hold": hold, "slope": slope}):
+        assert playback.worst_excess(currents, reference) == pytest.approx([2.0, 3.0])

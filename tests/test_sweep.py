@@ -85,3 +85,10 @@ def test_garbled_coarse_sweep_fails():
         sweep.refine_intervals(np.array([0, 50]), np.array([0.0, 1.0]))
     with pytest.raises(sweep.SweepError):
         sweep.refine_intervals(np.array([0, 50, 110]), np.array([0.0, 1.0, 2.0]))
+
+
+def test_lowest_pad_voltage_in_any_order():
+    print("vlow is the least of -Vtyp and Vc - 2 Vtyp, whatever the order of the corners")
+    for order in ([3300, 3000, 5500], [5500, 3000, 3300], [3000, 5500, 3300]):
+        assert sweep.lowest_pad_mv(3300, order) == -3600
+    assert sweep.lowest_pad_mv(3300, [3300, 3400]) == -3300

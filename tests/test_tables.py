@@ -231,3 +231,26 @@ def test_plan_range_could_not_pass_at_ss():
     figure = (abs(held - exact) / sweep.bound(exact))[0]
     print(f"  hold-last at -3.575 V: excess {figure:.2f}")
     assert figure > 1.0
+
+
+def test_power_clamp_axis_takes_the_highest_vcc_in_any_order():
+    for order in ([3300, 3000, 5500], [5500, 3300, 3000]):
+        assert tables.shared_axes(3300, -3600, order)["power_clamp"] == (-3600, 5500)
+
+
+@pytest.mark.parametrize("slope, step", [(0.49e-3, 10), (0.51e-3, 5)])
+def test_flat_end_step_just_inside_the_limit(slope, step):
+    print(f"a clamp end of {slope * 1e3:.2f} mA/V: the inner row is {step} mV in")
+    corner_tables, vtyp, vlow = corner_set()
+    for column, corner in corner_tables.items():
+        gnd = corner.tables["gnd_clamp"]
+        current = np.where(gnd.voltage_mv > -50, gnd.voltage_mv * slope * 1e-3, gnd.current)
+        corner.tables["gnd_clamp"] = Curve(gnd.voltage_mv, current)
+        fine = np.arange(-50, 1, 10)
+        merged = Curve(np.union1d(gnd.voltage_mv, fine), None)
+        merged.current = np.where(merged.voltage_mv > -50, merged.voltage_mv * slope * 1e-3,
+                                  np.interp(merged.voltage_mv, gnd.voltage_mv, gnd.current))
+        corner.tables["gnd_clamp"] = merged
+    assembler = tables.Assembler(corner_tables, vtyp, vlow)
+    inner = sorted(assembler.pins["gnd_clamp"])[0]
+    assert inner == -step

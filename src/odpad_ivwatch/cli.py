@@ -51,6 +51,22 @@ def playback(arguments):
         print(f"{name} = {value:.6g}")
 
 
+def write_report(arguments):
+    import json
+    import os
+
+    from . import report
+
+    cell = corner_cell(pad_file(arguments.pad))
+    summary = json.loads((Path(arguments.build) / "ibis" / f"{cell}.report.json").read_text())
+    playback = report.playback_records(arguments.build, summary["corners"])
+    command = f"ivwatch report {arguments.pad}"
+    out = Path("reports") / f"{cell}.md"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text(report.markdown(summary, playback, command, os.cpu_count()))
+    print(f"wrote {out}")
+
+
 def corner_cell(path):
     from .corners import load_pad
 
@@ -69,5 +85,8 @@ def main(argv=None):
     command.add_argument("pad")
     command.add_argument("--corner", required=True)
     command.set_defaults(run=playback)
+    command = commands.add_parser("report", help="write reports/CELL.md from the last extraction and playback")
+    command.add_argument("pad")
+    command.set_defaults(run=write_report)
     arguments = parser.parse_args(argv)
     arguments.run(arguments)

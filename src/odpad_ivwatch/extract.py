@@ -28,7 +28,8 @@ def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build):
             raise ExtractError(f"{corner.name}: the {name} sweep is missing from the sweep plan, "
                                f"so no table can be subtracted")
     models = f'.lib "{models_path()}" {corner.process}'
-    text = deck.render(pad, corner, str(Path(netlist_path).resolve()), models, deck.sweep_drive())
+    netlist_text = str(Path(netlist_path).resolve())
+    text = deck.render(pad, corner, netlist_text, models, deck.sweep_drive())
     model_files = cache.lib_section_files(models_path(), corner.process)
     plan = {
         "modes": list(sweep.MODES),
@@ -43,7 +44,8 @@ def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build):
         "models": {str(path): cache.file_hash(path) for path in model_files},
         "netlist": cache.file_hash(netlist_path),
         "pad": cache.file_hash(pad_path),
-        "deck": text,
+        # the netlist enters by its content, so that a copy of the tree finds the same cache
+        "deck": text.replace(netlist_text, "PREPARED_NETLIST"),
         "plan": plan,
         "settings": deck.SETTINGS,
         "ngspice": cache.file_hash(cache.ngspice_library()),
@@ -98,6 +100,8 @@ def simulate(jobs, raw_dir, workers):
         else:
             results[job["corner"].column] = (hit[0], dict(hit[1], cached=True))
     if misses:
+        # start the widest sweeps first, so that the slowest corner does not run last alone
+        misses.sort(key=lambda job: -sum(high - low for low, high in job["spans"].values()))
         context = multiprocessing.get_context("spawn")
         with context.Pool(processes=min(workers, len(misses)), maxtasksperchild=1) as pool:
             outputs = pool.map(run_worker, misses, chunksize=1)

@@ -63,6 +63,11 @@ def excess(model, reference):
     return np.abs(model - reference) / sweep.bound(reference)
 
 
+def worst_excess(currents, reference):
+    """Excess at each point under the worse of the extrapolation conventions."""
+    return np.max([excess(current, reference) for current in currents.values()], axis=0)
+
+
 def column_tables(ibs_path, column):
     """Rows (mV) and the column's currents of every table, as the strict reader gives them."""
     model = read_ibs(ibs_path)
@@ -203,11 +208,10 @@ def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None
         span = slice(offset, offset + len(points))
         offset += len(points)
         reference = transistor[mode] if kind == "unseen" else grids[mode][1]
-        worst = np.zeros(len(points))
-        for convention in CONVENTIONS:
-            current = -vectors[f"vpad_{mode}_{convention}#branch"][span]
+        currents = {convention: -vectors[f"vpad_{mode}_{convention}#branch"][span] for convention in CONVENTIONS}
+        worst = worst_excess(currents, reference)
+        for convention, current in currents.items():
             values = excess(current, reference)
-            worst = np.maximum(worst, values)
             for index in np.flatnonzero(values > BOUND):
                 misses.append({"figure": kind, "mode": mode, "corner": corner.name,
                                "pad_v": points[index] / 1000, "model_a": current[index],

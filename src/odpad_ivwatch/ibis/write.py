@@ -194,8 +194,12 @@ def format_ibs(model: IbisModel) -> str:
         ("Copyright", model.copyright),
     ):
         check_text(keyword, text)
+        wrapped = wrap_text(text)
+
+        # wrapping can move a bracket to the start of a line, where a reader sees a keyword
+        check_text(keyword, wrapped)
         lines.append(f"[{keyword}]")
-        lines.extend(wrap_text(text))
+        lines.extend(wrapped)
 
     # Write the component, package and pin
     lines += [
