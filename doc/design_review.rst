@@ -93,7 +93,7 @@ Second review
    * - 2. Clamp tables stop 0.3 V short of the ss sweeps.
      - serious
      - Held. Every corner's three-state sweep runs from vlow = min(-Vtyp, Vmin - 2 Vtyp) = -3.6 V to Vc - vlow, and both clamp tables start at -3.6 V.
-     - ``test_tables.py::test_plan_range_could_not_pass_at_ss``, ``test_sweep.py::test_gpiov2_spans``; playback_z at ss
+     - ``test_tables.py::test_plan_range_could_not_pass_at_ss``, ``test_sweep.py::test_gpiov2_spans``; playback_z at ss. On the ss three-state sweep of gpiov2 from ``make ibis``, a [GND Clamp] that starts at -3.3 V and is held flat below gives an excess of 2.12 at -3.575 V.
    * - 3. Plain ``ivwatch regress`` compares old summaries.
      - serious
      - Not built yet. The rule is written into the pending row: regress extracts afresh, and a pad's summaries are published only after every corner succeeds.

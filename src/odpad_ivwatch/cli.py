@@ -21,7 +21,9 @@ def extract(arguments):
               f"grid excess {corner['grid_excess']}")
     print(f"rows: {summary['rows']}")
     if summary["stuck"] or summary["full"]:
-        print(f"tables that miss half the bound at a grid point: {summary['stuck']} full: {summary['full']}")
+        worst = sorted(summary["stuck"], key=lambda point: -point[3])[:5]
+        print(f"{len(summary['stuck'])} grid points stay above half the bound, worst: {worst}; "
+              f"tables at their row limit: {summary['full']}")
 
 
 def playback(arguments):
