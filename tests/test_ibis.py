@@ -101,7 +101,7 @@ def test_na_rows_and_columns(tmp_path):
 
 
 def test_number_formatting():
-    print("checking number formatting by hand")
+    print("checking number formatting against worked values")
     assert format_number(1.234e-3) == "1.234m"
     assert format_number(-3.3675) == "-3.368"
     assert format_number(0.0) == "0"

@@ -65,7 +65,9 @@ def write_report(arguments):
     command = f"ivwatch report {arguments.pad}"
     out = Path("reports") / f"{cell}.md"
     out.parent.mkdir(exist_ok=True)
-    out.write_text(report.markdown(summary, playback, command, os.cpu_count()))
+    cores = {corner.get("cores") for corner in summary["corners"].values()} - {None}
+    cores = cores.pop() if len(cores) == 1 else len(os.sched_getaffinity(0))
+    out.write_text(report.markdown(summary, playback, command, cores))
     print(f"wrote {out}")
 
 

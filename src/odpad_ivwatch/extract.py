@@ -79,6 +79,7 @@ def run_worker(job):
         "refined_mv": refined, "points": {mode: len(curve.voltage_mv) for mode, curve in curves.items()},
         "seconds": {"load": loaded - started, "sweeps": swept - loaded, "ac": finished - swept},
         "max_rss_kb": max_rss_kb(),
+        "cores": len(os.sched_getaffinity(0)),
     }
     return arrays, meta
 
@@ -123,7 +124,8 @@ def curves_of(arrays, modes=("low", "high", "z", "z_high")):
 
 
 def worker_count():
-    return max(1, min(3, os.cpu_count() or 1))
+    """One worker a core that this process may use, at most one a corner."""
+    return max(1, min(3, len(os.sched_getaffinity(0))))
 
 
 def ibs_name(cell):
