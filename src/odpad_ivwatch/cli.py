@@ -28,7 +28,6 @@ def extract(arguments):
 
 def playback(arguments):
     from . import extract as extraction, playback as bench
-    from .cache import lib_section_files
     from .corners import read_corners
 
     path = pad_file(arguments.pad)
@@ -41,7 +40,6 @@ def playback(arguments):
     run_dir = Path(arguments.build) / "playback" / corner.name
     run_dir.mkdir(parents=True, exist_ok=True)
     header = run_dir / "header.spice"
-    lib_section_files(extraction.models_path(), corner.process)
     header.write_text(f'.lib "{extraction.models_path()}" {corner.process}\n.temp {corner.temp:g}\n')
     netlist_path = Path(arguments.build) / "netlist" / f"{corner_cell(path)}.spice"
     record, misses = bench.run(corner.name, header, netlist_path, path, arguments.build, run_dir)
