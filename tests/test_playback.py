@@ -98,5 +98,6 @@ def test_worse_convention_in_both_orders():
     reference = np.array([1e-3, 2e-3])
     slope = np.array([1.1e-3, 2e-3])
     hold = np.array([1e-3, 2.3e-3])
-    for currents in ({"slope": slope, "hold": hold}, {"hold": hold, "slope": slope}):
-        assert playback.worst_excess(currents, reference) == pytest.approx([2.0, 3.0])
+    slope, hold = playback.excess(slope, reference), playback.excess(hold, reference)
+    for by_convention in ({"slope": slope, "hold": hold}, {"hold": hold, "slope": slope}):
+        assert playback.worst_excess(by_convention) == pytest.approx([2.0, 3.0])

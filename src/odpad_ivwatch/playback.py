@@ -63,9 +63,9 @@ def excess(model, reference):
     return np.abs(model - reference) / sweep.bound(reference)
 
 
-def worst_excess(currents, reference):
+def worst_excess(by_convention):
     """Excess at each point under the worse of the extrapolation conventions."""
-    return np.max([excess(current, reference) for current in currents.values()], axis=0)
+    return np.max(list(by_convention.values()), axis=0)
 
 
 def column_tables(ibs_path, column):
@@ -209,9 +209,10 @@ def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None
         offset += len(points)
         reference = transistor[mode] if kind == "unseen" else grids[mode][1]
         currents = {convention: -vectors[f"vpad_{mode}_{convention}#branch"][span] for convention in CONVENTIONS}
-        worst = worst_excess(currents, reference)
+        by_convention = {convention: excess(current, reference) for convention, current in currents.items()}
+        worst = worst_excess(by_convention)
         for convention, current in currents.items():
-            values = excess(current, reference)
+            values = by_convention[convention]
             for index in np.flatnonzero(values > BOUND):
                 misses.append({"figure": kind, "mode": mode, "corner": corner.name,
                                "pad_v": points[index] / 1000, "model_a": current[index],
