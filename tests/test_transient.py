@@ -130,3 +130,34 @@ def test_a_pad_that_does_not_switch_is_refused():
     message = in_fresh_process(undriven_edge)
     print(f"  {message}")
     assert message is not None and "did not switch" in message
+
+
+def sweep_after_transient(bypass):
+    from odpad_ivwatch.session import SimulationError
+
+    session = session_for(ROOT / "tests/cases/pads/test_pad_r1k_gnd.spice", "test_pad_r1k_gnd")
+    fixture = {"r_load": 50.0, "v_fixture": 0.0, "window_ns": 2.0, "step_ps": 5.0}
+    transient.fixture_edge(session, LEVELS["low"], LEVELS["high"], fixture, "pad", "rising edge")
+    sweep.set_levels(session, LEVELS["z"])
+    if not bypass:
+        try:
+            sweep.pad_current(session, 1000, 2000, 100, "sweep after the edge")
+        except SimulationError as error:
+            return str(error)
+        return "no refusal"
+    session.after_transient = False
+    curve = sweep.pad_current(session, 1000, 2000, 100, "sweep after the edge")
+    return curve.voltage_mv, curve.current
+
+
+def test_a_dc_sweep_after_a_transient_is_refused():
+    print("a DC sweep that follows a transient in the same session is refused")
+    assert "after a transient in the same session is refused" in in_fresh_process(sweep_after_transient, False)
+
+
+def test_why_the_dc_sweep_after_a_transient_is_refused():
+    print("with the refusal bypassed, the 1 kohm test pad's sweep is no longer 1 mS after a 5 ps step transient")
+    voltage_mv, current = in_fresh_process(sweep_after_transient, True)
+    error = current - voltage_mv / 1e6
+    print(f"  largest error {np.max(np.abs(error)) * 1e3:.1f} mA against a largest current of 2 mA")
+    assert np.max(np.abs(error)) > 10e-3

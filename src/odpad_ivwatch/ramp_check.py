@@ -97,6 +97,13 @@ def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None
     session.load(text)
     loaded = time.monotonic()
 
+    # static current of the charge ramp's span, swept before any transient
+    vtyp_mv = read_corners(pad_path)["typ"].vcc_mv
+    low_mv, high_mv = (round(1000 * volts) for volts in transient.charge_span(vtyp_mv))
+    sweep.set_levels(session, levels["z"])
+    static = sweep.pad_current(session, low_mv, high_mv, (high_mv - low_mv) // 2,
+                               f"ramp {corner.name} static current")
+
     edges = {}
     for edge, fixture in fixtures.items():
         fixture = dict(fixture, r_load=model.ramp.r_load)
@@ -118,11 +125,10 @@ def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None
         edges[edge] = entry
 
     # C_comp by the charge of a slow three-state ramp, less the static current
-    vtyp_mv = read_corners(pad_path)["typ"].vcc_mv
     charge = transient.charge_ramp(session, levels["z"], vtyp_mv, pad_node, f"ramp {corner.name} charge")
-    low_mv, high_mv = (round(1000 * volts) for volts in charge["span_v"])
-    static = sweep.pad_current(session, low_mv, high_mv, (high_mv - low_mv) // 2,
-                               f"ramp {corner.name} static current")
+    if [round(1000 * volts) for volts in charge["span_v"]] != [low_mv, high_mv]:
+        raise RampCheckError(f"ramp {corner.name}: the charge ramp spans {charge['span_v']} V, not the "
+                             f"static sweep's {low_mv}..{high_mv} mV")
     session.close()
 
     def static_current(volts):

@@ -57,6 +57,7 @@ class Session:
                 session.log.write(f"{prefix}: {content}\n")
                 return 0
 
+        self.after_transient = False
         self.ngspice = Shared(ngspice_id=0, send_data=False)
         self.version = self.query_version()
 
@@ -128,6 +129,11 @@ class Session:
         return self.run_dc(f"dc vindex {first} {last} 1", last - first + 1, what, vectors)
 
     def run_dc(self, text, points, what, vectors):
+        # A DC sweep that follows a transient in the same session carries a conductance of about
+        # C/dt of the last time step into every point (seen with a linear capacitor on the pad).
+        if self.after_transient:
+            raise SimulationError(f"{self.label}: {what}: a DC sweep after a transient in the same session is "
+                                  f"refused, because ngspice carries the transient's capacitor state into it")
         before = self.ngspice.last_plot
         self.command(text)
         if self.ngspice.last_plot == before:
@@ -137,6 +143,8 @@ class Session:
     def run_analysis(self, text, what, vectors):
         """Run an analysis whose point count ngspice chooses, and return its vectors."""
         before = self.ngspice.last_plot
+        if text.split()[0].lower() == "tran":
+            self.after_transient = True
         self.command(text)
         if self.ngspice.last_plot == before:
             raise SimulationError(f"{self.label}: {what}: the analysis made no new plot")

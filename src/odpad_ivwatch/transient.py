@@ -74,11 +74,15 @@ def fixture_edge(session, levels_from, levels_to, fixture, pad_node, what):
             "v_start": v_start, "v_end": v_end}
 
 
+def charge_span(vtyp_mv):
+    """Pad voltages in volts at the start and the end of the charge ramp."""
+    middle = vtyp_mv / 2000
+    return middle - CHARGE_SPAN_SHARE * vtyp_mv / 2000, middle + CHARGE_SPAN_SHARE * vtyp_mv / 2000
+
+
 def charge_ramp(session, levels_z, vtyp_mv, pad_node, what):
     """Three-state pad ramped slowly by a tenth of Vtyp around Vtyp/2 through the short branch."""
-    middle = vtyp_mv / 2000
-    low = middle - CHARGE_SPAN_SHARE * vtyp_mv / 2000
-    high = middle + CHARGE_SPAN_SHARE * vtyp_mv / 2000
+    low, high = charge_span(vtyp_mv)
     set_inputs(session, levels_z)
     set_fixture(session, FIXTURE_SHORT_OHM, low)
     start = CHARGE_DELAY_NS
