@@ -1,13 +1,15 @@
 # odpad_ivwatch
 
 PAD := sky130_fd_io__top_gpiov2
+CASES := tests/cases/pads/test_pad_r1k_gnd.toml tests/cases/pads/test_pad_r1k_vcc.toml
+CORNERS := tt ss ff
 PYTHON_SYSTEM ?= /usr/bin/python3.13
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 IVWATCH := PYTHONPATH=src $(PYTHON) -m odpad_ivwatch
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: ibis check test signoff playback ramp venv clean
+.PHONY: ibis check test unit cases signoff playback ramp plots reports venv clean
 
 ibis: $(VENV)/.installed
 	$(IVWATCH) extract $(PAD)
@@ -16,16 +18,43 @@ check: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
 	$(IVWATCH) extract $(PAD)
 	$(IVWATCH) check $(PAD)
+	$(MAKE) cases
 	signoff run signoff/gpiov2.toml
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
 
+# some tests by file, for the own-test faults
+unit: $(VENV)/.installed
+	$(PYTHON) -m pytest -q $(TESTS)
+
+# the termination test pads through the whole flow; their misses are listed, not failed
+cases: $(VENV)/.installed
+	for pad in $(CASES); do \
+		$(IVWATCH) extract $$pad && $(IVWATCH) check $$pad || exit 1; \
+		for corner in $(CORNERS); do $(IVWATCH) playback $$pad --corner $$corner || exit 1; done; \
+	done
+	$(IVWATCH) misses $(CASES) --pending signoff/pending
+
 playback: $(VENV)/.installed
-	for corner in tt ss ff; do $(IVWATCH) playback $(PAD) --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do $(IVWATCH) playback $(PAD) --corner $$corner || exit 1; done
 
 ramp: $(VENV)/.installed
-	for corner in tt ss ff; do $(IVWATCH) ramp $(PAD) --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do $(IVWATCH) ramp $(PAD) --corner $$corner || exit 1; done
+
+plots: $(VENV)/.installed
+	for pad in $(PAD) $(CASES); do $(IVWATCH) plots $$pad || exit 1; done
+
+# the committed reports, from fresh extractions, playback and ramp benches of every pad
+reports: $(VENV)/.installed
+	for pad in $(PAD) $(CASES); do \
+		$(IVWATCH) extract $$pad || exit 1; \
+		for corner in $(CORNERS); do \
+			$(IVWATCH) playback $$pad --corner $$corner && $(IVWATCH) ramp $$pad --corner $$corner || exit 1; \
+		done; \
+		$(IVWATCH) report $$pad || exit 1; \
+	done
+	$(IVWATCH) misses $(PAD) $(CASES) --report reports/playback_misses.md
 
 venv: $(VENV)/.installed
 

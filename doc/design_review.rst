@@ -21,7 +21,7 @@ Serious findings
    * - A termination is counted twice by the clamp tables (1 kohm to GND at tt, pad 1.65 V, excess 20).
      - serious
      - Flat clamp ends, the min column's hold of its 0 V value, and the GND clamp written as I_z(V) - I_z(0) (second review, case 1).
-     - ``test_tables.py::test_termination_counted_once`` on made-up pads with 1 kohm to GND and to Vcc; the kit-netlist test pads are pending as ``plan:structures``
+     - ``test_tables.py::test_termination_counted_once`` on made-up pads with 1 kohm to GND and to Vcc; the two termination test pads of ``tests/cases/pads/`` through ``make cases`` (no miss at any corner, ``reports/playback_misses.md``)
    * - Extraction overwrote the reference it is compared against.
      - serious
      - Only ``ivwatch accept`` will write tests/cases/. Not built yet.
@@ -60,12 +60,12 @@ Minor findings
      - ``test_sweep.py::test_grid_in_integer_millivolts``
    * - Termination threshold by current at Vc.
      - minor
-     - One conductance threshold for every corner. Not built yet.
-     - pending ``plan:structures``
+     - One conductance threshold (10 uS) for every corner, the rail named by the fit's zero crossing (``structures.py``).
+     - ``test_structures.py::test_threshold_on_each_side``, ``test_the_strongest_corner_names_the_kind_in_both_orders``, ``test_termination_pad_against_its_hand_value``
    * - ESD substitution not off below -0.4 V.
      - minor
-     - The reason in netlist.toml is corrected. The scale goes on ngspice's instance multiplier m, because the kit's mult parameter of that device enters only its mismatch term. The halved and doubled runs are not built yet.
-     - ``test_session.py::test_prepared_gpiov2_netlist``; pending ``plan:esd-sensitivity``
+     - The reason in netlist.toml is corrected. The scale goes on ngspice's instance multiplier m, because the kit's mult parameter of that device enters only its mismatch term. Every corner's session sweeps the GND clamp range again with m halved and doubled, and the report and the .ibs [Notes] give how far [GND Clamp] moves.
+     - ``test_session.py::test_prepared_gpiov2_netlist``; ``test_sensitivity.py::test_altered_multiplier_against_a_second_netlist``; the ESD table of ``reports/sky130_fd_io__top_gpiov2.md``
    * - Too few playback points for 200 to 250 intervals.
      - minor
      - One point in every refined and every coarse interval, 2 mV from any grid point or table row.
@@ -182,3 +182,35 @@ Ramp, strict parser and C_comp
      - minor
      - None in the bench. Each shared part is held to a hand calculation instead: the edge of a 25 ohm test driver with 1 pF against the exact RC solution, and the load line of a two-row table.
      - ``test_transient.py::test_driver_ramp_against_hand_calculation``, ``test_ramp.py::test_load_line_hand_calculation``
+
+Piecewise path, structures, test pads and sensitivity
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A DC sweep that follows a transient in the same libngspice session carries a conductance near C/dt of the last time step: the 1 kohm test pad swept from 1 V to 2 V after a 5 ps step edge was off by up to 160 mA. The ramp bench swept its static current after its edges, so its charge C_comp of the test pads came out negative. The extraction's sensitivity sweeps first ran after the charge ramp.
+     - serious
+     - Every DC sweep of a session runs before its first transient, in the extraction and in the ramp bench, and the session refuses a DC sweep after a transient. An operating point is not affected. gpiov2's figures were the same before and after the change (c_comp_excess of the ramp bench at tt and ss, C_comp of the extraction at every corner), so the sign of the effect there was not seen.
+     - ``test_transient.py::test_a_dc_sweep_after_a_transient_is_refused``, ``test_why_the_dc_sweep_after_a_transient_is_refused``; ``make cases`` and the ramp bench of both test pads
+   * - The piecewise path would count a clamp current twice wherever it exceeds the bound of the driving current: for gpiov2 the POWER clamp in the pulldown from Vc + 0.66 V to Vc + 0.95 V upward and the GND clamp in the pullup from -0.50 V to -0.66 V downward, by corner, and the termination of the test pad with 1 kohm to Vcc in the pulldown around 0 V.
+     - serious for a model built that way
+     - None needed in the written model, which follows the whole-curve path. The difference is computed and reported at every grid point with both values.
+     - ``test_piecewise.py``; the ``piecewise_gnd_clamp_kept`` fault; the piecewise table of the report
+   * - A termination to GND lands in [POWER Clamp] under the chop, so a simulator that moves the ground rail of the model does not move the termination with it. Playback with ideal rails cannot see this.
+     - minor
+     - None in the tables, which keep each pad voltage in one clamp table. The report names the table that a found termination lands in.
+     - ``test_structures.py::test_report_names_the_termination``; the ``termination_left_out_of_report`` fault
+   * - The test pads' MOSFET bulk junctions, left at ngspice's default saturation current with no series resistance, carried up to 2.4 MA at 3.6 V beyond the rail in the first extraction of the test pads.
+     - minor
+     - The test pads' level-1 MOSFETs have is=0, so the clamp diodes with their 2 ohm alone clamp. The test pads were changed before any miss was recorded.
+     - ``make plots`` (the [POWER Clamp] plot of the test pads)
+   * - With the multiplier of the substituted ESD device doubled, [GND Clamp] at ss moves by 0.65 of the playback bound at -0.64 V.
+     - minor
+     - None. Playback cannot see it, because signoff simulates the same substitution. The figure stands in the report and the .ibs [Notes].
+     - the ESD table of ``reports/sky130_fd_io__top_gpiov2.md``

@@ -6,7 +6,8 @@ from pathlib import Path
 
 
 def pad_file(name):
-    path = Path("pads") / f"{name}.toml"
+    """A pad by name under pads/, or a pad file given by its path."""
+    path = Path(name) if name.endswith(".toml") else Path("pads") / f"{name}.toml"
     if not path.is_file():
         sys.exit(f"ivwatch: no pad file {path}")
     return path
@@ -38,18 +39,20 @@ def extract(arguments):
 def stand_in(arguments, bench):
     """Pad file, corner, run folder, header and netlist for running a signoff bench outside signoff.
 
-    The kit's own section of the combined models stands in for signoff's header.
+    The kit's own section of the combined models stands in for signoff's header, or nothing for a
+    pad whose netlist carries its own models.
     """
     from . import extract as extraction
-    from .corners import read_corners
+    from .corners import load_pad, read_corners
 
     path = pad_file(arguments.pad)
+    pad = load_pad(path)
     corner = named_corner(read_corners(path), arguments.corner)
-    run_dir = Path(arguments.build) / bench / corner.name
+    run_dir = Path(arguments.build) / bench / pad["cell"] / corner.name
     run_dir.mkdir(parents=True, exist_ok=True)
     header = run_dir / "header.spice"
-    header.write_text(f'.lib "{extraction.models_path()}" {corner.process}\n.temp {corner.temp:g}\n')
-    netlist_path = Path(arguments.build) / "netlist" / f"{corner_cell(path)}.spice"
+    header.write_text(f'{extraction.models_line(pad, corner)}\n.temp {corner.temp:g}\n')
+    netlist_path = Path(arguments.build) / "netlist" / f"{pad['cell']}.spice"
     return path, corner, run_dir, header, netlist_path
 
 
@@ -109,15 +112,114 @@ def write_report(arguments):
 
     cell = corner_cell(pad_file(arguments.pad))
     summary = json.loads((Path(arguments.build) / "ibis" / f"{cell}.report.json").read_text())
-    playback = report.bench_records(arguments.build, summary["corners"], "playback", "figures.json")
-    checks = report.bench_records(arguments.build, summary["corners"], "ramp", "ramp.json")
+    cell = summary["cell"]
+    playback = report.bench_records(arguments.build, cell, summary["corners"], "playback", "figures.json")
+    checks = report.bench_records(arguments.build, cell, summary["corners"], "ramp", "ramp.json")
     command = f"ivwatch report {arguments.pad}"
     out = Path("reports") / f"{cell}.md"
     out.parent.mkdir(exist_ok=True)
     cores = {corner.get("cores") for corner in summary["corners"].values()} - {None}
     cores = cores.pop() if len(cores) == 1 else len(os.sched_getaffinity(0))
-    out.write_text(report.markdown(summary, playback, checks, command, cores))
+    out.write_text(report.markdown(summary, playback, checks, command, cores, arguments.pad))
     print(f"wrote {out}")
+
+
+def list_misses(arguments):
+    import time
+
+    from . import misses
+
+    pads = {}
+    for name in arguments.pads:
+        cell, corners_of = misses.pad_misses(pad_file(name), arguments.build)
+        pads[cell] = corners_of
+        for corner, entry in corners_of.items():
+            for row in entry["misses"]:
+                print(f"miss {cell} {corner} {row['mode']} {row['figure']} pad {row['pad_v']:.4f} V: excess "
+                      f"{row['excess']:.3f} ({row['convention']}), {row['cause']}")
+            print(f"{cell} {corner}: {len(entry['misses'])} misses")
+    if arguments.report:
+        command = "ivwatch misses " + " ".join(arguments.pads) + f" --report {arguments.report}"
+        out = Path(arguments.report)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(misses.markdown(pads, command, time.strftime("%Y-%m-%d", time.gmtime())))
+        print(f"wrote {out}")
+    if arguments.pending:
+        problems = case_rows(Path(arguments.pending), pads)
+        for problem in problems:
+            print(f"misses: {problem}")
+        if problems:
+            sys.exit(f"ivwatch: the test pads' misses and the case rows of {arguments.pending} disagree")
+        print(f"misses: every test-pad corner with misses has its row in {arguments.pending}, and no other")
+
+
+def case_rows(pending, pads):
+    """Compare case:CELL:CORNER rows of the pending list with the corners that miss."""
+    if not pending.is_file():
+        return [f"{pending} does not exist"]
+    rows = set()
+    for line in pending.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("case:"):
+            rows.add(words[0])
+    missing = {f"case:{cell}:{corner}" for cell, corners_of in pads.items()
+               for corner, entry in corners_of.items() if entry["misses"]}
+    known = {f"case:{cell}:{corner}" for cell, corners_of in pads.items() for corner in corners_of}
+    problems = [f"{row} misses but has no row" for row in sorted(missing - rows)]
+    problems += [f"{row} stands in the list but nothing misses under it" for row in sorted((rows & known) - missing)]
+    return problems
+
+
+def plot(arguments):
+    import numpy as np
+
+    from . import corners, extract, plots, subtract, sweep
+    from .ibis.parse import read_ibs
+
+    path = pad_file(arguments.pad)
+    pad = corners.load_pad(path)
+    columns = corners.read_corners(path)
+    cell = pad["cell"]
+    build = Path(arguments.build)
+    ibs_path = build / "ibis" / extract.ibs_name(cell)
+    if not ibs_path.is_file():
+        sys.exit(f"ivwatch: {ibs_path} does not exist; run ivwatch extract {arguments.pad} first")
+    model = read_ibs(ibs_path)
+    vtyp_mv = columns["typ"].vcc_mv
+    vlow_mv = sweep.lowest_pad_mv(vtyp_mv, [corner.vcc_mv for corner in columns.values()])
+
+    # per-corner tables from the kept sweeps, unseen points from each playback run
+    grid_tables = {}
+    unseen = {}
+    for column, corner in columns.items():
+        raw = build / "extract" / cell / f"{corner.name}.npz"
+        if not raw.is_file():
+            sys.exit(f"ivwatch: {raw} does not exist; run ivwatch extract {arguments.pad} first")
+        with np.load(raw) as arrays:
+            grid_tables[column] = subtract.subtract(corner.name, corner.vcc_mv, extract.curves_of(arrays),
+                                                    vlow_mv).tables
+        points = build / "playback" / cell / corner.name / "transistor.npz"
+        if points.is_file():
+            unseen[column] = plots.read_unseen(points)
+        else:
+            print(f"plots: {corner.name} has no playback run, so its plots carry no unseen points")
+    written = plots.write_plots(model, {column: (corner.name, corner.vcc_mv) for column, corner in columns.items()},
+                                grid_tables, unseen, build / "plots" / cell)
+    print(f"wrote {len(written)} plots to {build / 'plots' / cell}")
+
+
+def print_piecewise(arguments):
+    import json
+
+    cell = corner_cell(pad_file(arguments.pad))
+    path = Path(arguments.build) / "ibis" / f"{cell}.report.json"
+    if not path.is_file():
+        sys.exit(f"ivwatch: {path} does not exist; run ivwatch extract {arguments.pad} first")
+    points = json.loads(path.read_text())["piecewise"]["points"]
+    for point in points:
+        print(f"{point['table']} {point['corner']} pad {point['pad_mv'] / 1000:.3f} V (table {point['table_mv'] / 1000:.3f} V): "
+              f"whole-curve {point['whole_a']:.4e} A, piecewise {point['piecewise_a']:.4e} A, excess {point['excess']:.3g}")
+    print(f"{len(points)} points where the two paths differ by more than the bound")
 
 
 def named_corner(columns, name):
@@ -155,5 +257,16 @@ def main(argv=None):
     command = commands.add_parser("report", help="write reports/CELL.md from the last extraction and playback")
     command.add_argument("pad")
     command.set_defaults(run=write_report)
+    command = commands.add_parser("misses", help="list every playback miss of some pads with its cause")
+    command.add_argument("pads", nargs="+")
+    command.add_argument("--report", help="write the list as markdown to this file")
+    command.add_argument("--pending", help="check the case rows of this pending list against the misses")
+    command.set_defaults(run=list_misses)
+    command = commands.add_parser("plots", help="write PNG plots of every table and corner to BUILD/plots/CELL")
+    command.add_argument("pad")
+    command.set_defaults(run=plot)
+    command = commands.add_parser("piecewise", help="print every point where the two subtraction paths differ")
+    command.add_argument("pad")
+    command.set_defaults(run=print_piecewise)
     arguments = parser.parse_args(argv)
     arguments.run(arguments)

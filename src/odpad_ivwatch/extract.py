@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cache, corners, deck, netlist, sweep, transient
+from . import cache, corners, deck, netlist, sensitivity, sweep, transient
 
 KIT_MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -20,11 +20,41 @@ def models_path():
     return netlist.expand_path(KIT_MODELS)
 
 
-def pad_without(pad, key):
-    return {name: value for name, value in pad.items() if name != key}
+def pad_without(pad, *keys):
+    return {name: value for name, value in pad.items() if name not in keys}
 
 
-def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build):
+def own_models(pad):
+    """True for a pad whose netlist carries its own device models instead of the kit's."""
+    models = pad.get("models", "kit")
+    if models not in ("kit", "own"):
+        raise ExtractError(f"the pad file gives models = '{models}', which is neither 'kit' nor 'own'")
+    return models == "own"
+
+
+def models_line(pad, corner):
+    if own_models(pad):
+        return "* device models: the pad's own netlist"
+    return f'.lib "{models_path()}" {corner.process}'
+
+
+def model_files(pad, corner):
+    if own_models(pad):
+        return []
+    return cache.lib_section_files(models_path(), corner.process)
+
+
+def netlist_source(pad, pad_path):
+    """The pad's own netlist beside its pad file, or None for the kit's netlist."""
+    if "netlist" not in pad:
+        return None
+    path = Path(pad_path).parent / pad["netlist"]
+    if not path.is_file():
+        raise ExtractError(f"the pad file names the netlist {path}, which does not exist")
+    return path
+
+
+def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build, multipliers=()):
     """Everything a worker needs for one corner, with the cache keys of its sweeps and transients."""
     spans = sweep.plan_corner(vtyp_mv, corner.vcc_mv, vcc_all_mv)
     for mode, name in (("low", "driving-low"), ("high", "driving-high"), ("z", "three-state")):
@@ -33,12 +63,10 @@ def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build):
                                f"so no table can be subtracted")
     levels = sweep.plan_levels(pad, corner)
     fixtures = transient.ramp_fixtures(pad, corner)
-    models = f'.lib "{models_path()}" {corner.process}'
     netlist_text = str(Path(netlist_path).resolve())
-    text = deck.render(pad, corner, netlist_text, models, deck.sweep_drive())
-    model_files = cache.lib_section_files(models_path(), corner.process)
+    text = deck.render(pad, corner, netlist_text, models_line(pad, corner), deck.sweep_drive())
     common = {
-        "models": {str(path): cache.file_hash(path) for path in model_files},
+        "models": {str(path): cache.file_hash(path) for path in model_files(pad, corner)},
         "netlist": cache.file_hash(netlist_path),
         # the netlist enters by its content, so that a copy of the tree finds the same cache
         "deck": text.replace(netlist_text, "PREPARED_NETLIST"),
@@ -57,18 +85,20 @@ def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build):
         "c_comp_at_mv": vtyp_mv // 2,
         "charge_ramp": [transient.CHARGE_DELAY_NS, transient.CHARGE_RAMP_NS, transient.CHARGE_HOLD_NS,
                         transient.CHARGE_SPAN_SHARE, transient.CHARGE_STEP_PS],
+        "multipliers": list(multipliers),
     }
     transient_plan = {
         "levels": {mode: levels[mode] for mode in ("low", "high")},
         "fixtures": fixtures,
         "edge_s": [transient.EDGE_DELAY_S, transient.EDGE_TRANSITION_S],
     }
-    sweep_parts = dict(common, kind="sweeps", pad=pad_without(pad, "ramp"), plan=sweep_plan)
-    transient_parts = dict(common, kind="transients", pad=pad, plan=transient_plan)
+    sweep_parts = dict(common, kind="sweeps", pad=pad_without(pad, "ramp", "ibis"), plan=sweep_plan)
+    transient_parts = dict(common, kind="transients", pad=pad_without(pad, "ibis"), plan=transient_plan)
     return {"corner": corner, "spans": spans, "levels": levels, "fixtures": fixtures, "deck": text,
+            "multipliers": list(multipliers),
             "pad_node": deck.node(pad["pad"]).lower(), "vtyp_mv": vtyp_mv,
             "keys": {"sweep": cache.key(sweep_parts)[0], "transient": cache.key(transient_parts)[0]},
-            "run_dir": str(Path(build) / "run" / corner.name)}
+            "run_dir": str(Path(build) / "run" / pad["cell"] / corner.name)}
 
 
 def run_worker(job):
@@ -91,20 +121,28 @@ def run_worker(job):
         curves, refined = sweep.run_corner(session, job["levels"], corner, job["spans"])
         swept = time.monotonic()
         progress(f"{label}: sweeps {swept - mark:.0f} s")
+        # every DC sweep runs before the first transient of the session
+        varied = sensitivity.run(session, job["multipliers"], job["levels"]["z"], job["spans"], refined,
+                                 f"{label} sensitivity")
+        varied_arrays, varied_names = sensitivity.arrays(varied)
+        scaled = time.monotonic()
+        if varied:
+            progress(f"{label}: {len(varied)} three-state sweeps with a scaled multiplier {scaled - swept:.0f} s")
         capacitance = sweep.c_comp(session, job["levels"]["z"], job["vtyp_mv"], label)
         charge = transient.charge_ramp(session, job["levels"]["z"], job["vtyp_mv"], job["pad_node"],
                                        f"{label} three-state charge ramp")
         finished = time.monotonic()
-        progress(f"{label}: C_comp by AC and charge {finished - swept:.0f} s")
-        arrays = {}
+        progress(f"{label}: C_comp by AC and charge {finished - scaled:.0f} s")
+        arrays = dict(varied_arrays)
         for mode, curve in curves.items():
             arrays[f"{mode}_mv"] = curve.voltage_mv
             arrays[f"{mode}_a"] = curve.current
         for name in ("time", "voltage", "current"):
             arrays[f"charge_{name}"] = charge[name]
-        meta = dict(common, c_comp=capacitance, refined_mv=refined,
+        meta = dict(common, c_comp=capacitance, refined_mv=refined, multipliers=varied_names,
                     points={mode: len(curve.voltage_mv) for mode, curve in curves.items()},
-                    seconds={"load": loaded - started, "sweeps": swept - mark, "c_comp": finished - swept})
+                    seconds={"load": loaded - started, "sweeps": swept - mark, "c_comp": finished - scaled,
+                             "multipliers": scaled - swept})
         output["sweep"] = (arrays, meta)
 
     if "transient" in job["run"]:
@@ -194,7 +232,7 @@ def ibs_name(cell):
 
 def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, log=print):
     """Extract one pad into BUILD/ibis/CELL.ibs with its report; return the report dict."""
-    from . import ramp, report, subtract, tables
+    from . import ramp, report, structures, subtract, tables
     from .ibis import assemble
     from .ibis.model import model_to_json
     from .ibis.parse import IbisParseError, read_ibs
@@ -212,12 +250,14 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
     started = time.monotonic()
 
     columns = corners.read_corners(pad_path)
-    netlist_path, subckt_count = netlist.prepare(cell, netlist_config, build / "netlist")
+    netlist_path, subckt_count = netlist.prepare(cell, netlist_config, build / "netlist",
+                                                 source=netlist_source(pad, pad_path))
     log(f"netlist: {netlist_path} with {subckt_count} subcircuits")
+    multipliers = sensitivity.plan(netlist_path, cell, netlist_config)
     vtyp_mv = columns["typ"].vcc_mv
     vcc_all = [corner.vcc_mv for corner in columns.values()]
     vlow_mv = sweep.lowest_pad_mv(vtyp_mv, vcc_all)
-    jobs = [corner_job(pad_path, pad, corner, vtyp_mv, vcc_all, netlist_path, build)
+    jobs = [corner_job(pad_path, pad, corner, vtyp_mv, vcc_all, netlist_path, build, multipliers)
             for corner in columns.values()]
     timings["prepare"] = time.monotonic() - started
 
@@ -252,6 +292,16 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
     ramp.end_figures(table_set, columns, ramps)
     timings["tables"] = time.monotonic() - mark
 
+    # the piecewise path, the structures on the pad and the substitution's sensitivity
+    differences = [difference for column in columns
+                   for difference in subtract.path_differences(corner_tables[column], vtyp_mv)]
+    spans = subtract.difference_spans(differences, corner_tables.values())
+    found = structures.survey({column: (corner.name, corner.vcc_mv, corner_tables[column].curves["z"])
+                               for column, corner in columns.items()}, vtyp_mv)
+    moved = {corner.name: sensitivity.moves(results[column]["sweep"][0], results[column]["sweep"][1]["multipliers"],
+                                            vlow_mv)
+             for column, corner in columns.items()}
+
     # refuse a model without a typ ramp; min and max may be NA
     missing = [(column, edge, entry["error"]) for column in columns for edge, entry in ramps[column].items()
                if "error" in entry]
@@ -266,8 +316,14 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
         np.savez(playback_dir / f"{corner.name}.npz", **results[column]["sweep"][0])
 
     mark = time.monotonic()
-    model = assemble.ibis_model(pad, columns, table_set, results, netlist_path, ramps)
+    substitutions = netlist.applied(netlist_path, netlist_config)
+    model = assemble.ibis_model(pad, columns, table_set, results, netlist_path, ramps, substitutions, moved)
     summary = report.extraction_summary(pad, columns, corner_tables, table_set, results, timings, ramps, charge)
+    summary["piecewise"] = report.piecewise_record(differences, spans)
+    summary["structures"] = found
+    summary["sensitivity"] = moved
+    summary["substitutions"] = substitutions
+    summary["models"] = pad.get("models", "kit")
     write_ibs(model, ibs_path)
 
     # read the file back through the strict parser before anything else may use it

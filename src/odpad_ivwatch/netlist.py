@@ -169,3 +169,13 @@ def subckt_ports(path, cell):
             return [word for word in words[2:] if "=" not in word]
     raise NetlistError(f"cell {cell} is not defined in {path}")
 
+
+
+def applied(netlist_path, config_path="netlist.toml"):
+    """The substitution rows of the configuration that apply to a prepared netlist."""
+    present = read_subckts(netlist_path)
+    rows = []
+    for row in load_config(config_path).get("substitution", []):
+        if row["subckt"].lower() in present:
+            rows.append({key: row[key] for key in ("subckt", "instance", "before", "after", "note") if key in row})
+    return rows

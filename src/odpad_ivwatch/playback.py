@@ -94,20 +94,25 @@ def worst_excess(by_convention):
     return np.max(list(by_convention.values()), axis=0)
 
 
-def column_tables(ibs_path, column):
-    """Rows (mV) and the column's currents of every table, as the strict reader gives them."""
-    model = read_ibs(ibs_path)
+def model_columns(model, column, where):
+    """Rows (mV) and one column's currents of every table of a read model."""
     found = {table.keyword: table for table in model.tables}
     result = {}
     for table in TABLES:
         keyword = KEYWORDS[table]
         if keyword not in found:
-            raise PlaybackError(f"{ibs_path}: [{keyword}] is missing")
+            raise PlaybackError(f"{where}: [{keyword}] is missing")
         values = found[keyword].columns.get(column)
         if values is None or np.any(np.isnan(values)):
-            raise PlaybackError(f"{ibs_path}: [{keyword}] has no complete {column} column")
-        result[table] = (np.asarray(found[keyword].voltage_mv, dtype=np.int64), np.asarray(values))
-    return result, model
+            raise PlaybackError(f"{where}: [{keyword}] has no complete {column} column")
+        result[table] = (np.asarray(found[keyword].voltage_mv, dtype=np.int64), np.asarray(values, dtype=float))
+    return result
+
+
+def column_tables(ibs_path, column):
+    """Rows (mV) and the column's currents of every table, as the strict reader gives them."""
+    model = read_ibs(ibs_path)
+    return model_columns(model, column, ibs_path), model
 
 
 def pwl_rows(rows_mv, values, convention):
@@ -243,6 +248,8 @@ def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None
     finished = time.monotonic()
 
     run_dir = Path(run_dir)
+    np.savez(run_dir / "transistor.npz", **{f"{mode}_{kind}": values for mode in MODES
+                                           for kind, values in (("mv", unseen[mode]), ("a", transistor[mode]))})
     with open(run_dir / "misses.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, ["figure", "mode", "corner", "pad_v", "model_a", "transistor_a",
                                          "excess", "convention"])

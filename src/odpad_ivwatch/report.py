@@ -47,16 +47,139 @@ def extraction_summary(pad, columns, corner_tables, table_set, results, timings,
     }
 
 
+def piecewise_record(differences, spans):
+    """Every grid point where the two subtraction paths differ by more than the bound, and their runs."""
+    return {
+        "points": [vars(difference) for difference in differences],
+        "spans": [dict({key: value for key, value in span.items() if key != "worst"},
+                       worst=vars(span["worst"])) for span in spans],
+    }
+
+
+KEPT = {"pulldown": "the POWER clamp (the three-state current above 0 V and its 0 V value below)",
+        "pullup": "the GND clamp and the 0 V three-state current below 0 V"}
+
+
+def piecewise_section(summary):
+    """Where the piecewise subtraction counts clamp current twice."""
+    spans = summary["piecewise"]["spans"]
+    lines = [
+        "## Piecewise subtraction",
+        "",
+        "The written tables come from the whole-curve path: the three-state curve is subtracted from each "
+        "driving sweep over its whole range before the clamps are chopped. The piecewise path of s2ibis is "
+        "computed beside it from the same sweeps: the pulldown loses only the GND clamp table over -Vtyp to "
+        "0 V and keeps the POWER clamp, and the pullup loses only the POWER clamp table over that table's own "
+        "axis at its corner and keeps the GND clamp. A point is listed where the two paths differ by more "
+        "than the playback bound of the driving sweep's current at that pad voltage, because there a model "
+        "built from the piecewise tables counts that clamp current twice.",
+        "",
+    ]
+    if not spans:
+        lines += ["The two paths differ by no more than the bound at any grid point of any corner.", ""]
+        return lines
+    found = []
+    for table in ("pulldown", "pullup"):
+        runs = [span for span in spans if span["table"] == table]
+        if runs:
+            where = ", ".join(f"{span['from_mv'] / 1000:.2f} to {span['to_mv'] / 1000:.2f} V at {span['corner']}"
+                              for span in runs)
+            found.append(f"the piecewise {table} keeps {KEPT[table]}, which exceeds the bound on {where}")
+    lines += [
+        f"Found: {'; '.join(found)}. The whole-curve path that is written has no such double count, and "
+        f"{len(summary['piecewise']['points'])} grid points are listed in all.",
+        "",
+        "| table | corner | pad from (V) | pad to (V) | points | worst pad (V) | whole-curve (A) | piecewise (A) | excess |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for span in spans:
+        worst = span["worst"]
+        lines.append(f"| {span['table']} | {span['corner']} | {span['from_mv'] / 1000:.3f} | "
+                     f"{span['to_mv'] / 1000:.3f} | {span['points']} | {worst['pad_mv'] / 1000:.3f} | "
+                     f"{worst['whole_a']:.4e} | {worst['piecewise_a']:.4e} | {worst['excess']:.3g} |")
+    lines += ["", f"`ivwatch piecewise {summary['cell']}` prints every listed point with both values.", ""]
+    return lines
+
+
+def structures_section(summary):
+    """Terminations and pulls seen on the three-state curve."""
+    from .structures import describe, siemens
+
+    found = summary["structures"]
+    low, high = found["fit_span"]
+    lines = [
+        "## On-die structures",
+        "",
+        f"A straight line is fitted to the three-state current on {low:g} Vc to {high:g} Vc at every corner. "
+        f"A conductance above {found['threshold_s'] * 1e6:g} uS at any corner is a termination, and the "
+        f"voltage where the fit crosses zero names its rail (within 10 % of Vc from 0 V or from Vc, "
+        f"otherwise a split reference).",
+        "",
+        describe(found),
+        "",
+        "| corner | Vc (V) | conductance | intercept (A) | zero crossing (V) | points | largest residual (A) | termination |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for name, entry in found["fits"].items():
+        lines.append(f"| {name} | {entry['vc']:.2f} | {siemens(entry['conductance_s'])} | "
+                     f"{entry['intercept_a']:.4e} | {entry['zero_v']:.4g} | {entry['points']} | "
+                     f"{entry['residual_a']:.3e} | {'yes' if entry['termination'] else 'no'} |")
+    lines.append("")
+    if found["termination"]:
+        lines += [
+            "Under the chop every pad voltage above 0 V belongs to [POWER Clamp], so the termination is "
+            "written there whatever its rail, and [GND Clamp] holds only how the three-state current "
+            "changes below 0 V. A simulator that moves the ground rail of the model (ground bounce) "
+            "therefore does not move a termination to GND with it. Playback with ideal rails cannot see "
+            "this.",
+            "",
+        ]
+    for gap in found["gaps"]:
+        lines += [
+            f"At {gap['corner']} the three-state current on {gap['span_v'][0]:g} to {gap['span_v'][1]:.2f} V, "
+            f"which a POWER clamp table ending at Vtyp would leave between the clamp tables, is at most "
+            f"{gap['current_a']:.4e} A (at {gap['pad_v']:.3f} V, {gap['bound_share']:.3g} of the playback "
+            f"bound). The written POWER clamp axis reaches the highest Vc, so this current is in the model.",
+            "",
+        ]
+    return lines
+
+
+def sensitivity_section(summary):
+    """How far [GND Clamp] moves with a substituted device's multiplier scaled."""
+    moved = summary.get("sensitivity", {})
+    if not any(moved.values()):
+        return []
+    lines = [
+        "## ESD substitution",
+        "",
+        "The three-state sweep of the GND clamp range was run again in each corner's session with the "
+        "instance multiplier of every substituted device scaled, and the GND clamp table (the current less "
+        "its 0 V value) compared point by point with the nominal one. The worst pad voltage is the one of "
+        "largest move in units of the playback bound.",
+        "",
+        "| corner | factor | worst pad (V) | move (uA) | table there (mA) | share of the bound | largest move (uA) | at (V) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for name, entries in moved.items():
+        for entry in entries:
+            lines.append(f"| {name} | {entry['factor']:g} | {entry['pad_v']:.3f} | {entry['move_a'] * 1e6:+.4g} | "
+                         f"{entry['table_a'] * 1e3:.5g} | {entry['bound_share']:.3g} | "
+                         f"{entry['largest_move_a'] * 1e6:+.4g} | {entry['largest_at_v']:.3f} |")
+    lines.append("")
+    return lines
+
+
 def write_summary(summary, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(summary, indent=1, default=float) + "\n")
 
 
-def bench_records(build, corner_names, bench, file_name):
+def bench_records(build, cell, corner_names, bench, file_name):
     records = {}
     for name in corner_names:
-        path = Path(build) / bench / name / file_name
+        path = Path(build) / bench / cell / name / file_name
         if not path.is_file():
             raise FileNotFoundError(f"{path} does not exist; run ivwatch {bench} for corner {name} first")
         records[name] = json.loads(path.read_text())
@@ -121,20 +244,23 @@ def ramp_section(summary, checks):
     return lines
 
 
-def markdown(summary, playback, checks, command, cores):
+def markdown(summary, playback, checks, command, cores, pad_name=None):
     """The committed short report of one extraction and its playback."""
     cell = summary["cell"]
+    pad_name = pad_name or cell
+    models = ("the device models that the test netlist carries" if summary.get("models") == "own"
+              else "the kit's combined models")
     lines = [
         f"# {cell}: I-V tables, ramp and playback",
         "",
         f"This file is generated by `{command}` from build/ibis/{cell}.report.json, "
         f"build/playback/*/figures.json and build/ramp/*/ramp.json. Do not edit it.",
         "",
-        f"The runs were `ivwatch extract {cell}`, `ivwatch playback {cell} --corner C` and "
-        f"`ivwatch ramp {cell} --corner C` for each corner and `{command}`, on {time.strftime('%Y-%m-%d', time.gmtime())}, with {cores} cores "
+        f"The runs were `ivwatch extract {pad_name}`, `ivwatch playback {pad_name} --corner C` and "
+        f"`ivwatch ramp {pad_name} --corner C` for each corner and `{command}`, on {time.strftime('%Y-%m-%d', time.gmtime())}, with {cores} cores "
         f"available to each. The extraction ran {summary['ngspice']} through libngspice with reltol = "
         f"{summary['settings']['reltol']} and gmin = {summary['settings']['gmin']}. Playback and the "
-        f"ramp bench ran against the same prepared netlist and the kit's combined models. A "
+        f"ramp bench ran against the same prepared netlist and {models}. A "
         f"playback figure of 1.0 is the bound (5 % of the transistor current or 50 uA, whichever is larger).",
         "",
         "## Figures by corner",
@@ -170,22 +296,24 @@ def markdown(summary, playback, checks, command, cores):
         unseen = playback[name]["points"]
         lines.append(f"| {name} | {points['low']}, {points['high']}, {points['z']}, {points['z_high']} | "
                      f"{corner['refined_intervals']} | {unseen['low']}, {unseen['high']}, {unseen['z']} |")
-    lines += [""] + ramp_section(summary, checks)
+    lines += [""] + piecewise_section(summary) + structures_section(summary) + sensitivity_section(summary)
+    lines += ramp_section(summary, checks)
     lines += [
         "## Time and memory",
         "",
         "Each corner ran in its own process with one ngspice thread. The sweep and transient times are those "
         "of the runs that filled the raw caches.",
         "",
-        "| corner | load (s) | sweeps (s) | C_comp, both methods (s) | ramp transients (s) | peak memory (MB) | playback load (s) | playback sweeps (s) | ramp bench (s) |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| corner | load (s) | sweeps (s) | scaled-multiplier sweeps (s) | C_comp, both methods (s) | ramp transients (s) | peak memory (MB) | playback load (s) | playback sweeps (s) | ramp bench (s) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     for name, corner in summary["corners"].items():
         seconds = corner["seconds"]
         played = playback[name]["seconds"]
         transients = sum(corner["transient_seconds"].values())
         bench = sum(checks[name]["seconds"].values())
-        lines.append(f"| {name} | {seconds['load']:.0f} | {seconds['sweeps']:.0f} | {seconds['c_comp']:.1f} | "
+        lines.append(f"| {name} | {seconds['load']:.0f} | {seconds['sweeps']:.0f} | {seconds['multipliers']:.0f} | "
+                     f"{seconds['c_comp']:.1f} | "
                      f"{transients:.0f} | {corner['max_rss_kb'] / 1024:.0f} | {played['load']:.0f} | "
                      f"{played['sweeps']:.0f} | {bench:.0f} |")
     steps = summary["seconds"]

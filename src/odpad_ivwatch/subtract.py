@@ -80,3 +80,106 @@ def data_leak(curves, corner):
     z_high = curves["z_high"]
     z = on_grid(curves["z"], z_high.voltage_mv, corner, "data-leak check")
     return float(np.max(np.abs(z_high.current - z) / bound(z)))
+
+
+@dataclass
+class Difference:
+    table: str
+    corner: str
+    pad_mv: int
+    table_mv: int
+    whole_a: float
+    piecewise_a: float
+    excess: float
+
+
+def piecewise(corner_tables, vtyp_mv):
+    """The s2ibis path: each driver table loses only its own clamp, over that clamp's range.
+
+    The pulldown loses the GND clamp on -Vtyp to 0 V and keeps the POWER clamp. The pullup loses
+    the POWER clamp on that table's axis of this corner and keeps the GND clamp. Both tables are
+    on the axes of the whole-curve path.
+    """
+    name = corner_tables.corner
+    vc_mv = corner_tables.vc_mv
+    low = require(corner_tables.curves, "low", name)
+    high = require(corner_tables.curves, "high", name)
+    gnd = corner_tables.tables["gnd_clamp"]
+    power = corner_tables.tables["power_clamp"]
+
+    # pulldown less the GND clamp on -Vtyp..0
+    pulldown = low.current.copy()
+    inside = (low.voltage_mv >= -vtyp_mv) & (low.voltage_mv <= 0)
+    pulldown[inside] -= on_table(gnd, low.voltage_mv[inside], name, "GND clamp")
+
+    # pullup less the POWER clamp on its own axis
+    axis = vc_mv - high.voltage_mv[::-1]
+    pullup = high.current[::-1].copy()
+    inside = (axis >= power.voltage_mv[0]) & (axis <= power.voltage_mv[-1])
+    pullup[inside] -= on_table(power, axis[inside], name, "POWER clamp")
+    return {"pulldown": Curve(low.voltage_mv.copy(), pulldown), "pullup": Curve(axis, pullup)}
+
+
+def on_table(table, voltage_mv, corner, what):
+    index = np.searchsorted(table.voltage_mv, voltage_mv)
+    if np.any(index >= len(table.voltage_mv)) or np.any(table.voltage_mv[np.minimum(
+            index, len(table.voltage_mv) - 1)] != voltage_mv):
+        raise SubtractError(f"{corner}: the {what} table has no point at some voltage of the driving sweep")
+    return table.current[index]
+
+
+def path_differences(corner_tables, vtyp_mv):
+    """Grid points where the piecewise and whole-curve driver tables differ by more than the bound.
+
+    The bound is the playback bound of the driving sweep's own current at that pad voltage, so a
+    listed point is a clamp current that the piecewise model counts twice and playback would miss.
+    """
+    name = corner_tables.corner
+    vc_mv = corner_tables.vc_mv
+    other = piecewise(corner_tables, vtyp_mv)
+    differences = []
+    for table, mode in (("pulldown", "low"), ("pullup", "high")):
+        whole = corner_tables.tables[table]
+        split = other[table]
+        if not np.array_equal(whole.voltage_mv, split.voltage_mv):
+            raise SubtractError(f"{name}: the two paths give the {table} on different axes")
+        pad_mv = whole.voltage_mv if table == "pulldown" else vc_mv - whole.voltage_mv
+        driving = corner_tables.curves[mode].at(pad_mv)
+        share = np.abs(split.current - whole.current) / bound(driving)
+        for index in np.flatnonzero(share > 1.0):
+            differences.append(Difference(table, name, int(pad_mv[index]), int(whole.voltage_mv[index]),
+                                          float(whole.current[index]), float(split.current[index]),
+                                          float(share[index])))
+    return differences
+
+
+def difference_spans(differences, corner_tables):
+    """Runs of listed points on neighbouring grid points, by table and corner, with the worst of each."""
+    grids = {}
+    rank = {}
+    for tables in corner_tables:
+        rank[tables.corner] = len(rank)
+        vc_mv = tables.vc_mv
+        grids[(tables.corner, "pulldown")] = tables.tables["pulldown"].voltage_mv
+        grids[(tables.corner, "pullup")] = np.sort(vc_mv - tables.tables["pullup"].voltage_mv)
+    spans = []
+    for difference in sorted(differences, key=lambda d: (d.table, rank.get(d.corner, -1), d.pad_mv)):
+        grid = grids.get((difference.corner, difference.table))
+        if grid is None:
+            raise SubtractError(f"a difference names {difference.table} at {difference.corner}, which has no grid")
+        position = int(np.searchsorted(grid, difference.pad_mv))
+        last = spans[-1] if spans else None
+        if (last and last["table"] == difference.table and last["corner"] == difference.corner
+                and last["position"] + 1 == position):
+            last["to_mv"] = difference.pad_mv
+            last["points"] += 1
+            if difference.excess > last["worst"].excess:
+                last["worst"] = difference
+        else:
+            last = {"table": difference.table, "corner": difference.corner, "from_mv": difference.pad_mv,
+                    "to_mv": difference.pad_mv, "points": 1, "worst": difference}
+            spans.append(last)
+        last["position"] = position
+    for span in spans:
+        del span["position"]
+    return spans

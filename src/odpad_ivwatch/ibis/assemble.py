@@ -10,7 +10,11 @@ from ..subtract import TABLES
 from .model import CORNERS, IbisModel, IbisRamp, IbisTable
 
 
-def ibis_model(pad, columns, table_set, results, netlist_path, ramps):
+KIT_MANUFACTURER = "SkyWater sky130 open kit"
+KIT_COPYRIGHT = "The kit's netlist and device models are under the Apache License 2.0."
+
+
+def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substitutions=(), moved=None):
     """The written model of one pad from its tables, ramps and corners."""
     cell = pad["cell"]
     typ = columns["typ"]
@@ -26,10 +30,16 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps):
     if len(loads) != 1:
         raise ValueError(f"[Ramp] has one R_load, but the fixtures use {sorted(loads)} ohm")
 
+    own = pad.get("models", "kit") == "own"
+    if own:
+        origin = (f"odpad_ivwatch from its own test netlist of {cell} ({Path(netlist_path).name}), "
+                  f"which carries its own device models.")
+    else:
+        origin = (f"odpad_ivwatch from the sky130 kit cell {cell} (netlist {Path(netlist_path).name}, "
+                  f"prepared as netlist.toml lists) with the kit's combined device models, "
+                  f"sections {', '.join(columns[c].process for c in CORNERS)}.")
     source = [
-        f"odpad_ivwatch from the sky130 kit cell {cell} (netlist {Path(netlist_path).name}, "
-        f"prepared as netlist.toml lists) with the kit's combined device models, "
-        f"sections {', '.join(columns[c].process for c in CORNERS)}.",
+        origin,
         f"Corners from the Liberty headers {liberty}.",
         f"Simulated in {version} through libngspice with reltol={SETTINGS['reltol']}, "
         f"gmin={SETTINGS['gmin']}, one thread, no hsa compatibility mode. The ramp transients "
@@ -39,8 +49,8 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps):
         f"Columns: typ is {typ.name} at {vcc['typ']:.2f} V and {typ.temp:g} C, min is "
         f"{columns['min'].name} at {vcc['min']:.2f} V and {columns['min'].temp:g} C, max is "
         f"{columns['max'].name} at {vcc['max']:.2f} V and {columns['max'].temp:g} C. The kit "
-        f"ships no ff Liberty for this pad at 3.6 V, so the max column is a 5.5 V operating "
-        f"point and not a +10 % corner of 3.3 V.",
+        f"ships no ff Liberty for sky130_fd_io__top_gpiov2 at 3.6 V, so the max column is a "
+        f"5.5 V operating point and not a +10 % corner of 3.3 V.",
         "The pulldown and pullup are the driving sweeps less the three-state sweep over the "
         "whole pad range, as the IBIS-Users messages of 9 September 2004 and 19 March 2008 "
         "advise. The clamps were then chopped from the three-state sweep.",
@@ -55,10 +65,10 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps):
         f"and after a 100 ps step on OUT, with R_load = {rising['r_load']:g} ohm to ground for "
         f"the rising edge and to Vcc for the falling edge.",
         "C_comp is the three-state pad's capacitance at Vtyp/2 from an AC analysis at 1 MHz.",
-        "The local ESD device of the input path is simulated at W = 17.5 um with the "
-        "multiplier 5.4/17.5, because the kit's model bins start at W = 17.495 um.",
-        "This file has no V-t waveforms yet.",
     ]
+    notes += [" ".join(row["note"].split()) for row in substitutions if row.get("note")]
+    notes += sensitivity_notes(columns, moved or {})
+    notes.append("This file has no V-t waveforms yet.")
     missing = [f"{columns[c].name} {edge}" for c in CORNERS for edge, entry in ramps[c].items()
                if "error" in entry]
     if missing:
@@ -79,11 +89,11 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps):
         date=time.strftime("%Y-%m-%d", time.gmtime()),
         source=source,
         notes=notes,
-        disclaimer=["This model was extracted by simulation of the kit's netlist and carries no "
-                    "measured data."],
-        copyright=["The kit's netlist and device models are under the Apache License 2.0."],
+        disclaimer=[f"This model was extracted by simulation of {'a test' if own else 'the kit'} "
+                    f"netlist and carries no measured data."],
+        copyright=list(pad.get("ibis", {}).get("copyright", [KIT_COPYRIGHT])),
         component=pad.get("component", cell),
-        manufacturer="SkyWater sky130 open kit",
+        manufacturer=pad.get("ibis", {}).get("manufacturer", KIT_MANUFACTURER),
         pin_name=pad["pad"],
         signal_name=pad["pad"],
         model_name=pad.get("model", cell),
@@ -98,3 +108,23 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps):
         tables=ibis_tables,
         ramp=IbisRamp(r_load=rising["r_load"], rising=edges["rising"], falling=edges["falling"]),
     )
+
+
+def sensitivity_notes(columns, moved):
+    """One note a corner on how far the GND clamp table moves with a substituted multiplier scaled."""
+    notes = []
+    for column in CORNERS:
+        name = columns[column].name
+        entries = moved.get(name, [])
+        if not entries:
+            continue
+        parts = [f"{scaled(entry['factor'])}, it moves by {entry['move_a'] * 1e6:+.3g} uA at {entry['pad_v']:.3f} V "
+                 f"where it holds {entry['table_a'] * 1e3:.4g} mA ({entry['bound_share']:.2g} of the "
+                 f"playback bound)" for entry in entries]
+        notes.append(f"At {name}, with the multiplier of that device scaled, the GND clamp table moves "
+                     f"as follows. {'. '.join(parts)}.")
+    return notes
+
+
+def scaled(factor):
+    return {0.5: "Halved", 2.0: "Doubled"}.get(factor, f"Times {factor:g}")

@@ -1,0 +1,181 @@
+"""I-V table plots"""
+
+import zipfile
+from pathlib import Path
+
+import numpy as np
+
+from .subtract import KEYWORDS, TABLES, VCC_RELATIVE
+from .tables import MODE_TABLES, coordinate, interpolate
+
+MODES = ("low", "high", "z")
+CARRIER = {"pulldown": "low", "pullup": "high", "gnd_clamp": "z", "power_clamp": "z"}
+SCALES = ("linear", "log")
+FLOOR_A = 1e-12
+FIGURE_SIZE = (7.0, 5.0)
+DPI = 100
+
+
+class PlotError(Exception):
+    pass
+
+
+def read_unseen(path):
+    """Pad voltages (mV) and transistor currents (A) of every mode from a playback run."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} does not exist; run the playback first")
+    try:
+        arrays = np.load(path)
+    except (OSError, ValueError, zipfile.BadZipFile) as error:
+        raise PlotError(f"{path} cannot be read as a playback record: {error}") from None
+    if not isinstance(arrays, np.lib.npyio.NpzFile):
+        raise PlotError(f"{path} holds one array, not a playback record of named arrays")
+    with arrays:
+        names = set(arrays.files)
+        unseen = {}
+        for mode in MODES:
+            missing = [name for name in (f"{mode}_mv", f"{mode}_a") if name not in names]
+            if missing:
+                raise PlotError(f"{path} has no {' or '.join(missing)} array")
+            try:
+                pad_mv = np.asarray(arrays[f"{mode}_mv"], dtype=float)
+                current = np.asarray(arrays[f"{mode}_a"], dtype=float)
+            except (OSError, ValueError, TypeError, zipfile.BadZipFile) as error:
+                raise PlotError(f"{path}: the {mode} arrays cannot be read: {error}") from None
+            if pad_mv.ndim != 1 or current.ndim != 1:
+                raise PlotError(f"{path}: {mode}_mv and {mode}_a must be flat arrays")
+            if pad_mv.size != current.size:
+                raise PlotError(f"{path}: {mode}_mv holds {pad_mv.size} values but {mode}_a holds {current.size}")
+            unseen[mode] = (pad_mv, current)
+    return unseen
+
+
+def written_tables(model, column):
+    """Rows (mV) and one column's currents of every table of a written model."""
+    from .playback import PlaybackError, model_columns
+
+    try:
+        return model_columns(model, column, "the model")
+    except PlaybackError as error:
+        raise PlotError(str(error)) from None
+
+
+def unseen_in_table_terms(model_tables, column, vc_mv, unseen):
+    """Each table's share of the transistor current at the unseen points, on the table's own axis.
+
+    The written rows of the other tables of the carrying mode are taken away, so a point shows
+    what the table would have to hold for the summed model to meet the transistor there.
+    """
+    missing = [KEYWORDS[table] for table in TABLES if table not in model_tables]
+    if missing:
+        raise PlotError(f"the {column} column has no written [{'], ['.join(missing)}] table")
+
+    result = {}
+    for table in TABLES:
+        mode = CARRIER[table]
+        if mode not in unseen:
+            raise PlotError(f"the {column} playback has no {mode} points")
+        pad_mv, current = (np.asarray(array, dtype=float) for array in unseen[mode])
+        if pad_mv.shape != current.shape:
+            raise PlotError(f"the {column} playback holds {pad_mv.size} {mode} voltages "
+                            f"but {current.size} currents")
+        if not (np.all(np.isfinite(pad_mv)) and np.all(np.isfinite(current))):
+            raise PlotError(f"the {column} playback has a value in its {mode} points that is not a number")
+
+        # take away the other tables of the mode
+        share = current.copy()
+        for other in MODE_TABLES[mode]:
+            if other == table:
+                continue
+            rows_mv, values = model_tables[other]
+            share -= interpolate(rows_mv, values, coordinate(other, vc_mv, pad_mv), "slope")
+
+        # keep the clamp's side of 0 V and the written axis
+        x_mv = coordinate(table, vc_mv, pad_mv)
+        rows_mv = model_tables[table][0]
+        keep = (x_mv >= rows_mv[0]) & (x_mv <= rows_mv[-1])
+        if table == "gnd_clamp":
+            keep &= pad_mv <= 0
+        elif table == "power_clamp":
+            keep &= pad_mv >= 0
+        order = np.argsort(x_mv[keep], kind="stable")
+        result[table] = (x_mv[keep][order], share[keep][order])
+    return result
+
+
+def shown(current, scale):
+    """Signed currents on the linear scale, magnitudes floored at 1 pA on the log scale."""
+    current = np.asarray(current, dtype=float)
+    if scale == "log":
+        return np.maximum(np.abs(current), FLOOR_A)
+    return current
+
+
+def draw(path, table, column, corner, vc_mv, scale, written, grid, points):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+    from matplotlib.lines import Line2D
+
+    figure = Figure(figsize=FIGURE_SIZE, dpi=DPI)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+
+    # draw the three sets
+    rows_mv, values = written
+    axes.plot(rows_mv / 1000, shown(values, scale), "-o", markersize=3, linewidth=1,
+              label=f"written rows ({len(rows_mv)})")
+    axes.plot(grid.voltage_mv / 1000, shown(grid.current, scale), ".", markersize=2, color="tab:gray",
+              label=f"grid points ({len(grid.voltage_mv)})")
+    handles, labels = axes.get_legend_handles_labels()
+    if points is None:
+        handles.append(Line2D([], [], linestyle="none", marker="x", color="tab:red"))
+        labels.append("no playback run")
+    else:
+        x_mv, share = points
+        (line,) = axes.plot(x_mv / 1000, shown(share, scale), "x", markersize=5, color="tab:red")
+        handles.append(line)
+        labels.append(f"unseen points ({len(x_mv)})")
+
+    # label the axes
+    if scale == "log":
+        axes.set_yscale("log")
+        axes.set_ylabel("|I| [A]")
+    else:
+        axes.set_ylabel("I [A]")
+    axes.set_xlabel("Vcc - V (pad) [V]" if table in VCC_RELATIVE else "V (pad) [V]")
+    axes.set_title(f"[{KEYWORDS[table]}] {corner} ({column}), Vcc {vc_mv / 1000:.2f} V")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(handles, labels, loc="best", fontsize="small")
+    figure.tight_layout()
+    figure.savefig(path, format="png")
+
+
+def write_plots(model, columns, grid_tables, unseen, out_dir):
+    """One PNG for every table, corner and scale; return the paths written."""
+    out_dir = Path(out_dir)
+
+    # gather every set before anything is drawn
+    plans = []
+    for column, (corner, vc_mv) in columns.items():
+        written = written_tables(model, column)
+        if column not in grid_tables:
+            raise PlotError(f"no grid tables were given for the {column} column ({corner})")
+        points = None
+        if column in unseen:
+            points = unseen_in_table_terms(written, column, vc_mv, unseen[column])
+        for table in TABLES:
+            if table not in grid_tables[column]:
+                raise PlotError(f"the {column} grid ({corner}) has no {table} table")
+            plans.append((table, column, corner, vc_mv, written[table], grid_tables[column][table],
+                          None if points is None else points[table]))
+
+    # draw both scales of every table
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for table, column, corner, vc_mv, written, grid, points in plans:
+        for scale in SCALES:
+            path = out_dir / f"{table}_{corner}_{scale}.png"
+            draw(path, table, column, corner, vc_mv, scale, written, grid, points)
+            paths.append(path)
+    return paths

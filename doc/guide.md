@@ -9,7 +9,9 @@ odpad_ivwatch turns a kit's transistor netlist of an I/O pad into the I-V tables
 | corners | corners.py | the pad file and the kit's Liberty headers | one corner per IBIS column |
 | netlist | netlist.py | the kit's SPICE netlist and netlist.toml | build/netlist/CELL.spice |
 | sweep | session.py, sweep.py, decks/pad.spice | pad file, corner, prepared netlist | raw curves, cached in build/raw/ |
-| subtract | subtract.py | raw curves | per-corner tables |
+| subtract | subtract.py | raw curves | per-corner tables, the piecewise tables and where the two paths differ |
+| structures | structures.py | three-state curves | the fitted conductance of every corner and the verdict |
+| sensitivity | sensitivity.py | netlist.toml, varied three-state sweeps | how far [GND Clamp] moves with the substituted device scaled |
 | assemble | tables.py | per-corner tables | typ/min/max tables on one voltage axis |
 | transients | transient.py, decks/pad.spice | pad file, corner, prepared netlist | both ramp edges and the charge ramp, cached in build/raw/ |
 | ramp | ramp.py | transients, tables | [Ramp], the fixture ends, C_comp by charge |
@@ -17,8 +19,10 @@ odpad_ivwatch turns a kit's transistor netlist of an I/O pad into the I-V tables
 | read back | ibis/parse.py, ibis/peer.py | .ibs, CELL.written.json | refusals with their line, the peer's complaints, differences |
 | playback | playback.py, benches/playback.py, decks/playback_*.spice | .ibs, raw curves, netlist | the four figures and the miss list |
 | ramp check | ramp_check.py, benches/ramp.py | .ibs, netlist | rate, end and C_comp figures |
+| misses | misses.py | playback run folders, raw curves | every miss with its cause, reports/playback_misses.md |
+| plots | plots.py | .ibs, raw curves, playback run folders | PNG plots in build/plots/CELL/ |
 
-The prepared netlist holds only the 95 subcircuits that gpiov2 uses. netlist.toml lists its one substitution with the reason. signoff simulates that same file (library key `schematic`).
+The prepared netlist holds only the 95 subcircuits that gpiov2 uses. netlist.toml lists its one substitution with the reason. signoff simulates that same file (library key `schematic`). A pad file may instead name its own netlist (`netlist`, beside the pad file) and set `models = "own"` when that netlist carries its own device models, so that no kit library is loaded. The two termination test pads below do this.
 
 ## Corners
 
@@ -60,6 +64,22 @@ Both clamp tables end in two rows of equal current, the inner one no further in 
 
 The three columns share one axis per table. Rows are chosen by greedy insertion from the union of the corners' grid points: each step takes the grid point of worst excess over every mode and corner, under both extrapolation conventions, and inserts the row of the table in that mode with the largest interpolation error there. It stops when every grid point is within half the bound or a table holds 100 rows. A point that no row can improve is listed in the report.
 
+## Piecewise subtraction
+
+The piecewise path of s2ibis is computed from the same sweeps beside the written one. Its pulldown loses only the GND clamp table on -Vtyp to 0 V and keeps everything else of the three-state curve, and its pullup loses only the POWER clamp table on that table's axis at its corner (pad voltages from 0 V up) and keeps the rest. At every grid point the two pulldowns and the two pullups are compared, and a point is listed where they differ by more than the playback bound of the driving sweep's current there. A model built from the piecewise tables would count the listed current twice, once in the driver table and once in a clamp table. The report gives each run of listed points with the worst one and both values, and `ivwatch piecewise PAD` prints every point.
+
+For gpiov2 (`make reports`, reports/sky130_fd_io__top_gpiov2.md) the piecewise pulldown counts the POWER clamp diode twice from 0.66 V (ff) to 0.95 V (ss) above Vc upward, and the piecewise pullup counts the GND clamp diode twice from -0.50 V (ff) to -0.66 V (ss) downward, at every corner. For the test pad with 1 kohm to Vcc the piecewise pulldown also counts the termination twice around 0 V (from -0.81 V to 1.15 V at tt).
+
+## On-die structures
+
+A straight line is fitted by least squares to the three-state current on 0.1 Vc to 0.9 Vc at every corner. A conductance above 10 uS at any corner, the same threshold for every corner, is reported as a termination. The voltage where the fitted current crosses zero names the rail: within 0.1 Vc of 0 V it is GND, within 0.1 Vc of Vc it is Vcc, and otherwise a split reference. The corner with the largest conductance decides the verdict. Under the chop every pad voltage above 0 V belongs to [POWER Clamp], so any termination lands there, a termination to GND included, and [GND Clamp] carries only how the three-state current changes below 0 V. A simulator that moves the model's ground rail therefore leaves such a termination behind. The report also gives the largest three-state current at each corner whose Vc is above Vtyp on 0 V to Vc - Vtyp, the span that a POWER clamp table ending at Vtyp would have left between the clamp tables (0 to 2.2 V at ff).
+
+Two test pads check this end to end. Each is a small subcircuit in tests/cases/pads/ with its pad file: clamp diodes (1e-15 A, 2 ohm), a push-pull driver of two level-1 MOSFETs whose gates follow OUT and OE_N, 1 pF on the pad, and 1 kohm from PAD to GND (test_pad_r1k_gnd) or to VDDIO (test_pad_r1k_vcc). The driver's bulk junctions carry no current, so the diodes alone clamp. They run at gpiov2's operating points, whose Liberty headers give their corners, and use only ngspice's built-in models. `make cases`, which `make check` runs, extracts both, reads both files with both parsers, plays every corner back and checks the pending list against their misses. A test pad's miss never fails CI. It is listed in reports/playback_misses.md and stands in signoff/pending as `case:CELL:CORNER`, and `ivwatch misses` fails when the two disagree. A miss is never removed by changing a test pad.
+
+## ESD substitution
+
+The substituted ESD device (netlist.toml) conducts below about -0.4 V on the pad, so it feeds [GND Clamp], and signoff simulates the same substituted file, so playback cannot see its error. The row of netlist.toml therefore names the kit device that carries the instance multiplier and the factors 0.5 and 2. In each corner's session, after the main sweeps, the multiplier of every flattened instance is altered and read back (`show`), the three-state sweep from vlow to 0 V is run again on the corner's own grid points, and the multiplier is restored. The report and the .ibs [Notes] give, per corner and factor, the pad voltage where the GND clamp table moves most against the playback bound, with the move. `tests/test_sensitivity.py` checks the altered multiplier against a second netlist written with that multiplier.
+
 ## Ramp and C_comp
 
 Every deck carries a fixture branch from the pad through Rfixture to the drive source. The DC sweeps and the AC analysis see it at 1 uohm, which moves no current by more than 1e-5 of itself (`tests/test_transient.py` sweeps a 160 mA test driver both ways). For an edge, Rfixture is altered to R_load and the source to the fixture voltage.
@@ -72,6 +92,8 @@ Every deck carries a fixture branch from the pad through Rfixture to the drive s
 The swing of an edge runs between the DC operating points with the first and the final OUT level into its load. dV is 60 % of that swing and dt the time from its 20 % to its 80 % point, each found by linear interpolation from the first sample on the starting side of the level. Because the swing ends at the operating point, the transient needs to run only past its 80 % point. The window of each corner is set in the `[ramp]` table of the pad file (40 ns at tt, ss and ff, with a time step limit of 50 ps), and the slowest 80 % point, ss falling, comes at 16 ns. An edge whose swing is less than a tenth of Vcc, or that never reaches its 80 % point within the window, gets no ramp. That column of [Ramp] is then NA and the extraction names the corner and edge on its last lines, but the I-V tables are still written. A typ column without a ramp stops the extraction, because IBIS does not allow NA there.
 
 The DC end of each edge must agree with the load-line solution of the written tables (pullup or pulldown plus both clamps against R_load to the fixture voltage) within 2 % of the edge's DC range. Row choice alone would leave up to 1.5 % there, so the two grid points on each side of every fixture's DC end, at every corner, are taken as rows of every table that the load line reads.
+
+A corner's session runs every DC sweep before its first transient: the main sweeps, the sensitivity sweeps, the AC analysis, then the charge ramp and the edges. ngspice carries the last transient's capacitor state into a later DC sweep of the same session (with the 1 kohm test pad after a 5 ps step transient the sweep was off by up to 160 mA, a conductance near C/dt), while an operating point is not affected. The session therefore refuses a DC sweep after a transient, and the ramp bench sweeps its static current before its edges.
 
 C_comp is written from the AC analysis at 1 MHz with the three-stated pad at Vtyp/2. The second method ramps the three-stated pad from 0.45 Vtyp to 0.55 Vtyp in 10 ns, holds it for 10 ns, and divides the charge drawn by the step, less the static current of the three-state sweep along the way. The two must agree within 10 %. At tt the AC point sits in a dip of C(V) (0.569 pF at 1.65 V against 0.620 pF at 1.485 V and 0.633 pF at 1.815 V), so the charge value is 6.8 % higher there.
 
@@ -88,7 +110,9 @@ The bench plays one column back at a time. Enable pin and polarity come from the
 | low_excess, high_excess, z_excess | worst \|I_model - I_transistor\| / max(0.05 \|I_transistor\|, 50 uA) at the unseen points of the mode, worse convention | 1.0 |
 | sum_excess | the same against the swept curves at every grid point of every mode | 1.0 |
 
-Each run folder holds misses.csv (figure, mode, corner, pad voltage, model and transistor current, excess, convention) and figures.json. `ivwatch playback` prints the same list.
+Each run folder holds misses.csv (figure, mode, corner, pad voltage, model and transistor current, excess, convention), figures.json and transistor.npz (the unseen points and the transistor currents). `ivwatch playback` prints the same list. `ivwatch misses PAD...` gives each miss its cause: the written rows when the corner's own tables before row choice meet the bound at that point, and the swept grid when they do not (a bend between grid points that the linear interpolation of the sweep itself misses). `make reports` writes the list of every pad into reports/playback_misses.md.
+
+`make plots` writes, for each table and corner of gpiov2 and both test pads, the written rows, the grid points and the unseen transistor points on linear and on log-current axes into build/plots/CELL/. An unseen point is shown in the table's own terms: the transistor current of the mode that carries the table less the other written tables of that mode. The plots are not committed.
 
 The ramp bench runs once a corner from signoff's header and netlist, with the enable pin and polarity from Liberty. It steps both edges into the R_load that [Ramp] names, takes the DC operating points before and after, measures the 20 % and 80 % crossings with ngspice's `meas`, solves the load line of the file's tables and ramps the three-stated pad for its charge.
 
@@ -102,7 +126,7 @@ An edge whose written [Ramp] is NA in the corner's column counts as a written ra
 
 ## Cache
 
-A corner's raw sweeps and its transients are kept in build/raw/ under two keys. Both hold the content hashes of every file the corner's `.lib` section reads, the prepared netlist (by content, not path), the deck text, the settings and the libngspice library. The sweep key adds the pad file without its `[ramp]` table and the sweep plan with every mode's levels. The transient key adds the whole pad file and the levels, fixtures and windows of the edges. A new window therefore runs the transients alone, and a change to the three-state sweep's levels runs the sweeps alone. A change to subtraction, row choice, ramp measurement or the writer simulates nothing. The worker of a corner loads the deck once and runs whatever of the two its cache lacks.
+A corner's raw sweeps and its transients are kept in build/raw/ under two keys. Both hold the content hashes of every file the corner's `.lib` section reads, the prepared netlist (by content, not path), the deck text, the settings and the libngspice library. The sweep key adds the pad file without its `[ramp]` and `[ibis]` tables and the sweep plan with every mode's levels and the multipliers of the sensitivity sweeps. The transient key adds the whole pad file and the levels, fixtures and windows of the edges. A new window therefore runs the transients alone, and a change to the three-state sweep's levels runs the sweeps alone. A change to subtraction, row choice, ramp measurement or the writer simulates nothing. The worker of a corner loads the deck once and runs whatever of the two its cache lacks.
 
 ## Faults
 
@@ -119,3 +143,5 @@ Each fault under tests/faults/ is a patch that signoff plants in a copy of the p
 | three-state sweep removed | sweep.py | `make ibis` stops with "three-state sweep is missing" |
 | [Pulldown] printed with 101 rows | ibis/write.py | `make ibis` stops with the strict parser's "more than 100 rows" |
 | [Ramp] measured from 10 % to 90 % | ramp.py | ramp_rate |
+| GND clamp subtraction dropped from the piecewise pulldown | subtract.py | `make unit TESTS=tests/test_piecewise.py` fails the difference report's test |
+| termination verdict read under a misspelt key | structures.py | `make unit TESTS=tests/test_structures.py` fails the report's termination test |

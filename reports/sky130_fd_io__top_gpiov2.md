@@ -29,6 +29,50 @@ The data-leak figure is the largest difference between the three-state sweeps wi
 | ss | 275, 275, 281, 205 | 19 | 274, 274, 280 |
 | ff | 255, 255, 311, 255 | 14 | 254, 254, 310 |
 
+## Piecewise subtraction
+
+The written tables come from the whole-curve path: the three-state curve is subtracted from each driving sweep over its whole range before the clamps are chopped. The piecewise path of s2ibis is computed beside it from the same sweeps: the pulldown loses only the GND clamp table over -Vtyp to 0 V and keeps the POWER clamp, and the pullup loses only the POWER clamp table over that table's own axis at its corner and keeps the GND clamp. A point is listed where the two paths differ by more than the playback bound of the driving sweep's current at that pad voltage, because there a model built from the piecewise tables counts that clamp current twice.
+
+Found: the piecewise pulldown keeps the POWER clamp (the three-state current above 0 V and its 0 V value below), which exceeds the bound on 4.09 to 6.60 V at tt, 3.95 to 6.60 V at ss, 6.16 to 6.60 V at ff; the piecewise pullup keeps the GND clamp and the 0 V three-state current below 0 V, which exceeds the bound on -3.30 to -0.60 V at tt, -3.60 to -0.66 V at ss, -1.10 to -0.50 V at ff. The whole-curve path that is written has no such double count, and 334 grid points are listed in all.
+
+| table | corner | pad from (V) | pad to (V) | points | worst pad (V) | whole-curve (A) | piecewise (A) | excess |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| pulldown | tt | 4.090 | 6.600 | 64 | 6.600 | 9.3111e-02 | 1.9239e+00 | 19 |
+| pulldown | ss | 3.950 | 6.600 | 74 | 6.600 | 6.4876e-02 | 1.9266e+00 | 19.3 |
+| pulldown | ff | 6.160 | 6.600 | 17 | 6.600 | 2.0764e-01 | 4.9946e-01 | 11.7 |
+| pullup | tt | -3.300 | -0.600 | 71 | -3.300 | -3.8721e-02 | -3.3289e+00 | 19.8 |
+| pullup | ss | -3.600 | -0.660 | 83 | -3.600 | -2.6282e-02 | -3.4305e+00 | 19.8 |
+| pullup | ff | -1.100 | -0.500 | 25 | -1.100 | -1.0614e-01 | -7.6425e-01 | 17.2 |
+
+`ivwatch piecewise sky130_fd_io__top_gpiov2` prints every listed point with both values.
+
+## On-die structures
+
+A straight line is fitted to the three-state current on 0.1 Vc to 0.9 Vc at every corner. A conductance above 10 uS at any corner is a termination, and the voltage where the fit crosses zero names its rail (within 10 % of Vc from 0 V or from Vc, otherwise a split reference).
+
+No termination or pull was found: the fitted conductance stays at or below 10 uS at every corner (tt 270.8 pS crossing zero at 0.956 V, ss 2.237 nS crossing zero at -0.568 V, ff 241.6 pS crossing zero at 2.65 V).
+
+| corner | Vc (V) | conductance | intercept (A) | zero crossing (V) | points | largest residual (A) | termination |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 3.30 | 270.8 pS | -2.5885e-10 | 0.9557 | 53 | 1.723e-12 | no |
+| ss | 3.00 | 2.237 nS | 1.2703e-09 | -0.5679 | 49 | 4.254e-11 | no |
+| ff | 5.50 | 241.6 pS | -6.3967e-10 | 2.647 | 89 | 3.960e-10 | no |
+
+At ff the three-state current on 0 to 2.20 V, which a POWER clamp table ending at Vtyp would leave between the clamp tables, is at most -3.5144e-09 A (at 0.000 V, 7.03e-05 of the playback bound). The written POWER clamp axis reaches the highest Vc, so this current is in the model.
+
+## ESD substitution
+
+The three-state sweep of the GND clamp range was run again in each corner's session with the instance multiplier of every substituted device scaled, and the GND clamp table (the current less its 0 V value) compared point by point with the nominal one. The worst pad voltage is the one of largest move in units of the playback bound.
+
+| corner | factor | worst pad (V) | move (uA) | table there (mA) | share of the bound | largest move (uA) | at (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.5 | -0.580 | +7.067 | -1.1561 | 0.122 | +345.6 | -3.600 |
+| tt | 2 | -0.580 | -12.33 | -1.1561 | 0.213 | -380.9 | -3.600 |
+| ss | 0.5 | -0.640 | +21.9 | -1.0949 | 0.4 | +292.5 | -3.600 |
+| ss | 2 | -0.640 | -35.32 | -1.0949 | 0.645 | -326.8 | -3.600 |
+| ff | 0.5 | -0.460 | +3.467 | -1.2798 | 0.0542 | +394.7 | -3.600 |
+| ff | 2 | -0.460 | -6.311 | -1.2798 | 0.0986 | -427 | -3.600 |
+
 ## Ramp and C_comp
 
 Each edge is a 100 ps step on OUT with its 50 % point at 1 ns, into R_load to ground (rising) or to Vcc (falling), simulated with a time step limit of 50 ps. The swing runs between the DC operating points before and after the step, so [Ramp] is the 20 % to 80 % part of that swing over its time. The DC end is compared with the load-line solution of the written I-V tables. The end figure is that difference in units of 2 % of the edge's DC range. The last column gives how far the transient still is from its DC end when the window closes, in % of the swing.
@@ -62,10 +106,10 @@ The ramp bench (`benches/ramp.py`, run by `ivwatch ramp`) simulates the same edg
 
 Each corner ran in its own process with one ngspice thread. The sweep and transient times are those of the runs that filled the raw caches.
 
-| corner | load (s) | sweeps (s) | C_comp, both methods (s) | ramp transients (s) | peak memory (MB) | playback load (s) | playback sweeps (s) | ramp bench (s) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 31 | 33 | 6.6 | 38 | 1406 | 41 | 24 | 99 |
-| ss | 37 | 39 | 8.7 | 43 | 1405 | 37 | 32 | 94 |
-| ff | 36 | 128 | 13.6 | 58 | 1411 | 38 | 51 | 137 |
+| corner | load (s) | sweeps (s) | scaled-multiplier sweeps (s) | C_comp, both methods (s) | ramp transients (s) | peak memory (MB) | playback load (s) | playback sweeps (s) | ramp bench (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 23 | 34 | 6 | 7.9 | 34 | 1528 | 35 | 14 | 65 |
+| ss | 28 | 31 | 5 | 5.3 | 26 | 1527 | 25 | 14 | 47 |
+| ff | 31 | 88 | 31 | 7.7 | 34 | 1594 | 32 | 29 | 93 |
 
-The last extraction read every corner from the caches and took 1 s in all: 0.6 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 0.3 s to subtract and choose rows and 0.01 s to write the model.
+The last extraction read every corner from the caches and took 1 s in all: 0.6 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 0.4 s to subtract and choose rows and 0.03 s to write the model.
