@@ -103,7 +103,8 @@ def markdown(pads, command, date):
     ]
     for cell, corners_of in pads.items():
         count = sum(len(entry["misses"]) for entry in corners_of.values())
-        lines += [f"## {cell}", ""]
+        versions = sorted({entry["ngspice"] or "an unrecorded ngspice" for entry in corners_of.values()})
+        lines += [f"## {cell}", "", f"Playback ran {', '.join(versions)} through libngspice at every corner.", ""]
         lines += ["| corner | low_excess | high_excess | z_excess | sum_excess | misses |",
                   "| --- | --- | --- | --- | --- | --- |"]
         for name, entry in corners_of.items():
