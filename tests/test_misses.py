@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from odpad_ivwatch import cli, misses, subtract
+from odpad_ivwatch import misses, subtract
 from odpad_ivwatch.misses import MissError
 from odpad_ivwatch.sweep import Curve
 
@@ -64,9 +64,9 @@ def test_case_rows_against_the_misses(tmp_path):
     pending = tmp_path / "pending"
     pads = {"test_pad": {"tt": {"misses": [{"mode": "z"}]}, "ff": {"misses": []}}}
     pending.write_text("plan:x  not built\n")
-    assert cli.case_rows(pending, pads) == ["case:test_pad:tt misses but has no row"]
+    assert misses.case_rows(pending, pads) == ["case:test_pad:tt misses but has no row"]
     pending.write_text("case:test_pad:tt  listed\ncase:test_pad:ff  listed\n")
-    assert cli.case_rows(pending, pads) == ["case:test_pad:ff stands in the list but nothing misses under it"]
+    assert misses.case_rows(pending, pads) == ["case:test_pad:ff stands in the list but nothing misses under it"]
     pending.write_text("case:test_pad:tt  listed\n")
-    assert cli.case_rows(pending, pads) == []
-    assert cli.case_rows(tmp_path / "none", pads) == [f"{tmp_path / 'none'} does not exist"]
+    assert misses.case_rows(pending, pads) == []
+    assert misses.case_rows(tmp_path / "none", pads) == [f"{tmp_path / 'none'} does not exist"]

@@ -112,7 +112,6 @@ def write_report(arguments):
 
     cell = corner_cell(pad_file(arguments.pad))
     summary = json.loads((Path(arguments.build) / "ibis" / f"{cell}.report.json").read_text())
-    cell = summary["cell"]
     playback = report.bench_records(arguments.build, cell, summary["corners"], "playback", "figures.json")
     checks = report.bench_records(arguments.build, cell, summary["corners"], "ramp", "ramp.json")
     command = f"ivwatch report {arguments.pad}"
@@ -145,29 +144,12 @@ def list_misses(arguments):
         out.write_text(misses.markdown(pads, command, time.strftime("%Y-%m-%d", time.gmtime())))
         print(f"wrote {out}")
     if arguments.pending:
-        problems = case_rows(Path(arguments.pending), pads)
+        problems = misses.case_rows(Path(arguments.pending), pads)
         for problem in problems:
             print(f"misses: {problem}")
         if problems:
             sys.exit(f"ivwatch: the test pads' misses and the case rows of {arguments.pending} disagree")
         print(f"misses: every test-pad corner with misses has its row in {arguments.pending}, and no other")
-
-
-def case_rows(pending, pads):
-    """Compare case:CELL:CORNER rows of the pending list with the corners that miss."""
-    if not pending.is_file():
-        return [f"{pending} does not exist"]
-    rows = set()
-    for line in pending.read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("case:"):
-            rows.add(words[0])
-    missing = {f"case:{cell}:{corner}" for cell, corners_of in pads.items()
-               for corner, entry in corners_of.items() if entry["misses"]}
-    known = {f"case:{cell}:{corner}" for cell, corners_of in pads.items() for corner in corners_of}
-    problems = [f"{row} misses but has no row" for row in sorted(missing - rows)]
-    problems += [f"{row} stands in the list but nothing misses under it" for row in sorted((rows & known) - missing)]
-    return problems
 
 
 def plot(arguments):

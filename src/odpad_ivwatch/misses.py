@@ -89,6 +89,23 @@ def pad_misses(pad_path, build="build"):
     return cell, result
 
 
+def case_rows(pending, pads):
+    """Compare case:CELL:CORNER rows of the pending list with the corners that miss."""
+    if not pending.is_file():
+        return [f"{pending} does not exist"]
+    rows = set()
+    for line in pending.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("case:"):
+            rows.add(words[0])
+    missing = {f"case:{cell}:{corner}" for cell, corners_of in pads.items()
+               for corner, entry in corners_of.items() if entry["misses"]}
+    known = {f"case:{cell}:{corner}" for cell, corners_of in pads.items() for corner in corners_of}
+    problems = [f"{row} misses but has no row" for row in sorted(missing - rows)]
+    problems += [f"{row} stands in the list but nothing misses under it" for row in sorted((rows & known) - missing)]
+    return problems
+
+
 def markdown(pads, command, date):
     """The committed miss list of every playback."""
     lines = [
