@@ -37,7 +37,7 @@ Serious findings
    * - CI over budget with midpoints simulated and isolated operating points.
      - serious
      - Refinement is decided from the coarse curve, playback runs one DC sweep per mode through an index source, and the cache serves every fault that touches post-processing.
-     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` (2 cores), with the ramp transients, the ramp bench and nine faults: 22 min 19 s, of which the extraction with empty caches took 242 s, signoff's spec 228 s and its faults 824 s
+     - ``.ci/run`` on a clean clone of 6ffdfcd with an empty HOME under ``taskset -c 0,1`` (2 cores), with the ramp transients, the sensitivity sweeps, both termination test pads, the ramp bench and eleven faults: ``make check`` took 971 s, of which the extraction with empty caches took 200 s, signoff's spec 163 s and its faults 542 s
    * - Faults that stop the run instead of failing on a value.
      - serious
      - The extraction deletes the old .ibs first. A missing sweep is refused before any simulation. The GND-relative pullup is planted where the file still forms. The data-leak figure only reports.
