@@ -170,7 +170,6 @@ def subckt_ports(path, cell):
     raise NetlistError(f"cell {cell} is not defined in {path}")
 
 
-
 def applied(netlist_path, config_path="netlist.toml"):
     """The substitution rows of the configuration that apply to a prepared netlist."""
     present = read_subckts(netlist_path)

@@ -76,15 +76,9 @@ def set_multiplier(session, device, value):
 def gnd_range_curve(session, levels, spans, refined_mv, label):
     """The three-state sweep from vlow to 0 V on the corner's coarse and refined points."""
     sweep.set_levels(session, levels)
-    start = spans["z"][0]
-    curve = sweep.pad_current(session, start, 0, sweep.COARSE_MV, f"{label} coarse")
-    for run_start, run_stop in sweep.fine_runs(refined_mv):
-        low, high = max(run_start, start), min(run_stop, 0)
-        if high <= low:
-            continue
-        fine = sweep.pad_current(session, low, high, sweep.FINE_MV, f"{label} fine {low}..{high} mV")
-        curve = curve.merge(fine)
-    return curve
+    span = (spans["z"][0], 0)
+    curve = sweep.pad_current(session, span[0], span[1], sweep.COARSE_MV, f"{label} coarse sweep")
+    return sweep.refine(session, curve, span, sweep.fine_runs(refined_mv), label)
 
 
 def run(session, rows, levels, spans, refined_mv, label):

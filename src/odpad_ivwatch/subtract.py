@@ -33,11 +33,11 @@ def require(curves, mode, corner):
     return curves[mode]
 
 
-def on_grid(curve, voltage_mv, corner, what):
+def on_grid(curve, voltage_mv, corner, what, source="the three-state sweep"):
     index = np.searchsorted(curve.voltage_mv, voltage_mv)
     inside = index < len(curve.voltage_mv)
-    if not np.all(inside) or np.any(curve.voltage_mv[index] != voltage_mv):
-        raise SubtractError(f"{corner}: {what}: the three-state sweep has no point at some pad voltage")
+    if not np.all(inside) or np.any(curve.voltage_mv[np.minimum(index, len(curve.voltage_mv) - 1)] != voltage_mv):
+        raise SubtractError(f"{corner}: {what}: {source} has no point at some pad voltage")
     return curve.current[index]
 
 
@@ -110,22 +110,14 @@ def piecewise(corner_tables, vtyp_mv):
     # pulldown less the GND clamp on -Vtyp..0
     pulldown = low.current.copy()
     inside = (low.voltage_mv >= -vtyp_mv) & (low.voltage_mv <= 0)
-    pulldown[inside] -= on_table(gnd, low.voltage_mv[inside], name, "GND clamp")
+    pulldown[inside] -= on_grid(gnd, low.voltage_mv[inside], name, "piecewise pulldown", "the GND clamp table")
 
     # pullup less the POWER clamp on its own axis
     axis = vc_mv - high.voltage_mv[::-1]
     pullup = high.current[::-1].copy()
     inside = (axis >= power.voltage_mv[0]) & (axis <= power.voltage_mv[-1])
-    pullup[inside] -= on_table(power, axis[inside], name, "POWER clamp")
+    pullup[inside] -= on_grid(power, axis[inside], name, "piecewise pullup", "the POWER clamp table")
     return {"pulldown": Curve(low.voltage_mv.copy(), pulldown), "pullup": Curve(axis, pullup)}
-
-
-def on_table(table, voltage_mv, corner, what):
-    index = np.searchsorted(table.voltage_mv, voltage_mv)
-    if np.any(index >= len(table.voltage_mv)) or np.any(table.voltage_mv[np.minimum(
-            index, len(table.voltage_mv) - 1)] != voltage_mv):
-        raise SubtractError(f"{corner}: the {what} table has no point at some voltage of the driving sweep")
-    return table.current[index]
 
 
 def path_differences(corner_tables, vtyp_mv):

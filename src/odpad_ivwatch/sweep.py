@@ -188,14 +188,20 @@ def run_corner(session, levels, corner, spans, modes=MODES):
     runs = fine_runs(left_ends)
     for mode in modes:
         set_levels(session, levels[mode])
-        start, stop = spans[mode]
-        for run_start, run_stop in runs:
-            low, high = max(run_start, start), min(run_stop, stop)
-            if high <= low:
-                continue
-            fine = pad_current(session, low, high, FINE_MV, f"{label} {mode} fine sweep {low}..{high} mV")
-            curves[mode] = curves[mode].merge(fine)
+        curves[mode] = refine(session, curves[mode], spans[mode], runs, f"{label} {mode}")
     return curves, sorted(left_ends)
+
+
+def refine(session, curve, span, runs, label):
+    """Add the fine sweeps of the refined runs inside a span to a coarse curve, at the present levels."""
+    start, stop = span
+    for run_start, run_stop in runs:
+        low, high = max(run_start, start), min(run_stop, stop)
+        if high <= low:
+            continue
+        fine = pad_current(session, low, high, FINE_MV, f"{label} fine sweep {low}..{high} mV")
+        curve = curve.merge(fine)
+    return curve
 
 
 def c_comp(session, levels, vtyp_mv, label, frequency=1e6):
