@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 IVWATCH := PYTHONPATH=src $(PYTHON) -m odpad_ivwatch
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: ibis check test unit cases signoff playback ramp plots reports venv clean
+.PHONY: ibis check test unit cases regress signoff playback ramp plots reports venv clean
 
 ibis: $(VENV)/.installed
 	$(IVWATCH) extract $(PAD)
@@ -17,6 +17,7 @@ ibis: $(VENV)/.installed
 check: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
 	$(IVWATCH) extract $(PAD)
+	$(IVWATCH) regress $(PAD)
 	$(IVWATCH) check $(PAD)
 	$(MAKE) cases
 	signoff run signoff/gpiov2.toml
@@ -31,10 +32,15 @@ unit: $(VENV)/.installed
 # the termination test pads through the whole flow; their misses are listed, not failed
 cases: $(VENV)/.installed
 	for pad in $(CASES); do \
-		$(IVWATCH) extract $$pad && $(IVWATCH) check $$pad || exit 1; \
+		$(IVWATCH) extract $$pad && $(IVWATCH) regress $$pad && $(IVWATCH) check $$pad || exit 1; \
 		for corner in $(CORNERS); do $(IVWATCH) playback $$pad --corner $$corner || exit 1; done; \
 	done
 	$(IVWATCH) misses $(CASES) --pending signoff/pending
+
+# the regression gate alone: extract, then compare with the accepted summaries in tests/cases/
+regress: $(VENV)/.installed
+	$(IVWATCH) extract $(PAD)
+	$(IVWATCH) regress $(PAD)
 
 playback: $(VENV)/.installed
 	for corner in $(CORNERS); do $(IVWATCH) playback $(PAD) --corner $$corner || exit 1; done
@@ -55,6 +61,8 @@ reports: $(VENV)/.installed
 		$(IVWATCH) report $$pad || exit 1; \
 	done
 	$(IVWATCH) misses $(PAD) $(CASES) --report reports/playback_misses.md
+	status=0; $(IVWATCH) regress $(PAD) --corner tt --temp 100 \
+		--report reports/$(PAD)_regress_tt_temp100.md || status=$$?; [ $$status -le 1 ]
 
 venv: $(VENV)/.installed
 

@@ -22,18 +22,18 @@ Serious findings
      - serious
      - Flat clamp ends, the min column's hold of its 0 V value, and the GND clamp written as I_z(V) - I_z(0) (second review, case 1).
      - ``test_tables.py::test_termination_counted_once`` on made-up pads with 1 kohm to GND and to Vcc; the two termination test pads of ``tests/cases/pads/`` through ``make cases`` (no miss at any corner, ``reports/playback_misses.md``)
-   * - Extraction overwrote the reference it is compared against.
+   * - Extraction overwrote the reference it is compared against: a kit update that moves the ss pulldown 8 % would rewrite the reference, and the comparison would find nothing moved.
      - serious
-     - Only ``ivwatch accept`` will write tests/cases/. Not built yet.
-     - pending ``plan:regress``
-   * - Regression compared reduced tables.
+     - Summaries go to build/summary/CELL/. Only ``ivwatch accept`` writes tests/cases/CELL/. ``make check`` runs ``ivwatch regress`` after each extraction and fails on any move, and ``.ci/run`` fails when tests/cases/ differs from the commit after the run.
+     - the ``ff_pulldown_scaled`` fault (``make regress`` must say "moved: ff pulldown at pad 1.650 V"); ``test_regress.py::test_command_line_moved_and_nothing_moved``
+   * - Regression compared reduced tables: a 7.2 % move at 3.2 V in the tt pulldown hid behind a 1.9 mA chord error.
      - serious
-     - Summaries will hold the per-corner tables on the fixed grid. Not built yet.
-     - pending ``plan:regress``
-   * - Cache key without model contents.
+     - A summary holds every table of its corner after subtraction and before row choice, at every 50 mV point, compared point by point against the playback bound of the accepted value. The written rows are kept for information only. A summary on another grid is refused, never interpolated.
+     - ``test_regress.py::test_move_on_each_side_of_the_tolerance`` (0.51 and 0.49 mA at 10 mA, 51 and 49 uA at 10 uA, both directions), ``test_different_grid_is_refused``, ``test_grid_tables_by_hand``
+   * - Cache key without model contents: an edited ss parameter file left the deck text unchanged.
      - serious
-     - The key holds the content hash of every file that the corner's ``.lib`` section reads, the prepared netlist, the pad file, the deck, the sweep plan, the settings and the libngspice library.
-     - ``test_cache.py::test_key_follows_model_contents_not_paths``, ``test_key_follows_the_pad_file_and_the_plan``
+     - The key holds the content hash of every file that the corner's ``.lib`` section reads, the prepared netlist, the corner's Liberty file, the pad file, the deck, the sweep plan, the settings and the libngspice library. The summary holds the same hashes, so regress names the edited file.
+     - ``test_cache.py::test_key_follows_model_contents_not_paths`` (an edited threshold parameter of the ss file in a copy of the kit's model folder misses the cache and is named as the one changed input), ``test_key_follows_the_pad_file_and_the_plan``
    * - CI over budget with midpoints simulated and isolated operating points.
      - serious
      - Refinement is decided from the coarse curve, playback runs one DC sweep per mode through an index source, and the cache serves every fault that touches post-processing.
@@ -214,3 +214,35 @@ Piecewise path, structures, test pads and sensitivity
      - minor
      - None. Playback cannot see it, because signoff simulates the same substitution. The figure stands in the report and the .ibs [Notes].
      - the ESD table of ``reports/sky130_fd_io__top_gpiov2.md``
+
+Regression
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - The cache key named each model file by its absolute path and held the deck text with the kit's path in it, so a copy of the kit elsewhere missed the whole cache, and a comparison of two runs would have named every model file as changed.
+     - minor
+     - Model files are named by their place under ``$PDK_ROOT``, and the deck enters the key with the kit's and the netlist's paths replaced by names.
+     - ``test_cache.py::test_key_follows_model_contents_not_paths`` (an unedited copy of the kit gives the same keys and no changed input)
+   * - A failed extraction would leave the previous summaries in build/summary/, and regress would then compare a stale run and find nothing moved.
+     - serious
+     - The extraction deletes the pad's summary folder before it simulates anything, and publishes all corners together through a folder rename once the model has been written and read back. A corner without a fresh summary fails regress.
+     - ``test_regress.py::test_missing_corner_fails``
+   * - A garbled or cut-short summary, or a value written as text, could have been read as a partial table.
+     - minor
+     - Every summary is read whole and refused with its path. accept then copies nothing, and regress exits with 2, apart from a move's 1.
+     - ``test_regress.py::test_corrupt_summary_fails_and_leaves_the_accepted_one``
+   * - With one hash line for each of the 119 model files of a corner, a gpiov2 summary took 36 kB against about 20 kB planned.
+     - minor
+     - Model hashes are grouped by folder and every hash is cut to 16 hex digits, which is ample to see a change. Number lists are packed eight to a line. A gpiov2 corner now takes 22 kB.
+     - ``test_regress.py::test_grid_tables_by_hand`` (a made-up corner stays under 40 kB); the committed files in tests/cases/sky130_fd_io__top_gpiov2/
+   * - In the committed example (tt run again at 100 C), [GND Clamp] at -0.75 V falls from -64.8 mA to -5.5 mA and [POWER Clamp] at 4.25 V from 55.7 mA to 3.5 mA, while a forward junction would be expected to conduct more when hot. One operating point at each temperature showed that the three-state current at -0.75 V flows through the drain-bulk junctions of the output driver's NMOS devices (ibd 2.12 mA each at 25 C, 48 uA at 100 C), at about the same junction voltage (0.72 V and 0.75 V).
+     - minor for this project, worth knowing for a model user
+     - None. The tables follow the kit's BSIM4 junction models as ngspice evaluates them, and the project copies no figure from elsewhere to judge them by. The junction's temperature parameters were not examined further.
+     - ``reports/sky130_fd_io__top_gpiov2_regress_tt_temp100.md``
+   * - The hand flow was expected to be slower than the extraction, since it parses the whole kit netlist. In the measured run it loaded as fast (39.8 s against 38.1 s a corner) and swept the same points in about the same time, so the extraction saves no time on the I-V sweeps. It is 1.8 times the limit only because it also measures C_comp, sweeps with the scaled multiplier and runs the ramp transients.
+     - minor
+     - None needed. What the extraction saves is the re-run: with every part cached it took 2 s (``make reports``). The report gives the ratios with the cores.
+     - ``ivwatch perf sky130_fd_io__top_gpiov2 --workers 3`` (``reports/sky130_fd_io__top_gpiov2_performance.md``)

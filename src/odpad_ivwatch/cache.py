@@ -17,6 +17,10 @@ def file_hash(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+def text_hash(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 def lib_section_files(lib_path, section):
     """Every file that '.lib LIB SECTION' reads, includes expanded, with the library itself first."""
     lib_path = Path(lib_path)

@@ -108,7 +108,7 @@ def write_report(arguments):
     import json
     import os
 
-    from . import report
+    from . import regress, report
 
     cell = corner_cell(pad_file(arguments.pad))
     summary = json.loads((Path(arguments.build) / "ibis" / f"{cell}.report.json").read_text())
@@ -119,7 +119,12 @@ def write_report(arguments):
     out.parent.mkdir(exist_ok=True)
     cores = {corner.get("cores") for corner in summary["corners"].values()} - {None}
     cores = cores.pop() if len(cores) == 1 else len(os.sched_getaffinity(0))
-    out.write_text(report.markdown(summary, playback, checks, command, cores, arguments.pad))
+    try:
+        regression = regress.compare(Path("tests/cases") / cell, Path(arguments.build) / "summary" / cell)
+    except (regress.RegressError, regress.regression.SummaryError) as error:
+        sys.exit(f"ivwatch: the report needs the regression comparison, which failed: {error}")
+    related = sorted(path.name for path in out.parent.glob(f"{cell}_*.md"))
+    out.write_text(report.markdown(summary, playback, checks, command, cores, arguments.pad, regression, related))
     print(f"wrote {out}")
 
 
@@ -204,6 +209,89 @@ def print_piecewise(arguments):
     print(f"{len(points)} points where the two paths differ by more than the bound")
 
 
+def accept(arguments):
+    from . import corners, regress
+
+    path = pad_file(arguments.pad)
+    cell = corners.load_pad(path)["cell"]
+    names = [corner.name for corner in corners.read_corners(path).values()]
+    try:
+        lines = regress.accept(Path(arguments.build) / "summary" / cell, Path(arguments.cases) / cell, names)
+    except (regress.RegressError, regress.regression.SummaryError) as error:
+        sys.exit(f"ivwatch: {error}; nothing was accepted")
+    for line in lines:
+        print(line)
+
+
+def run_regress(arguments):
+    import os
+    import time
+
+    from . import corners, regress
+
+    path = pad_file(arguments.pad)
+    cell = corners.load_pad(path)["cell"]
+    build = Path(arguments.build)
+    started = time.monotonic()
+    try:
+        change = regress.requested(arguments.process, arguments.temp, arguments.reltol, arguments.gmin)
+        names = arguments.corner or []
+        if change:
+            rerun_build = build / "regress" / cell / regress.label(change, names)
+            entries, runs = regress.rerun(path, change, names, rerun_build, workers=arguments.workers)
+            fresh_dir = rerun_build / "summary" / cell
+            names = list(entries)
+        else:
+            fresh_dir = build / "summary" / cell
+        moves, changes, names, points = regress.compare(Path(arguments.cases) / cell, fresh_dir, arguments.tolerance,
+                                                        names)
+    except (regress.RegressError, regress.regression.SummaryError, OSError) as error:
+        # keep exit status 1 for a move
+        print(f"ivwatch: {error}", file=sys.stderr)
+        sys.exit(2)
+    for line in regress.lines(moves, changes, names, points, arguments.tolerance):
+        print(line)
+    if arguments.report:
+        ngspice = regress.regression.read_folder(fresh_dir)[names[0]]["ngspice"]
+        words = {"process": "the process section {}", "temp": "the temperature {:g} C", "reltol": "reltol {}",
+                 "gmin": "gmin {}"}
+        asked = " and ".join(words[name].format(value) for name, value in change.items())
+        facts = {"title": f"{', '.join(names)} with {asked}" if change else "no requested change",
+                 "date": time.strftime("%Y-%m-%d", time.gmtime()), "ngspice": ngspice,
+                 "cores": len(os.sched_getaffinity(0)), "seconds": time.monotonic() - started,
+                 "what": (f"The sweeps of {', '.join(names)} were run again with {asked} into {fresh_dir.parent.parent}, "
+                          + ", ".join(f"{name} in {run['seconds']:.0f} s on one core"
+                                      + (" (read from that folder's cache by this command)" if run["cached"] else "")
+                                      for name, run in runs.items()) + "."
+                          if change else f"The summaries of the last extraction in {fresh_dir} were read.")}
+        command = "ivwatch " + " ".join(sys.argv[1:])
+        out = Path(arguments.report)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(regress.markdown(cell, moves, changes, names, points, arguments.tolerance, command, facts))
+        print(f"wrote {out}")
+    if moves:
+        sys.exit(1)
+
+
+def time_flows(arguments):
+    import shutil
+
+    from . import perf
+
+    command = "ivwatch " + " ".join(sys.argv[1:])
+    try:
+        record = perf.run(pad_file(arguments.pad), build=arguments.build, workers=arguments.workers, command=command)
+    except perf.PerfError as error:
+        sys.exit(f"ivwatch: {error}")
+    for name, value in record["ratios"]["wall"].items():
+        print(f"wall clock {name}: {value:.2f}")
+    if arguments.report:
+        out = Path(arguments.report)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(Path(arguments.build) / "perf" / f"{record['cell']}.md", out)
+        print(f"wrote {out}")
+
+
 def named_corner(columns, name):
     corner = next((c for c in columns.values() if c.name == name), None)
     if corner is None:
@@ -250,5 +338,27 @@ def main(argv=None):
     command = commands.add_parser("piecewise", help="print every point where the two subtraction paths differ")
     command.add_argument("pad")
     command.set_defaults(run=print_piecewise)
+    command = commands.add_parser("accept", help="copy BUILD/summary/CELL over the accepted summaries in tests/cases/CELL")
+    command.add_argument("pad")
+    command.add_argument("--cases", default="tests/cases")
+    command.set_defaults(run=accept)
+    command = commands.add_parser("regress", help="compare the fresh summaries with the accepted ones point by point")
+    command.add_argument("pad")
+    command.add_argument("--cases", default="tests/cases")
+    command.add_argument("--tolerance", type=float, default=1.0,
+                         help="in playback bounds (5 %% of the accepted current or 50 uA); default 1")
+    command.add_argument("--corner", action="append", help="compare or re-run only this corner (repeatable)")
+    command.add_argument("--process", help="re-run the sweeps with this section of the kit's models")
+    command.add_argument("--temp", type=float, help="re-run the sweeps at this temperature in C")
+    command.add_argument("--reltol", help="re-run the sweeps with this reltol")
+    command.add_argument("--gmin", help="re-run the sweeps with this gmin")
+    command.add_argument("--workers", type=int, default=None)
+    command.add_argument("--report", help="write the comparison as markdown to this file")
+    command.set_defaults(run=run_regress)
+    command = commands.add_parser("perf", help="time the extraction with an empty cache against the hand flow and the limit")
+    command.add_argument("pad")
+    command.add_argument("--workers", type=int, default=None)
+    command.add_argument("--report", help="copy the markdown record to this file")
+    command.set_defaults(run=time_flows)
     arguments = parser.parse_args(argv)
     arguments.run(arguments)

@@ -45,8 +45,9 @@ def index_table(voltage_v):
                      for number, pair in enumerate(pairs))
 
 
-def render(pad, corner, netlist_path, models, drive, enable_pin=None, data_pin=None):
+def render(pad, corner, netlist_path, models, drive, enable_pin=None, data_pin=None, settings=None):
     """Return the pad fixture deck for one corner."""
+    settings = settings or SETTINGS
     cell = pad["cell"]
     ports = subckt_ports(netlist_path, cell)
     enable_pin = enable_pin or pad["enable"]["pin"]
@@ -65,7 +66,7 @@ def render(pad, corner, netlist_path, models, drive, enable_pin=None, data_pin=N
 
     return template("pad.spice").substitute(
         cell=cell, corner=corner.name, models=models, netlist=netlist_path,
-        temp=f"{corner.temp:g}", reltol=SETTINGS["reltol"], gmin=SETTINGS["gmin"],
+        temp=f"{corner.temp:g}", reltol=settings["reltol"], gmin=settings["gmin"],
         supplies=source_lines("supply", supplies), levels=source_lines("level", levels),
         enable_node=node(enable_pin), data_node=node(data_pin), pad_node=node(pad["pad"]),
         r_short=f"{FIXTURE_SHORT_OHM:g}", drive=drive, ports=" ".join(node(port) for port in ports))

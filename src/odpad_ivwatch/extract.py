@@ -2,6 +2,7 @@
 
 import multiprocessing
 import os
+import shutil
 import time
 from pathlib import Path
 
@@ -54,8 +55,19 @@ def netlist_source(pad, pad_path):
     return path
 
 
-def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build, multipliers=()):
+def model_names(pad, corner):
+    """Content hash of every model file the deck reads, named by its place under the kit's models."""
+    library = models_path()
+    names = {}
+    for path in model_files(pad, corner):
+        relative = os.path.relpath(path, library.parent)
+        names[os.path.normpath(os.path.join(os.path.dirname(KIT_MODELS), relative))] = cache.file_hash(path)
+    return names
+
+
+def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build, multipliers=(), settings=None):
     """Everything a worker needs for one corner, with the cache keys of its sweeps and transients."""
+    settings = dict(settings or deck.SETTINGS)
     spans = sweep.plan_corner(vtyp_mv, corner.vcc_mv, vcc_all_mv)
     for mode, name in (("low", "driving-low"), ("high", "driving-high"), ("z", "three-state")):
         if mode not in sweep.MODES:
@@ -64,14 +76,27 @@ def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build, 
     levels = sweep.plan_levels(pad, corner)
     fixtures = transient.ramp_fixtures(pad, corner)
     netlist_text = str(Path(netlist_path).resolve())
-    text = deck.render(pad, corner, netlist_text, models_line(pad, corner), deck.sweep_drive())
-    common = {
-        "models": {str(path): cache.file_hash(path) for path in model_files(pad, corner)},
+    text = deck.render(pad, corner, netlist_text, models_line(pad, corner), deck.sweep_drive(), settings=settings)
+
+    # name the netlist and the kit by content, so that a copy of either finds the same cache
+    keyed_deck = text.replace(netlist_text, "PREPARED_NETLIST")
+    if not own_models(pad):
+        keyed_deck = keyed_deck.replace(str(models_path()), KIT_MODELS)
+    inputs = {
+        "models": model_names(pad, corner),
         "netlist": cache.file_hash(netlist_path),
-        # the netlist enters by its content, so that a copy of the tree finds the same cache
-        "deck": text.replace(netlist_text, "PREPARED_NETLIST"),
-        "settings": deck.SETTINGS,
-        "ngspice": cache.file_hash(cache.ngspice_library()),
+        "pad_file": cache.file_hash(pad_path),
+        "liberty": {"file": corner.liberty.name, "sha256": cache.file_hash(corner.liberty)},
+        "deck": cache.text_hash(keyed_deck),
+        "ngspice_library": cache.file_hash(cache.ngspice_library()),
+    }
+    common = {
+        "models": inputs["models"],
+        "netlist": inputs["netlist"],
+        "liberty": inputs["liberty"]["sha256"],
+        "deck": keyed_deck,
+        "settings": settings,
+        "ngspice": inputs["ngspice_library"],
     }
 
     # the [ramp] table keys only the transients, so that a new window leaves the sweeps cached
@@ -95,7 +120,7 @@ def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build, 
     sweep_parts = dict(common, kind="sweeps", pad=pad_without(pad, "ramp", "ibis"), plan=sweep_plan)
     transient_parts = dict(common, kind="transients", pad=pad_without(pad, "ibis"), plan=transient_plan)
     return {"corner": corner, "spans": spans, "levels": levels, "fixtures": fixtures, "deck": text,
-            "multipliers": list(multipliers),
+            "multipliers": list(multipliers), "inputs": inputs, "settings": settings,
             "pad_node": deck.node(pad["pad"]).lower(), "vtyp_mv": vtyp_mv,
             "keys": {"sweep": cache.key(sweep_parts)[0], "transient": cache.key(transient_parts)[0]},
             "run_dir": str(Path(build) / "run" / pad["cell"] / corner.name)}
@@ -181,7 +206,7 @@ def max_rss_kb():
 PARTS = ("sweep", "transient")
 
 
-def simulate(jobs, raw_dir, workers):
+def simulate(jobs, raw_dir, workers, parts=PARTS):
     """Return cached or fresh sweeps and transients of every job, simulating the misses in parallel."""
     results = {}
     misses = []
@@ -189,7 +214,7 @@ def simulate(jobs, raw_dir, workers):
         column = job["corner"].column
         results[column] = {}
         job["run"] = []
-        for part in PARTS:
+        for part in parts:
             hit = cache.load(raw_dir, job["keys"][part])
             if hit is None:
                 job["run"].append(part)
@@ -233,6 +258,7 @@ def ibs_name(cell):
 def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, log=print):
     """Extract one pad into BUILD/ibis/CELL.ibs with its report; return the report dict."""
     from . import ramp, report, structures, subtract, tables
+    from . import summary as regression
     from .ibis import assemble
     from .ibis.model import model_to_json
     from .ibis.parse import IbisParseError, read_ibs
@@ -246,6 +272,9 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
     # remove the previous model and its records before anything can fail
     for path in (ibs_path, build / "ibis" / f"{cell}.report.json", build / "ibis" / f"{cell}.written.json"):
         path.unlink(missing_ok=True)
+    summary_dir = build / "summary" / cell
+    if summary_dir.exists():
+        shutil.rmtree(summary_dir)
     timings = {}
     started = time.monotonic()
 
@@ -338,4 +367,14 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
     summary["seconds"] = timings
     report.write_summary(summary, build / "ibis" / f"{cell}.report.json")
     log(f"wrote {ibs_path}")
+
+    # publish the regression summaries once every corner has its model
+    entries = {}
+    for job in jobs:
+        corner = job["corner"]
+        entries[corner.name] = regression.record(
+            cell, corner, corner_tables[corner.column], vtyp_mv, vlow_mv, job["inputs"], job["settings"],
+            results[corner.column]["sweep"][1]["ngspice"], regression.written_rows(table_set, corner.column))
+    regression.publish(entries, summary_dir)
+    log(f"wrote {len(entries)} summaries to {summary_dir}")
     return summary

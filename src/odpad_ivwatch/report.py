@@ -244,7 +244,25 @@ def ramp_section(summary, checks):
     return lines
 
 
-def markdown(summary, playback, checks, command, cores, pad_name=None):
+def regression_section(cell, regression):
+    """The comparison of this extraction's summaries with the accepted ones."""
+    if regression is None:
+        return []
+    moves, changes, names, points = regression
+    lines = ["## Regression", ""]
+    text = (f"The summaries of this extraction were compared with the accepted ones in tests/cases/{cell}/ "
+            f"(`ivwatch regress`), {points} values at {', '.join(names)} on the 50 mV grid. ")
+    if moves:
+        text += f"{len(moves)} values moved past the playback bound, so the gate fails. "
+    else:
+        text += "Nothing moved past the playback bound. "
+    text += (f"{len(changes)} inputs differ from the accepted ones." if changes
+             else "No input, condition or setting differs from the accepted ones.")
+    lines += [text, ""]
+    return lines
+
+
+def markdown(summary, playback, checks, command, cores, pad_name=None, regression=None, related=()):
     """The committed short report of one extraction and its playback."""
     cell = summary["cell"]
     pad_name = pad_name or cell
@@ -298,6 +316,9 @@ def markdown(summary, playback, checks, command, cores, pad_name=None):
                      f"{corner['refined_intervals']} | {unseen['low']}, {unseen['high']}, {unseen['z']} |")
     lines += [""] + piecewise_section(summary) + structures_section(summary) + sensitivity_section(summary)
     lines += ramp_section(summary, checks)
+    lines += regression_section(cell, regression)
+    if related:
+        lines += ["Further reports of this pad: " + ", ".join(f"[{name}]({name})" for name in related) + ".", ""]
     lines += [
         "## Time and memory",
         "",

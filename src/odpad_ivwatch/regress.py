@@ -1,0 +1,235 @@
+"""Regression against the accepted summaries"""
+
+import dataclasses
+import shutil
+from pathlib import Path
+
+from . import cache, corners, deck, extract, netlist, sensitivity, subtract, sweep
+from . import summary as regression
+from .subtract import TABLES
+
+CHANGES = ("process", "temp", "reltol", "gmin")
+NAMES = {"pulldown": "[Pulldown]", "pullup": "[Pullup]", "gnd_clamp": "[GND Clamp]",
+         "power_clamp": "[POWER Clamp]"}
+
+
+class RegressError(Exception):
+    pass
+
+
+def requested(process=None, temp=None, reltol=None, gmin=None):
+    """The requested change as a dict, with each value checked."""
+    change = {}
+    if process is not None:
+        if not process.strip() or any(character.isspace() for character in process):
+            raise RegressError(f"--process '{process}' is not a section name")
+        change["process"] = process
+    if temp is not None:
+        change["temp"] = float(temp)
+    for name, value in (("reltol", reltol), ("gmin", gmin)):
+        if value is None:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise RegressError(f"--{name} {value} is not a number") from None
+        if not number > 0:
+            raise RegressError(f"--{name} {value} is not above zero")
+        change[name] = f"{number:g}"
+    return change
+
+
+def label(change, corner_names):
+    parts = ["_".join(corner_names) if corner_names else "all"]
+    parts += [f"{name}{change[name]:g}" if isinstance(change[name], float) else f"{name}{change[name]}"
+              for name in CHANGES if name in change]
+    return "_".join(parts).replace("-", "m")
+
+
+def chosen_corners(columns, corner_names):
+    names = [corner.name for corner in columns.values()]
+    unknown = [name for name in corner_names if name not in names]
+    if unknown:
+        raise RegressError(f"corner {', '.join(unknown)} is not one of {names}")
+    return [corner for corner in columns.values() if not corner_names or corner.name in corner_names]
+
+
+def rerun(pad_path, change, corner_names, build, netlist_config="netlist.toml", workers=None, log=print):
+    """Run the sweeps of the chosen corners again under a requested change, into their own build folder."""
+    pad = corners.load_pad(pad_path)
+    cell = pad["cell"]
+    build = Path(build)
+    columns = corners.read_corners(pad_path)
+    chosen = chosen_corners(columns, corner_names)
+    if "process" in change and extract.own_models(pad):
+        raise RegressError(f"{cell} carries its own device models, so --process has nothing to change")
+    settings = dict(deck.SETTINGS, **{name: change[name] for name in ("reltol", "gmin") if name in change})
+    summary_dir = build / "summary" / cell
+    if summary_dir.exists():
+        shutil.rmtree(summary_dir)
+
+    # prepare the same netlist and plan as the extraction
+    netlist_path, _ = netlist.prepare(cell, netlist_config, build / "netlist",
+                                      source=extract.netlist_source(pad, pad_path))
+    multipliers = sensitivity.plan(netlist_path, cell, netlist_config)
+    vtyp_mv = columns["typ"].vcc_mv
+    vcc_all = [corner.vcc_mv for corner in columns.values()]
+    vlow_mv = sweep.lowest_pad_mv(vtyp_mv, vcc_all)
+    varied = {name: change[name] for name in ("process", "temp") if name in change}
+    jobs = []
+    for corner in chosen:
+        try:
+            jobs.append(extract.corner_job(pad_path, pad, dataclasses.replace(corner, **varied), vtyp_mv, vcc_all,
+                                           netlist_path, build, multipliers, settings))
+        except cache.CacheError as error:
+            raise RegressError(f"{corner.name}: {error}") from None
+
+    # simulate the sweeps alone
+    log(f"regress: sweeps of {', '.join(corner.name for corner in chosen)} under {change or 'no change'} "
+        f"into {build}")
+    results = extract.simulate(jobs, build / "raw", workers or extract.worker_count(), parts=("sweep",))
+    entries = {}
+    runs = {}
+    for job in jobs:
+        corner = job["corner"]
+        arrays, meta = results[corner.column]["sweep"]
+        runs[corner.name] = {"cached": meta["cached"], "seconds": sum(meta["seconds"].values())}
+        log(f"  {corner.name} sweeps: {'cached' if meta['cached'] else 'simulated'}")
+        tables = subtract.subtract(corner.name, corner.vcc_mv, extract.curves_of(arrays), vlow_mv)
+        entries[corner.name] = regression.record(cell, corner, tables, vtyp_mv, vlow_mv, job["inputs"], settings,
+                                                 meta["ngspice"], written=None, change=change)
+    regression.publish(entries, summary_dir)
+    return entries, runs
+
+
+def compare(accepted_dir, fresh_dir, tolerance=1.0, corner_names=()):
+    """Moves and changed inputs of every compared corner; a corner that one side lacks is refused."""
+    accepted = regression.read_folder(accepted_dir)
+    fresh = regression.read_folder(fresh_dir)
+    names = list(corner_names) or sorted(set(accepted) | set(fresh))
+    for name in names:
+        if name not in accepted:
+            raise RegressError(f"{accepted_dir} has no accepted summary of {name}; run ivwatch accept")
+        if name not in fresh:
+            raise RegressError(f"{fresh_dir} has no summary of {name}; the extraction did not finish")
+    moves = []
+    changes = []
+    for name in names:
+        try:
+            moves += regression.moves(accepted[name], fresh[name], tolerance)
+        except regression.SummaryError as error:
+            raise RegressError(str(error)) from None
+        changes += regression.changes(accepted[name], fresh[name])
+    points = sum(len(fresh[name]["tables"][table]["current_a"]) for name in names for table in TABLES)
+    return moves, changes, names, points
+
+
+def accept(fresh_dir, accepted_dir, corner_names):
+    """Copy an extraction's summaries over the accepted ones; return what was replaced."""
+    fresh = regression.read_folder(fresh_dir)
+    varied = sorted(name for name, entry in fresh.items() if entry["change"])
+    if varied:
+        raise RegressError(f"{fresh_dir} holds summaries of {', '.join(varied)} run under a requested change; "
+                           f"only an extraction's summaries are accepted")
+    missing = [name for name in corner_names if name not in fresh]
+    if missing:
+        raise RegressError(f"{fresh_dir} has no summary of {', '.join(missing)}; the extraction did not finish")
+
+    # read the old ones, which a garbled file does not stop
+    text = []
+    accepted_dir = Path(accepted_dir)
+    old = {}
+    if accepted_dir.is_dir():
+        try:
+            old = regression.read_folder(accepted_dir)
+        except regression.SummaryError as error:
+            text.append(f"accept: the accepted summaries could not be read ({error}), so they are replaced whole")
+    for name, entry in fresh.items():
+        if name not in old:
+            text.append(f"new: {name}, no accepted summary before")
+            continue
+        for table, table_mv, what in regression.replaced(old[name], entry):
+            where = "" if table_mv is None else f" at pad {regression.pad_mv(entry, table, table_mv) / 1000:.3f} V"
+            text.append(f"replaced: {name} {table}{where}: {what}")
+        for change in regression.changes(old[name], entry):
+            text.append(f"changed input: {name} {change.what}: {value_text(change.accepted)} -> "
+                        f"{value_text(change.fresh)}")
+    for name in sorted(set(old) - set(fresh)):
+        text.append(f"removed: {name}, which the extraction no longer has")
+    regression.publish(fresh, accepted_dir)
+    text.append(f"accept: {len(fresh)} summaries copied from {fresh_dir} to {accepted_dir}")
+    return text
+
+
+def value_text(value):
+    return "absent" if value is None else str(value)
+
+
+def lines(moves, changes, names, points, tolerance):
+    """What the regress command prints: every move, one line a table, then the changed inputs."""
+    text = []
+    for move in moves:
+        text.append(f"moved: {move.corner} {move.table} at pad {move.pad_mv / 1000:.3f} V "
+                    f"(table {move.table_mv / 1000:.3f} V): accepted {move.accepted_a:.4e} A, now {move.fresh_a:.4e} A, "
+                    f"{move.excess:.3g} of the tolerance")
+    for span in regression.spans(moves):
+        worst = span["worst"]
+        values = "value" if span["count"] == 1 else "values"
+        text.append(f"{span['corner']} {span['table']}: {span['count']} {values} moved on table "
+                    f"{span['start_mv'] / 1000:.3f} to {span['stop_mv'] / 1000:.3f} V, largest at pad "
+                    f"{worst.pad_mv / 1000:.3f} V ({worst.excess:.3g} of the tolerance)")
+    for change in changes:
+        text.append(f"changed input: {change.corner} {change.what}: {value_text(change.accepted)} -> "
+                    f"{value_text(change.fresh)}")
+    if moves:
+        text.append(f"regress: {len(moves)} of {points} values moved past {tolerance:g} playback bound at "
+                    f"{', '.join(sorted({move.corner for move in moves}))}")
+    else:
+        text.append(f"regress: nothing moved in {points} values of {', '.join(names)} "
+                    f"(tolerance {tolerance:g} playback bound); {len(changes)} inputs changed")
+    return text
+
+
+def markdown(cell, moves, changes, names, points, tolerance, command, facts):
+    """The report of one regression run."""
+    out = [f"# Regression of {cell}: {facts['title']}", ""]
+    out.append(
+        f"This report was written by `{command}` on {facts['date']} with {facts['ngspice']}, on "
+        f"{facts['cores']} cores in {facts['seconds']:.0f} s. {facts['what']} The fresh summaries were compared "
+        f"with the accepted ones in tests/cases/{cell}/ point by point on the 50 mV grid of every table, "
+        f"before row choice. A value has moved when it differs from the accepted value by more than "
+        f"{tolerance:g} playback bound (5 % of the accepted current or 50 uA, whichever is larger).")
+    out.append("")
+    out.append("## Moved tables")
+    out.append("")
+    runs = regression.spans(moves)
+    if not runs:
+        out.append(f"Nothing moved in the {points} values of {', '.join(names)}.")
+    else:
+        out.append("| corner | table | table voltage (V) | values moved | largest move at pad (V) | accepted (A) "
+                   "| now (A) | change of \\|I\\| | of the tolerance |")
+        out.append("| --- | --- | --- | --- | --- | --- | --- | --- | --- |")
+        for run in runs:
+            worst = run["worst"]
+            change = abs(worst.fresh_a) / abs(worst.accepted_a) - 1 if worst.accepted_a else float("inf")
+            out.append(f"| {run['corner']} | {NAMES[run['table']]} | {run['start_mv'] / 1000:.2f} to "
+                       f"{run['stop_mv'] / 1000:.2f} | {run['count']} | {worst.pad_mv / 1000:.2f} | "
+                       f"{worst.accepted_a:.4e} | {worst.fresh_a:.4e} | {change:+.1%} | {worst.excess:.3g} |")
+        still = [f"{NAMES[table]} at {name}" for name in names for table in TABLES
+                 if not any(move.corner == name and move.table == table for move in moves)]
+        out.append("")
+        out.append(f"{len(moves)} of {points} values moved. "
+                   + (f"Nothing moved in {', '.join(still)}." if still else "Every table moved somewhere."))
+    out.append("")
+    out.append("## Changed inputs")
+    out.append("")
+    if not changes:
+        out.append("No input, condition or setting differs from the accepted summaries.")
+    else:
+        out.append("| corner | input | accepted | now |")
+        out.append("| --- | --- | --- | --- |")
+        for change in changes:
+            out.append(f"| {change.corner} | {change.what} | {value_text(change.accepted)} | "
+                       f"{value_text(change.fresh)} |")
+    out.append("")
+    return "\n".join(out)

@@ -13,7 +13,7 @@ make ibis     # creates .venv, installs what the package imports, writes build/i
 make check    # runs the tests, the extraction, both IBIS parsers and then signoff run signoff/gpiov2.toml
 ```
 
-`make ibis` also writes the extraction's figures to `build/ibis/sky130_fd_io__top_gpiov2.report.json` and the model as written, at full precision, to `build/ibis/sky130_fd_io__top_gpiov2.written.json`. `make check` also runs `make cases`, which takes both termination test pads of `tests/cases/pads/` through extraction, both parsers and playback, and fails when their misses and the `case:` rows of signoff/pending disagree. `make check` fails when any of its steps fails. `.ci/run` installs the missing system packages and calls `make check`.
+`make ibis` also writes one regression summary a corner to `build/summary/sky130_fd_io__top_gpiov2/`. `make check` compares them with the accepted summaries in `tests/cases/sky130_fd_io__top_gpiov2/` through `ivwatch regress` and fails on any table value that moved. `make ibis` also writes the extraction's figures to `build/ibis/sky130_fd_io__top_gpiov2.report.json` and the model as written, at full precision, to `build/ibis/sky130_fd_io__top_gpiov2.written.json`. `make check` also runs `make cases`, which takes both termination test pads of `tests/cases/pads/` through extraction, both parsers and playback, and fails when their misses and the `case:` rows of signoff/pending disagree. `make check` fails when any of its steps fails. `.ci/run` installs the missing system packages, calls `make check`, and then fails when tests/cases/ differs from the commit.
 
 Other commands run from the tree, with `PYTHONPATH=src .venv/bin/python -m odpad_ivwatch`:
 
@@ -26,9 +26,12 @@ Other commands run from the tree, with `PYTHONPATH=src .venv/bin/python -m odpad
 | `report PAD` | writes reports/CELL.md from the last extraction, the playback and the ramp bench of every corner |
 | `piecewise PAD` | prints every grid point where the piecewise and whole-curve subtraction differ by more than the playback bound, with both values |
 | `misses PAD... [--report F] [--pending P]` | lists every playback miss of the pads with its cause, writes them as markdown, or checks the `case:` rows of a pending list |
+| `regress PAD [--corner C] [--temp T] [--process P] [--reltol R] [--gmin G] [--tolerance X] [--report F]` | compares build/summary/CELL/ with the accepted summaries in tests/cases/CELL/ and prints every value that moved past the playback bound, then every changed input; with a change it first runs the sweeps again under it in build/regress/ |
+| `accept PAD` | copies build/summary/CELL/ over tests/cases/CELL/ and prints what it replaced; nothing else writes tests/cases/ |
+| `perf PAD [--report F]` | extracts PAD with an empty cache into build/perf/, runs the hand flow (one `ngspice -b` a corner on the whole kit netlist, the same points) and compares the times and the currents |
 | `plots PAD` | writes PNG plots of every table and corner (written rows, grid points, unseen transistor points, linear and log current) to build/plots/CELL/ |
 
-PAD is a name under pads/ or the path of a pad file, such as `tests/cases/pads/test_pad_r1k_gnd.toml`. `make playback` and `make ramp` run those two at tt, ss and ff for gpiov2. To see the plots of gpiov2 and both test pads, run `make ibis cases playback` and then `make plots`, and open build/plots/. `make reports` extracts every pad afresh, runs its playback and ramp bench at every corner and rewrites the committed reports. The package is never installed into the venv, so every copy of the tree runs its own sources.
+PAD is a name under pads/ or the path of a pad file, such as `tests/cases/pads/test_pad_r1k_gnd.toml`. `make playback` and `make ramp` run those two at tt, ss and ff for gpiov2. To see the plots of gpiov2 and both test pads, run `make ibis cases playback` and then `make plots`, and open build/plots/. `make regress` extracts gpiov2 and runs the regression gate alone. `make reports` extracts every pad afresh, runs its playback and ramp bench at every corner and rewrites the committed reports, with the regression example that runs tt again at 100 C. The package is never installed into the venv, so every copy of the tree runs its own sources.
 
 ## Sign-off
 

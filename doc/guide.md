@@ -16,6 +16,8 @@ odpad_ivwatch turns a kit's transistor netlist of an I/O pad into the I-V tables
 | transients | transient.py, decks/pad.spice | pad file, corner, prepared netlist | both ramp edges and the charge ramp, cached in build/raw/ |
 | ramp | ramp.py | transients, tables | [Ramp], the fixture ends, C_comp by charge |
 | write | ibis/assemble.py, ibis/write.py | tables, ramp, C_comp, pad file | build/ibis/CELL.ibs, CELL.report.json and CELL.written.json |
+| summary | summary.py | per-corner tables, rows, inputs | build/summary/CELL/CORNER.json |
+| regress | regress.py | build/summary/CELL/, tests/cases/CELL/ | every moved value and every changed input |
 | read back | ibis/parse.py, ibis/peer.py | .ibs, CELL.written.json | refusals with their line, the peer's complaints, differences |
 | playback | playback.py, benches/playback.py, decks/playback_*.spice | .ibs, raw curves, netlist | the four figures and the miss list |
 | ramp check | ramp_check.py, benches/ramp.py | .ibs, netlist | rate, end and C_comp figures |
@@ -124,9 +126,29 @@ The ramp bench runs once a corner from signoff's header and netlist, with the en
 
 An edge whose written [Ramp] is NA in the corner's column counts as a written rate of zero, so its rate_excess is 20 and the row fails. The bench names the edge.
 
+## Regression
+
+The extraction writes one summary a corner to build/summary/CELL/CORNER.json once the model has been written and read back. It deletes the old folder before it simulates anything, so a failed extraction leaves no summary behind. A summary holds the four tables of the corner after subtraction and before row choice, at every 50 mV point of each table's span on the table's own axis. These spans depend only on Vtyp, the corner's Vc and the lowest pad voltage, so every run has the same voltages. The written rows of the corner's column are added for information. So are the corner's process, supplies and temperature, the settings, ngspice's version, and the content hash of every model file the deck reads, of the prepared netlist, of the pad file, of the corner's Liberty file, of the deck and of libngspice. Currents are kept to seven significant digits and hashes to 16 hex digits, and a gpiov2 corner takes about 22 kB.
+
+The accepted summaries live in tests/cases/CELL/ and are committed. Only `ivwatch accept PAD` writes them. It copies build/summary/CELL/ over them and prints every value it replaced, by table and pad voltage, and every input that changed. It refuses a folder that lacks a corner, holds a garbled file, or comes from a re-run under a requested change.
+
+`ivwatch regress PAD` compares build/summary/CELL/ with tests/cases/CELL/ point by point. A value has moved when it differs from the accepted one by more than the playback bound of the accepted value (5 % of it or 50 uA, whichever is larger). `--tolerance X` scales that bound. The command prints every moved value with its table, pad voltage and table voltage, then one line for each run of moved points, then every input, condition or setting whose value or hash differs. It exits with 1 when anything moved and with 2 when it cannot compare, for example on a missing corner, a garbled or cut-short summary, or a table whose grid differs from the accepted one. Summaries on different grids are never interpolated. With nothing changed it prints that nothing moved.
+
+With `--temp`, `--process`, `--reltol` or `--gmin` (and `--corner` to choose corners), regress first runs the sweeps of the chosen corners again under that change, in their own build folder build/regress/CELL/LABEL/ with its own cache, and compares those summaries. The summary records the requested change, so the printout names it beside the moved tables. `--report FILE` writes the comparison as markdown. The committed example is reports/sky130_fd_io__top_gpiov2_regress_tt_temp100.md, made by `make reports`.
+
+In that example every table of tt moved, and both clamp tables weakened when hot ([GND Clamp] at -0.75 V from -64.8 mA to -5.5 mA). That current flows through the drain-bulk junctions of the output NMOS devices, whose kit models conduct less at 100 C.
+
+`make check` runs `ivwatch regress` after the extraction of gpiov2 and of each test pad, so CI fails on any move. `.ci/run` then fails when tests/cases/ differs from the commit. When a change of the kit, the method or the settings moves a table on purpose, run `make ibis`, then `ivwatch accept PAD`, read what it printed and commit the new summaries with the change.
+
+## Performance
+
+`ivwatch perf PAD` extracts the pad with an empty cache into build/perf/ and then runs the hand flow, one `ngspice -b` process a corner that loads `.lib` of the kit's models and the whole kit netlist (with the substitutions of netlist.toml) and runs `dc` over exactly the points that the extraction kept. Both flows run three corners at a time with one ngspice thread each. The limit of a corner is one load plus its sweep points, taken from the extraction's own load and sweep times. The command also compares the hand flow's currents with the extraction's at every point and fails when any differs by more than 1e-6 of the current or 1 pA.
+
+reports/sky130_fd_io__top_gpiov2_performance.md holds the last run. In that run (8 cores, 3 workers) the extraction took 312 s, the hand flow 169 s and the limit 174 s. The extraction's sweep part runs at the limit, and the rest of its time goes to the C_comp measurements, the scaled-multiplier sweeps and the ramp transients, which the hand flow does not make. The currents of both flows agreed within 6e-17 A at all 3112 points. An extraction whose sweeps and transients are all in the cache took 2 s (the extraction of `make reports` in reports/sky130_fd_io__top_gpiov2.md).
+
 ## Cache
 
-A corner's raw sweeps and its transients are kept in build/raw/ under two keys. Both hold the content hashes of every file the corner's `.lib` section reads, the prepared netlist (by content, not path), the deck text, the settings and the libngspice library. The sweep key adds the pad file without its `[ramp]` and `[ibis]` tables and the sweep plan with every mode's levels and the multipliers of the sensitivity sweeps. The transient key adds the whole pad file and the levels, fixtures and windows of the edges. A new window therefore runs the transients alone, and a change to the three-state sweep's levels runs the sweeps alone. A change to subtraction, row choice, ramp measurement or the writer simulates nothing. The worker of a corner loads the deck once and runs whatever of the two its cache lacks.
+A corner's raw sweeps and its transients are kept in build/raw/ under two keys. Both hold the content hashes of every file the corner's `.lib` section reads, named by their place under `$PDK_ROOT`, the prepared netlist (by content, not path), the corner's Liberty file, the deck text with the kit's and the netlist's paths replaced by names, the settings and the libngspice library. A copy of the kit or of the tree elsewhere therefore finds the same cache, and an edited model file misses it. The sweep key adds the pad file without its `[ramp]` and `[ibis]` tables and the sweep plan with every mode's levels and the multipliers of the sensitivity sweeps. The transient key adds the whole pad file and the levels, fixtures and windows of the edges. A new window therefore runs the transients alone, and a change to the three-state sweep's levels runs the sweeps alone. A change to subtraction, row choice, ramp measurement or the writer simulates nothing. The worker of a corner loads the deck once and runs whatever of the two its cache lacks.
 
 ## Faults
 
@@ -145,3 +167,4 @@ Each fault under tests/faults/ is a patch that signoff plants in a copy of the p
 | [Ramp] measured from 10 % to 90 % | ramp.py | ramp_rate |
 | GND clamp subtraction dropped from the piecewise pulldown | subtract.py | `make unit TESTS=tests/test_piecewise.py` fails the difference report's test |
 | termination verdict read under a misspelt key | structures.py | `make unit TESTS=tests/test_structures.py` fails the report's termination test |
+| one ff pulldown value (pad 1.65 V) scaled by 1.1 | subtract.py | `make regress` says "moved: ff pulldown at pad 1.650 V" |

@@ -102,14 +102,20 @@ The ramp bench (`benches/ramp.py`, run by `ivwatch ramp`) simulates the same edg
 | ss | 0.004 | 0.004 | 0.011 | 0.2997 | 0.1070 |
 | ff | 0.003 | 0.003 | 0.002 | 0.2520 | 0.4632 |
 
+## Regression
+
+The summaries of this extraction were compared with the accepted ones in tests/cases/sky130_fd_io__top_gpiov2/ (`ivwatch regress`), 1868 values at ff, ss, tt on the 50 mV grid. Nothing moved past the playback bound. No input, condition or setting differs from the accepted ones.
+
+Further reports of this pad: [sky130_fd_io__top_gpiov2_performance.md](sky130_fd_io__top_gpiov2_performance.md), [sky130_fd_io__top_gpiov2_regress_tt_temp100.md](sky130_fd_io__top_gpiov2_regress_tt_temp100.md).
+
 ## Time and memory
 
 Each corner ran in its own process with one ngspice thread. The sweep and transient times are those of the runs that filled the raw caches.
 
 | corner | load (s) | sweeps (s) | scaled-multiplier sweeps (s) | C_comp, both methods (s) | ramp transients (s) | peak memory (MB) | playback load (s) | playback sweeps (s) | ramp bench (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 23 | 34 | 6 | 7.9 | 34 | 1528 | 35 | 14 | 65 |
-| ss | 28 | 31 | 5 | 5.3 | 26 | 1527 | 25 | 14 | 47 |
-| ff | 31 | 88 | 31 | 7.7 | 34 | 1594 | 32 | 29 | 93 |
+| tt | 44 | 48 | 9 | 11.9 | 52 | 1534 | 43 | 24 | 99 |
+| ss | 43 | 52 | 9 | 9.4 | 48 | 1533 | 45 | 31 | 108 |
+| ff | 45 | 146 | 57 | 16.3 | 69 | 1601 | 53 | 56 | 136 |
 
-The last extraction read every corner from the caches and took 1 s in all: 0.6 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 0.4 s to subtract and choose rows and 0.03 s to write the model.
+The last extraction read every corner from the caches and took 2 s in all: 1.2 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 1.1 s to subtract and choose rows and 0.05 s to write the model.

@@ -54,7 +54,7 @@ A termination to GND was found: 1000 ohm at ss, above the 10 uS threshold (tt 1 
 
 | corner | Vc (V) | conductance | intercept (A) | zero crossing (V) | points | largest residual (A) | termination |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 3.30 | 1 mS | -6.6000e-12 | 6.6e-09 | 53 | 6.939e-18 | yes |
+| tt | 3.30 | 1 mS | -6.6000e-12 | 6.6e-09 | 53 | 5.638e-18 | yes |
 | ss | 3.00 | 1 mS | -6.0051e-12 | 6.005e-09 | 49 | 8.258e-15 | yes |
 | ff | 5.50 | 1 mS | -1.1000e-11 | 1.1e-08 | 89 | 2.711e-18 | yes |
 
@@ -91,14 +91,18 @@ The ramp bench (`benches/ramp.py`, run by `ivwatch ramp`) simulates the same edg
 | ss | 0.002 | 0.001 | 0.003 | 14.4880 | 14.7475 |
 | ff | 0.005 | 0.002 | 0.001 | 91.1101 | 90.8733 |
 
+## Regression
+
+The summaries of this extraction were compared with the accepted ones in tests/cases/test_pad_r1k_gnd/ (`ivwatch regress`), 1868 values at ff, ss, tt on the 50 mV grid. Nothing moved past the playback bound. No input, condition or setting differs from the accepted ones.
+
 ## Time and memory
 
 Each corner ran in its own process with one ngspice thread. The sweep and transient times are those of the runs that filled the raw caches.
 
 | corner | load (s) | sweeps (s) | scaled-multiplier sweeps (s) | C_comp, both methods (s) | ramp transients (s) | peak memory (MB) | playback load (s) | playback sweeps (s) | ramp bench (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | 0 | 0 | 0.0 | 0 | 81 | 1 | 0 | 1 |
-| ss | 1 | 0 | 0 | 0.0 | 0 | 81 | 1 | 0 | 1 |
-| ff | 1 | 0 | 0 | 0.0 | 0 | 81 | 1 | 0 | 1 |
+| tt | 1 | 0 | 0 | 0.0 | 0 | 87 | 1 | 0 | 1 |
+| ss | 1 | 0 | 0 | 0.0 | 0 | 87 | 1 | 0 | 1 |
+| ff | 1 | 0 | 0 | 0.0 | 0 | 87 | 1 | 0 | 1 |
 
-The last extraction read every corner from the caches and took 1 s in all: 0.2 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 0.3 s to subtract and choose rows and 0.01 s to write the model.
+The last extraction read every corner from the caches and took 1 s in all: 0.7 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 0.3 s to subtract and choose rows and 0.02 s to write the model.

@@ -59,7 +59,7 @@ A termination to Vcc was found: 1000 ohm at ss, above the 10 uS threshold (tt 1 
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 3.30 | 1 mS | -3.3000e-03 | 3.3 | 53 | 6.072e-18 | yes |
 | ss | 3.00 | 1 mS | -3.0000e-03 | 3 | 49 | 8.259e-15 | yes |
-| ff | 5.50 | 1 mS | -5.5000e-03 | 5.5 | 89 | 3.903e-18 | yes |
+| ff | 5.50 | 1 mS | -5.5000e-03 | 5.5 | 89 | 4.770e-18 | yes |
 
 Under the chop every pad voltage above 0 V belongs to [POWER Clamp], so the termination is written there whatever its rail, and [GND Clamp] holds only how the three-state current changes below 0 V. A simulator that moves the ground rail of the model (ground bounce) therefore does not move a termination to GND with it. Playback with ideal rails cannot see this.
 
@@ -94,14 +94,18 @@ The ramp bench (`benches/ramp.py`, run by `ivwatch ramp`) simulates the same edg
 | ss | 0.002 | 0.004 | 0.003 | 14.9579 | 14.2295 |
 | ff | 0.003 | 0.001 | 0.001 | 91.1841 | 91.1416 |
 
+## Regression
+
+The summaries of this extraction were compared with the accepted ones in tests/cases/test_pad_r1k_vcc/ (`ivwatch regress`), 1868 values at ff, ss, tt on the 50 mV grid. Nothing moved past the playback bound. No input, condition or setting differs from the accepted ones.
+
 ## Time and memory
 
 Each corner ran in its own process with one ngspice thread. The sweep and transient times are those of the runs that filled the raw caches.
 
 | corner | load (s) | sweeps (s) | scaled-multiplier sweeps (s) | C_comp, both methods (s) | ramp transients (s) | peak memory (MB) | playback load (s) | playback sweeps (s) | ramp bench (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | 0 | 0 | 0.0 | 0 | 81 | 1 | 0 | 1 |
-| ss | 1 | 0 | 0 | 0.0 | 0 | 81 | 1 | 0 | 1 |
-| ff | 1 | 0 | 0 | 0.0 | 0 | 81 | 1 | 0 | 1 |
+| tt | 1 | 0 | 0 | 0.0 | 0 | 87 | 1 | 0 | 1 |
+| ss | 1 | 0 | 0 | 0.0 | 0 | 87 | 1 | 0 | 1 |
+| ff | 1 | 0 | 0 | 0.0 | 0 | 87 | 1 | 0 | 2 |
 
-The last extraction read every corner from the caches and took 0 s in all: 0.2 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 0.1 s to subtract and choose rows and 0.02 s to write the model.
+The last extraction read every corner from the caches and took 1 s in all: 0.4 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 0.3 s to subtract and choose rows and 0.01 s to write the model.
