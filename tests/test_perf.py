@@ -4,19 +4,12 @@ import re
 
 import numpy as np
 import pytest
+from conftest import small_corner, small_pad
 
 from odpad_ivwatch import deck, perf, sweep
-from odpad_ivwatch.corners import Corner
 
-TEST_PAD = {
-    "cell": "test_r1k", "pad": "PAD",
-    "supplies": {"reference": "VDDIO", "core": "VCCD", "pins": {"VDDIO": "VDDIO", "VCCD": "VCCD", "VSSIO": "VSSIO"}},
-    "levels": {}, "open": [],
-    "enable": {"pin": "OE_N", "on": "0", "off": "VCCD"},
-    "data": {"pin": "OUT", "low": "0", "high": "VCCD"},
-}
-TEST_CORNER = Corner("typ", "tt", "tt", None, 25.0, {"VDDIO": 3300, "VCCD": 1800, "VSSIO": 0},
-                     3300, 1800, 0.8, 2.5, "OE_N")
+TEST_PAD = small_pad("test_r1k")
+TEST_CORNER = small_corner()
 RESISTOR = """* 1 kohm from PAD to VSSIO
 .subckt test_r1k PAD OUT OE_N VDDIO VCCD VSSIO
 Rterm PAD VSSIO 1k

@@ -6,21 +6,13 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from conftest import ROOT, in_fresh_process
+from conftest import ROOT, in_fresh_process, small_corner, small_pad
 
 from odpad_ivwatch import deck, extract, netlist, sweep
-from odpad_ivwatch.corners import Corner
 
 CAPACITOR = ROOT / "tests/cases/capacitor_pad.spice"
-TEST_PAD = {
-    "cell": "test_capacitor_pad", "pad": "PAD",
-    "supplies": {"reference": "VDDIO", "core": "VCCD", "pins": {"VDDIO": "VDDIO", "VCCD": "VCCD", "VSSIO": "VSSIO"}},
-    "levels": {}, "open": [],
-    "enable": {"pin": "OE_N", "on": "0", "off": "VCCD"},
-    "data": {"pin": "OUT", "low": "0", "high": "VCCD"},
-}
-TEST_CORNER = Corner("typ", "tt", "tt", None, 25.0, {"VDDIO": 3300, "VCCD": 1800, "VSSIO": 0},
-                     3300, 1800, 0.8, 2.5, "OE_N")
+TEST_PAD = small_pad("test_capacitor_pad")
+TEST_CORNER = small_corner()
 
 
 def capacitor_session_figures():

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners, deck, extract, netlist, sweep
-from .session import FATAL, GMIN_FAILED, RECOVERED
+from .session import refusal
 
 MODES = ("low", "high", "z", "z_high")
 RELATIVE_TOLERANCE = 1e-6
@@ -148,17 +148,9 @@ def read_sweeps(run_dir, plans, label):
 
 def check_log(text, label):
     """Refuse a hand run whose log shows what the extraction's session refuses."""
-    pending_gmin = False
-    for line in text.splitlines():
-        if GMIN_FAILED.search(line):
-            pending_gmin = True
-            continue
-        if pending_gmin and RECOVERED.search(line):
-            pending_gmin = False
-        if FATAL.search(line):
-            raise PerfError(f"{label}: ngspice printed: {line.strip()}")
-    if pending_gmin:
-        raise PerfError(f"{label}: gmin stepping failed and no point converged")
+    problem = refusal(text.splitlines())
+    if problem:
+        raise PerfError(f"{label}: {problem}")
 
 
 def ngspice_program():

@@ -19,6 +19,22 @@ class SimulationError(Exception):
     pass
 
 
+def refusal(lines):
+    """The first line that voids a run, or a note that gmin stepping failed with nothing recovered."""
+    pending_gmin = False
+    for line in lines:
+        if GMIN_FAILED.search(line):
+            pending_gmin = True
+            continue
+        if pending_gmin and RECOVERED.search(line):
+            pending_gmin = False
+        if FATAL.search(line):
+            return f"ngspice printed: {line.strip()}"
+    if pending_gmin:
+        return "gmin stepping failed and no point converged"
+    return None
+
+
 def limit_threads():
     """Pin OpenMP and BLAS to one thread; call before libngspice is loaded."""
     for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -69,17 +85,9 @@ class Session:
         return match.group(0)
 
     def check(self, what, start):
-        pending_gmin = False
-        for line in self.lines[start:]:
-            if GMIN_FAILED.search(line):
-                pending_gmin = True
-                continue
-            if pending_gmin and RECOVERED.search(line):
-                pending_gmin = False
-            if FATAL.search(line):
-                raise SimulationError(f"{self.label}: {what}: ngspice printed: {line.strip()}")
-        if pending_gmin:
-            raise SimulationError(f"{self.label}: {what}: gmin stepping failed and no point converged")
+        problem = refusal(self.lines[start:])
+        if problem:
+            raise SimulationError(f"{self.label}: {what}: {problem}")
 
     def command(self, text, check=True):
         from InSpice.Spice.NgSpice.Shared import NgSpiceCommandError
