@@ -37,7 +37,7 @@ Serious findings
    * - CI over budget with midpoints simulated and isolated operating points.
      - serious
      - Refinement is decided from the coarse curve, playback runs one DC sweep per mode through an index source, and the cache serves every fault that touches post-processing.
-     - ``.ci/run`` on a clean clone of 6ffdfcd with an empty HOME under ``taskset -c 0,1`` (2 cores), with the ramp transients, the sensitivity sweeps, both termination test pads, the ramp bench and eleven faults: ``make check`` took 971 s, of which the extraction with empty caches took 200 s, signoff's spec 163 s and its faults 542 s
+     - ``.ci/run`` on a clean clone of 6ffdfcd with an empty HOME under ``taskset -c 0,1`` (2 cores), with the ramp transients, the sensitivity sweeps, both termination test pads, the ramp bench and eleven faults: ``make check`` took 971 s, of which the extraction with empty caches took 200 s, signoff's spec 163 s and its faults 542 s. With the regression gate and twelve faults, ``.ci/run`` on a clean clone of ea2bc3c with an empty HOME and 8 cores took 1078 s, of which signoff's spec took 117 s and its faults 517 s. That host ran the same extraction about 1.5 times slower than the one before (loads of 38 s against 23 s at tt)
    * - Faults that stop the run instead of failing on a value.
      - serious
      - The extraction deletes the old .ibs first. A missing sweep is refused before any simulation. The GND-relative pullup is planted where the file still forms. The data-leak figure only reports.
@@ -242,7 +242,12 @@ Regression
      - minor for this project, worth knowing for a model user
      - None. The tables follow the kit's BSIM4 junction models as ngspice evaluates them, and the project copies no figure from elsewhere to judge them by. The junction's temperature parameters were not examined further.
      - ``reports/sky130_fd_io__top_gpiov2_regress_tt_temp100.md``
-   * - The hand flow was expected to be slower than the extraction, since it parses the whole kit netlist. In the measured run it loaded as fast (39.8 s against 38.1 s a corner) and swept the same points in about the same time, so the extraction saves no time on the I-V sweeps. It is 1.8 times the limit only because it also measures C_comp, sweeps with the scaled multiplier and runs the ramp transients.
+   * - The extraction saves no time on the I-V sweeps against the hand flow, although the hand flow parses the whole kit netlist. In the measured run the hand flow loaded as fast (39.8 s against 38.1 s a corner) and swept the same points in about the same time. The extraction is 1.8 times the limit only because it also measures C_comp, sweeps with the scaled multiplier and runs the ramp transients.
      - minor
      - None needed. What the extraction saves is the re-run: with every part cached it took 2 s (``make reports``). The report gives the ratios with the cores.
      - ``ivwatch perf sky130_fd_io__top_gpiov2 --workers 3`` (``reports/sky130_fd_io__top_gpiov2_performance.md``)
+   * - ``.ci/run`` decided whether libngspice was installed with ``ldconfig -p | grep -q`` under ``pipefail``. grep stops at its first match, ldconfig can then fail on the closed pipe, and the pipeline reports the library as missing. The first clean-clone run of ea2bc3c installed the distribution's libngspice 44.2 beside the machine's ngspice-45, although Python's library lookup, which reads the same list, had found ngspice-45 earlier that session. The race is the likely cause. Both flows still loaded ngspice-45 through the loader's order, and the package was removed again after the run.
+     - serious for CI, which could have run a different ngspice
+     - The list from ldconfig is read whole before grep looks at it. The summaries record ngspice's version and the hash of the library, so a different ngspice would be named as a changed input by ``ivwatch regress``.
+     - ``.ci/run`` on a clean clone of the final commit, which installed nothing
+
