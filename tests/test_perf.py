@@ -130,3 +130,29 @@ def test_hand_run_of_a_resistor(tmp_path):
         nonzero = curve.voltage_mv != 0
         assert np.max(np.abs(curve.current[nonzero] / expected[nonzero] - 1)) < 1e-9
         assert np.all(np.abs(curve.current[~nonzero]) < 1e-15)
+
+
+def test_current_comparison_picks_the_worst_in_both_orders():
+    print("the worst point is found whichever corner holds it, and a point just past the tolerance fails")
+    axis = np.array([0, 50, 100])
+    kept = {"tt": {"low": sweep.Curve(axis, np.array([1e-3, 2e-3, 3e-3]))},
+            "ss": {"low": sweep.Curve(axis, np.array([1e-3, 2e-3, 3e-3]))}}
+    for worse in ("tt", "ss"):
+        hand = {name: {"low": sweep.Curve(axis, kept[name]["low"].current.copy())} for name in kept}
+        hand["tt"]["low"].current[1] += 0.4e-9
+        hand["ss"]["low"].current[2] += 1.2e-9
+        if worse == "tt":
+            hand["tt"]["low"].current[1] += 0.8e-9
+        result = perf.compare(kept, hand)
+        assert result["worst"]["corner"] == worse
+        assert result["worst"]["pad_mv"] == (50 if worse == "tt" else 100)
+        assert result["within_tolerance"]
+
+    # 1e-6 of 2 mA is 2 nA
+    hand = {name: {"low": sweep.Curve(axis, kept[name]["low"].current.copy())} for name in kept}
+    hand["tt"]["low"].current[1] += 2.01e-9
+    result = perf.compare(kept, hand)
+    assert not result["within_tolerance"] and result["worst"]["share"] == pytest.approx(1.005, rel=1e-6)
+    hand["tt"]["low"] = sweep.Curve(np.array([0, 50, 150]), hand["tt"]["low"].current)
+    with pytest.raises(perf.PerfError, match="other pad voltages"):
+        perf.compare(kept, hand)
