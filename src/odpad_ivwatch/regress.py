@@ -4,7 +4,7 @@ import dataclasses
 import shutil
 from pathlib import Path
 
-from . import cache, corners, deck, extract, netlist, sensitivity, subtract, sweep
+from . import cache, corners, deck, extract, netlist, subtract, sweep
 from . import summary as regression
 from .subtract import TABLES
 
@@ -71,16 +71,16 @@ def rerun(pad_path, change, corner_names, build, netlist_config="netlist.toml", 
     # prepare the same netlist and plan as the extraction
     netlist_path, _ = netlist.prepare(cell, netlist_config, build / "netlist",
                                       source=extract.netlist_source(pad, pad_path))
-    multipliers = sensitivity.plan(netlist_path, cell, netlist_config)
     vtyp_mv = columns["typ"].vcc_mv
     vcc_all = [corner.vcc_mv for corner in columns.values()]
     vlow_mv = sweep.lowest_pad_mv(vtyp_mv, vcc_all)
     varied = {name: change[name] for name in ("process", "temp") if name in change}
     jobs = []
     for corner in chosen:
+        # leave out the scaled-multiplier sweeps, which no summary holds
         try:
             jobs.append(extract.corner_job(pad_path, pad, dataclasses.replace(corner, **varied), vtyp_mv, vcc_all,
-                                           netlist_path, build, multipliers, settings))
+                                           netlist_path, build, (), settings))
         except cache.CacheError as error:
             raise RegressError(f"{corner.name}: {error}") from None
 

@@ -134,7 +134,7 @@ The accepted summaries live in tests/cases/CELL/ and are committed. Only `ivwatc
 
 `ivwatch regress PAD` compares build/summary/CELL/ with tests/cases/CELL/ point by point. A value has moved when it differs from the accepted one by more than the playback bound of the accepted value (5 % of it or 50 uA, whichever is larger). `--tolerance X` scales that bound. The command prints every moved value with its table, pad voltage and table voltage, then one line for each run of moved points, then every input, condition or setting whose value or hash differs. It exits with 1 when anything moved and with 2 when it cannot compare, for example on a missing corner, a garbled or cut-short summary, or a table whose grid differs from the accepted one. Summaries on different grids are never interpolated. With nothing changed it prints that nothing moved.
 
-With `--temp`, `--process`, `--reltol` or `--gmin` (and `--corner` to choose corners), regress first runs the sweeps of the chosen corners again under that change, in their own build folder build/regress/CELL/LABEL/ with its own cache, and compares those summaries. The summary records the requested change, so the printout names it beside the moved tables. `--report FILE` writes the comparison as markdown. The committed example is reports/sky130_fd_io__top_gpiov2_regress_tt_temp100.md, made by `make reports`.
+With `--temp`, `--process`, `--reltol` or `--gmin` (and `--corner` to choose corners), regress first runs the sweeps of the chosen corners again under that change (without the scaled-multiplier sweeps, which no summary holds), in their own build folder build/regress/CELL/LABEL/ with its own cache, and compares those summaries. The summary records the requested change, so the printout names it beside the moved tables. `--report FILE` writes the comparison as markdown. The committed example is reports/sky130_fd_io__top_gpiov2_regress_tt_temp100.md, made by `make reports`.
 
 In that example every table of tt moved, and both clamp tables weakened when hot ([GND Clamp] at -0.75 V from -64.8 mA to -5.5 mA). That current flows through the drain-bulk junctions of the output NMOS devices, whose kit models conduct less at 100 C.
 
