@@ -51,13 +51,18 @@ ramp: $(VENV)/.installed
 plots: $(VENV)/.installed
 	for pad in $(PAD) $(CASES); do $(IVWATCH) plots $$pad || exit 1; done
 
-# the committed reports, from fresh extractions, playback and ramp benches of every pad
+# the committed reports, from fresh extractions, playback and ramp benches of every pad and the time
+# step check of gpiov2's transients
 reports: $(VENV)/.installed
-	for pad in $(PAD) $(CASES); do \
+	$(IVWATCH) extract $(PAD)
+	for corner in $(CORNERS); do \
+		$(IVWATCH) playback $(PAD) --corner $$corner && $(IVWATCH) ramp $(PAD) --corner $$corner || exit 1; \
+	done
+	$(IVWATCH) timestep $(PAD)
+	$(IVWATCH) report $(PAD)
+	for pad in $(CASES); do \
 		$(IVWATCH) extract $$pad || exit 1; \
-		for corner in $(CORNERS); do \
-			$(IVWATCH) playback $$pad --corner $$corner && $(IVWATCH) ramp $$pad --corner $$corner || exit 1; \
-		done; \
+		for corner in $(CORNERS); do $(IVWATCH) playback $$pad --corner $$corner || exit 1; done; \
 		$(IVWATCH) report $$pad || exit 1; \
 	done
 	$(IVWATCH) misses $(PAD) $(CASES) --report reports/playback_misses.md

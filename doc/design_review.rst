@@ -251,3 +251,51 @@ Regression
      - The list from ldconfig is read whole before grep looks at it. The summaries record ngspice's version and the hash of the library, so a different ngspice would be named as a changed input by ``ivwatch regress``.
      - ``.ci/run`` on a clean clone of the final commit, which installed nothing
 
+
+V-t tables
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13. A refused transient turned an I-V fault into a failed build: with the enable levels exchanged in the pad file the pad stays three-stated, both fixtures give no swing, and a stop after the old .ibs was deleted is no catch for signoff. A DC-end check that stopped the run would do the same to the GND-relative pullup and the min/max plants.
+     - serious
+     - Right after each corner's load the pad must switch: with OUT low and OUT high into 1 kohm to Vcc/2 the operating points must differ by more than half of Vcc, or the run stops with "the pad did not switch" and the levels it used, before any sweep. A waveform that does not settle is left out of the file with its figure and never stops the I-V tables. The DC-end check is a figure (vt_end), not a stop. The brief's enable fault is planted in the sweep plan, where the three-state sweep drives.
+     - the ``pad_enable_levels_exchanged`` fault (``make ibis`` must say "the pad did not switch"); ``enable_polarity_inverted`` (playback_z); ``test_waveforms.py::test_switch_check_just_past_the_limit``, ``test_transient.py::test_switch_check_in_ngspice``, ``test_waveforms.py::test_unsettled_columns_are_left_out``
+   * - 14. The 2 % end check was tighter than the I-V tables it is judged against: row choice allows 2.5 % of current, which moves the ss rising end into 50 ohm to ground by 22 mV, 2.01 % of its range.
+     - serious
+     - The two grid points on each side of every fixture's DC end, all four fixtures at every corner, are rows of every table that the load line reads. A waveform has settled only when its last tenth is within 0.2 % of its swing.
+     - vt_end in ``signoff run signoff/gpiov2.toml``; ``test_ramp.py::test_anchor_rows_bracket_the_fixture_end``, ``test_ramp.py::test_load_line_hand_calculation``, ``test_waveforms.py::test_settle_check_just_past_the_limit``
+   * - 15. The budgets did not close: with windows of 86 to 200 ns at a 50 ps step the extraction was counted at 10.9 minutes on 2 cores, and CI at 60 to 68 minutes.
+     - serious
+     - Sweeps and transients have separate content keys, and each corner's transient key holds only its own fixtures and window. The step limit is 200 ps, with ngspice's trtol set to 1 so that halving the step moves no waveform by 0.1 % of its swing. The I-V playback's unseen voltages avoid every grid point of every corner and its transistor side is cached in the build folder. The pad-file enable fault is refused right after the load.
+     - the budget figures in the closing note of this step and in reports/sky130_fd_io__top_gpiov2.md; ``test_cache.py::test_ramp_window_keys_the_transients_alone``
+   * - 20. With V_fixture written as 0 V the fixture row failed only by instability of a later model.
+     - minor
+     - The plant names the end-value row, which the vt_tables bench judges from the file alone through the load line of the written I-V tables.
+     - the ``v_fixture_written_as_0v`` fault (vt_end)
+   * - 21. A new window re-ran the sweeps, because the window lived in the pad file that keyed the sweeps too.
+     - minor
+     - The [transients] table is left out of the sweep key. The transient key holds the corner's own fixtures, so a new ss window re-runs only the ss transients.
+     - ``test_cache.py::test_ramp_window_keys_the_transients_alone``
+   * - A transient with ngspice's default trtol of 7 moved by 0.13 to 0.15 % of its swing when the step limit was halved, from 200 to 100 ps and again from 100 to 50 ps (tt, rising into ground and falling into Vcc), so no step limit met the 0.1 % rule. The step limit does not set the error of a fast edge, the truncation-error control does.
+     - serious for the time step rule
+     - trtol = 1 in every deck. In the same batch runs, halving 200 ps then moved the waveforms by 0.006 % and 0.030 % of the swing, at about 1.5 times the cost. DC analyses do not use trtol, so the I-V tables did not move.
+     - ``ivwatch timestep sky130_fd_io__top_gpiov2`` in ``make reports`` (the report's V-t section gives the figure at every corner); ``make regress`` found no table moved after the change
+   * - A window of 150 ns at tt left falling into 50 ohm to Vcc at 0.206 % of its swing in its last tenth, so the first extraction left that waveform out of the file, and with it the min and max columns, because IBIS allows no NA typ column.
+     - minor
+     - The tt window is 200 ns. The extraction's last lines and the report name every waveform left out, with its figure.
+     - ``make ibis``; ``test_waveforms.py::test_unsettled_columns_are_left_out``
+   * - The brief asked for the switch check into 50 ohm to Vcc/2. The plan's later review of the sg13g2_io pads (its finding 23) found that only a driver under 50 ohm passes that load, so the 4 mA pad would stop at every corner.
+     - minor
+     - The check loads the pad with 1 kohm to Vcc/2, as the plan now says. gpiov2 gives 0.017 and 3.246 V at tt and 0.022 and 2.934 V at ss, and a three-stated pad sits at Vcc/2 for both levels, so the enable fault is still refused.
+     - ``test_transient.py::test_switch_check_in_ngspice``, the ``pad_enable_levels_exchanged`` fault
+   * - The two termination test pads had a driver, so as I/O models they would have needed transients and windows, while the plan treats them as input pads.
+     - minor
+     - Their pad files now hold the driver off through static levels and give no enable and no data pin, so they run as Input models with their clamp tables alone. Their piecewise-path figures are gone with their driver tables.
+     - ``make cases``; ``reports/test_pad_r1k_gnd.md``, ``reports/test_pad_r1k_vcc.md``

@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 from conftest import ROOT
 
-from odpad_ivwatch import cache, corners, extract, netlist, sweep
+from odpad_ivwatch import cache, corners, deck, extract, netlist, sweep
 from odpad_ivwatch import summary as regression
 
 PAD = ROOT / "pads/sky130_fd_io__top_gpiov2.toml"
@@ -87,10 +87,18 @@ def test_ramp_window_keys_the_transients_alone(tmp_path):
     prepared, _ = netlist.prepare("sky130_fd_io__top_gpiov2", ROOT / "netlist.toml", tmp_path)
     base = job_keys(PAD, prepared)
     edited = tmp_path / PAD.name
-    edited.write_text(PAD.read_text().replace("ss = 40", "ss = 60"))
+    edited.write_text(PAD.read_text().replace("ss = 300", "ss = 320"))
     assert edited.read_text() != PAD.read_text()
     keys = job_keys(edited, prepared)
     assert keys[0] == base[0] and keys[1] != base[1]
+
+    print("the ss window leaves the tt transients cached")
+    assert corner_job(edited, prepared, "typ")["keys"] == corner_job(PAD, prepared, "typ")["keys"]
+
+    print("the ramp bench's own window keys neither part")
+    edited.write_text(PAD.read_text().replace("tt = 40, ss = 40", "tt = 40, ss = 50"))
+    assert edited.read_text() != PAD.read_text()
+    assert job_keys(edited, prepared) == base
 
 
 def test_three_state_levels_key_the_sweeps_alone(tmp_path, monkeypatch):
@@ -117,7 +125,75 @@ def test_settings_key_both_parts(tmp_path):
     vcc = [corner.vcc_mv for corner in columns.values()]
     base = extract.corner_job(PAD, pad, columns["typ"], 3300, vcc, prepared, "build")
     changed = extract.corner_job(PAD, pad, columns["typ"], 3300, vcc, prepared, "build",
-                                 settings={"reltol": "1e-3", "gmin": "1e-12"})
+                                 settings=dict(deck.SETTINGS, reltol="1e-3"))
     assert "reltol=1e-3" in changed["deck"] and "reltol=1e-4" in base["deck"]
     assert changed["keys"]["sweep"] != base["keys"]["sweep"]
     assert changed["keys"]["transient"] != base["keys"]["transient"]
+
+
+def playback_folder(folder, device_text="* devices\n.param devices_scale=1\n"):
+    """A header with a nested include, a library section and the driver test netlist, in one folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "devices.spice").write_text(device_text)
+    (folder / "models.spice").write_text('* models\n.include "devices.spice"\n')
+    (folder / "corners.lib").write_text(".lib tt\n.include models.spice\n.endl tt\n.lib ss\n.endl ss\n")
+    (folder / "header.spice").write_text('* tt\n.lib "corners.lib" tt\n.temp 25\n.param vdd=1.8\n')
+    shutil.copy(ROOT / "tests/cases/driver_pad.spice", folder / "cells.spice")
+    return folder / "header.spice", folder / "cells.spice"
+
+
+def playback_key(header, netlist_path):
+    from conftest import small_corner, small_pad
+
+    from odpad_ivwatch import playback
+
+    pad = small_pad("test_driver_pad")
+    corner = small_corner()
+    unseen = {mode: np.array([12.3, 67.8]) for mode in playback.MODES}
+    enable = pad["enable"]
+    levels = {mode: sweep.mode_levels(pad, corner, mode) for mode in playback.MODES}
+    text = playback.transistor_deck(pad, corner, header, netlist_path, unseen, playback.MODES, enable)
+    return playback.transistor_key(header, netlist_path, text, unseen, levels)
+
+
+def test_header_closure_follows_libraries_and_includes(tmp_path):
+    print("a header's .lib section and its nested .include are read, each path from its own folder")
+    header, _ = playback_folder(tmp_path)
+    files = [path.name for path in cache.header_files(header)]
+    print(f"  {files}")
+    assert files == ["header.spice", "corners.lib", "models.spice", "devices.spice"]
+
+
+def test_playback_key_follows_contents_not_the_run_folder(tmp_path):
+    print("the playback key stays in another run folder and moves with an included model file or the netlist")
+    base = playback_key(*playback_folder(tmp_path / "run_a"))
+    moved = playback_key(*playback_folder(tmp_path / "elsewhere" / "run_b"))
+    print(f"  key {base} in both folders")
+    assert moved == base
+
+    edited = playback_key(*playback_folder(tmp_path / "run_c", "* devices\n.param devices_scale=2\n"))
+    print(f"  edited devices.spice: {edited}")
+    assert edited != base
+
+    header, netlist_path = playback_folder(tmp_path / "run_d")
+    netlist_path.write_text(netlist_path.read_text().replace("1meg", "2meg"))
+    changed = playback_key(header, netlist_path)
+    print(f"  edited netlist: {changed}")
+    assert changed != base
+
+
+def test_missing_header_include_fails(tmp_path):
+    import pytest
+
+    from odpad_ivwatch import playback
+
+    print("a header whose include does not exist fails with the file's name")
+    header, netlist_path = playback_folder(tmp_path)
+    (tmp_path / "devices.spice").unlink()
+    with pytest.raises(cache.CacheError, match="devices.spice does not exist"):
+        cache.header_files(header)
+    with pytest.raises(playback.PlaybackError, match="devices.spice does not exist"):
+        playback_key(header, netlist_path)
+    header.write_text(".lib corners.lib\n")
+    with pytest.raises(cache.CacheError, match="calls no library section"):
+        cache.header_files(header)

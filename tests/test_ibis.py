@@ -15,11 +15,18 @@ from odpad_ivwatch.ibis.model import (
     IbisModel,
     IbisRamp,
     IbisTable,
+    IbisWaveform,
     model_from_json,
     model_to_json,
 )
-from odpad_ivwatch.ibis.parse import IbisParseError, parse_number, read_ibs
-from odpad_ivwatch.ibis.write import format_ibs, format_millivolts, format_number, write_ibs
+from odpad_ivwatch.ibis.parse import IbisParseError, parse_femtoseconds, parse_number, read_ibs, read_tables
+from odpad_ivwatch.ibis.write import (
+    format_femtoseconds,
+    format_ibs,
+    format_millivolts,
+    format_number,
+    write_ibs,
+)
 
 FILE_NAME = "sky130_fd_io__top_gpiov2.ibs"
 CASE_FOLDER = Path(__file__).resolve().parent / "cases" / "ibis"
@@ -48,6 +55,22 @@ def make_table(keyword, millivolts, scale):
     base = scale * (voltages / 1000.0 + 0.123)
     columns = {"typ": base * 1.0, "min": base * 0.71, "max": base * 1.37}
     return IbisTable(keyword, voltages, columns)
+
+
+def make_waveform(edge, v_fixture, scale):
+    times = np.array([0, 12345700, 40000000, 123456789], dtype=np.int64)
+    typical = np.array([0.123456, 1.234567, 2.345678, 3.210987]) * scale
+    columns = {"typ": typical, "min": typical * 0.9, "max": typical * 1.1}
+    return IbisWaveform(edge, 50.0, {"typ": v_fixture, "min": v_fixture * 0.9, "max": v_fixture * 1.1}, times, columns)
+
+
+def make_waveforms():
+    return [
+        make_waveform("rising", 0.0, 1.0),
+        make_waveform("falling", 0.0, 0.5),
+        make_waveform("rising", 3.3, 0.8),
+        make_waveform("falling", 3.3, 0.7),
+    ]
 
 
 def make_model(**changes):
@@ -79,6 +102,7 @@ def make_model(**changes):
             make_table("POWER Clamp", [-3300, -10, 0, 3300], -2e-6),
         ],
         ramp=make_ramp(),
+        waveforms=make_waveforms(),
     )
     fields.update(changes)
     return IbisModel(**fields)
@@ -440,12 +464,44 @@ def test_writer_refuses_model_fields():
             format_ibs(make_model(**changes))
 
 
-def test_input_model_needs_no_ramp(tmp_path):
-    print("checking that an Input model is written and read without [Ramp]")
+def make_input_model():
+    model = make_model(model_type="Input", polarity="", enable="", ramp=None, waveforms=[])
+    model.tables = model.tables[2:]
+    return model
+
+
+def test_input_model_round_trip(tmp_path):
+    print("checking that an Input model is written with its clamps alone and reads back")
+    model = make_input_model()
     path = tmp_path / FILE_NAME
-    write_ibs(make_model(model_type="Input", ramp=None), path)
+    write_ibs(model, path)
+    text = path.read_text()
+    for absent in ("Polarity", "Enable", "[Pulldown]", "[Pullup]", "[Ramp]", "Waveform]"):
+        assert absent not in text, absent
     back = read_ibs(path)
-    assert back.model_type == "Input" and back.ramp is None
+    assert (back.model_type, back.polarity, back.enable, back.ramp) == ("Input", "", "", None)
+    assert [table.keyword for table in back.tables] == ["GND Clamp", "POWER Clamp"]
+    assert back.waveforms == []
+    assert format_ibs(model_from_json(model_to_json(back))) == text
+
+
+def test_writer_refuses_driver_parts_on_input():
+    print("checking that an Input model may hold no [Pulldown], [Pullup], [Ramp] or waveform")
+    for changes, pattern in (
+        ({"tables": make_model().tables}, r"may not hold a \[Pulldown\] table"),
+        ({"ramp": make_ramp()}, r"may not hold a \[Ramp\]"),
+        ({"waveforms": make_waveforms()}, "may not hold waveforms"),
+        ({"polarity": "Inverted"}, "Polarity 'Inverted'"),
+    ):
+        model = make_input_model()
+        for name, value in changes.items():
+            setattr(model, name, value)
+        with pytest.raises(ValueError, match=pattern):
+            format_ibs(model)
+    model = make_input_model()
+    model.tables = model.tables[:1]
+    with pytest.raises(ValueError, match=r"needs the tables \['POWER Clamp'\]"):
+        format_ibs(model)
 
 
 def test_clamps_are_optional_for_the_reader(tmp_path, good_text):
@@ -509,8 +565,9 @@ def test_name_limits():
             format_ibs(make_model(**{field: value}))
 
 
-def test_reader_refuses_more(tmp_path, good_text):
+def test_reader_refuses_more(tmp_path):
     print("checking further refusals of the reader")
+    good_text = format_ibs(make_model(waveforms=[]))
     pin_row = next(line for line in good_text.split("\n") if line.startswith("PAD "))
     for old, new, pattern in (
         ("Polarity            Non-Inverting", "Polarity            Inverted", "Polarity Inverted"),
@@ -548,8 +605,9 @@ def test_pin_rows(tmp_path, good_text):
     refuse(tmp_path, text, r"scale suffix stands apart from its number \(10 m\)")
 
 
-def test_comment_character_change(tmp_path, good_text):
+def test_comment_character_change(tmp_path):
     print("checking that a changed comment character is followed")
+    good_text = format_ibs(make_model(waveforms=[]))
     change = "[Comment Char] #_char\n"
     text = good_text.replace("[End]", change + "# a comment | kept out\n[End]")
     read_ibs(write_text(tmp_path, text))
@@ -617,7 +675,9 @@ def test_model_json_refusals():
     for old, new, pattern in (
         ('"model_name"', '"model"', "lacks"),
         ('"format": "odpad_ivwatch IBIS model"', '"format": "other"', "not a saved model"),
-        ('"version": 1', '"version": 2', "not a saved model"),
+        ('"version": 2', '"version": 3', "not a saved model"),
+        ('"edge": "rising"', '"edge": "up"', "not rising or falling"),
+        ('"time_fs": [\n    0,\n    12345700', '"time_fs": [\n    0,\n    12345700.5', "whole femtoseconds"),
         ('"r_load": 50.0', '"r_load": "50"', "not a number"),
         ('"keyword": "Pulldown"', '"keyword": "Pull"', "unknown table keyword"),
     ):
@@ -630,3 +690,193 @@ def test_model_json_refusals():
     model.c_comp["typ"] = math.inf
     with pytest.raises(ValueError, match="infinite"):
         model_to_json(model)
+
+
+def test_model_json_version_1():
+    print("checking that a model saved before waveforms reads with none, and only without them")
+    text = model_to_json(make_model(waveforms=[]))
+    old = text.replace('"version": 2', '"version": 1').replace(',\n "waveforms": []', "")
+    assert old != text and "waveforms" not in old
+    assert model_from_json(old).waveforms == []
+    with pytest.raises(ValueError, match="unknown keys"):
+        model_from_json(text.replace('"version": 2', '"version": 1'))
+
+
+# Waveforms
+def rows_of(count):
+    return [f"{index}p  {1 + index * 1e-4:.4f}  NA  NA" for index in range(count)]
+
+
+def waveform_text(rows, fixture="R_fixture = 50\nV_fixture = 0\n"):
+    block = "[Rising Waveform]\n" + fixture + "".join(f"{row}\n" for row in rows) + "\n"
+    return format_ibs(make_model(waveforms=[])).replace("[End]", block + "[End]")
+
+
+def test_waveforms_round_trip(tmp_path):
+    print("checking that waveforms pass the writer, the strict reader and JSON")
+    model = make_model()
+    model.waveforms[1].columns["min"] = None
+    path = tmp_path / FILE_NAME
+    write_ibs(model, path)
+    text = path.read_text()
+    assert "\n12.3457n            1.2346      1.1111      1.3580\n" in text
+    assert "\n123.456789n         3.2110      2.8899      3.5321\n" in text
+    back = read_ibs(path).waveforms
+    assert [waveform.edge for waveform in back] == ["rising", "falling", "rising", "falling"]
+    for written, read in zip(model.waveforms, back):
+        assert read.time_fs.dtype == np.int64
+        np.testing.assert_array_equal(read.time_fs, written.time_fs)
+        assert read.r_fixture == 50.0
+        for corner in ("typ", "min", "max"):
+            assert format_number(read.v_fixture[corner]) == format_number(written.v_fixture[corner])
+            if written.columns[corner] is None:
+                assert read.columns[corner] is None
+                continue
+            assert [format_number(value, digits=5) for value in read.columns[corner]] == [
+                format_number(value, digits=5) for value in written.columns[corner]]
+    saved = model_from_json(model_to_json(model))
+    assert model_to_json(saved) == model_to_json(model)
+    assert format_ibs(saved) == text
+    print(f"  {len(back)} waveforms match to printed precision")
+
+
+def test_time_format():
+    print("checking that times are written exactly and read back to the femtosecond")
+    for femtoseconds, text in ((0, "0"), (1, "1f"), (1500, "1.5p"), (12345700, "12.3457n"),
+                               (123456789, "123.456789n"), (2 * 10**15, "2")):
+        assert format_femtoseconds(femtoseconds) == text
+        assert parse_femtoseconds(text) == femtoseconds
+    assert parse_femtoseconds("1.5e-12") == 1500 and parse_femtoseconds("2ns") == 2000000
+    for text, pattern in (("1.5f", "whole number of femtoseconds"), ("0.1234567p", "whole number"),
+                          ("1x", "suffix 'x'")):
+        with pytest.raises(ValueError, match=pattern):
+            parse_femtoseconds(text)
+
+
+def ramp_columns(count):
+    return {"typ": np.linspace(0.0, 1.0, count), "min": None, "max": None}
+
+
+def test_writer_refuses_bad_waveforms():
+    print("checking each writer refusal of a waveform")
+
+    def changed(**fields):
+        waveform = make_waveform("rising", 0.0, 1.0)
+        for name, value in fields.items():
+            setattr(waveform, name, value)
+        return make_model(waveforms=[waveform])
+
+    def times(*values):
+        return np.array(values, dtype=np.int64)
+
+    long_times = np.arange(1001, dtype=np.int64) * 1000
+    garbled = make_waveform("rising", 0.0, 1.0).columns
+    garbled["typ"] = garbled["typ"].copy()
+    garbled["typ"][1] = math.nan
+    for model, pattern in (
+        (changed(edge="up"), "waveform 1 has the edge 'up', not rising or falling"),
+        (changed(r_fixture=0.0), r"\[Rising Waveform\] 1 R_fixture must be positive and finite"),
+        (changed(r_fixture=math.inf), "R_fixture must be positive and finite"),
+        (changed(v_fixture={"typ": math.nan, "min": 0.0, "max": 0.0}), "V_fixture typ must be a finite number"),
+        (changed(v_fixture={"typ": 0.0, "min": 0.0, "max": -math.inf}), "V_fixture max must be a finite number"),
+        (changed(time_fs=times(0), columns=ramp_columns(1)), "needs at least 2 rows, found 1"),
+        (changed(time_fs=long_times, columns=ramp_columns(1001)), "has 1001 rows, more than 1000"),
+        (changed(time_fs=times(0, 2, 2, 3)), "times are not strictly increasing"),
+        (changed(time_fs=times(1, 2, 3, 4)), "starts at 1 fs, not at time 0"),
+        (changed(time_fs=np.array([0.0, 1.0, 2.0, 3.0])), "integer femtoseconds"),
+        (changed(columns={"typ": None, "min": np.ones(4), "max": None}), "has no typ column"),
+        (changed(columns=garbled), "typ column holds nan in row 2"),
+        (changed(columns={"typ": np.ones(4), "min": np.array([1, 1, np.inf, 1]), "max": None}),
+         "min column holds inf in row 3"),
+        (changed(columns={"typ": np.ones(4), "min": None, "max": np.ones(3)}),
+         r"max column has shape \(3,\) for 4 rows"),
+    ):
+        with pytest.raises(ValueError, match=pattern):
+            format_ibs(model)
+
+    model = changed(time_fs=np.arange(1000, dtype=np.int64) * 1000, columns=ramp_columns(1000))
+    assert format_ibs(model).count("\n999p ") == 1
+    print("  1000 rows are written, 1001 refused")
+
+
+def test_reader_waveform_row_limit(tmp_path):
+    print("checking that 1000 waveform rows read and 1001 fail at row 1001")
+    back = read_ibs(write_text(tmp_path, waveform_text(rows_of(1000)))).waveforms[0]
+    assert len(back.time_fs) == 1000 and back.columns["min"] is None
+    text = waveform_text(rows_of(1001))
+    message = refuse(tmp_path, text, r"\[Rising Waveform\] has more than 1000 rows")
+    assert f":{text.split(chr(10)).index(rows_of(1001)[-1]) + 1}:" in message
+
+
+def test_reader_refuses_waveforms(tmp_path):
+    print("checking the reader's refusals inside a waveform")
+    rows = rows_of(3)
+    for text, pattern in (
+        (waveform_text(rows, "R_fixture = 50\nV_fixture = 0\nC_fixture = 1p\n"),
+         "C_fixture is an IBIS subparameter that this reader does not read"),
+        (waveform_text(rows, "R_fixture = 50\nL_dut = 1n\nV_fixture = 0\n"), "L_dut is an IBIS subparameter"),
+        (waveform_text(rows + ["V_fixture_max = 1"]),
+         r"V_fixture_max comes after the \[Rising Waveform\] table has started"),
+        (waveform_text([]), r"\[Rising Waveform\] needs at least 2 rows, found 0"),
+        (waveform_text(rows, "R_fixture = 50\nR_fixture = 50\nV_fixture = 0\n"), "R_fixture is given twice"),
+        (waveform_text(rows, "R_fixture = 0\nV_fixture = 0\n"), "R_fixture must be positive"),
+        (waveform_text(rows, "R_fixture = 50\nV_fixture = NA\n"), "NA is not allowed here"),
+        (waveform_text(rows, "R_fixture = 50\nV_fixtures = 0\n"), r"unknown \[Rising Waveform\] subparameter"),
+        (waveform_text(["0  1  1  1", "1.5f  1  1  1"]), "1.5f is not a whole number of femtoseconds"),
+        (waveform_text(["0  1  1  1", "1p  1  1x  1"]), "suffix 'x'"),
+        (waveform_text(["0  1  NA  1", "1p  1  1  1"]), "min column is NA in its first or last row"),
+        (waveform_text(rows).replace("[Rising Waveform]", "[Rising Waveform] 1"), "takes nothing on its own line"),
+    ):
+        refuse(tmp_path, text, pattern)
+
+
+def test_reader_fixture_defaults(tmp_path):
+    print("checking that V_fixture_min and V_fixture_max default to V_fixture and inner NA reads")
+    rows = ["0  1.0  1.0  1.0", "1p  NA  1.1  1.2", "2p  1.3  1.4  1.5"]
+    text = waveform_text(rows, "R_fixture = 75\nV_fixture = 1.8\nV_fixture_max = 1.98\n")
+    back = read_ibs(write_text(tmp_path, text)).waveforms[0]
+    assert back.r_fixture == 75.0 and back.v_fixture == {"typ": 1.8, "min": 1.8, "max": 1.98}
+    assert math.isnan(back.columns["typ"][1])
+
+
+def test_read_tables_without_ramp(tmp_path):
+    print("checking that read_tables reads a file with no [Ramp], [Pin] or [Package]")
+    text = generator.good_text()
+    for keyword, following in (("[Ramp]", "[Rising Waveform]"), ("[Package]", "[Model] ")):
+        text = text[:text.index(keyword)] + text[text.index(following):]
+    path = write_text(tmp_path, text, "good.ibs")
+    with pytest.raises(IbisParseError, match=r"missing \[Package\]"):
+        read_ibs(path)
+    content = read_tables(path)
+    assert content["model_type"] == "I/O"
+    assert content["voltage_range"] == {"typ": 3.3, "min": 3.0, "max": 3.6}
+    assert [table.keyword for table in content["tables"]] == ["Pulldown", "Pullup", "GND Clamp", "POWER Clamp"]
+    assert [waveform.edge for waveform in content["waveforms"]] == ["rising", "rising", "falling", "falling"]
+    np.testing.assert_array_equal(content["waveforms"][0].time_fs, [0, 150000, 412300, 987600, 2000000])
+
+    # Cut the file at a row boundary, which only the missing [End] gives away
+    cut = text[:text.index("1.7n")]
+    with pytest.raises(IbisParseError, match=r"missing \[End\]"):
+        read_tables(write_text(tmp_path, cut, "good.ibs"))
+
+
+TABLE_CASES = [case for case in generator.CASES if case[0].startswith(("waveform_", "table_", "voltage_range_"))]
+
+
+@pytest.mark.parametrize("case", TABLE_CASES, ids=[case[0] for case in TABLE_CASES])
+def test_read_tables_refuses_case(case):
+    name, _, pattern, start = case
+    path = CASE_FOLDER / name
+    line = refused_line(path, start)
+    print(f"checking that read_tables refuses {name} at line {line} as read_ibs does")
+    with pytest.raises(IbisParseError, match=pattern) as caught:
+        read_tables(path)
+    assert str(caught.value).startswith(f"{path}:{line}: ")
+
+
+def test_good_input_case_reads():
+    print("checking that good_input.ibs reads as an Input model")
+    model = read_ibs(CASE_FOLDER / "good_input.ibs")
+    assert (model.model_type, model.polarity, model.enable, model.ramp) == ("Input", "", "", None)
+    assert [table.keyword for table in model.tables] == ["GND Clamp", "POWER Clamp"]
+    assert read_tables(CASE_FOLDER / "good_input.ibs")["waveforms"] == []

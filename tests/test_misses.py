@@ -70,3 +70,84 @@ def test_case_rows_against_the_misses(tmp_path):
     pending.write_text("case:test_pad:tt  listed\n")
     assert misses.case_rows(pending, pads) == []
     assert misses.case_rows(tmp_path / "none", pads) == [f"{tmp_path / 'none'} does not exist"]
+
+
+INPUT_PAD = """cell = "nokit_input"
+pad = "PAD"
+liberty_dir = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib"
+liberty_input_voltage = "GENERAL_IO_VDDIO_VOLTAGE"
+
+[corners]
+typ = { name = "tt", process = "tt", liberty = "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib" }
+min = { name = "ss", process = "ss", liberty = "sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_3v00.lib" }
+max = { name = "ff", process = "ff", liberty = "sky130_fd_io__top_gpiov2_ff_ff_n40C_1v95_5v50.lib" }
+
+[supplies]
+reference = "VDDIO"
+core = "VCCD"
+pins = { VCCD = "VCCD", VDDIO = "VDDIO", VSSIO = "VSSIO" }
+
+[levels]
+"""
+
+
+def playback_runs(tmp_path, figures):
+    """An input pad file and one playback record a corner, each without misses."""
+    import json
+
+    pad_path = tmp_path / "nokit_input.toml"
+    pad_path.write_text(INPUT_PAD)
+    for corner in ("tt", "ss", "ff"):
+        folder = tmp_path / "build/playback/nokit_input" / corner
+        folder.mkdir(parents=True)
+        (folder / "figures.json").write_text(json.dumps({"figures": figures, "misses": 0, "ngspice": "ngspice-45"}))
+        (folder / "misses.csv").write_text(HEADER)
+    return pad_path
+
+
+def test_input_pad_figures_and_table(tmp_path):
+    print("an input pad has z_excess and sum_excess alone; its table shows a dash for the driving figures")
+    pad_path = playback_runs(tmp_path, {"z_excess": 0.25, "sum_excess": 0.5})
+    cell, corners_of = misses.pad_misses(pad_path, tmp_path / "build")
+    assert cell == "nokit_input" and corners_of["tt"]["modes"] == ("z",)
+    text = misses.markdown({cell: corners_of}, "ivwatch misses", "today")
+    print(text)
+    assert "| tt | - | - | 0.250 | 0.500 | 0 |" in text
+    assert "shown as a dash" in text
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({"sum_excess": 0.5}, "lacks z_excess"),
+    ({"z_excess": 0.25}, "lacks sum_excess"),
+    ({"low_excess": 0.1, "z_excess": 0.25, "sum_excess": 0.5}, "holds low_excess, which an input pad"),
+])
+def test_input_pad_figures_out_of_step_fail(tmp_path, figures, message):
+    print(f"an input pad's playback record with the figures {sorted(figures)} is refused")
+    pad_path = playback_runs(tmp_path, figures)
+    with pytest.raises(MissError, match=message):
+        misses.pad_misses(pad_path, tmp_path / "build")
+
+
+def test_output_pad_table_and_missing_figure():
+    print("an output pad's table keeps every figure, and a figure missing from its record fails")
+    entry = {"modes": ("low", "high", "z"), "misses": [], "ngspice": "ngspice-45",
+             "figures": {"low_excess": 0.1, "high_excess": 0.2, "z_excess": 0.3, "sum_excess": 0.4}}
+    text = misses.markdown({"pad": {"tt": entry}}, "ivwatch misses", "today")
+    assert "| tt | 0.100 | 0.200 | 0.300 | 0.400 | 0 |" in text and "dash" not in text
+    del entry["figures"]["high_excess"]
+    with pytest.raises(MissError, match="no high_excess"):
+        misses.markdown({"pad": {"tt": entry}}, "ivwatch misses", "today")
+
+
+def test_cause_of_an_input_pad_miss():
+    print("an input pad's three-state miss gets its cause from the clamp tables; a driving-mode miss is refused")
+    grid = np.arange(-3600, 6601, 50, dtype=np.int64)
+    tables = subtract.subtract("tt", 3300, {"z": Curve(grid, clamp(grid / 1000, -525))}, -3600, modes=("z",))
+    pad = -0.5123
+    miss = {"figure": "unseen", "mode": "z", "pad_v": pad, "transistor_a": float(clamp(np.array(pad), -525)),
+            "convention": "slope"}
+    assert misses.cause(miss, tables) == misses.GRID
+    assert misses.cause(dict(miss, pad_v=-2.0123, transistor_a=float(clamp(np.array(-2.0123), -525))),
+                        tables) == misses.ROW_CHOICE
+    with pytest.raises(MissError, match="mode low, which the pad does not have"):
+        misses.cause(dict(miss, mode="low"), tables)

@@ -154,3 +154,48 @@ def test_missing_file(tmp_path):
         read_with_pyibisami(absent)
     with pytest.raises(FileNotFoundError, match="absent.ibs: the IBIS file does not exist"):
         compare(generator.good_model(), absent)
+
+
+# Waveforms and the Input model
+def test_peer_skips_waveforms():
+    print("checking that pyibis-ami still skips the waveforms, which only the strict reader checks")
+    view = read_with_pyibisami(GOOD)
+    assert view.waveforms == {"rising_waveform": "(Skipped.)", "falling_waveform": "(Skipped.)"}
+    view.waveforms["falling_waveform"] = [[0.0, 1.0]]
+    differences = peer.peer_differences(generator.good_model(), view)
+    assert differences == ["[Falling Waveform] is read now, and compare does not check it"]
+
+
+def test_changed_waveform_is_reported_by_strict_reader(tmp_path):
+    print("checking that a waveform voltage past 5 digits is reported, and only by the strict reader")
+    written = generator.good_model()
+    assert compare(written, edited(tmp_path, "345.60m     221.10m", "345.605m    221.10m")) == []
+    differences = compare(written, edited(tmp_path, "345.60m     221.10m", "345.606m    221.10m"))
+    for line in differences:
+        print(f"  {line}")
+    assert len(differences) == 1
+    assert differences[0].startswith("strict reader: [Rising Waveform] 1 row 2 (150000 fs) typ: read")
+
+
+def test_changed_waveform_time_and_fixture_are_reported(tmp_path):
+    print("checking that a time one femtosecond off and a moved V_fixture are reported")
+    written = generator.good_model()
+    differences = compare(written, edited(tmp_path, "398.7p", "398.701p"))
+    assert differences == ["strict reader: [Falling Waveform] 1 row 3: time read 398701 fs, written 398700 fs"]
+    text = generator.good_text()
+    second = text.index("V_fixture_min = 3.000", text.index("[Falling Waveform]"))
+    path = tmp_path / "good.ibs"
+    path.write_text(text[:second] + "V_fixture_min = 3.002" + text[second + len("V_fixture_min = 3.000"):])
+    differences = compare(written, path)
+    assert len(differences) == 1
+    assert differences[0].startswith("strict reader: [Falling Waveform] 2 V_fixture min: read")
+
+
+def test_peer_reads_input_model():
+    print("checking that pyibis-ami reads the Input model, clamps alone and no [Ramp], without complaint")
+    path = CASE_FOLDER / "good_input.ibs"
+    view = read_with_pyibisami(path)
+    assert view.complaints == []
+    assert sorted(view.tables) == ["GND Clamp", "POWER Clamp"]
+    assert view.ramp is None and view.waveforms == {}
+    assert compare(generator.good_input_model(), path) == []

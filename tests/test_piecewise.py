@@ -150,3 +150,17 @@ def test_report_states_what_was_found():
     assert f"{len(differences)} grid points are listed" in text
     quiet = {"cell": "test_pad", "piecewise": report.piecewise_record([], [])}
     assert "differ by no more than the bound" in "\n".join(report.piecewise_section(quiet))
+
+
+def test_input_pad_has_no_piecewise_path():
+    print("an input pad's tables are refused by the piecewise path, and give no difference runs")
+    full = curves(clamp_only, pulldown, pullup)
+    tables = subtract.subtract("tt", VC_MV, {"z": full["z"]}, VLOW_MV, modes=("z",))
+    with pytest.raises(SubtractError, match="which an input pad does not have"):
+        subtract.path_differences(tables, VTYP_MV)
+    with pytest.raises(SubtractError, match="which an input pad does not have"):
+        subtract.piecewise(tables, VTYP_MV)
+    assert subtract.difference_spans([], [tables]) == []
+    stray = subtract.path_differences(tables_of(lambda v: (v - 3.3) / 1000), VTYP_MV)[:1]
+    with pytest.raises(SubtractError, match="which has no grid"):
+        subtract.difference_spans(stray, [tables])

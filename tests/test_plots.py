@@ -183,3 +183,48 @@ def test_missing_playback_mode_fails():
     del unseen["z"]
     with pytest.raises(plots.PlotError, match="the typ playback has no z points"):
         plots.unseen_in_table_terms(straight_tables(), "typ", VC_MV, unseen)
+
+
+def input_model():
+    """The plot model with the clamp tables alone, as an input pad's model holds them."""
+    model = plot_model()
+    model.tables = [table for table in model.tables if table.keyword in ("GND Clamp", "POWER Clamp")]
+    return model
+
+
+def test_input_pad_plots_the_clamps_alone(tmp_path):
+    print("an input pad: 2 clamp tables x 3 corners x 2 scales, unseen points of mode z only")
+    rng = np.random.default_rng(11)
+    points = np.sort(rng.uniform(-3000, 6000, 20))
+    unseen = {"typ": {"z": (points, 0.01 * np.tanh(points / 800))}}
+    paths = plots.write_plots(input_model(), CORNERS, grid_tables(), unseen, tmp_path / "plots", modes=("z",))
+    expected = {f"{table}_{corner}_{scale}.png" for table in ("gnd_clamp", "power_clamp")
+                for corner, _ in CORNERS.values() for scale in ("linear", "log")}
+    print(f"  {len(paths)} files")
+    assert {path.name for path in paths} == expected
+    for path in paths:
+        assert path.read_bytes()[:8] == PNG_SIGNATURE
+
+    # the clamps of an input pad in table terms: each less the other one's rows
+    result = plots.unseen_in_table_terms(straight_tables(), "typ", VC_MV,
+                                         {"z": (np.array([-333.0]), np.array([-0.01]))}, modes=("z",))
+    assert set(result) == {"gnd_clamp", "power_clamp"}
+    assert result["gnd_clamp"][1] == pytest.approx([0.006665])
+
+
+def test_input_pad_records_and_models_out_of_step_fail(tmp_path):
+    print("an input pad's playback record with driving points, or a model with driver tables, is refused")
+    path = tmp_path / "transistor.npz"
+    np.savez(path, z_mv=[1.0, 2.0], z_a=[1e-3, 2e-3])
+    unseen = plots.read_unseen(path, modes=("z",))
+    assert list(unseen) == ["z"] and unseen["z"][1] == pytest.approx([1e-3, 2e-3])
+    with pytest.raises(plots.PlotError, match="has no low_mv or low_a array"):
+        plots.read_unseen(path)
+    np.savez(path, low_mv=[1.0], low_a=[1e-3], z_mv=[1.0], z_a=[1e-3])
+    with pytest.raises(plots.PlotError, match="holds low points, which an input pad does not have"):
+        plots.read_unseen(path, modes=("z",))
+    with pytest.raises(plots.PlotError, match=r"\[Pulldown\], \[Pullup\] is not a table of the modes z"):
+        plots.write_plots(plot_model(), CORNERS, grid_tables(), {}, tmp_path / "plots", modes=("z",))
+    with pytest.raises(plots.PlotError, match=r"\[Pulldown\] is missing"):
+        plots.write_plots(input_model(), CORNERS, grid_tables(), {}, tmp_path / "plots")
+    assert not (tmp_path / "plots").exists()

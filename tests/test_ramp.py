@@ -128,22 +128,33 @@ def test_bench_figures_pick_the_worst_edge_in_both_orders():
         ramp_check.bench_figures({"rising": dict(good, v_end=0.0)}, 1e-12, 1e-12)
 
 
-def test_ramp_fixtures_from_the_pad_file():
-    print("R_load to ground for rising, to Vcc for falling; a missing or bad setting fails")
+def test_waveform_fixtures_from_the_pad_file():
+    print("four fixtures: each edge into R_fixture to ground and to Vcc, with the corner's window")
     pad = corners.load_pad(PAD)
     columns = corners.read_corners(PAD)
-    fixtures = transient.ramp_fixtures(pad, columns["max"])
-    assert fixtures["rising"]["v_fixture"] == 0.0
-    assert fixtures["falling"]["v_fixture"] == 5.5
-    assert fixtures["rising"]["r_load"] == 50.0
-    for change, message in ((lambda p: p.pop("ramp"), "no \\[ramp\\]"),
-                            (lambda p: p["ramp"].pop("step_ps"), "no step_ps"),
-                            (lambda p: p["ramp"]["window_ns"].pop("ff"), "no window for corner ff"),
-                            (lambda p: p["ramp"].update(r_load=0), "positive")):
+    fixtures = transient.waveform_fixtures(pad, columns["max"])
+    assert sorted(fixtures) == ["falling_gnd", "falling_vcc", "rising_gnd", "rising_vcc"]
+    assert fixtures["rising_gnd"]["v_fixture"] == 0.0 and fixtures["falling_vcc"]["v_fixture"] == 5.5
+    assert fixtures["rising_vcc"]["r_load"] == 50.0 and fixtures["falling_gnd"]["window_ns"] == 100.0
+    for change, message in ((lambda p: p.pop("transients"), "no \\[transients\\]"),
+                            (lambda p: p["transients"].pop("step_ps"), "no step_ps"),
+                            (lambda p: p["transients"]["window_ns"].pop("ff"), "no window for corner ff"),
+                            (lambda p: p["transients"].update(r_fixture=0), "positive"),
+                            (lambda p: p["transients"].update(step_ps="fast"), "not a number"),
+                            (lambda p: p["transients"]["window_ns"].update(ff=5), "too short")):
         broken = corners.load_pad(PAD)
         change(broken)
         with pytest.raises(transient.TransientError, match=message):
-            transient.ramp_fixtures(broken, columns["max"])
+            transient.waveform_fixtures(broken, columns["max"])
+
+    print("the ramp bench takes rising into ground and falling into Vcc, with its own window")
+    ramp_fixtures = transient.ramp_fixtures(pad, columns["min"])
+    assert ramp_fixtures["rising"]["v_fixture"] == 0.0 and ramp_fixtures["falling"]["v_fixture"] == 3.0
+    assert ramp_fixtures["falling"]["window_ns"] == 40.0
+    broken = corners.load_pad(PAD)
+    broken["ramp"]["window_ns"].pop("ss")
+    with pytest.raises(transient.TransientError, match="no window for corner ss"):
+        transient.ramp_fixtures(broken, columns["min"])
 
 
 def corner_tables(column, vc_mv, offset):

@@ -149,3 +149,18 @@ def test_termination_pad_against_its_hand_value(kind, rail):
     print(f"  {one.conductance_s * 1e3:.5f} mS, zero crossing {one.zero_v:.4f} V")
     assert one.conductance_s == pytest.approx(1e-3, rel=0.02)
     assert structures.classify(one) == rail
+
+
+def test_input_pad_survey_from_its_clamp_tables():
+    print("an input pad's corners hold no driver table, and the survey judges them from the three-state curve")
+    from odpad_ivwatch import subtract
+
+    per_column = {}
+    for column, vc_mv in VCC_MV.items():
+        tables = subtract.subtract(NAMES[column], vc_mv, {"z": resistor(1e-3, 0.0)}, -3600, modes=("z",))
+        assert set(tables.tables) == {"gnd_clamp", "power_clamp"}
+        per_column[column] = (NAMES[column], vc_mv, tables.curves["z"])
+    verdict = structures.survey(per_column, VTYP_MV)
+    print(f"  {structures.describe(verdict)}")
+    assert verdict["termination"] and verdict["kind"] == "GND"
+    assert verdict["lands_in"] == ["POWER Clamp"]

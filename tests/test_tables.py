@@ -254,3 +254,97 @@ def test_flat_end_step_just_inside_the_limit(slope, step):
     assembler = tables.Assembler(corner_tables, vtyp, vlow)
     inner = sorted(assembler.pins["gnd_clamp"])[0]
     assert inner == -step
+
+
+def input_corner_set(termination=None):
+    """The made-up pad's three-state curves alone, as an input pad's sweeps give them."""
+    vtyp, vccs = 3300, {"typ": 3300, "min": 3000, "max": 5500}
+    vlow = sweep.lowest_pad_mv(vtyp, vccs.values())
+    corner_tables = {}
+    for column, vc in vccs.items():
+        curves = {"z": pad_curves(vc, vtyp, vlow, termination)["z"]}
+        corner_tables[column] = subtract.subtract(column, vc, curves, vlow, modes=("z",))
+    return corner_tables, vtyp, vlow
+
+
+def test_input_pad_gets_the_clamp_tables_alone():
+    print("an input pad's three-state curve is chopped as an output pad's, with no driver table or data leak")
+    vlow = -3600
+    curves = pad_curves(3300, 3300, vlow)
+    output = subtract.subtract("tt", 3300, curves, vlow)
+    result = subtract.subtract("tt", 3300, {"z": curves["z"]}, vlow, modes=("z",))
+    print(f"  tables {list(result.tables)}, modes {result.modes}, data leak {result.data_leak}")
+    assert list(result.tables) == ["gnd_clamp", "power_clamp"]
+    assert result.modes == ("z",) and output.modes == sweep.MODES
+    assert np.isnan(result.data_leak)
+    for name in ("gnd_clamp", "power_clamp"):
+        assert np.array_equal(result.tables[name].voltage_mv, output.tables[name].voltage_mv)
+        assert np.array_equal(result.tables[name].current, output.tables[name].current)
+    assert result.tables["gnd_clamp"].current[-1] == 0
+    assert subtract.tables_of(("z",)) == ("gnd_clamp", "power_clamp")
+    assert subtract.tables_of(sweep.MODES) == subtract.TABLES
+
+
+def test_input_pad_refusals():
+    print("an input pad without its three-state sweep, or with a driving sweep, and odd modes are refused")
+    vlow = -3600
+    curves = pad_curves(3300, 3300, vlow)
+    with pytest.raises(subtract.SubtractError, match="three-state sweep is missing"):
+        subtract.subtract("tt", 3300, {}, vlow, modes=("z",))
+    with pytest.raises(subtract.SubtractError, match="driving-low sweep is given too"):
+        subtract.subtract("tt", 3300, {"z": curves["z"], "low": curves["low"]}, vlow, modes=("z",))
+    leak = Curve(curves["z"].voltage_mv, curves["z"].current)
+    with pytest.raises(subtract.SubtractError, match=r"three-state \(data high\) sweep is given too"):
+        subtract.subtract("tt", 3300, {"z": curves["z"], "z_high": leak}, vlow, modes=("z",))
+    for modes in (("low", "z"), ("z", "z"), ()):
+        with pytest.raises(subtract.SubtractError, match="neither those of an output pad"):
+            subtract.subtract("tt", 3300, curves, vlow, modes=modes)
+
+    # an output pad still needs its driving sweeps
+    del curves["low"]
+    with pytest.raises(subtract.SubtractError, match="driving-low sweep is missing"):
+        subtract.subtract("tt", 3300, curves, vlow)
+
+
+@pytest.mark.parametrize("termination", [None, "gnd"])
+def test_input_pad_row_choice(termination):
+    print(f"row choice of an input pad ({termination or 'clamps alone'}): two clamp tables, mode z only")
+    corner_tables, vtyp, vlow = input_corner_set(termination)
+    table_set = tables.assemble(corner_tables, vtyp, vlow)
+    for name, table in table_set.tables.items():
+        print(f"  {name}: {len(table.rows_mv)} rows")
+    assert list(table_set.tables) == ["gnd_clamp", "power_clamp"]
+    assert set(table_set.excess) == {(column, "z") for column in ("typ", "min", "max")}
+    assert table_set.modes == ("z",)
+    assert max(table_set.excess.values()) <= tables.TARGET
+    assert not table_set.stuck
+
+    # the summed clamps meet the three-state curve at every grid point
+    for column, corner in corner_tables.items():
+        z = corner.curves["z"]
+        for convention in tables.CONVENTIONS:
+            total = sum(tables.interpolate(table_set.tables[name].rows_mv, table_set.tables[name].columns[column],
+                                           tables.coordinate(name, corner.vc_mv, z.voltage_mv), convention)
+                        for name in ("gnd_clamp", "power_clamp"))
+            assert np.max(np.abs(total - z.current) / sweep.bound(z.current)) <= tables.TARGET
+
+
+def test_input_pad_modes_are_held_to():
+    print("an input pad's anchors name mode z only, and columns of both kinds or stated modes that differ fail")
+    corner_tables, vtyp, vlow = input_corner_set()
+    # a pad at 1.234 V is 2.066 V on the typ POWER clamp axis, beyond the GND clamp
+    assembler = tables.Assembler(corner_tables, vtyp, vlow, {"typ": [("z", 1234.0)]})
+    assert {2050, 2100} <= set(assembler.rows["power_clamp"])
+    assert not {1200, 1250} & set(assembler.rows["gnd_clamp"])
+    with pytest.raises(tables.TableError, match="mode low, which is not one of z"):
+        tables.Assembler(corner_tables, vtyp, vlow, {"typ": [("low", 1234.0)]})
+    with pytest.raises(tables.TableError, match="subtracted for the modes z, not low, high, z"):
+        tables.assemble(corner_tables, vtyp, vlow, modes=sweep.MODES)
+    output, _, _ = corner_set()
+    with pytest.raises(tables.TableError, match="the min column .* subtracted for the modes low, high, z, not z"):
+        tables.assemble(dict(corner_tables, min=output["min"]), vtyp, vlow)
+    with pytest.raises(tables.TableError, match="the min column .* subtracted for the modes z, not low, high, z"):
+        tables.assemble(dict(output, min=corner_tables["min"]), vtyp, vlow)
+    corner_tables["max"].tables["pulldown"] = output["max"].tables["pulldown"]
+    with pytest.raises(tables.TableError, match=r"the max column \(max\) holds \[GND Clamp\]"):
+        tables.assemble(corner_tables, vtyp, vlow)

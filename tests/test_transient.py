@@ -161,3 +161,24 @@ def test_why_the_dc_sweep_after_a_transient_is_refused():
     error = current - voltage_mv / 1e6
     print(f"  largest error {np.max(np.abs(error)) * 1e3:.1f} mA against a largest current of 2 mA")
     assert np.max(np.abs(error)) > 10e-3
+
+
+def switch_levels(levels):
+    session = session_for(DRIVER, "test_driver_pad")
+    try:
+        return transient.switch_check(session, levels, 3.3, "pad", "driver switch check")
+    except transient.TransientError as error:
+        return str(error)
+
+
+def test_switch_check_in_ngspice():
+    print("the 25 ohm driver into 1 kohm to 1.65 V: 1.65 +- 1.65 * 1000/1025, so it switches")
+    found = in_fresh_process(switch_levels, LEVELS)
+    print(f"  OUT low {found['low']:.4f} V, OUT high {found['high']:.4f} V")
+    assert found["low"] == pytest.approx(1.65 - 1.65 * 1000 / 1025, abs=1e-3)
+    assert found["high"] == pytest.approx(1.65 + 1.65 * 1000 / 1025, abs=1e-3)
+
+    print("with the enable off in both driving modes the pad sits at 1.65 V and is refused")
+    message = in_fresh_process(switch_levels, {"low": LEVELS["z"], "high": (1.8, 1.8)})
+    print(f"  {message}")
+    assert "the pad did not switch" in message and "enable 1.8 V" in message

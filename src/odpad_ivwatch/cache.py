@@ -56,6 +56,34 @@ def include_closure(path):
     return files
 
 
+HEADER_LINE = re.compile(r"""\s*(\.\w+)\s+("[^"]*"|'[^']*'|\S+)(?:\s+(\S+))?""")
+
+
+def header_files(header_path):
+    """Every file that a SPICE header reads, with the header itself first.
+
+    A '.lib FILE SECTION' line adds that section's closure and an '.include FILE' line the file with
+    its own includes. Relative paths are taken from the header's folder.
+    """
+    header_path = Path(header_path)
+    if not header_path.is_file():
+        raise CacheError(f"header {header_path} does not exist")
+    files = [header_path]
+    for line in header_path.read_text(errors="replace").splitlines():
+        match = HEADER_LINE.match(line)
+        if not match:
+            continue
+        keyword, target, section = match.group(1).lower(), match.group(2).strip("\"'"), match.group(3)
+        if keyword in (".include", ".inc"):
+            files.extend(include_closure(header_path.parent / target))
+        elif keyword == ".lib":
+            # a section definition has no place in a header, so it cannot be keyed
+            if section is None:
+                raise CacheError(f"header {header_path}: '{line.strip()}' calls no library section")
+            files.extend(lib_section_files(header_path.parent / target, section))
+    return files
+
+
 def ngspice_library():
     name = ctypes.util.find_library("ngspice")
     if not name:

@@ -16,7 +16,10 @@ def pad_file(name):
 def extract(arguments):
     from . import extract as extraction
 
-    summary = extraction.run(pad_file(arguments.pad), build=arguments.build, workers=arguments.workers)
+    try:
+        summary = extraction.run(pad_file(arguments.pad), build=arguments.build, workers=arguments.workers)
+    except (extraction.ExtractError, extraction.transient.TransientError) as error:
+        sys.exit(f"ivwatch: {error}")
     left_out = []
     for name, corner in summary["corners"].items():
         print(f"{name}: C_comp {corner['c_comp_f'] * 1e12:.3f} pF by AC, {corner['c_comp_charge_f'] * 1e12:.3f} pF "
@@ -27,13 +30,21 @@ def extract(arguments):
                 continue
             print(f"{name} {edge}: dV/dt {entry['dv']:.4f}/{entry['dt'] * 1e9:.4f}n, DC end {entry['v_end']:.4f} V, "
                   f"tables {entry['v_tables']:.4f} V, end excess {entry['end_excess']:.3f}")
+        for wave, entry in summary["waveforms"]["corners"].get(name, {}).items():
+            print(f"{name} {wave}: DC {entry['v_start']:.4f} to {entry['v_end']:.4f} V, tables' end "
+                  f"{entry['v_tables']:.4f} V (end excess {entry['end_excess']:.3f}), last tenth within "
+                  f"{100 * entry['settle_share']:.3f} % of the swing")
     print(f"rows: {summary['rows']}")
+    for wave, table in summary["waveforms"]["tables"].items():
+        print(f"V-t table {wave}: {table['rows']} rows, worst point {100 * table['worst_share']:.3f} % of its swing")
     if summary["stuck"] or summary["full"]:
         worst = sorted(summary["stuck"], key=lambda point: -point[3])[:5]
         print(f"{len(summary['stuck'])} grid points stay above half the bound, worst: {worst}; "
               f"tables at their row limit: {summary['full']}")
     for line in left_out:
         print(f"left out of [Ramp]: {line}")
+    for entry in summary["waveforms"]["left_out"]:
+        print(f"left out of the V-t tables: {entry['corner']} {entry['waveform']}: {entry['reason']}")
 
 
 def stand_in(arguments, bench):
@@ -108,23 +119,32 @@ def write_report(arguments):
     import json
     import os
 
-    from . import regress, report
+    from . import regress, report, waveforms
 
     cell = corner_cell(pad_file(arguments.pad))
-    summary = json.loads((Path(arguments.build) / "ibis" / f"{cell}.report.json").read_text())
-    playback = report.bench_records(arguments.build, cell, summary["corners"], "playback", "figures.json")
-    checks = report.bench_records(arguments.build, cell, summary["corners"], "ramp", "ramp.json")
+    build = Path(arguments.build)
+    summary = json.loads((build / "ibis" / f"{cell}.report.json").read_text())
+    playback = report.bench_records(build, cell, summary["corners"], "playback", "figures.json")
+    checks = timesteps = tail = None
+    if summary.get("kind", "output") == "output":
+        checks = report.bench_records(build, cell, summary["corners"], "ramp", "ramp.json")
+        timesteps = report.bench_records(build, cell, summary["corners"], "timestep", "timestep.json")
+        try:
+            tail = waveforms.tail_text(summary)
+        except waveforms.WaveformError as error:
+            sys.exit(f"ivwatch: the report names the node that sets the tail, which failed: {error}")
     command = f"ivwatch report {arguments.pad}"
     out = Path("reports") / f"{cell}.md"
     out.parent.mkdir(exist_ok=True)
     cores = {corner.get("cores") for corner in summary["corners"].values()} - {None}
     cores = cores.pop() if len(cores) == 1 else len(os.sched_getaffinity(0))
     try:
-        regression = regress.compare(Path("tests/cases") / cell, Path(arguments.build) / "summary" / cell)
+        regression = regress.compare(Path("tests/cases") / cell, build / "summary" / cell)
     except (regress.RegressError, regress.regression.SummaryError) as error:
         sys.exit(f"ivwatch: the report needs the regression comparison, which failed: {error}")
     related = sorted(path.name for path in out.parent.glob(f"{cell}_*.md"))
-    out.write_text(report.markdown(summary, playback, checks, command, cores, arguments.pad, regression, related))
+    out.write_text(report.markdown(summary, playback, checks, command, cores, arguments.pad, regression, related,
+                                   timesteps, tail))
     print(f"wrote {out}")
 
 
@@ -174,6 +194,7 @@ def plot(arguments):
     model = read_ibs(ibs_path)
     vtyp_mv = columns["typ"].vcc_mv
     vlow_mv = sweep.lowest_pad_mv(vtyp_mv, [corner.vcc_mv for corner in columns.values()])
+    modes = sweep.pad_modes(pad)
 
     # per-corner tables from the kept sweeps, unseen points from each playback run
     grid_tables = {}
@@ -184,14 +205,14 @@ def plot(arguments):
             sys.exit(f"ivwatch: {raw} does not exist; run ivwatch extract {arguments.pad} first")
         with np.load(raw) as arrays:
             grid_tables[column] = subtract.subtract(corner.name, corner.vcc_mv, extract.curves_of(arrays),
-                                                    vlow_mv).tables
+                                                    vlow_mv, modes).tables
         points = build / "playback" / cell / corner.name / "transistor.npz"
         if points.is_file():
-            unseen[column] = plots.read_unseen(points)
+            unseen[column] = plots.read_unseen(points, modes)
         else:
             print(f"plots: {corner.name} has no playback run, so its plots carry no unseen points")
     written = plots.write_plots(model, {column: (corner.name, corner.vcc_mv) for column, corner in columns.items()},
-                                grid_tables, unseen, build / "plots" / cell)
+                                grid_tables, unseen, build / "plots" / cell, modes)
     print(f"wrote {len(written)} plots to {build / 'plots' / cell}")
 
 
@@ -267,7 +288,9 @@ def run_regress(arguments):
         command = "ivwatch " + " ".join(sys.argv[1:])
         out = Path(arguments.report)
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(regress.markdown(cell, moves, changes, names, points, arguments.tolerance, command, facts))
+        modes = regress.sweep.pad_modes(corners.load_pad(path))
+        out.write_text(regress.markdown(cell, moves, changes, names, points, arguments.tolerance, command, facts,
+                                        modes))
         print(f"wrote {out}")
     if moves:
         sys.exit(1)
@@ -290,6 +313,26 @@ def time_flows(arguments):
         out.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(Path(arguments.build) / "perf" / f"{record['cell']}.md", out)
         print(f"wrote {out}")
+
+
+def check_timestep(arguments):
+    from . import timestep
+
+    try:
+        records = timestep.run(pad_file(arguments.pad), arguments.corner or [], build=arguments.build,
+                               workers=arguments.workers)
+    except timestep.TimestepError as error:
+        sys.exit(f"ivwatch: {error}")
+    failed = []
+    for record in records:
+        for name, entry in record["waveforms"].items():
+            print(f"timestep {record['corner']} {name}: halving {entry['step_ps']:g} ps moves the waveform by "
+                  f"{100 * entry['share']:.4f} % of its swing at {entry['at_ns']:.3f} ns")
+        if record["worst"] > record["limit"]:
+            failed.append(record["corner"])
+    if failed:
+        sys.exit(f"ivwatch: halving the time step moves a waveform by more than "
+                 f"{100 * records[0]['limit']:g} % of its swing at {', '.join(failed)}")
 
 
 def named_corner(columns, name):
@@ -355,6 +398,11 @@ def main(argv=None):
     command.add_argument("--workers", type=int, default=None)
     command.add_argument("--report", help="write the comparison as markdown to this file")
     command.set_defaults(run=run_regress)
+    command = commands.add_parser("timestep", help="run every waveform again at half the time step and compare")
+    command.add_argument("pad")
+    command.add_argument("--corner", action="append", help="check only this corner (repeatable)")
+    command.add_argument("--workers", type=int, default=None)
+    command.set_defaults(run=check_timestep)
     command = commands.add_parser("perf", help="time the extraction with an empty cache against the hand flow and the limit")
     command.add_argument("pad")
     command.add_argument("--workers", type=int, default=None)

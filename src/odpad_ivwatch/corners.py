@@ -9,7 +9,7 @@ from pathlib import Path
 COLUMNS = ("typ", "min", "max")
 CORNER_KEYS = ("name", "process", "liberty")
 SUPPLY_KEYS = ("reference", "core", "pins")
-PAD_KEYS = ("cell", "pad", "corners", "supplies", "levels", "enable", "data")
+PAD_KEYS = ("cell", "pad", "corners", "supplies", "levels")
 DEFAULT_KIT_ROOT = "/opt/pdk"
 
 # Tolerance for whole millivolts
@@ -55,6 +55,11 @@ def load_pad(path) -> dict:
     missing = [key for key in PAD_KEYS if key not in pad]
     if missing:
         raise CornerError(f"pad file {path} is missing {', '.join(missing)}")
+
+    # Check that an output pad gives both its enable and its data pin
+    if ("enable" in pad) != ("data" in pad):
+        given, lacking = ("enable", "data") if "enable" in pad else ("data", "enable")
+        raise CornerError(f"pad file {path} gives [{given}] without [{lacking}]; an input pad gives neither")
 
     # Check corner columns
     corners = _table(pad, "corners", path)

@@ -6,7 +6,9 @@ from string import Template
 
 from .netlist import subckt_ports
 
-SETTINGS = {"reltol": "1e-4", "gmin": "1e-12"}
+# trtol = 1 (ngspice's default is 7) bounds the truncation error of the transients tightly enough
+# that halving the step limit moves no waveform by 0.1 % of its swing; DC analyses do not use it.
+SETTINGS = {"reltol": "1e-4", "gmin": "1e-12", "trtol": "1"}
 
 # The fixture branch stays in every deck. At 1 uohm a 0.3 A sweep point drops 0.3 uV across it.
 FIXTURE_SHORT_OHM = 1e-6
@@ -50,12 +52,18 @@ def render(pad, corner, netlist_path, models, drive, enable_pin=None, data_pin=N
     settings = settings or SETTINGS
     cell = pad["cell"]
     ports = subckt_ports(netlist_path, cell)
-    enable_pin = enable_pin or pad["enable"]["pin"]
-    data_pin = data_pin or pad["data"]["pin"]
+    controls = "* none: an input pad"
+    control_pins = set()
+    if "enable" in pad:
+        enable_pin = enable_pin or pad["enable"]["pin"]
+        data_pin = data_pin or pad["data"]["pin"]
+        controls = (f"Venable {node(enable_pin)} 0 dc 0\n"
+                    f"Vdata {node(data_pin)} 0 dc 0 pulse(0 0 0 1n 1n 1 2)")
+        control_pins = {enable_pin, data_pin}
 
     supplies = {pin: corner.supplies_mv[name] / 1000 for pin, name in pad["supplies"]["pins"].items()}
     levels = {pin: level_mv(level, corner) / 1000 for pin, level in pad["levels"].items()}
-    driven = set(supplies) | set(levels) | {enable_pin, data_pin, pad["pad"]}
+    driven = set(supplies) | set(levels) | control_pins | {pad["pad"]}
     open_pins = set(pad.get("open", []))
     for port in ports:
         if port not in driven and port not in open_pins:
@@ -66,9 +74,9 @@ def render(pad, corner, netlist_path, models, drive, enable_pin=None, data_pin=N
 
     return template("pad.spice").substitute(
         cell=cell, corner=corner.name, models=models, netlist=netlist_path,
-        temp=f"{corner.temp:g}", reltol=settings["reltol"], gmin=settings["gmin"],
+        temp=f"{corner.temp:g}", reltol=settings["reltol"], gmin=settings["gmin"], trtol=settings["trtol"],
         supplies=source_lines("supply", supplies), levels=source_lines("level", levels),
-        enable_node=node(enable_pin), data_node=node(data_pin), pad_node=node(pad["pad"]),
+        controls=controls, pad_node=node(pad["pad"]),
         r_short=f"{FIXTURE_SHORT_OHM:g}", drive=drive, ports=" ".join(node(port) for port in ports))
 
 

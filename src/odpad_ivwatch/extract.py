@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cache, corners, deck, netlist, sensitivity, sweep, transient
+from . import cache, corners, deck, netlist, sensitivity, sweep, transient, waveforms
 
 KIT_MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -69,12 +69,15 @@ def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build, 
     """Everything a worker needs for one corner, with the cache keys of its sweeps and transients."""
     settings = dict(settings or deck.SETTINGS)
     spans = sweep.plan_corner(vtyp_mv, corner.vcc_mv, vcc_all_mv)
+    modes = sweep.pad_modes(pad)
+    needed = ("z",) if sweep.is_input(pad) else ("low", "high", "z")
     for mode, name in (("low", "driving-low"), ("high", "driving-high"), ("z", "three-state")):
-        if mode not in sweep.MODES:
+        if mode in needed and mode not in sweep.MODES:
             raise ExtractError(f"{corner.name}: the {name} sweep is missing from the sweep plan, "
                                f"so no table can be subtracted")
+    spans = {mode: spans[mode] for mode in modes}
     levels = sweep.plan_levels(pad, corner)
-    fixtures = transient.ramp_fixtures(pad, corner)
+    fixtures = {} if sweep.is_input(pad) else transient.waveform_fixtures(pad, corner)
     netlist_text = str(Path(netlist_path).resolve())
     text = deck.render(pad, corner, netlist_text, models_line(pad, corner), deck.sweep_drive(), settings=settings)
 
@@ -99,9 +102,9 @@ def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build, 
         "ngspice": inputs["ngspice_library"],
     }
 
-    # the [ramp] table keys only the transients, so that a new window leaves the sweeps cached
+    # the [transients] table keys only the transients, so that a new window leaves the sweeps cached
     sweep_plan = {
-        "modes": list(sweep.MODES),
+        "modes": list(modes),
         "spans": {mode: list(span) for mode, span in spans.items()},
         "coarse_mv": sweep.COARSE_MV, "fine_mv": sweep.FINE_MV,
         "refine_share": sweep.REFINE_SHARE,
@@ -112,18 +115,35 @@ def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build, 
                         transient.CHARGE_SPAN_SHARE, transient.CHARGE_STEP_PS],
         "multipliers": list(multipliers),
     }
-    transient_plan = {
-        "levels": {mode: levels[mode] for mode in ("low", "high")},
-        "fixtures": fixtures,
-        "edge_s": [transient.EDGE_DELAY_S, transient.EDGE_TRANSITION_S],
-    }
-    sweep_parts = dict(common, kind="sweeps", pad=pad_without(pad, "ramp", "ibis"), plan=sweep_plan)
-    transient_parts = dict(common, kind="transients", pad=pad_without(pad, "ibis"), plan=transient_plan)
+    keys = {"sweep": cache.key(dict(common, kind="sweeps", pad=pad_without(pad, "transients", "ramp", "ibis"),
+                                    plan=sweep_plan))[0]}
+    if fixtures:
+        transient_plan = {
+            "levels": {mode: levels[mode] for mode in ("low", "high")},
+            "fixtures": fixtures,
+            "edge_s": [transient.EDGE_DELAY_S, transient.EDGE_TRANSITION_S],
+            "probes": {name: probe_times(fixture) for name, fixture in fixtures.items()},
+        }
+        # the corner's own fixtures carry its window, so another corner's window leaves this key alone
+        keys["transient"] = cache.key(dict(common, kind="transients",
+                                           pad=pad_without(pad, "transients", "ramp", "ibis"),
+                                           plan=transient_plan))[0]
     return {"corner": corner, "spans": spans, "levels": levels, "fixtures": fixtures, "deck": text,
             "multipliers": list(multipliers), "inputs": inputs, "settings": settings,
-            "pad_node": deck.node(pad["pad"]).lower(), "vtyp_mv": vtyp_mv,
-            "keys": {"sweep": cache.key(sweep_parts)[0], "transient": cache.key(transient_parts)[0]},
+            "pad_node": deck.node(pad["pad"]).lower(), "vtyp_mv": vtyp_mv, "keys": keys,
             "run_dir": str(Path(build) / "run" / pad["cell"] / corner.name)}
+
+
+# Node voltages are kept at these shares of the loaded edges' windows, to find the node that sets the tail
+PROBE_SHARES = (0.1, 0.2, 0.5, 1.0)
+
+
+def probe_times(fixture):
+    """Times after time zero at which every node voltage of a loaded edge is kept, or None."""
+    if transient.RAMP_WAVEFORMS.get(fixture["edge"]) != f"{fixture['edge']}_{fixture['fixture']}":
+        return None
+    span = fixture["window_ns"] * 1e-9 - transient.TIME_ZERO_S
+    return [share * span for share in PROBE_SHARES]
 
 
 def run_worker(job):
@@ -141,9 +161,18 @@ def run_worker(job):
               "load_s": loaded - started}
     output = {}
 
+    # refuse a pad that does not switch before any sweep
+    if job["fixtures"]:
+        mark = time.monotonic()
+        levels = transient.switch_check(session, job["levels"], corner.vcc_mv / 1000, job["pad_node"],
+                                        f"{label} switch check")
+        common["switch_v"] = levels
+        progress(f"{label}: switch check {time.monotonic() - mark:.1f} s, OUT low {levels['low']:.3f} V, "
+                 f"OUT high {levels['high']:.3f} V into {transient.SWITCH_LOAD_OHM:g} ohm to Vcc/2")
+
     if "sweep" in job["run"]:
         mark = time.monotonic()
-        curves, refined = sweep.run_corner(session, job["levels"], corner, job["spans"])
+        curves, refined = sweep.run_corner(session, job["levels"], corner, job["spans"], tuple(job["spans"]))
         swept = time.monotonic()
         progress(f"{label}: sweeps {swept - mark:.0f} s")
         # every DC sweep runs before the first transient of the session
@@ -174,17 +203,23 @@ def run_worker(job):
         arrays = {}
         edges = {}
         seconds = {}
-        for edge, fixture in job["fixtures"].items():
+        for name, fixture in job["fixtures"].items():
             mark = time.monotonic()
-            levels_from, levels_to = transient.edge_levels(job["levels"], edge)
-            what = f"{label} {edge} edge into {fixture['r_load']:g} ohm to {fixture['v_fixture']:g} V"
-            result = transient.fixture_edge(session, levels_from, levels_to, fixture, job["pad_node"], what)
-            for name in ("time", "voltage", "current"):
-                arrays[f"{edge}_{name}"] = result[name]
-            edges[edge] = {"v_start": result["v_start"], "v_end": result["v_end"],
-                           "points": len(result["time"])}
-            seconds[edge] = time.monotonic() - mark
-            progress(f"{label}: {edge} edge {seconds[edge]:.0f} s, {len(result['time'])} points")
+            levels_from, levels_to = transient.edge_levels(job["levels"], fixture["edge"])
+            what = f"{label} {transient.fixture_text(fixture)}"
+            probes = probe_times(fixture)
+            result = transient.fixture_edge(session, levels_from, levels_to, fixture, job["pad_node"], what, probes)
+            for key in ("time", "voltage", "current"):
+                arrays[f"{name}_{key}"] = result[key]
+            if result["nodes"]:
+                nodes = sorted(result["nodes"])
+                arrays[f"{name}_probe_nodes"] = np.array(nodes)
+                arrays[f"{name}_probe_v"] = np.array([result["nodes"][node] for node in nodes])
+                arrays[f"{name}_probe_s"] = np.array(probes)
+            edges[name] = {"v_start": result["v_start"], "v_end": result["v_end"], "points": len(result["time"])}
+            seconds[name] = time.monotonic() - mark
+            progress(f"{label}: {transient.fixture_text(fixture)} {seconds[name]:.0f} s, "
+                     f"{len(result['time'])} points")
         output["transient"] = (arrays, dict(common, edges=edges, seconds=seconds))
 
     session.close()
@@ -215,6 +250,8 @@ def simulate(jobs, raw_dir, workers, parts=PARTS):
         results[column] = {}
         job["run"] = []
         for part in parts:
+            if part not in job["keys"]:
+                continue
             hit = cache.load(raw_dir, job["keys"][part])
             if hit is None:
                 job["run"].append(part)
@@ -300,30 +337,49 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
             state = "cached" if meta["cached"] else "simulated"
             log(f"  {column} ({meta['corner']}) {part}s: {state}")
 
-    # measure both edges and C_comp by charge
+    # the waveforms of every corner, [Ramp] from two of them, and C_comp by charge
     fixtures = {job["corner"].column: job["fixtures"] for job in jobs}
+    waves = {}
     ramps = {}
     charge = {}
     for column, corner in columns.items():
-        arrays, meta = results[column]["transient"]
-        ramps[column] = ramp.corner_ramps(corner, arrays, meta["edges"], fixtures[column])
         charge[column] = ramp.charge_c_comp(results[column]["sweep"][0])
+        if "transient" in results[column]:
+            arrays, meta = results[column]["transient"]
+            waves[column] = waveforms.corner_waveforms(corner.name, arrays, meta, fixtures[column])
+            ramps[column] = ramp.corner_ramps(corner, waves[column])
+    modes = sweep.pad_modes(pad)
 
     # subtract and assemble, with rows on both sides of every fixture's DC end
     mark = time.monotonic()
     corner_tables = {}
     for column, corner in columns.items():
         arrays, meta = results[column]["sweep"]
-        corner_tables[column] = subtract.subtract(corner.name, corner.vcc_mv, curves_of(arrays), vlow_mv)
-    anchors = {column: [(ramp.EDGE_MODE[edge], 1000 * entry["v_end"]) for edge, entry in ramps[column].items()]
-               for column in columns}
+        corner_tables[column] = subtract.subtract(corner.name, corner.vcc_mv, curves_of(arrays), vlow_mv, modes)
+    anchors = {column: [(waveforms.EDGE_MODE[wave.edge], 1000 * wave.v_end) for wave in waves[column].values()]
+               for column in waves}
     table_set = tables.assemble(corner_tables, vtyp_mv, vlow_mv, anchors)
-    ramp.end_figures(table_set, columns, ramps)
+    ends = {column: {name: {"edge": wave.edge, "r_load": wave.r_fixture, "v_fixture": wave.v_fixture,
+                            "v_start": wave.v_start, "v_end": wave.v_end}
+                     for name, wave in waves[column].items()} for column in waves}
+    if ends:
+        ramp.end_figures(table_set, columns, ends)
+    for column in ramps:
+        for edge, entry in ramps[column].items():
+            entry.update({key: ends[column][entry["waveform"]][key] for key in ("v_tables", "end_excess")})
     timings["tables"] = time.monotonic() - mark
 
+    # the V-t tables, leaving out every column that did not settle
+    vt = {}
+    left_out = []
+    if waves:
+        vt, left_out = waveforms.vt_tables(waves, {column: corner.vcc_mv / 1000 for column, corner in columns.items()})
+
     # the piecewise path, the structures on the pad and the substitution's sensitivity
-    differences = [difference for column in columns
-                   for difference in subtract.path_differences(corner_tables[column], vtyp_mv)]
+    differences = []
+    if not sweep.is_input(pad):
+        differences = [difference for column in columns
+                       for difference in subtract.path_differences(corner_tables[column], vtyp_mv)]
     spans = subtract.difference_spans(differences, corner_tables.values())
     found = structures.survey({column: (corner.name, corner.vcc_mv, corner_tables[column].curves["z"])
                                for column, corner in columns.items()}, vtyp_mv)
@@ -332,7 +388,7 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
              for column, corner in columns.items()}
 
     # refuse a model without a typ ramp; min and max may be NA
-    missing = [(column, edge, entry["error"]) for column in columns for edge, entry in ramps[column].items()
+    missing = [(column, edge, entry["error"]) for column in ramps for edge, entry in ramps[column].items()
                if "error" in entry]
     for column, edge, error in missing:
         if column == "typ":
@@ -346,8 +402,11 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
 
     mark = time.monotonic()
     substitutions = netlist.applied(netlist_path, netlist_config)
-    model = assemble.ibis_model(pad, columns, table_set, results, netlist_path, ramps, substitutions, moved)
+    model = assemble.ibis_model(pad, columns, table_set, results, netlist_path, ramps, substitutions, moved,
+                                vt, left_out)
     summary = report.extraction_summary(pad, columns, corner_tables, table_set, results, timings, ramps, charge)
+    summary["waveforms"] = waveforms.record(waves, ends, vt, left_out, columns)
+    summary["waveforms"]["tail"] = waveforms.tail_record(waves, results, columns)
     summary["piecewise"] = report.piecewise_record(differences, spans)
     summary["structures"] = found
     summary["sensitivity"] = moved
@@ -374,7 +433,12 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
         corner = job["corner"]
         entries[corner.name] = regression.record(
             cell, corner, corner_tables[corner.column], vtyp_mv, vlow_mv, job["inputs"], job["settings"],
-            results[corner.column]["sweep"][1]["ngspice"], regression.written_rows(table_set, corner.column))
+            results[corner.column]["sweep"][1]["ngspice"], regression.written_rows(table_set, corner.column),
+            waveforms=waveforms.summary_entries(waves.get(corner.column)))
     regression.publish(entries, summary_dir)
     log(f"wrote {len(entries)} summaries to {summary_dir}")
+
+    # name every waveform left out on the last lines
+    for column, name, reason in left_out:
+        log(f"left out of the V-t tables: {columns[column].name} {transient.fixture_text(fixtures[column][name])}: {reason}")
     return summary

@@ -50,6 +50,8 @@ def own_model(corner_tables, mode, pad_mv, convention):
 
 def cause(miss, corner_tables):
     """Why a point misses: the written rows, or the swept grid itself."""
+    if miss["mode"] not in corner_tables.modes:
+        raise MissError(f"{corner_tables.corner}: a miss names the mode {miss['mode']}, which the pad does not have")
     if miss["figure"] == "grid":
         return ROW_CHOICE
     pad_mv = np.array([1000 * miss["pad_v"]])
@@ -64,6 +66,8 @@ def pad_misses(pad_path, build="build"):
     pad = corners.load_pad(pad_path)
     columns = corners.read_corners(pad_path)
     cell = pad["cell"]
+    modes = sweep.pad_modes(pad)
+    expected = {f"{mode}_excess" for mode in modes} | {"sum_excess"}
     vtyp_mv = columns["typ"].vcc_mv
     vlow_mv = sweep.lowest_pad_mv(vtyp_mv, [corner.vcc_mv for corner in columns.values()])
     result = {}
@@ -73,6 +77,12 @@ def pad_misses(pad_path, build="build"):
         if not figures_path.is_file():
             raise MissError(f"{figures_path} does not exist; run ivwatch playback for {corner.name} first")
         record = json.loads(figures_path.read_text())
+        named = set(record["figures"])
+        missing = sorted(expected - named)
+        foreign = sorted(f"{mode}_excess" for mode in sweep.MODES if mode not in modes and f"{mode}_excess" in named)
+        if missing or foreign:
+            raise MissError(f"{figures_path} " + (f"lacks {', '.join(missing)}" if missing else
+                                                  f"holds {', '.join(foreign)}, which an input pad does not have"))
         rows = read_misses(folder / "misses.csv")
         if len(rows) != record["misses"]:
             raise MissError(f"{folder}: misses.csv holds {len(rows)} rows, figures.json counts {record['misses']}")
@@ -81,10 +91,10 @@ def pad_misses(pad_path, build="build"):
             if not raw.is_file():
                 raise MissError(f"{raw} does not exist; run the extraction first")
             with np.load(raw) as arrays:
-                tables = subtract.subtract(corner.name, corner.vcc_mv, extract.curves_of(arrays), vlow_mv)
+                tables = subtract.subtract(corner.name, corner.vcc_mv, extract.curves_of(arrays), vlow_mv, modes)
             for row in rows:
                 row["cause"] = cause(row, tables)
-        result[corner.name] = {"column": column, "figures": record["figures"], "misses": rows,
+        result[corner.name] = {"column": column, "modes": modes, "figures": record["figures"], "misses": rows,
                                "ngspice": record.get("ngspice")}
     return cell, result
 
@@ -125,10 +135,12 @@ def markdown(pads, command, date):
         lines += ["| corner | low_excess | high_excess | z_excess | sum_excess | misses |",
                   "| --- | --- | --- | --- | --- | --- |"]
         for name, entry in corners_of.items():
-            figures = entry["figures"]
-            lines.append(f"| {name} | {figures['low_excess']:.3f} | {figures['high_excess']:.3f} | "
-                         f"{figures['z_excess']:.3f} | {figures['sum_excess']:.3f} | {len(entry['misses'])} |")
+            cells = [figure_text(entry, f"{mode}_excess", mode) for mode in sweep.MODES]
+            cells.append(figure_text(entry, "sum_excess"))
+            lines.append(f"| {name} | {' | '.join(cells)} | {len(entry['misses'])} |")
         lines.append("")
+        if any(tuple(entry["modes"]) != sweep.MODES for entry in corners_of.values()):
+            lines += ["This is an input pad, which has no driving modes, so low_excess and high_excess are shown as a dash.", ""]
         if not count:
             lines += ["No point misses at any corner.", ""]
             continue
@@ -141,3 +153,12 @@ def markdown(pads, command, date):
                              f"{row['convention']} | {row['cause']} |")
         lines.append("")
     return "\n".join(lines)
+
+
+def figure_text(entry, figure, mode=None):
+    """A playback figure, or a dash for a mode that the pad does not have."""
+    if mode is not None and mode not in entry["modes"]:
+        return "-"
+    if figure not in entry["figures"]:
+        raise MissError(f"the playback record has no {figure}")
+    return f"{entry['figures'][figure]:.3f}"

@@ -8,17 +8,24 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, deck, sweep
+from . import cache, corners, deck, sweep
 from .ibis.parse import read_ibs
 from .subtract import KEYWORDS, TABLES, VCC_RELATIVE
 from .tables import CONVENTIONS, MODE_TABLES
 
 SEED = 20080319
 MARGIN_MV = 2.0
-DRAW_ATTEMPTS = 200
 HOLD_REACH_MV = 100_000
 BOUND = 1.0
 MODES = ("low", "high", "z")
+CLAMP_TABLES = ("gnd_clamp", "power_clamp")
+
+# unseen points lie on a 0.1 mV step, so that distances compare exactly in whole tenths
+TENTHS = 10
+
+TRANSISTOR_CACHE = Path("transistor") / "playback"
+HEADER_PLACEHOLDER = "SIGNOFF_HEADER"
+NETLIST_PLACEHOLDER = "SIGNOFF_NETLIST"
 
 
 class PlaybackError(Exception):
@@ -65,24 +72,66 @@ def bench_corner(corner_name, pad_path, expect=None):
     return pad, corner
 
 
+def tenths(values_mv, what):
+    values = np.asarray(sorted(values_mv) if isinstance(values_mv, set) else values_mv, dtype=float)
+    scaled = np.rint(values * TENTHS).astype(np.int64)
+    if np.any(np.abs(scaled - values * TENTHS) > 1e-6):
+        raise PlaybackError(f"{what} holds a voltage that is not on the 0.1 mV step")
+    return scaled
+
+
 def unseen_points(grid_mv, avoid_mv, rng):
-    """One pad voltage inside every grid interval, at least 2 mV from grid points and rows."""
-    grid = np.asarray(grid_mv, dtype=float)
-    avoid = np.asarray(sorted(avoid_mv), dtype=float)
+    """One pad voltage inside every grid interval, at least 2 mV from every voltage to avoid."""
+    grid = tenths(grid_mv, "the grid")
+    avoid = np.unique(tenths(avoid_mv, "the voltages to avoid"))
+    margin = int(round(MARGIN_MV * TENTHS))
     points = []
     for left, right in zip(grid[:-1], grid[1:]):
-        low, high = left + MARGIN_MV, right - MARGIN_MV
+        low, high = left + margin, right - margin
         if high < low:
-            raise PlaybackError(f"the interval {left:g}..{right:g} mV is too short for an unseen point")
-        near = avoid[(avoid > left - MARGIN_MV) & (avoid < right + MARGIN_MV)]
-        for _ in range(DRAW_ATTEMPTS):
-            point = round(float(rng.uniform(low, high)), 1)
-            if low <= point <= high and np.all(np.abs(near - point) >= MARGIN_MV):
-                break
-        else:
-            raise PlaybackError(f"no unseen point fits in {left:g}..{right:g} mV")
-        points.append(point)
-    return np.array(points)
+            raise PlaybackError(f"the interval {left / TENTHS:g}..{right / TENTHS:g} mV is too short "
+                                f"for an unseen point")
+
+        # draw among the free tenths of the interval
+        candidates = np.arange(low, high + 1)
+        near = avoid[(avoid > left - margin) & (avoid < right + margin)]
+        free = candidates[np.all(np.abs(candidates[:, None] - near[None, :]) >= margin, axis=1)]
+        if not len(free):
+            raise PlaybackError(f"no unseen point fits in {left / TENTHS:g}..{right / TENTHS:g} mV")
+        points.append(free[rng.integers(len(free))] / TENTHS)
+    return np.array(points, dtype=float)
+
+
+def sweep_grids(build, cell, corner_names):
+    """Pad-voltage grids (mV) of every sweep kept for each corner, and the swept currents."""
+    grids = {}
+    currents = {}
+    for name in corner_names:
+        path = Path(build) / "extract" / cell / f"{name}.npz"
+        if not path.is_file():
+            raise PlaybackError(f"{path} does not exist; run the extraction first")
+        with np.load(path) as arrays:
+            grids[name] = {key[:-3]: np.asarray(arrays[key]) for key in arrays.files if key.endswith("_mv")}
+            currents[name] = {key[:-2]: np.asarray(arrays[key]) for key in arrays.files if key.endswith("_a")}
+        if not grids[name]:
+            raise PlaybackError(f"{path} holds no sweep")
+    return grids, currents
+
+
+def unseen_voltages(grids, corner_name, modes):
+    """Unseen pad voltages of one corner, drawn from the sweeps of every corner alone.
+
+    Every interval of the corner's own grid of each mode holds one point, and every point keeps its
+    distance from every grid point of every corner and sweep.
+    """
+    avoid = np.unique(np.concatenate([grid for sweeps in grids.values() for grid in sweeps.values()]))
+    rng = np.random.default_rng(SEED)
+    unseen = {}
+    for mode in modes:
+        if mode not in grids[corner_name]:
+            raise PlaybackError(f"corner {corner_name} has no {mode} sweep")
+        unseen[mode] = unseen_points(grids[corner_name][mode], avoid, rng)
+    return unseen
 
 
 def excess(model, reference):
@@ -94,11 +143,11 @@ def worst_excess(by_convention):
     return np.max(list(by_convention.values()), axis=0)
 
 
-def model_columns(model, column, where):
-    """Rows (mV) and one column's currents of every table of a read model."""
+def model_columns(model, column, where, names=TABLES):
+    """Rows (mV) and one column's currents of the named tables of a read model."""
     found = {table.keyword: table for table in model.tables}
     result = {}
-    for table in TABLES:
+    for table in names:
         keyword = KEYWORDS[table]
         if keyword not in found:
             raise PlaybackError(f"{where}: [{keyword}] is missing")
@@ -109,10 +158,15 @@ def model_columns(model, column, where):
     return result
 
 
-def column_tables(ibs_path, column):
-    """Rows (mV) and the column's currents of every table, as the strict reader gives them."""
+def column_tables(ibs_path, column, names=TABLES):
+    """Rows (mV) and the column's currents of the named tables, as the strict reader gives them."""
     model = read_ibs(ibs_path)
-    return model_columns(model, column, ibs_path), model
+    return model_columns(model, column, ibs_path, names), model
+
+
+def played_tables(pad):
+    """Tables that the playback of a pad reads: the clamps alone for an input pad."""
+    return CLAMP_TABLES if sweep.is_input(pad) else TABLES
 
 
 def pwl_rows(rows_mv, values, convention):
@@ -124,10 +178,10 @@ def pwl_rows(rows_mv, values, convention):
     return ",\n".join(lines)
 
 
-def model_deck(tables, column, corner, model_name, drive_v):
+def model_deck(tables, column, corner, model_name, drive_v, modes=MODES):
     """Behavioural deck: one pad node per mode and convention, all on one index drive."""
     pads = []
-    for mode in MODES:
+    for mode in modes:
         for convention in CONVENTIONS:
             sources = []
             for table in MODE_TABLES[mode]:
@@ -145,6 +199,63 @@ def model_deck(tables, column, corner, model_name, drive_v):
         table=deck.index_table(drive_v), pads="\n".join(pads))
 
 
+def transistor_deck(pad, corner, header, netlist_path, unseen, modes, enable):
+    """Transistor deck that steps the pad through the unseen points of every mode in turn."""
+    drive_v = np.concatenate([unseen[mode] / 1000 for mode in modes])
+    return deck.render(pad, corner, str(netlist_path), f'.include "{header}"', deck.index_drive(drive_v),
+                       enable_pin=enable["pin"] if enable else None)
+
+
+def transistor_key(header, netlist_path, text, unseen, levels):
+    """Cache key of the transistor side, from contents only, so that a copied run folder finds it."""
+    keyed_deck = text.replace(str(header), HEADER_PLACEHOLDER).replace(str(netlist_path), NETLIST_PLACEHOLDER)
+    try:
+        header_files = cache.header_files(header)
+    except cache.CacheError as error:
+        raise PlaybackError(f"the transistor side cannot be keyed: {error}") from None
+    parts = {
+        "kind": "playback transistor side",
+        "header": [cache.file_hash(path) for path in header_files],
+        "netlist": cache.file_hash(netlist_path),
+        "deck": keyed_deck,
+        "unseen_mv": {mode: [float(value) for value in points] for mode, points in unseen.items()},
+        "levels": levels,
+        "ngspice": cache.file_hash(cache.ngspice_library()),
+    }
+    return cache.key(parts)[0]
+
+
+def cached_transistor(folder, key, unseen):
+    """Transistor currents of a cache hit, or None; the stored voltages must be the planned ones."""
+    hit = cache.load(folder, key)
+    if hit is None:
+        return None
+    arrays, _ = hit
+    currents = {}
+    for mode, points in unseen.items():
+        if f"{mode}_mv" not in arrays or f"{mode}_a" not in arrays:
+            raise PlaybackError(f"{folder}/{key}.npz has no {mode} currents")
+        if not np.array_equal(arrays[f"{mode}_mv"], points) or len(arrays[f"{mode}_a"]) != len(points):
+            raise PlaybackError(f"{folder}/{key}.npz holds other voltages than its key names")
+        currents[mode] = arrays[f"{mode}_a"]
+    return currents
+
+
+def sweep_transistor(session, corner, unseen, levels):
+    """Sweep every mode's unseen points on the loaded transistor deck; return the currents by mode."""
+    currents = {}
+    first = 0
+    for mode, volts in ((mode, points / 1000) for mode, points in unseen.items()):
+        sweep.set_levels(session, levels[mode])
+        last = first + len(volts) - 1
+        vectors = session.index_sweep(first, last, f"playback {corner.name} {mode}", ["pad_drive", "vpad#branch"])
+        if np.max(np.abs(vectors["pad_drive"] - volts)) > 1e-6:
+            raise PlaybackError(f"{corner.name} {mode}: the pad voltages differ from the unseen points")
+        currents[mode] = -vectors["vpad#branch"]
+        first = last + 1
+    return currents
+
+
 def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None, log=print):
     """Play one corner's column back against the transistor netlist; return figures and misses."""
     from .session import Session
@@ -156,67 +267,65 @@ def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None
         Path(path).resolve() for path in (header, netlist_path, pad_path, build, run_dir))
     pad, corner = bench_corner(corner_name, pad_path, expect)
     column = corner.column
+    modes = sweep.pad_modes(pad)
 
-    # tables of this column and the swept grid
+    # tables of this column and the sweeps of every corner
     cell = pad["cell"]
-    ibs_path = Path(build) / "ibis" / f"{cell.lower()}.ibs"
+    ibs_path = build / "ibis" / f"{cell.lower()}.ibs"
     if not ibs_path.is_file():
         raise PlaybackError(f"{ibs_path} does not exist; run the extraction first")
-    tables, model = column_tables(ibs_path, column)
-    raw_path = Path(build) / "extract" / cell / f"{corner.name}.npz"
-    if not raw_path.is_file():
-        raise PlaybackError(f"{raw_path} does not exist; run the extraction first")
-    with np.load(raw_path) as arrays:
-        grids = {mode: (arrays[f"{mode}_mv"], arrays[f"{mode}_a"]) for mode in MODES if f"{mode}_mv" in arrays}
-    for mode in MODES:
-        if mode not in grids:
-            raise PlaybackError(f"{raw_path} has no {mode} sweep")
+    tables, model = column_tables(ibs_path, column, played_tables(pad))
+    names = [other.name for other in corners.read_corners(pad_path).values()]
+    grids, currents = sweep_grids(build, cell, names)
+    for mode in modes:
+        if mode not in currents[corner.name] or len(currents[corner.name][mode]) != len(grids[corner.name][mode]):
+            raise PlaybackError(f"{build / 'extract' / cell / corner.name}.npz has no complete {mode} sweep")
+    unseen = unseen_voltages(grids, corner.name, modes)
 
-    # draw the unseen pad voltages
-    rng = np.random.default_rng(SEED)
-    avoid = set()
-    for table in TABLES:
-        rows_mv = tables[table][0]
-        avoid.update((corner.vcc_mv - rows_mv) if table in VCC_RELATIVE else rows_mv)
-    unseen = {mode: unseen_points(grids[mode][0], avoid, rng) for mode in MODES}
+    # levels of each mode; an input pad has no enable or data pin to set
+    if sweep.is_input(pad):
+        enable = None
+        levels = {mode: None for mode in modes}
+    else:
+        enable = liberty_enable(corner, pad)
+        levels = {mode: sweep.mode_levels(pad, corner, mode, enable) for mode in modes}
 
-    # transistor side: one load, one DC sweep per mode
+    # transistor side, from the cache where the same deck and voltages ran before
+    run_dir.mkdir(parents=True, exist_ok=True)
+    text = transistor_deck(pad, corner, header, netlist_path, unseen, modes, enable)
+    (run_dir / "transistor.spice").write_text(text)
+    key = transistor_key(header, netlist_path, text, unseen, levels)
+    cache_dir = build / TRANSISTOR_CACHE
+    transistor = cached_transistor(cache_dir, key, unseen)
+    cached = transistor is not None
     session = Session(run_dir, f"playback {corner.name}")
-    order = [(mode, unseen[mode] / 1000) for mode in MODES]
-    drive_v = np.concatenate([volts for _, volts in order])
-    enable = liberty_enable(corner, pad)
-    text = deck.render(pad, corner, str(Path(netlist_path).resolve()), f'.include "{Path(header).resolve()}"',
-                       deck.index_drive(drive_v), enable_pin=enable["pin"])
-    (Path(run_dir) / "transistor.spice").write_text(text)
-    session.load(text)
-    loaded = time.monotonic()
-    transistor = {}
-    first = 0
-    for mode, volts in order:
-        enable_v, data_v = sweep.mode_levels(pad, corner, mode, enable)
-        session.command(f"alter venable dc = {enable_v:.4f}")
-        session.command(f"alter vdata dc = {data_v:.4f}")
-        last = first + len(volts) - 1
-        vectors = session.index_sweep(first, last, f"playback {corner.name} {mode}",
-                                      ["pad_drive", "vpad#branch"])
-        if np.max(np.abs(vectors["pad_drive"] - volts)) > 1e-6:
-            raise PlaybackError(f"{corner.name} {mode}: the pad voltages differ from the unseen points")
-        transistor[mode] = -vectors["vpad#branch"]
-        first = last + 1
+    if cached:
+        loaded = time.monotonic()
+        log(f"playback {corner.name}: transistor side read from the cache, key {key}")
+    else:
+        session.load(text)
+        loaded = time.monotonic()
+        transistor = sweep_transistor(session, corner, unseen, levels)
+        arrays = {f"{mode}_{kind}": values for mode in modes
+                  for kind, values in (("mv", unseen[mode]), ("a", transistor[mode]))}
+        cache.store(cache_dir, key, arrays, {"cell": cell, "corner": corner.name, "ngspice": session.version,
+                                             "seconds": {"load": loaded - started,
+                                                         "sweeps": time.monotonic() - loaded}})
+        log(f"playback {corner.name}: transistor side simulated and cached, key {key}")
     swept = time.monotonic()
 
     # model side: unseen points and grid points of every mode on one behavioural sweep
     segments = []
-    for mode in MODES:
+    for mode in modes:
         segments.append(("unseen", mode, unseen[mode]))
-    for mode in MODES:
-        segments.append(("grid", mode, grids[mode][0].astype(float)))
+    for mode in modes:
+        segments.append(("grid", mode, grids[corner.name][mode].astype(float)))
     model_v = np.concatenate([points for _, _, points in segments]) / 1000
-    model_text = model_deck(tables, column, corner, model.model_name, model_v)
-    (Path(run_dir) / "model.spice").write_text(model_text)
+    model_text = model_deck(tables, column, corner, model.model_name, model_v, modes)
+    (run_dir / "model.spice").write_text(model_text)
     session.load(model_text)
-    names = [f"vpad_{mode}_{convention}#branch" for mode in MODES for convention in CONVENTIONS]
-    vectors = session.index_sweep(0, len(model_v) - 1, f"playback {corner.name} model", ["drive"] + names)
+    branches = [f"vpad_{mode}_{convention}#branch" for mode in modes for convention in CONVENTIONS]
+    vectors = session.index_sweep(0, len(model_v) - 1, f"playback {corner.name} model", ["drive"] + branches)
     if np.max(np.abs(vectors["drive"] - model_v)) > 1e-6:
         raise PlaybackError(f"{corner.name}: the model drive differs from the planned voltages")
     session.close()
@@ -229,11 +338,11 @@ def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None
     for kind, mode, points in segments:
         span = slice(offset, offset + len(points))
         offset += len(points)
-        reference = transistor[mode] if kind == "unseen" else grids[mode][1]
-        currents = {convention: -vectors[f"vpad_{mode}_{convention}#branch"][span] for convention in CONVENTIONS}
-        by_convention = {convention: excess(current, reference) for convention, current in currents.items()}
+        reference = transistor[mode] if kind == "unseen" else currents[corner.name][mode]
+        played = {convention: -vectors[f"vpad_{mode}_{convention}#branch"][span] for convention in CONVENTIONS}
+        by_convention = {convention: excess(current, reference) for convention, current in played.items()}
         worst = worst_excess(by_convention)
-        for convention, current in currents.items():
+        for convention, current in played.items():
             values = by_convention[convention]
             for index in np.flatnonzero(values > BOUND):
                 misses.append({"figure": kind, "mode": mode, "corner": corner.name,
@@ -247,8 +356,7 @@ def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None
     figures["sum_excess"] = sum_worst
     finished = time.monotonic()
 
-    run_dir = Path(run_dir)
-    np.savez(run_dir / "transistor.npz", **{f"{mode}_{kind}": values for mode in MODES
+    np.savez(run_dir / "transistor.npz", **{f"{mode}_{kind}": values for mode in modes
                                            for kind, values in (("mv", unseen[mode]), ("a", transistor[mode]))})
     with open(run_dir / "misses.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, ["figure", "mode", "corner", "pad_v", "model_a", "transistor_a",
@@ -256,7 +364,8 @@ def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None
         writer.writeheader()
         writer.writerows(misses)
     record = {"corner": corner.name, "column": column, "figures": figures,
-              "points": {mode: len(unseen[mode]) for mode in MODES}, "misses": len(misses),
+              "points": {mode: len(unseen[mode]) for mode in modes}, "misses": len(misses),
+              "transistor": {"cached": cached, "key": key},
               "seconds": {"load": loaded - started, "sweeps": swept - loaded, "model": finished - swept},
               "ngspice": session.version}
     (run_dir / "figures.json").write_text(json.dumps(record, indent=1) + "\n")

@@ -5,10 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .subtract import KEYWORDS, TABLES, VCC_RELATIVE
+from .subtract import KEYWORDS, VCC_RELATIVE, SubtractError, checked_modes, tables_of
+from .sweep import MODES
 from .tables import MODE_TABLES, coordinate, interpolate
 
-MODES = ("low", "high", "z")
 CARRIER = {"pulldown": "low", "pullup": "high", "gnd_clamp": "z", "power_clamp": "z"}
 SCALES = ("linear", "log")
 FLOOR_A = 1e-12
@@ -20,8 +20,18 @@ class PlotError(Exception):
     pass
 
 
-def read_unseen(path):
-    """Pad voltages (mV) and transistor currents (A) of every mode from a playback run."""
+def pad_tables(modes):
+    """The checked modes and the tables they carry."""
+    try:
+        modes = checked_modes(modes, "plots")
+    except SubtractError as error:
+        raise PlotError(str(error)) from None
+    return modes, tables_of(modes)
+
+
+def read_unseen(path, modes=MODES):
+    """Pad voltages (mV) and transistor currents (A) of every mode of the pad from a playback run."""
+    modes, _ = pad_tables(modes)
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path} does not exist; run the playback first")
@@ -33,8 +43,11 @@ def read_unseen(path):
         raise PlotError(f"{path} holds one array, not a playback record of named arrays")
     with arrays:
         names = set(arrays.files)
+        foreign = [mode for mode in MODES if mode not in modes and f"{mode}_mv" in names]
+        if foreign:
+            raise PlotError(f"{path} holds {' and '.join(foreign)} points, which an input pad does not have")
         unseen = {}
-        for mode in MODES:
+        for mode in modes:
             missing = [name for name in (f"{mode}_mv", f"{mode}_a") if name not in names]
             if missing:
                 raise PlotError(f"{path} has no {' or '.join(missing)} array")
@@ -51,28 +64,38 @@ def read_unseen(path):
     return unseen
 
 
-def written_tables(model, column):
-    """Rows (mV) and one column's currents of every table of a written model."""
-    from .playback import PlaybackError, model_columns
+def written_tables(model, column, modes=MODES):
+    """Rows (mV) and one column's currents of every table of a written model; an input pad has the clamps alone."""
+    _, names = pad_tables(modes)
+    found = {table.keyword: table for table in model.tables}
+    foreign = [keyword for keyword in found if keyword not in {KEYWORDS[name] for name in names}]
+    if foreign:
+        raise PlotError(f"the model: [{'], ['.join(foreign)}] is not a table of the modes {', '.join(modes)}")
+    result = {}
+    for name in names:
+        keyword = KEYWORDS[name]
+        if keyword not in found:
+            raise PlotError(f"the model: [{keyword}] is missing")
+        values = found[keyword].columns.get(column)
+        if values is None or np.any(np.isnan(values)):
+            raise PlotError(f"the model: [{keyword}] has no complete {column} column")
+        result[name] = (np.asarray(found[keyword].voltage_mv, dtype=np.int64), np.asarray(values, dtype=float))
+    return result
 
-    try:
-        return model_columns(model, column, "the model")
-    except PlaybackError as error:
-        raise PlotError(str(error)) from None
 
-
-def unseen_in_table_terms(model_tables, column, vc_mv, unseen):
+def unseen_in_table_terms(model_tables, column, vc_mv, unseen, modes=MODES):
     """Each table's share of the transistor current at the unseen points, on the table's own axis.
 
     The written rows of the other tables of the carrying mode are taken away, so a point shows
     what the table would have to hold for the summed model to meet the transistor there.
     """
-    missing = [KEYWORDS[table] for table in TABLES if table not in model_tables]
+    _, names = pad_tables(modes)
+    missing = [KEYWORDS[table] for table in names if table not in model_tables]
     if missing:
         raise PlotError(f"the {column} column has no written [{'], ['.join(missing)}] table")
 
     result = {}
-    for table in TABLES:
+    for table in names:
         mode = CARRIER[table]
         if mode not in unseen:
             raise PlotError(f"the {column} playback has no {mode} points")
@@ -151,20 +174,21 @@ def draw(path, table, column, corner, vc_mv, scale, written, grid, points):
     figure.savefig(path, format="png")
 
 
-def write_plots(model, columns, grid_tables, unseen, out_dir):
-    """One PNG for every table, corner and scale; return the paths written."""
+def write_plots(model, columns, grid_tables, unseen, out_dir, modes=MODES):
+    """One PNG for every table of the pad's modes, corner and scale; return the paths written."""
     out_dir = Path(out_dir)
+    modes, names = pad_tables(modes)
 
     # gather every set before anything is drawn
     plans = []
     for column, (corner, vc_mv) in columns.items():
-        written = written_tables(model, column)
+        written = written_tables(model, column, modes)
         if column not in grid_tables:
             raise PlotError(f"no grid tables were given for the {column} column ({corner})")
         points = None
         if column in unseen:
-            points = unseen_in_table_terms(written, column, vc_mv, unseen[column])
-        for table in TABLES:
+            points = unseen_in_table_terms(written, column, vc_mv, unseen[column], modes)
+        for table in names:
             if table not in grid_tables[column]:
                 raise PlotError(f"the {column} grid ({corner}) has no {table} table")
             plans.append((table, column, corner, vc_mv, written[table], grid_tables[column][table],

@@ -2,8 +2,9 @@
 
 import numpy as np
 
-from .tables import MODE_TABLES, interpolate
 from .subtract import VCC_RELATIVE
+from .tables import MODE_TABLES, interpolate
+from .transient import RAMP_WAVEFORMS
 
 LEVELS = (0.2, 0.8)
 MIN_SWING_SHARE = 0.1
@@ -122,24 +123,24 @@ EDGE_MODE = {"rising": "high", "falling": "low"}
 END_SHARE = 0.02
 
 
-def corner_ramps(corner, arrays, edges, fixtures):
-    """[Ramp] figures of both edges of one corner; an edge that cannot be measured carries its error."""
+def corner_ramps(corner, waveforms):
+    """[Ramp] figures of both edges of one corner; an edge that cannot be measured carries its error.
+
+    The rising edge is taken into R_fixture to ground and the falling edge into R_fixture to Vcc,
+    and times are counted from OUT's 50 % point.
+    """
     vcc = corner.vcc_mv / 1000
     result = {}
-    for edge, fixture in fixtures.items():
-        if edge not in edges or f"{edge}_time" not in arrays:
-            raise RampError(f"{corner.name}: the {edge} transient is missing")
-        time = np.asarray(arrays[f"{edge}_time"], dtype=float)
-        voltage = np.asarray(arrays[f"{edge}_voltage"], dtype=float)
-        v_start, v_end = edges[edge]["v_start"], edges[edge]["v_end"]
-        entry = {"v_start": v_start, "v_end": v_end, "v_window_end": float(voltage[-1]),
-                 "window_ns": fixture["window_ns"], "r_load": fixture["r_load"],
-                 "v_fixture": fixture["v_fixture"]}
-        if v_end != v_start:
-            entry["unsettled"] = abs(voltage[-1] - v_end) / abs(v_end - v_start)
+    for edge, name in RAMP_WAVEFORMS.items():
+        if name not in waveforms:
+            raise RampError(f"{corner.name}: the {name} waveform is missing")
+        waveform = waveforms[name]
+        entry = {"waveform": name, "v_start": waveform.v_start, "v_end": waveform.v_end,
+                 "v_window_end": float(waveform.voltage_v[-1]), "r_load": waveform.r_fixture,
+                 "v_fixture": waveform.v_fixture, "unsettled": waveform.settle_share}
         try:
-            dv, dt, times = ramp_rate(time, voltage, v_start, v_end, vcc,
-                                      f"{corner.name} {edge} edge into {fixture['r_load']:g} ohm")
+            dv, dt, times = ramp_rate(waveform.time_s, waveform.voltage_v, waveform.v_start, waveform.v_end, vcc,
+                                      f"{corner.name} {edge} edge into {waveform.r_fixture:g} ohm")
             entry.update(dv=dv, dt=dt, t_low=times[0], t_high=times[1])
         except RampError as error:
             entry["error"] = str(error)
@@ -153,18 +154,28 @@ def column_tables(table_set, column):
             for name, table in table_set.tables.items()}
 
 
-def end_figures(table_set, columns, ramps):
-    """Each edge's DC end against the tables' load-line solution, in units of 2 % of its DC range."""
+def end_figure(tables, vcc_mv, edge, r_load, v_fixture, v_start, v_end):
+    """An edge's DC end against the tables' load-line solution, in units of 2 % of its DC range."""
+    solved = load_line_end(tables, vcc_mv, EDGE_MODE[edge], r_load, v_fixture)
+    span = abs(v_end - v_start)
+    figure = abs(solved - v_end) / (END_SHARE * span) if span > 0 else float("inf")
+    return solved, figure
+
+
+def end_figures(table_set, columns, entries):
+    """End figures of every edge entry of every column, written into each entry as v_tables and end_excess.
+
+    entries maps a column to its entries by name, each with edge (or its name as the edge),
+    r_load, v_fixture, v_start and v_end.
+    """
     figures = {}
     for column, corner in columns.items():
         tables = column_tables(table_set, column)
-        for edge, entry in ramps[column].items():
-            solved = load_line_end(tables, corner.vcc_mv, EDGE_MODE[edge], entry["r_load"], entry["v_fixture"])
-            span = abs(entry["v_end"] - entry["v_start"])
-            figure = abs(solved - entry["v_end"]) / (END_SHARE * span) if span > 0 else float("inf")
-            entry["v_tables"] = solved
-            entry["end_excess"] = figure
-            figures[(column, edge)] = figure
+        for name, entry in entries[column].items():
+            edge = entry.get("edge", name)
+            entry["v_tables"], entry["end_excess"] = end_figure(tables, corner.vcc_mv, edge, entry["r_load"],
+                                                                entry["v_fixture"], entry["v_start"], entry["v_end"])
+            figures[(column, name)] = entry["end_excess"]
     return figures
 
 

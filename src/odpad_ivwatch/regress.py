@@ -4,9 +4,10 @@ import dataclasses
 import shutil
 from pathlib import Path
 
-from . import cache, corners, deck, extract, netlist, subtract, sweep
+from . import cache, corners, deck, extract, netlist, subtract, sweep, waveforms
 from . import summary as regression
-from .subtract import TABLES
+from .subtract import tables_of
+from .sweep import MODES
 
 CHANGES = ("process", "temp", "reltol", "gmin")
 NAMES = {"pulldown": "[Pulldown]", "pullup": "[Pullup]", "gnd_clamp": "[GND Clamp]",
@@ -55,7 +56,7 @@ def chosen_corners(columns, corner_names):
 
 
 def rerun(pad_path, change, corner_names, build, netlist_config="netlist.toml", workers=None, log=print):
-    """Run the sweeps of the chosen corners again under a requested change, into their own build folder."""
+    """Run the sweeps and transients of the chosen corners again under a requested change, into their own build folder."""
     pad = corners.load_pad(pad_path)
     cell = pad["cell"]
     build = Path(build)
@@ -84,20 +85,27 @@ def rerun(pad_path, change, corner_names, build, netlist_config="netlist.toml", 
         except cache.CacheError as error:
             raise RegressError(f"{corner.name}: {error}") from None
 
-    # simulate the sweeps alone
-    log(f"regress: sweeps of {', '.join(corner.name for corner in chosen)} under {change or 'no change'} "
-        f"into {build}")
-    results = extract.simulate(jobs, build / "raw", workers or extract.worker_count(), parts=("sweep",))
+    # simulate the sweeps and the transients
+    log(f"regress: sweeps and transients of {', '.join(corner.name for corner in chosen)} under "
+        f"{change or 'no change'} into {build}")
+    results = extract.simulate(jobs, build / "raw", workers or extract.worker_count())
+    modes = sweep.pad_modes(pad)
     entries = {}
     runs = {}
     for job in jobs:
         corner = job["corner"]
-        arrays, meta = results[corner.column]["sweep"]
-        runs[corner.name] = {"cached": meta["cached"], "seconds": sum(meta["seconds"].values())}
-        log(f"  {corner.name} sweeps: {'cached' if meta['cached'] else 'simulated'}")
-        tables = subtract.subtract(corner.name, corner.vcc_mv, extract.curves_of(arrays), vlow_mv)
+        parts = results[corner.column]
+        arrays, meta = parts["sweep"]
+        runs[corner.name] = {"cached": all(part[1]["cached"] for part in parts.values()),
+                             "seconds": sum(sum(part[1]["seconds"].values()) for part in parts.values())}
+        log(f"  {corner.name}: {'cached' if runs[corner.name]['cached'] else 'simulated'}")
+        tables = subtract.subtract(corner.name, corner.vcc_mv, extract.curves_of(arrays), vlow_mv, modes)
+        waves = None
+        if "transient" in parts:
+            waves = waveforms.summary_entries(waveforms.corner_waveforms(
+                corner.name, parts["transient"][0], parts["transient"][1], job["fixtures"]))
         entries[corner.name] = regression.record(cell, corner, tables, vtyp_mv, vlow_mv, job["inputs"], settings,
-                                                 meta["ngspice"], written=None, change=change)
+                                                 meta["ngspice"], written=None, change=change, waveforms=waves)
     regression.publish(entries, summary_dir)
     return entries, runs
 
@@ -117,11 +125,22 @@ def compare(accepted_dir, fresh_dir, tolerance=1.0, corner_names=()):
     for name in names:
         try:
             moves += regression.moves(accepted[name], fresh[name], tolerance)
+            moves += regression.waveform_moves(accepted[name], fresh[name], tolerance)
         except regression.SummaryError as error:
             raise RegressError(str(error)) from None
         changes += regression.changes(accepted[name], fresh[name])
-    points = sum(len(fresh[name]["tables"][table]["current_a"]) for name in names for table in TABLES)
+    points = sum(len(fresh[name]["tables"][table]["current_a"]) for name in names for table in fresh[name]["tables"])
+    points += sum(regression.waveform_values(fresh[name]) for name in names)
     return moves, changes, names, points
+
+
+def split(moves):
+    """Table moves and waveform moves of one comparison."""
+    tables = [move for move in moves if isinstance(move, regression.Move)]
+    waveforms = [move for move in moves if isinstance(move, regression.WaveformMove)]
+    if len(tables) + len(waveforms) != len(moves):
+        raise RegressError("a move is neither a table value nor a waveform value")
+    return tables, waveforms
 
 
 def accept(fresh_dir, accepted_dir, corner_names):
@@ -151,6 +170,9 @@ def accept(fresh_dir, accepted_dir, corner_names):
         for table, table_mv, what in regression.replaced(old[name], entry):
             where = "" if table_mv is None else f" at pad {regression.pad_mv(entry, table, table_mv) / 1000:.3f} V"
             text.append(f"replaced: {name} {table}{where}: {what}")
+        for edge, time_ps, what in regression.replaced_waveforms(old[name], entry):
+            where = "" if time_ps is None else f" at {time_ps / 1000:.1f} ns"
+            text.append(f"replaced: {name} {regression.edge_text(edge)}{where}: {what}")
         for change in regression.changes(old[name], entry):
             text.append(f"changed input: {name} {change.what}: {value_text(change.accepted)} -> "
                         f"{value_text(change.fresh)}")
@@ -166,45 +188,61 @@ def value_text(value):
 
 
 def lines(moves, changes, names, points, tolerance):
-    """What the regress command prints: every move, one line a table, then the changed inputs."""
+    """What the regress command prints: every move, one line a run, then the changed inputs."""
+    table_moves, waveform_moves = split(moves)
     text = []
-    for move in moves:
+    for move in table_moves:
         text.append(f"moved: {move.corner} {move.table} at pad {move.pad_mv / 1000:.3f} V "
                     f"(table {move.table_mv / 1000:.3f} V): accepted {move.accepted_a:.4e} A, now {move.fresh_a:.4e} A, "
                     f"{move.excess:.3g} of the tolerance")
-    for span in regression.spans(moves):
+    for span in regression.spans(table_moves):
         worst = span["worst"]
         values = "value" if span["count"] == 1 else "values"
         text.append(f"{span['corner']} {span['table']}: {span['count']} {values} moved on table "
                     f"{span['start_mv'] / 1000:.3f} to {span['stop_mv'] / 1000:.3f} V, largest at pad "
                     f"{worst.pad_mv / 1000:.3f} V ({worst.excess:.3g} of the tolerance)")
+    for move in waveform_moves:
+        text.append(f"moved: {move.corner} {regression.edge_text(move.edge)} at {move.time_ps / 1000:.1f} ns: "
+                    f"accepted {move.accepted_v:.6g} V, now {move.fresh_v:.6g} V, {move.excess:.3g} of the tolerance")
+    for span in regression.waveform_spans(waveform_moves):
+        worst = span["worst"]
+        values = "value" if span["count"] == 1 else "values"
+        text.append(f"{span['corner']} {regression.edge_text(span['edge'])}: {span['count']} {values} moved from "
+                    f"{span['start_ps'] / 1000:.1f} to {span['stop_ps'] / 1000:.1f} ns, largest at "
+                    f"{worst.time_ps / 1000:.1f} ns ({worst.excess:.3g} of the tolerance)")
     for change in changes:
         text.append(f"changed input: {change.corner} {change.what}: {value_text(change.accepted)} -> "
                     f"{value_text(change.fresh)}")
     if moves:
-        text.append(f"regress: {len(moves)} of {points} values moved past {tolerance:g} playback bound at "
-                    f"{', '.join(sorted({move.corner for move in moves}))}")
+        text.append(f"regress: {len(moves)} of {points} values moved past {tolerance:g} playback bound "
+                    f"({tolerance:g} % of the swing for a waveform) at {', '.join(sorted({move.corner for move in moves}))}")
     else:
         text.append(f"regress: nothing moved in {points} values of {', '.join(names)} "
-                    f"(tolerance {tolerance:g} playback bound); {len(changes)} inputs changed")
+                    f"(tolerance {tolerance:g} playback bound, or {tolerance:g} % of the swing for a waveform); "
+                    f"{len(changes)} inputs changed")
     return text
 
 
-def markdown(cell, moves, changes, names, points, tolerance, command, facts):
-    """The report of one regression run."""
+def markdown(cell, moves, changes, names, points, tolerance, command, facts, modes=MODES):
+    """The report of one regression run; modes are the pad's own, which name the tables it has."""
+    table_moves, waveform_moves = split(moves)
     out = [f"# Regression of {cell}: {facts['title']}", ""]
     out.append(
         f"This report was written by `{command}` on {facts['date']} with {facts['ngspice']}, on "
         f"{facts['cores']} cores in {facts['seconds']:.0f} s. {facts['what']} The fresh summaries were compared "
         f"with the accepted ones in tests/cases/{cell}/ point by point on the 50 mV grid of every table, "
         f"before row choice. A value has moved when it differs from the accepted value by more than "
-        f"{tolerance:g} playback bound (5 % of the accepted current or 50 uA, whichever is larger).")
+        f"{tolerance:g} playback bound (5 % of the accepted current or 50 uA, whichever is larger). "
+        f"Where the summaries hold the output waveforms, they were compared on their fixed time grid, and a "
+        f"waveform value has moved when it differs by more than {tolerance:g} % of the accepted waveform's swing.")
     out.append("")
     out.append("## Moved tables")
     out.append("")
-    runs = regression.spans(moves)
-    if not runs:
+    runs = regression.spans(table_moves)
+    if not moves:
         out.append(f"Nothing moved in the {points} values of {', '.join(names)}.")
+    elif not runs:
+        out.append(f"No table value moved at {', '.join(names)}.")
     else:
         out.append("| corner | table | table voltage (V) | values moved | largest move at pad (V) | accepted (A) "
                    "| now (A) | change of \\|I\\| | of the tolerance |")
@@ -215,11 +253,29 @@ def markdown(cell, moves, changes, names, points, tolerance, command, facts):
             out.append(f"| {run['corner']} | {NAMES[run['table']]} | {run['start_mv'] / 1000:.2f} to "
                        f"{run['stop_mv'] / 1000:.2f} | {run['count']} | {worst.pad_mv / 1000:.2f} | "
                        f"{worst.accepted_a:.4e} | {worst.fresh_a:.4e} | {change:+.1%} | {worst.excess:.3g} |")
-        still = [f"{NAMES[table]} at {name}" for name in names for table in TABLES
-                 if not any(move.corner == name and move.table == table for move in moves)]
+        still = [f"{NAMES[table]} at {name}" for name in names for table in tables_of(modes)
+                 if not any(move.corner == name and move.table == table for move in table_moves)]
         out.append("")
         out.append(f"{len(moves)} of {points} values moved. "
                    + (f"Nothing moved in {', '.join(still)}." if still else "Every table moved somewhere."))
+    out.append("")
+    out.append("## Moved waveforms")
+    out.append("")
+    runs = regression.waveform_spans(waveform_moves)
+    if not runs:
+        out.append("No waveform value moved.")
+    else:
+        out.append("| corner | waveform | time (ns) | values moved | largest move at (ns) | accepted (V) | now (V) "
+                   "| swing (V) | of the tolerance |")
+        out.append("| --- | --- | --- | --- | --- | --- | --- | --- | --- |")
+        for run in runs:
+            worst = run["worst"]
+            out.append(f"| {run['corner']} | {regression.edge_text(run['edge'])} | {run['start_ps'] / 1000:.1f} to "
+                       f"{run['stop_ps'] / 1000:.1f} | {run['count']} | {worst.time_ps / 1000:.1f} | "
+                       f"{worst.accepted_v:.6g} | {worst.fresh_v:.6g} | {worst.swing_v:.4g} | {worst.excess:.3g} |")
+        if not table_moves:
+            out.append("")
+            out.append(f"{len(moves)} of {points} values moved.")
     out.append("")
     out.append("## Changed inputs")
     out.append("")

@@ -14,7 +14,7 @@ def extraction_summary(pad, columns, corner_tables, table_set, results, timings,
     for column in COLUMNS:
         corner = columns[column]
         meta = results[column]["sweep"][1]
-        transient_meta = results[column]["transient"][1]
+        transient_meta = results[column]["transient"][1] if "transient" in results[column] else None
         corners[corner.name] = {
             "column": column,
             "vcc": corner.vcc_mv / 1000,
@@ -25,19 +25,22 @@ def extraction_summary(pad, columns, corner_tables, table_set, results, timings,
             "data_leak": corner_tables[column].data_leak,
             "points": meta["points"],
             "refined_intervals": len(meta["refined_mv"]),
-            "grid_excess": {mode: table_set.excess[(column, mode)] for mode in ("low", "high", "z")},
-            "ramp": ramps[column],
+            "grid_excess": {mode: value for (key, mode), value in table_set.excess.items() if key == column},
+            "ramp": ramps.get(column, {}),
+            "switch_v": (transient_meta or meta).get("switch_v"),
             "seconds": meta["seconds"],
-            "transient_seconds": transient_meta["seconds"],
-            "max_rss_kb": max(meta["max_rss_kb"], transient_meta["max_rss_kb"]),
+            "transient_seconds": transient_meta["seconds"] if transient_meta else {},
+            "max_rss_kb": max(meta["max_rss_kb"], transient_meta["max_rss_kb"] if transient_meta else 0),
             "cores": meta.get("cores"),
-            "cached": {"sweeps": meta["cached"], "transients": transient_meta["cached"]},
+            "cached": {"sweeps": meta["cached"], "transients": transient_meta["cached"] if transient_meta else None},
         }
+    transients = pad.get("transients", {})
     return {
         "cell": pad["cell"],
         "ngspice": results["typ"]["sweep"][1]["ngspice"],
         "settings": SETTINGS,
-        "ramp_step_ps": pad["ramp"]["step_ps"],
+        "kind": "input" if "enable" not in pad else "output",
+        "step_ps": transients.get("step_ps"),
         "corners": corners,
         "rows": {name: len(table.rows_mv) for name, table in table_set.tables.items()},
         "flat_end_change_a": {name: table.flat_change for name, table in table_set.tables.items()
@@ -191,14 +194,14 @@ def ramp_section(summary, checks):
     lines = [
         "## Ramp and C_comp",
         "",
-        f"Each edge is a 100 ps step on OUT with its 50 % point at 1 ns, into R_load to ground (rising) or "
-        f"to Vcc (falling), simulated with a time step limit of {summary['ramp_step_ps']:g} ps. The swing runs "
+        f"Each edge is a 100 ps step on OUT, into R_load to ground (rising) or to Vcc (falling), taken from the "
+        f"waveforms below. Times are counted from OUT's 50 % point. The swing runs "
         f"between the DC operating points before and after the step, so [Ramp] is the 20 % to 80 % part of "
         f"that swing over its time. The DC end is compared with the load-line solution of the written I-V "
         f"tables. The end figure is that difference in units of 2 % of the edge's DC range. The last column "
-        f"gives how far the transient still is from its DC end when the window closes, in % of the swing.",
+        f"gives how far the last tenth of the waveform strays from its DC end, in % of the swing.",
         "",
-        "| corner | edge | DC start (V) | DC end (V) | tables' end (V) | end figure | 20 % (ns) | 80 % (ns) | dV/dt | at window end (%) |",
+        "| corner | edge | DC start (V) | DC end (V) | tables' end (V) | end figure | 20 % (ns) | 80 % (ns) | dV/dt | last tenth (%) |",
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     for name, corner in summary["corners"].items():
@@ -244,6 +247,66 @@ def ramp_section(summary, checks):
     return lines
 
 
+def waveform_section(summary, timesteps, tail):
+    """The V-t tables: settling, end values, rows, the time step and the node that sets the tail."""
+    waves = summary["waveforms"]
+    lines = [
+        "## V-t tables",
+        "",
+        f"Each corner's session steps OUT in 100 ps into 50 ohm to 0 V and into 50 ohm to Vcc for both edges, "
+        f"after its DC sweeps, with a time step limit of {summary['step_ps']:g} ps. Time zero of every waveform "
+        f"is OUT's 50 % point. A waveform has settled when the last tenth of its window stays within "
+        f"{100 * waves['settle_share']:g} % of its swing from the operating point at the final OUT level. A "
+        f"waveform that has not settled is left out of the file. The tables' end is the load-line solution of "
+        f"the written I-V tables for the fixture, and the end figure is its distance from the DC end in units of "
+        f"2 % of the DC range.",
+        "",
+        "| corner | waveform | DC start (V) | DC end (V) | tables' end (V) | end figure | window (ns) | points | last tenth (%) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for name, corner in waves["corners"].items():
+        for wave, entry in corner.items():
+            lines.append(f"| {name} | {wave.replace('_', ' into ')} | {entry['v_start']:.4f} | {entry['v_end']:.4f} | "
+                         f"{entry['v_tables']:.4f} | {entry['end_excess']:.3f} | {entry['window_ns']:.0f} | "
+                         f"{entry['points']} | {100 * entry['settle_share']:.3f} |")
+    lines += [
+        "",
+        f"The columns of each waveform share one time axis, chosen by greedy insertion from every simulated time "
+        f"until linear interpolation meets every simulated point within {100 * waves['row_share']:g} % of its "
+        f"column's swing. A column whose window is shorter holds its last value.",
+        "",
+        "| waveform | rows | worst point (% of swing) | left out |",
+        "| --- | --- | --- | --- |",
+    ]
+    for wave, table in waves["tables"].items():
+        gone = "; ".join(f"{column}: {reason}" for column, reason in table["left_out"].items()) or "nothing"
+        lines.append(f"| {wave.replace('_', ' into ')} | {table['rows']} | {100 * table['worst_share']:.3f} | {gone} |")
+    lines.append("")
+    if waves["left_out"]:
+        gone = "; ".join(f"{entry['corner']} {entry['waveform']} ({entry['reason']})" for entry in waves["left_out"])
+        lines += [f"Left out of the file: {gone}.", ""]
+    else:
+        lines += ["Every waveform settled at every corner, so nothing was left out.", ""]
+    if timesteps:
+        lines += [
+            f"The time step was checked by `ivwatch timestep`, which runs every waveform again at half the step "
+            f"limit in the same session and compares the two runs at the points of the first, the second "
+            f"interpolated there. Halving must move no waveform by more than 0.1 % of its swing.",
+            "",
+            "| corner | step limit (ps) | worst waveform | moved (% of swing) | at (ns) | points, at the step and at half |",
+            "| --- | --- | --- | --- | --- | --- |",
+        ]
+        for name, record in timesteps.items():
+            worst = max(record["waveforms"].items(), key=lambda item: item[1]["share"])
+            lines.append(f"| {name} | {worst[1]['step_ps']:g} | {worst[0].replace('_', ' into ')} | "
+                         f"{100 * worst[1]['share']:.4f} | {worst[1]['at_ns']:.2f} | "
+                         f"{worst[1]['points'][0]}, {worst[1]['points'][1]} |")
+        lines.append("")
+    if tail:
+        lines += [tail, ""]
+    return lines
+
+
 def regression_section(cell, regression):
     """The comparison of this extraction's summaries with the accepted ones."""
     if regression is None:
@@ -262,41 +325,68 @@ def regression_section(cell, regression):
     return lines
 
 
-def markdown(summary, playback, checks, command, cores, pad_name=None, regression=None, related=()):
+def markdown(summary, playback, checks, command, cores, pad_name=None, regression=None, related=(), timesteps=None,
+             tail=None):
     """The committed short report of one extraction and its playback."""
     cell = summary["cell"]
     pad_name = pad_name or cell
+    output = summary.get("kind", "output") == "output"
     models = ("the device models that the test netlist carries" if summary.get("models") == "own"
               else "the kit's combined models")
+    title = "I-V tables, V-t tables, ramp and playback" if output else "clamp tables of an input pad and playback"
+    sources = ("build/playback/*/figures.json and build/ramp/*/ramp.json" if output
+               else "build/playback/*/figures.json")
+    runs = (f"`ivwatch extract {pad_name}`, `ivwatch playback {pad_name} --corner C` and "
+            f"`ivwatch ramp {pad_name} --corner C` for each corner"
+            + (f", `ivwatch timestep {pad_name}`" if timesteps else "") if output
+            else f"`ivwatch extract {pad_name}` and `ivwatch playback {pad_name} --corner C` for each corner")
+    modes = ("low", "high", "z") if output else ("z",)
+    figure_names = [f"{mode}_excess" for mode in modes] + ["sum_excess"]
     lines = [
-        f"# {cell}: I-V tables, ramp and playback",
+        f"# {cell}: {title}",
         "",
-        f"This file is generated by `{command}` from build/ibis/{cell}.report.json, "
-        f"build/playback/*/figures.json and build/ramp/*/ramp.json. Do not edit it.",
+        f"This file is generated by `{command}` from build/ibis/{cell}.report.json and {sources}. Do not edit it.",
         "",
-        f"The runs were `ivwatch extract {pad_name}`, `ivwatch playback {pad_name} --corner C` and "
-        f"`ivwatch ramp {pad_name} --corner C` for each corner and `{command}`, on {time.strftime('%Y-%m-%d', time.gmtime())}, with {cores} cores "
+        f"The runs were {runs} and `{command}`, on {time.strftime('%Y-%m-%d', time.gmtime())}, with {cores} cores "
         f"available to each. The extraction ran {summary['ngspice']} through libngspice with reltol = "
-        f"{summary['settings']['reltol']} and gmin = {summary['settings']['gmin']}. Playback and the "
-        f"ramp bench ran against the same prepared netlist and {models}. A "
+        f"{summary['settings']['reltol']} and gmin = {summary['settings']['gmin']}. Playback"
+        f"{' and the ramp bench' if output else ''} ran against the same prepared netlist and {models}. A "
         f"playback figure of 1.0 is the bound (5 % of the transistor current or 50 uA, whichever is larger).",
         "",
+    ]
+    if not output:
+        lines += ["The pad file gives no enable and no data pin, so the pad is written as an Input model with its "
+                  "clamp tables alone, and it has no switch check, no transients and no [Ramp].", ""]
+    lines += [
         "## Figures by corner",
         "",
-        "| corner | Vcc (V) | temp (C) | low_excess | high_excess | z_excess | sum_excess | misses | C_comp (pF) | data leak |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| corner | Vcc (V) | temp (C) | " + " | ".join(figure_names) + " | misses | C_comp (pF) | data leak |",
+        "| --- | --- | --- | " + " | ".join("---" for _ in figure_names) + " | --- | --- | --- |",
     ]
     for name, corner in summary["corners"].items():
         figures = playback[name]["figures"]
-        lines.append(
-            f"| {name} | {corner['vcc']:.2f} | {corner['temp']:g} | {figures['low_excess']:.3f} | "
-            f"{figures['high_excess']:.3f} | {figures['z_excess']:.3f} | {figures['sum_excess']:.3f} | "
-            f"{playback[name]['misses']} | {corner['c_comp_f'] * 1e12:.3f} | {corner['data_leak']:.2g} |")
+        values = " | ".join(f"{figures[figure]:.3f}" for figure in figure_names)
+        lines.append(f"| {name} | {corner['vcc']:.2f} | {corner['temp']:g} | {values} | {playback[name]['misses']} | "
+                     f"{corner['c_comp_f'] * 1e12:.3f} | {corner['data_leak']:.2g} |")
+    lines.append("")
+    if output:
+        lines += [
+            "The data-leak figure is the largest difference between the three-state sweeps with the data "
+            "input low and high, in playback bounds. It is reported and does not change the tables.",
+            "",
+            "Right after each corner's load the pad must switch: the operating points with OUT low and OUT high "
+            "into 1 kohm to Vcc/2 must differ by more than half of Vcc.",
+            "",
+            "| corner | OUT low (V) | OUT high (V) | apart (V) | half of Vcc (V) |",
+            "| --- | --- | --- | --- | --- |",
+        ]
+        for name, corner in summary["corners"].items():
+            switch = corner.get("switch_v") or {}
+            if switch:
+                lines.append(f"| {name} | {switch['low']:.4f} | {switch['high']:.4f} | "
+                             f"{switch['high'] - switch['low']:.4f} | {corner['vcc'] / 2:.2f} |")
+        lines.append("")
     lines += [
-        "",
-        "The data-leak figure is the largest difference between the three-state sweeps with the data "
-        "input low and high, in playback bounds. It is reported and does not change the tables.",
-        "",
         "## Rows and points",
         "",
         "| table | rows |",
@@ -304,18 +394,25 @@ def markdown(summary, playback, checks, command, cores, pad_name=None, regressio
     ]
     for name, rows in summary["rows"].items():
         lines.append(f"| {name} | {rows} |")
+    swept = ("low, high, z, z with data high" if output else "z")
     lines += [
         "",
-        "| corner | swept points (low, high, z, z with data high) | refined intervals | unseen points (low, high, z) |",
+        f"| corner | swept points ({swept}) | refined intervals | unseen points ({', '.join(modes)}) |",
         "| --- | --- | --- | --- |",
     ]
     for name, corner in summary["corners"].items():
         points = corner["points"]
         unseen = playback[name]["points"]
-        lines.append(f"| {name} | {points['low']}, {points['high']}, {points['z']}, {points['z_high']} | "
-                     f"{corner['refined_intervals']} | {unseen['low']}, {unseen['high']}, {unseen['z']} |")
-    lines += [""] + piecewise_section(summary) + structures_section(summary) + sensitivity_section(summary)
-    lines += ramp_section(summary, checks)
+        counts = ", ".join(str(points[mode]) for mode in (("low", "high", "z", "z_high") if output else ("z",)))
+        lines.append(f"| {name} | {counts} | {corner['refined_intervals']} | "
+                     f"{', '.join(str(unseen[mode]) for mode in modes)} |")
+    lines.append("")
+    if output:
+        lines += piecewise_section(summary)
+    lines += structures_section(summary) + sensitivity_section(summary)
+    if output:
+        lines += waveform_section(summary, timesteps, tail)
+        lines += ramp_section(summary, checks)
     lines += regression_section(cell, regression)
     if related:
         lines += ["Further reports of this pad: " + ", ".join(f"[{name}]({name})" for name in related) + ".", ""]
@@ -325,20 +422,21 @@ def markdown(summary, playback, checks, command, cores, pad_name=None, regressio
         "Each corner ran in its own process with one ngspice thread. The sweep and transient times are those "
         "of the runs that filled the raw caches.",
         "",
-        "| corner | load (s) | sweeps (s) | scaled-multiplier sweeps (s) | C_comp, both methods (s) | ramp transients (s) | peak memory (MB) | playback load (s) | playback sweeps (s) | ramp bench (s) |",
+        "| corner | load (s) | sweeps (s) | scaled-multiplier sweeps (s) | C_comp, both methods (s) | transients (s) | peak memory (MB) | playback load (s) | playback sweeps (s) | ramp bench (s) |",
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     for name, corner in summary["corners"].items():
         seconds = corner["seconds"]
         played = playback[name]["seconds"]
-        transients = sum(corner["transient_seconds"].values())
-        bench = sum(checks[name]["seconds"].values())
+        transients = sum(corner["transient_seconds"].values()) if corner["transient_seconds"] else None
+        bench = sum(checks[name]["seconds"].values()) if checks else None
         lines.append(f"| {name} | {seconds['load']:.0f} | {seconds['sweeps']:.0f} | {seconds['multipliers']:.0f} | "
-                     f"{seconds['c_comp']:.1f} | "
-                     f"{transients:.0f} | {corner['max_rss_kb'] / 1024:.0f} | {played['load']:.0f} | "
-                     f"{played['sweeps']:.0f} | {bench:.0f} |")
+                     f"{seconds['c_comp']:.1f} | {'none' if transients is None else f'{transients:.0f}'} | "
+                     f"{corner['max_rss_kb'] / 1024:.0f} | {played['load']:.0f} | {played['sweeps']:.0f} | "
+                     f"{'none' if bench is None else f'{bench:.0f}'} |")
     steps = summary["seconds"]
-    cached = all(all(corner["cached"].values()) for corner in summary["corners"].values())
+    cached = all(all(value is not False for value in corner["cached"].values())
+                 for corner in summary["corners"].values())
     lines += [
         "",
         f"The last extraction {'read every corner from the caches and ' if cached else ''}took "

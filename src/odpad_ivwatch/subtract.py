@@ -4,9 +4,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .sweep import Curve, bound
+from .sweep import MODES, Curve, bound
 
 TABLES = ("pulldown", "pullup", "gnd_clamp", "power_clamp")
+CLAMP_TABLES = ("gnd_clamp", "power_clamp")
+INPUT_MODES = ("z",)
 KEYWORDS = {"pulldown": "Pulldown", "pullup": "Pullup",
             "gnd_clamp": "GND Clamp", "power_clamp": "POWER Clamp"}
 VCC_RELATIVE = {"pullup", "power_clamp"}
@@ -24,12 +26,29 @@ class CornerTables:
     tables: dict
     curves: dict
     data_leak: float
+    modes: tuple = MODES
+
+
+SWEEP_NAMES = {"low": "driving-low", "high": "driving-high", "z": "three-state", "z_high": "three-state (data high)"}
+
+
+def checked_modes(modes, where):
+    """The modes of an output pad (low, high, z) or of an input pad (z alone), in sweep order."""
+    modes = tuple(modes)
+    if len(set(modes)) != len(modes) or set(modes) not in (set(MODES), set(INPUT_MODES)):
+        raise SubtractError(f"{where}: the modes {', '.join(map(str, modes)) or '(none)'} are neither those of an "
+                            f"output pad ({', '.join(MODES)}) nor that of an input pad ({', '.join(INPUT_MODES)})")
+    return tuple(mode for mode in MODES if mode in modes)
+
+
+def tables_of(modes):
+    """The tables that the sweeps of these modes give, in the order they are written."""
+    return TABLES if checked_modes(modes, "tables") == MODES else CLAMP_TABLES
 
 
 def require(curves, mode, corner):
-    names = {"low": "driving-low", "high": "driving-high", "z": "three-state", "z_high": "three-state (data high)"}
     if mode not in curves:
-        raise SubtractError(f"{corner}: the {names[mode]} sweep is missing, so no table can be subtracted")
+        raise SubtractError(f"{corner}: the {SWEEP_NAMES[mode]} sweep is missing, so no table can be subtracted")
     return curves[mode]
 
 
@@ -41,8 +60,13 @@ def on_grid(curve, voltage_mv, corner, what, source="the three-state sweep"):
     return curve.current[index]
 
 
-def subtract(corner, vc_mv, curves, vlow_mv):
-    """Whole-curve subtraction, then the Vcc-relative axis, then the clamp chop."""
+def subtract(corner, vc_mv, curves, vlow_mv, modes=MODES):
+    """Whole-curve subtraction, then the Vcc-relative axis, then the clamp chop.
+
+    An input pad (modes z alone) gets the two clamp tables and no data-leak figure.
+    """
+    if checked_modes(modes, corner) == INPUT_MODES:
+        return input_tables(corner, vc_mv, curves, vlow_mv)
     low = require(curves, "low", corner)
     high = require(curves, "high", corner)
     z = require(curves, "z", corner)
@@ -55,7 +79,27 @@ def subtract(corner, vc_mv, curves, vlow_mv):
     pullup_axis = vc_mv - high.voltage_mv[::-1]
     pullup = pullup[::-1]
 
-    # chop the three-state curve into the two clamps
+    tables = {
+        "pulldown": Curve(low.voltage_mv.copy(), pulldown),
+        "pullup": Curve(pullup_axis, pullup),
+    }
+    tables.update(chop(corner, vc_mv, z, vlow_mv))
+    return CornerTables(corner, vc_mv, tables, curves, data_leak(curves, corner))
+
+
+def input_tables(corner, vc_mv, curves, vlow_mv):
+    z = require(curves, "z", corner)
+
+    # refuse driving sweeps, which would mean the pad file and the sweeps disagree
+    extra = [SWEEP_NAMES[mode] for mode in ("low", "high", "z_high") if mode in curves]
+    if extra:
+        raise SubtractError(f"{corner}: an input pad has the three-state sweep alone, but the "
+                            f"{' and '.join(extra)} sweep is given too")
+    return CornerTables(corner, vc_mv, chop(corner, vc_mv, z, vlow_mv), curves, float("nan"), INPUT_MODES)
+
+
+def chop(corner, vc_mv, z, vlow_mv):
+    """The two clamp tables from the three-state curve, split at 0 V."""
     zero = on_grid(z, np.array([0]), corner, "clamp split")[0]
     gnd_mask = (z.voltage_mv >= vlow_mv) & (z.voltage_mv <= 0)
     gnd_axis = z.voltage_mv[gnd_mask]
@@ -63,14 +107,7 @@ def subtract(corner, vc_mv, curves, vlow_mv):
     power_mask = z.voltage_mv >= 0
     power_axis = vc_mv - z.voltage_mv[power_mask][::-1]
     power = z.current[power_mask][::-1]
-
-    tables = {
-        "pulldown": Curve(low.voltage_mv.copy(), pulldown),
-        "pullup": Curve(pullup_axis, pullup),
-        "gnd_clamp": Curve(gnd_axis, gnd),
-        "power_clamp": Curve(power_axis, power),
-    }
-    return CornerTables(corner, vc_mv, tables, curves, data_leak(curves, corner))
+    return {"gnd_clamp": Curve(gnd_axis, gnd), "power_clamp": Curve(power_axis, power)}
 
 
 def data_leak(curves, corner):
@@ -102,6 +139,9 @@ def piecewise(corner_tables, vtyp_mv):
     """
     name = corner_tables.corner
     vc_mv = corner_tables.vc_mv
+    if tuple(corner_tables.modes) != MODES:
+        raise SubtractError(f"{name}: the piecewise path subtracts from the driving sweeps, which an input pad "
+                            f"does not have")
     low = require(corner_tables.curves, "low", name)
     high = require(corner_tables.curves, "high", name)
     gnd = corner_tables.tables["gnd_clamp"]
@@ -152,8 +192,10 @@ def difference_spans(differences, corner_tables):
     for tables in corner_tables:
         rank[tables.corner] = len(rank)
         vc_mv = tables.vc_mv
-        grids[(tables.corner, "pulldown")] = tables.tables["pulldown"].voltage_mv
-        grids[(tables.corner, "pullup")] = np.sort(vc_mv - tables.tables["pullup"].voltage_mv)
+        if "pulldown" in tables.tables:
+            grids[(tables.corner, "pulldown")] = tables.tables["pulldown"].voltage_mv
+        if "pullup" in tables.tables:
+            grids[(tables.corner, "pullup")] = np.sort(vc_mv - tables.tables["pullup"].voltage_mv)
     spans = []
     for difference in sorted(differences, key=lambda d: (d.table, rank.get(d.corner, -1), d.pad_mv)):
         grid = grids.get((difference.corner, difference.table))

@@ -10,13 +10,25 @@ from pathlib import Path
 import numpy as np
 
 from . import sweep
-from .subtract import TABLES, VCC_RELATIVE, on_grid
+from .subtract import CLAMP_TABLES, TABLES, VCC_RELATIVE, SubtractError, on_grid, tables_of
 
 FORMAT = 1
 GRID_MV = sweep.COARSE_MV
 DIGITS = 7
 KEYS = ("summary", "cell", "corner", "column", "change", "conditions", "settings", "ngspice", "inputs",
         "tables", "written")
+TABLE_SETS = (TABLES, CLAMP_TABLES)
+
+# Waveforms of an output pad: OUT's edge into 50 ohm to 0 V or to Vcc
+EDGES = {"rising_gnd": ("rising", "0 V"), "rising_vcc": ("rising", "Vcc"),
+         "falling_gnd": ("falling", "0 V"), "falling_vcc": ("falling", "Vcc")}
+WAVEFORM_KEYS = ("time_s", "voltage_v", "v_start", "v_end", "settled", "settle_share")
+STORED_KEYS = ("end_ns", "grid_ns", "voltage_v", "v_start", "v_end", "settled", "settle_share")
+VOLTAGE_DIGITS = 6
+SWING_SHARE = 0.01
+
+# Grid steps in ps, each up to its stop: 0.1 ns to 5 ns, 0.5 ns to 20 ns, then 2 ns
+TIME_STEPS_PS = ((5_000, 100), (20_000, 500), (None, 2_000))
 
 
 class SummaryError(Exception):
@@ -32,6 +44,18 @@ class Move:
     accepted_a: float
     fresh_a: float
     excess: float
+
+
+@dataclass
+class WaveformMove:
+    corner: str
+    edge: str
+    index: int
+    time_ps: int
+    accepted_v: float
+    fresh_v: float
+    excess: float
+    swing_v: float
 
 
 @dataclass
@@ -60,9 +84,18 @@ def rounded(values, what):
 
 
 def grid_tables(corner_tables, vtyp_mv, vlow_mv):
-    """Every table of one corner at the 50 mV grid points of its span, before row choice."""
+    """Every table of one corner at the 50 mV grid points of its span, before row choice.
+
+    An input pad's corner holds the two clamp tables alone.
+    """
+    try:
+        names = tables_of(corner_tables.modes)
+    except SubtractError as error:
+        raise SummaryError(str(error)) from None
     tables = {}
     for name, (start, stop) in table_axes(vtyp_mv, vlow_mv, corner_tables.vc_mv).items():
+        if name not in names:
+            continue
         axis = np.arange(start, stop + 1, GRID_MV, dtype=np.int64)
         current = on_grid(corner_tables.tables[name], axis, corner_tables.corner, f"{name} summary",
                           f"the {name} table")
@@ -105,8 +138,89 @@ def ungrouped(folders):
     return {f"{folder}/{name}": digest for folder, files in folders.items() for name, digest in files.items()}
 
 
-def record(cell, corner, corner_tables, vtyp_mv, vlow_mv, inputs, settings, ngspice, written=None, change=None):
+def time_grid_ps(end_ps):
+    """Grid times in ps, from 0 to the first grid time at or beyond the waveform's last time."""
+    if end_ps <= 0:
+        raise SummaryError(f"a waveform that ends at {end_ps} ps has no time grid")
+    times = [0]
+    for stop, step in TIME_STEPS_PS:
+        while times[-1] < end_ps and (stop is None or times[-1] < stop):
+            times.append(times[-1] + step)
+    return np.array(times, dtype=np.int64)
+
+
+def grid_runs(times_ps):
+    """A time grid as runs of one step, each [first, last, step] in ns."""
+    runs = []
+    for start, stop in zip(times_ps[:-1], times_ps[1:]):
+        step = int(stop - start)
+        if runs and runs[-1][2] == step:
+            runs[-1][1] = int(stop)
+        else:
+            runs.append([int(start), int(stop), step])
+    return [[nanoseconds(value) for value in run] for run in runs]
+
+
+def nanoseconds(ps):
+    return ps // 1000 if ps % 1000 == 0 else ps / 1000
+
+
+def significant(value):
+    return float(f"{value:.{VOLTAGE_DIGITS}g}")
+
+
+def waveform_entry(edge, waveform, where):
+    """One simulated waveform on its fixed time grid, refused when it is incomplete or garbled."""
+    what = f"{where}: the {edge} waveform"
+    if not isinstance(waveform, dict):
+        raise SummaryError(f"{what} is not a dict")
+    missing = [key for key in WAVEFORM_KEYS if key not in waveform]
+    if missing:
+        raise SummaryError(f"{what} lacks {', '.join(missing)}")
+    time = np.asarray(waveform["time_s"], dtype=float)
+    voltage = np.asarray(waveform["voltage_v"], dtype=float)
+    if time.ndim != 1 or voltage.shape != time.shape or len(time) < 2:
+        raise SummaryError(f"{what} needs equal flat time and voltage arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise SummaryError(f"{what} holds a time or voltage that is not a finite number")
+    if abs(time[0]) >= 0.5e-12 or np.any(np.diff(time) <= 0):
+        raise SummaryError(f"{what} must start at time zero and increase")
+    scalars = {key: waveform[key] for key in ("v_start", "v_end", "settle_share")}
+    for key, value in scalars.items():
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.number)) \
+                or not math.isfinite(value):
+            raise SummaryError(f"{what}: {key} is not a finite number")
+    if not isinstance(waveform["settled"], (bool, np.bool_)):
+        raise SummaryError(f"{what}: settled is not true or false")
+
+    # interpolate onto the grid, holding the last value beyond the window
+    end_ps = round(float(time[-1]) * 1e12)
+    grid_ps = time_grid_ps(end_ps)
+    on_grid_v = np.interp(grid_ps * 1e-12, time, voltage)
     return {
+        "end_ns": nanoseconds(end_ps),
+        "grid_ns": grid_runs(grid_ps),
+        "voltage_v": [significant(value) for value in on_grid_v],
+        "v_start": significant(scalars["v_start"]),
+        "v_end": significant(scalars["v_end"]),
+        "settled": bool(waveform["settled"]),
+        "settle_share": significant(scalars["settle_share"]),
+    }
+
+
+def waveform_entries(waveforms, corner_tables, where):
+    if corner_tables.modes != sweep.MODES:
+        raise SummaryError(f"{where}: an input pad has no output edges, so its summary holds no waveforms")
+    if not isinstance(waveforms, dict) or set(waveforms) != set(EDGES):
+        given = ", ".join(sorted(waveforms)) if isinstance(waveforms, dict) else type(waveforms).__name__
+        raise SummaryError(f"{where}: the waveforms must be exactly {', '.join(EDGES)}, not {given}")
+    return {edge: waveform_entry(edge, waveforms[edge], where) for edge in EDGES}
+
+
+def record(cell, corner, corner_tables, vtyp_mv, vlow_mv, inputs, settings, ngspice, written=None, change=None,
+           waveforms=None):
+    """One corner's summary; waveforms are the four edges of an output pad, or None."""
+    entry = {
         "summary": FORMAT,
         "cell": cell,
         "corner": corner.name,
@@ -128,6 +242,9 @@ def record(cell, corner, corner_tables, vtyp_mv, vlow_mv, inputs, settings, ngsp
         "tables": grid_tables(corner_tables, vtyp_mv, vlow_mv),
         "written": written,
     }
+    if waveforms is not None:
+        entry["waveforms"] = waveform_entries(waveforms, corner_tables, f"{cell} {corner.name}")
+    return entry
 
 
 NUMBER_LIST = re.compile(r"\[\n(\s*)((?:-?[0-9.eE+-]+|null),?\s*)+\]")
@@ -161,7 +278,18 @@ def read(path):
         raise SummaryError(f"{path} is not a summary: it lacks {', '.join(missing)}")
     if entry["summary"] != FORMAT:
         raise SummaryError(f"{path} is summary format {entry['summary']}, not {FORMAT}")
-    for name in TABLES:
+    if not isinstance(entry["tables"], dict):
+        raise SummaryError(f"{path} holds no table object")
+    names = present_tables(entry)
+    if names not in TABLE_SETS:
+        # name the first table that the nearer set lacks, or else the table that no set holds
+        nearer = TABLES if len(names) > len(CLAMP_TABLES) else CLAMP_TABLES
+        lacking = [name for name in nearer if name not in names]
+        if lacking:
+            raise SummaryError(f"{path} has no complete {lacking[0]} table")
+        raise SummaryError(f"{path} holds the tables {', '.join(entry['tables'])}, which are neither those of an "
+                           f"output pad ({', '.join(TABLES)}) nor those of an input pad ({', '.join(CLAMP_TABLES)})")
+    for name in names:
         table = entry["tables"].get(name)
         if not isinstance(table, dict) or any(key not in table for key in ("start_mv", "step_mv", "current_a")):
             raise SummaryError(f"{path} has no complete {name} table")
@@ -172,7 +300,56 @@ def read(path):
             raise SummaryError(f"{path}: the {name} table holds a value that is not a finite number")
         if not isinstance(table["start_mv"], int) or table["step_mv"] != GRID_MV:
             raise SummaryError(f"{path}: the {name} table is not on the {GRID_MV} mV grid")
+    if "waveforms" in entry:
+        check_waveforms(path, entry)
     return entry
+
+
+def present_tables(entry):
+    """The names of an entry's tables in the written order; an unknown name is kept at the end."""
+    held = list(entry["tables"])
+    return tuple([name for name in TABLES if name in held] + [name for name in held if name not in TABLES])
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_waveforms(path, entry):
+    """Refuse a waveform set that is not complete, or a waveform off its grid or with a garbled value."""
+    waveforms = entry["waveforms"]
+    if present_tables(entry) != TABLES:
+        raise SummaryError(f"{path} holds waveforms but not the driving tables of an output pad")
+    if not isinstance(waveforms, dict) or set(waveforms) != set(EDGES):
+        given = ", ".join(sorted(waveforms)) if isinstance(waveforms, dict) else "no object"
+        raise SummaryError(f"{path}: the waveforms must be exactly {', '.join(EDGES)}, not {given}")
+    for edge in EDGES:
+        waveform = waveforms[edge]
+        if not isinstance(waveform, dict):
+            raise SummaryError(f"{path}: the {edge} waveform is not an object")
+        missing = [key for key in STORED_KEYS if key not in waveform]
+        if missing:
+            raise SummaryError(f"{path}: the {edge} waveform lacks {', '.join(missing)}")
+        for key in ("end_ns", "v_start", "v_end", "settle_share"):
+            if not number(waveform[key]):
+                raise SummaryError(f"{path}: the {edge} waveform's {key} is not a finite number")
+        if not isinstance(waveform["settled"], bool):
+            raise SummaryError(f"{path}: the {edge} waveform's settled is not true or false")
+        values = waveform["voltage_v"]
+        if not isinstance(values, list) or not all(number(value) for value in values):
+            raise SummaryError(f"{path}: the {edge} waveform holds a voltage that is not a finite number")
+
+        # the grid must be the one that the rule gives for the waveform's last time
+        end_ps = round(waveform["end_ns"] * 1000)
+        if end_ps <= 0:
+            raise SummaryError(f"{path}: the {edge} waveform ends at {waveform['end_ns']} ns")
+        expected = time_grid_ps(end_ps)
+        if waveform["grid_ns"] != grid_runs(expected):
+            raise SummaryError(f"{path}: the {edge} waveform's time grid {waveform['grid_ns']} does not follow "
+                               f"the rule for a last time of {waveform['end_ns']} ns")
+        if len(values) != len(expected):
+            raise SummaryError(f"{path}: the {edge} waveform holds {len(values)} voltages for {len(expected)} "
+                               f"grid times")
 
 
 def read_folder(folder):
@@ -228,8 +405,9 @@ def moves(accepted, fresh, tolerance=1.0):
     if fresh["corner"] != corner or fresh["cell"] != accepted["cell"]:
         raise SummaryError(f"the fresh summary of {fresh['cell']} {fresh['corner']} is compared with "
                            f"{accepted['cell']} {corner}")
+    names = same_tables(accepted, fresh)
     found = []
-    for name in TABLES:
+    for name in names:
         before = axis(accepted, name)
         after = axis(fresh, name)
         if len(before) != len(after) or np.any(before != after):
@@ -245,6 +423,78 @@ def moves(accepted, fresh, tolerance=1.0):
             found.append(Move(corner, name, table_mv, pad_mv(accepted, name, table_mv), float(old[index]),
                               float(new[index]), float(excess[index])))
     return found
+
+
+def same_tables(accepted, fresh):
+    """The tables that both summaries hold; a table that one of them lacks is refused, never skipped."""
+    before, after = present_tables(accepted), present_tables(fresh)
+    if before != after:
+        raise SummaryError(f"{accepted['corner']}: the accepted summary holds {', '.join(before) or 'no table'} and "
+                           f"the fresh one {', '.join(after) or 'no table'}; a table that one side lacks is not "
+                           f"compared")
+    return before
+
+
+def time_ps(waveform):
+    """The grid times of a stored waveform in ps."""
+    return time_grid_ps(round(waveform["end_ns"] * 1000))
+
+
+def edge_text(edge):
+    direction, rail = EDGES[edge]
+    return f"{direction} waveform into 50 ohm to {rail}"
+
+
+def same_waveforms(accepted, fresh):
+    """The waveforms that both summaries hold on one grid, or None when neither holds any."""
+    corner = accepted["corner"]
+    before, after = accepted.get("waveforms"), fresh.get("waveforms")
+    if before is None and after is None:
+        return None
+    if before is None or after is None:
+        lacking, holding = ("accepted", "fresh") if before is None else ("fresh", "accepted")
+        raise SummaryError(f"{corner}: the {lacking} summary holds no waveforms and the {holding} one does; "
+                           f"a waveform that one side lacks is not compared")
+    for edge in EDGES:
+        old, new = before[edge], after[edge]
+        if old["grid_ns"] != new["grid_ns"]:
+            old_ps, new_ps = time_ps(old), time_ps(new)
+            raise SummaryError(
+                f"{corner} {edge}: the fresh time grid runs to {new_ps[-1] / 1000:g} ns in {len(new_ps)} points and "
+                f"the accepted one to {old_ps[-1] / 1000:g} ns in {len(old_ps)}; waveforms on different grids are "
+                f"not compared, and are never interpolated")
+    return before, after
+
+
+def waveform_moves(accepted, fresh, tolerance=1.0):
+    """Every waveform value that moved by more than the tolerance, in shares of 1 % of the accepted swing."""
+    if tolerance <= 0:
+        raise SummaryError(f"a tolerance of {tolerance} is not above zero")
+    pair = same_waveforms(accepted, fresh)
+    if pair is None:
+        return []
+    before, after = pair
+    found = []
+    for edge in EDGES:
+        old = np.asarray(before[edge]["voltage_v"], dtype=float)
+        new = np.asarray(after[edge]["voltage_v"], dtype=float)
+        swing = abs(before[edge]["v_end"] - before[edge]["v_start"])
+        change = np.abs(new - old)
+
+        # a flat accepted waveform has no bound, so any change at all moves it
+        if swing > 0:
+            excess = change / (SWING_SHARE * swing)
+        else:
+            excess = np.where(change > 0, np.inf, 0.0)
+        times = time_ps(before[edge])
+        for index in np.flatnonzero(excess > tolerance):
+            found.append(WaveformMove(accepted["corner"], edge, int(index), int(times[index]), float(old[index]),
+                                      float(new[index]), float(excess[index]), float(swing)))
+    return found
+
+
+def waveform_values(entry):
+    return sum(len(waveform["voltage_v"]) for waveform in entry.get("waveforms", {}).values())
 
 
 def flat(prefix, value):
@@ -275,7 +525,16 @@ def changes(accepted, fresh):
 def replaced(accepted, fresh):
     """Every stored grid value that differs at all, for the accept command."""
     values = []
+    old_names, new_names = present_tables(accepted), present_tables(fresh)
     for name in TABLES:
+        if name not in old_names and name not in new_names:
+            continue
+        if name not in new_names:
+            values.append((name, None, "removed, the fresh summary has no such table"))
+            continue
+        if name not in old_names:
+            values.append((name, None, "added, the accepted summary had no such table"))
+            continue
         before, after = axis(accepted, name), axis(fresh, name)
         if len(before) != len(after) or np.any(before != after):
             values.append((name, None, f"grid {before[0]}..{before[-1]} mV replaced by {after[0]}..{after[-1]} mV"))
@@ -283,6 +542,33 @@ def replaced(accepted, fresh):
         for table_mv, old, new in zip(before, accepted["tables"][name]["current_a"], fresh["tables"][name]["current_a"]):
             if old != new:
                 values.append((name, int(table_mv), f"{old:.6e} A by {new:.6e} A"))
+    return values
+
+
+def replaced_waveforms(accepted, fresh):
+    """Every stored waveform value that differs at all, as (edge, time in ps or None, what)."""
+    before, after = accepted.get("waveforms"), fresh.get("waveforms")
+    values = []
+    for edge in EDGES:
+        if before is None and after is None:
+            break
+        if after is None:
+            values.append((edge, None, "removed, the fresh summary has no waveforms"))
+            continue
+        if before is None:
+            values.append((edge, None, "added, the accepted summary had no waveforms"))
+            continue
+        old, new = before[edge], after[edge]
+        if old["grid_ns"] != new["grid_ns"]:
+            values.append((edge, None, f"time grid to {time_ps(old)[-1] / 1000:g} ns replaced by one to "
+                                       f"{time_ps(new)[-1] / 1000:g} ns"))
+        else:
+            for time, old_v, new_v in zip(time_ps(old), old["voltage_v"], new["voltage_v"]):
+                if old_v != new_v:
+                    values.append((edge, int(time), f"{old_v:.6g} V by {new_v:.6g} V"))
+        for key in ("v_start", "v_end", "settled", "settle_share"):
+            if old[key] != new[key]:
+                values.append((edge, None, f"{key} {old[key]} by {new[key]}"))
     return values
 
 
@@ -300,4 +586,22 @@ def spans(found):
         else:
             runs.append({"corner": move.corner, "table": move.table, "start_mv": move.table_mv,
                          "stop_mv": move.table_mv, "count": 1, "worst": move})
+    return runs
+
+
+def waveform_spans(found):
+    """Runs of moved neighbouring grid times per corner and waveform, each with its largest move."""
+    order = list(EDGES)
+    runs = []
+    for move in sorted(found, key=lambda move: (move.corner, order.index(move.edge), move.index)):
+        last = runs[-1] if runs else None
+        if last and last["corner"] == move.corner and last["edge"] == move.edge and move.index - last["stop"] == 1:
+            last["stop"] = move.index
+            last["stop_ps"] = move.time_ps
+            last["count"] += 1
+            if move.excess > last["worst"].excess:
+                last["worst"] = move
+        else:
+            runs.append({"corner": move.corner, "edge": move.edge, "stop": move.index, "start_ps": move.time_ps,
+                         "stop_ps": move.time_ps, "count": 1, "worst": move})
     return runs

@@ -136,6 +136,16 @@ MODE_LEVELS = {
 }
 
 
+def is_input(pad):
+    """True for a pad file with neither an enable nor a data pin."""
+    return "enable" not in pad
+
+
+def pad_modes(pad):
+    """Sweep modes of a pad: the three of an output pad, or three-state alone for an input pad."""
+    return ("z",) if is_input(pad) else MODES
+
+
 def mode_levels(pad, corner, mode, enable=None):
     """Enable and data levels of a mode in volts; enable may come from Liberty instead of the pad file."""
     from .deck import level_mv
@@ -147,11 +157,18 @@ def mode_levels(pad, corner, mode, enable=None):
 
 
 def plan_levels(pad, corner):
-    """Enable and data levels of every sweep of the extraction, in volts, keyed by mode."""
+    """Enable and data levels of every sweep of the extraction, in volts, keyed by mode.
+
+    An input pad has no such pins, so its one mode has no levels (None).
+    """
+    if is_input(pad):
+        return {"z": None}
     return {mode: mode_levels(pad, corner, mode) for mode in MODE_LEVELS}
 
 
 def set_levels(session, levels):
+    if levels is None:
+        return
     enable_v, data_v = levels
     session.command(f"alter venable dc = {enable_v:.4f}")
     session.command(f"alter vdata dc = {data_v:.4f}")
@@ -177,9 +194,10 @@ def run_corner(session, levels, corner, spans, modes=MODES):
         curves[mode] = pad_current(session, start, stop, COARSE_MV, f"{label} {mode} coarse sweep")
 
     # data-leak check on the coarse grid only
-    set_levels(session, levels["z_high"])
-    start, stop = spans["z"]
-    curves["z_high"] = pad_current(session, start, stop, COARSE_MV, f"{label} z_high coarse sweep")
+    if "z_high" in levels:
+        set_levels(session, levels["z_high"])
+        start, stop = spans["z"]
+        curves["z_high"] = pad_current(session, start, stop, COARSE_MV, f"{label} z_high coarse sweep")
 
     left_ends = set()
     for mode in modes:

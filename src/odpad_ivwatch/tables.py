@@ -4,8 +4,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .subtract import KEYWORDS, TABLES, VCC_RELATIVE
-from .sweep import FINE_MV, bound
+from .subtract import KEYWORDS, VCC_RELATIVE, SubtractError, checked_modes, tables_of
+from .sweep import FINE_MV, MODES, bound
 
 COLUMNS = ("typ", "min", "max")
 CONVENTIONS = ("slope", "hold")
@@ -76,30 +76,55 @@ class TableSet:
     excess: dict
     stuck: list
     full: list
+    modes: tuple = MODES
 
 
 class Assembler:
-    """Row choice by greedy insertion on the summed model of every mode at every corner."""
+    """Row choice by greedy insertion on the summed model of every mode at every corner.
 
-    def __init__(self, corner_tables, vtyp_mv, vlow_mv, anchors=None):
+    The modes are those that subtraction recorded in the typ column (low, high and z for an output
+    pad, z alone for an input pad, whose tables are then the two clamps). Every column must agree,
+    and so must modes when it is given.
+    """
+
+    def __init__(self, corner_tables, vtyp_mv, vlow_mv, anchors=None, modes=None):
         self.corners = corner_tables
         self.columns = [column for column in COLUMNS if column in corner_tables]
         if self.columns[:1] != ["typ"]:
             raise TableError("the typ column is missing")
+        try:
+            self.modes = checked_modes(corner_tables["typ"].modes if modes is None else modes, "row choice")
+        except SubtractError as error:
+            raise TableError(str(error)) from None
+        self.mode_tables = {mode: MODE_TABLES[mode] for mode in self.modes}
+        self.names = tables_of(self.modes)
+        self.check_modes()
         self.spans = shared_axes(vtyp_mv, vlow_mv, [corner_tables[c].vc_mv for c in self.columns])
         self.check_cover()
-        self.candidates = {table: self.candidate_rows(table) for table in TABLES}
-        self.pins = {table: {} for table in TABLES}
-        self.flat_change = {table: 0.0 for table in TABLES}
-        self.rows = {table: [self.spans[table][0], self.spans[table][1]] for table in TABLES}
+        self.candidates = {table: self.candidate_rows(table) for table in self.names}
+        self.pins = {table: {} for table in self.names}
+        self.flat_change = {table: 0.0 for table in self.names}
+        self.rows = {table: [self.spans[table][0], self.spans[table][1]] for table in self.names}
         for table in FLAT_END:
             self.flatten_end(table)
         for column, points in (anchors or {}).items():
             for mode, pad_mv in points:
                 self.anchor(column, mode, pad_mv)
 
+    def check_modes(self):
+        """Every column must come from the same modes and hold exactly their tables."""
+        for column in self.columns:
+            corner = self.corners[column]
+            if tuple(corner.modes) != self.modes:
+                raise TableError(f"the {column} column ({corner.corner}) was subtracted for the modes "
+                                 f"{', '.join(corner.modes)}, not {', '.join(self.modes)}")
+            if set(corner.tables) != set(self.names):
+                held = ", ".join(f"[{KEYWORDS.get(table, table)}]" for table in corner.tables) or "no table"
+                raise TableError(f"the {column} column ({corner.corner}) holds {held}, not the tables of the "
+                                 f"modes {', '.join(self.modes)}")
+
     def check_cover(self):
-        for table in TABLES:
+        for table in self.names:
             low, high = self.spans[table]
             for column in self.columns:
                 corner = self.corners[column]
@@ -153,12 +178,12 @@ class Assembler:
         """
         if column not in self.corners:
             raise TableError(f"an anchor names the column {column}, which is not extracted")
-        if mode not in MODE_TABLES:
-            raise TableError(f"an anchor names the mode {mode}")
+        if mode not in self.mode_tables:
+            raise TableError(f"an anchor names the mode {mode}, which is not one of {', '.join(self.modes)}")
         if not np.isfinite(pad_mv):
             raise TableError(f"an anchor of the {column} column is not a finite voltage")
         corner = self.corners[column]
-        for table in MODE_TABLES[mode]:
+        for table in self.mode_tables[mode]:
             x = coordinate(table, corner.vc_mv, pad_mv)
             low, high = self.spans[table]
             if not low <= x <= high:
@@ -194,7 +219,7 @@ class Assembler:
     def model(self, column, mode, pad_mv, convention):
         corner = self.corners[column]
         total = np.zeros(len(pad_mv))
-        for table in MODE_TABLES[mode]:
+        for table in self.mode_tables[mode]:
             rows, values = self.row_values(table, column)
             total += interpolate(rows, values, coordinate(table, corner.vc_mv, pad_mv), convention)
         return total
@@ -204,7 +229,7 @@ class Assembler:
         result = {}
         for column in self.columns:
             corner = self.corners[column]
-            for mode in MODE_TABLES:
+            for mode in self.mode_tables:
                 curve = corner.curves[mode]
                 worst = np.zeros(len(curve.voltage_mv))
                 for convention in CONVENTIONS:
@@ -229,7 +254,7 @@ class Assembler:
             (column, mode, pad_mv), _ = worst
             vc_mv = self.corners[column].vc_mv
             options = []
-            for table in MODE_TABLES[mode]:
+            for table in self.mode_tables[mode]:
                 x = coordinate(table, vc_mv, pad_mv)
                 if x not in self.candidates[table] or x in self.rows[table]:
                     continue
@@ -248,7 +273,7 @@ class Assembler:
     def result(self):
         stuck, full = self.choose()
         tables = {}
-        for table in TABLES:
+        for table in self.names:
             columns = {}
             rows = None
             for column in self.columns:
@@ -259,7 +284,7 @@ class Assembler:
         excess = {key: float(np.max(values)) for key, (_, values) in scores.items()}
         stuck_points = sorted((column, mode, pad, float(scores[(column, mode)][1][
             np.flatnonzero(scores[(column, mode)][0] == pad)[0]])) for column, mode, pad in stuck)
-        return TableSet(tables, excess, stuck_points, sorted(full))
+        return TableSet(tables, excess, stuck_points, sorted(full), self.modes)
 
 
 def worst_point(scores, stuck=()):
@@ -278,5 +303,5 @@ def worst_point(scores, stuck=()):
     return worst
 
 
-def assemble(corner_tables, vtyp_mv, vlow_mv, anchors=None):
-    return Assembler(corner_tables, vtyp_mv, vlow_mv, anchors).result()
+def assemble(corner_tables, vtyp_mv, vlow_mv, anchors=None, modes=None):
+    return Assembler(corner_tables, vtyp_mv, vlow_mv, anchors, modes).result()

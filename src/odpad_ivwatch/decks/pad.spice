@@ -3,7 +3,7 @@
 ${models}
 .include "${netlist}"
 .temp ${temp}
-.options reltol=${reltol} gmin=${gmin} num_threads=1
+.options reltol=${reltol} gmin=${gmin} trtol=${trtol} num_threads=1
 
 * supplies
 ${supplies}
@@ -12,8 +12,7 @@ ${supplies}
 ${levels}
 
 * enable and data, altered for each mode; the data pulse is set for each edge
-Venable ${enable_node} 0 dc 0
-Vdata ${data_node} 0 dc 0 pulse(0 0 0 1n 1n 1 2)
+${controls}
 
 * pad current is -i(vpad), positive into the pad
 Vpad ${pad_node} pad_fixture dc 0

@@ -7,15 +7,19 @@ import numpy as np
 
 from ..deck import SETTINGS
 from ..subtract import TABLES
-from .model import CORNERS, IbisModel, IbisRamp, IbisTable
+from .model import CORNERS, IbisModel, IbisRamp, IbisTable, IbisWaveform
 
 
 KIT_MANUFACTURER = "SkyWater sky130 open kit"
 KIT_COPYRIGHT = "The kit's netlist and device models are under the Apache License 2.0."
 
 
-def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substitutions=(), moved=None):
-    """The written model of one pad from its tables, ramps and corners."""
+def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substitutions=(), moved=None, vt=None,
+               left_out=()):
+    """The written model of one pad from its tables, ramps, V-t tables and corners.
+
+    A pad without an enable and a data pin is written as an Input model with its clamp tables alone.
+    """
     cell = pad["cell"]
     typ = columns["typ"]
     version = results["typ"]["sweep"][1]["ngspice"]
@@ -23,12 +27,8 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substituti
     vcc = {c: columns[c].vcc_mv / 1000 for c in CORNERS}
     gnd = table_set.tables["gnd_clamp"]
     power = table_set.tables["power_clamp"]
-    rising = ramps["typ"]["rising"]
-    windows = ", ".join(f"{columns[c].name} {ramps[c]['rising']['window_ns']:g} ns" for c in CORNERS)
-    step_ps = pad["ramp"]["step_ps"]
-    loads = {entry["r_load"] for c in CORNERS for entry in ramps[c].values()}
-    if len(loads) != 1:
-        raise ValueError(f"[Ramp] has one R_load, but the fixtures use {sorted(loads)} ohm")
+    driver = bool(ramps)
+    vt = vt or {}
 
     own = pad.get("models", "kit") == "own"
     if own:
@@ -42,18 +42,28 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substituti
         origin,
         f"Corners from the Liberty headers {liberty}.",
         f"Simulated in {version} through libngspice with reltol={SETTINGS['reltol']}, "
-        f"gmin={SETTINGS['gmin']}, one thread, no hsa compatibility mode. The ramp transients "
-        f"ran with a time step limit of {step_ps:g} ps over windows of {windows}.",
+        f"gmin={SETTINGS['gmin']}, trtol={SETTINGS['trtol']}, one thread, no hsa compatibility mode.",
     ]
+    if driver:
+        settings = pad["transients"]
+        windows = ", ".join(f"{columns[c].name} {settings['window_ns'][columns[c].name]:g} ns" for c in CORNERS)
+        source.append(f"The transients ran with a time step limit of {settings['step_ps']:g} ps over windows "
+                      f"of {windows}.")
     notes = [
         f"Columns: typ is {typ.name} at {vcc['typ']:.2f} V and {typ.temp:g} C, min is "
         f"{columns['min'].name} at {vcc['min']:.2f} V and {columns['min'].temp:g} C, max is "
         f"{columns['max'].name} at {vcc['max']:.2f} V and {columns['max'].temp:g} C. The kit "
         f"ships no ff Liberty for sky130_fd_io__top_gpiov2 at 3.6 V, so the max column is a "
         f"5.5 V operating point and not a +10 % corner of 3.3 V.",
-        "The pulldown and pullup are the driving sweeps less the three-state sweep over the "
-        "whole pad range, as the IBIS-Users messages of 9 September 2004 and 19 March 2008 "
-        "advise. The clamps were then chopped from the three-state sweep.",
+    ]
+    if driver:
+        notes.append("The pulldown and pullup are the driving sweeps less the three-state sweep over the "
+                     "whole pad range, as the IBIS-Users messages of 9 September 2004 and 19 March 2008 "
+                     "advise. The clamps were then chopped from the three-state sweep.")
+    else:
+        notes.append("The pad has no driver. The clamps were chopped from the sweep of the pad with its "
+                     "input enabled.")
+    notes += [
         f"The GND clamp table holds the three-state current less its value at 0 V, from "
         f"{gnd.span[0] / 1000:.2f} V to 0 V. The POWER clamp table holds the three-state current from "
         f"{power.span[0] / 1000:.2f} V to {power.span[1] / 1000:.2f} V Vcc-relative, and a column "
@@ -61,31 +71,50 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substituti
         f"own Vcc. Both clamp tables end in two rows of equal current, so that a simulator "
         f"extrapolates them flat and counts the three-state current exactly once.",
         "The model is of the die. The package parasitics are zero.",
-        f"The ramp is the 20 % to 80 % part of the swing between the DC operating points before "
-        f"and after a 100 ps step on OUT, with R_load = {rising['r_load']:g} ohm to ground for "
-        f"the rising edge and to Vcc for the falling edge.",
-        "C_comp is the three-state pad's capacitance at Vtyp/2 from an AC analysis at 1 MHz.",
     ]
+    if driver:
+        rising = ramps["typ"]["rising"]
+        notes += [
+            f"The waveforms follow a 100 ps step on OUT, and time zero is its 50 % point. Each edge "
+            f"runs into {rising['r_load']:g} ohm to ground and into {rising['r_load']:g} ohm to Vcc. A column "
+            f"ends at its corner's window and holds its last value beyond it. Rows were chosen so that "
+            f"linear interpolation meets every simulated point within 0.25 % of the swing. The I-V "
+            f"tables hold rows on both sides of every fixture's DC end.",
+            f"The ramp is the 20 % to 80 % part of the swing between the DC operating points before "
+            f"and after the step, from the waveforms into R_load = {rising['r_load']:g} ohm to ground for "
+            f"the rising edge and to Vcc for the falling edge.",
+        ]
+    notes.append("C_comp is the three-state pad's capacitance at Vtyp/2 from an AC analysis at 1 MHz.")
     notes += [" ".join(row["note"].split()) for row in substitutions if row.get("note")]
     notes += sensitivity_notes(columns, moved or {})
-    notes.append("This file has no V-t waveforms yet.")
-    missing = [f"{columns[c].name} {edge}" for c in CORNERS for edge, entry in ramps[c].items()
-               if "error" in entry]
+    if left_out:
+        parts = [f"{columns[column].name} {name.replace('_gnd', ' into ground').replace('_vcc', ' into Vcc')} "
+                 f"({reason})" for column, name, reason in left_out]
+        notes.append(f"Left out of the waveforms, as NA or with the whole waveform: {'; '.join(parts)}.")
+    missing = [f"{columns[c].name} {edge}" for c in ramps for edge, entry in ramps[c].items() if "error" in entry]
     if missing:
         notes.append(f"The ramp is NA where its transient could not be measured: {', '.join(missing)}.")
 
+    # the tables of the model type
+    names = TABLES if driver else ("gnd_clamp", "power_clamp")
     ibis_tables = []
-    for table in TABLES:
+    for table in names:
         entry = table_set.tables[table]
         ibis_tables.append(IbisTable(entry.keyword, np.asarray(entry.rows_mv, dtype=np.int64),
                                      {c: np.asarray(entry.columns[c], dtype=float) for c in CORNERS}))
-    edges = {}
-    for edge in ("rising", "falling"):
-        edges[edge] = {c: None if "error" in ramps[c][edge] else (ramps[c][edge]["dv"], ramps[c][edge]["dt"])
-                       for c in CORNERS}
+    ramp = None
+    if driver:
+        loads = {entry["r_load"] for c in CORNERS for entry in ramps[c].values()}
+        if len(loads) != 1:
+            raise ValueError(f"[Ramp] has one R_load, but the fixtures use {sorted(loads)} ohm")
+        edges = {edge: {c: None if "error" in ramps[c][edge] else (ramps[c][edge]["dv"], ramps[c][edge]["dt"])
+                        for c in CORNERS} for edge in ("rising", "falling")}
+        ramp = IbisRamp(r_load=loads.pop(), rising=edges["rising"], falling=edges["falling"])
+    written = [IbisWaveform(table.edge, table.r_fixture, dict(table.v_fixture), np.asarray(table.time_fs),
+                            {c: table.columns[c] for c in CORNERS}) for table in vt.values()]
     return IbisModel(
         file_name=f"{cell.lower()}.ibs",
-        file_rev="0.2",
+        file_rev="0.3",
         date=time.strftime("%Y-%m-%d", time.gmtime()),
         source=source,
         notes=notes,
@@ -97,16 +126,17 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substituti
         pin_name=pad["pad"],
         signal_name=pad["pad"],
         model_name=pad.get("model", cell),
-        model_type="I/O",
-        polarity="Non-Inverting",
-        enable="Active-Low" if pad["enable"].get("active", "low") == "low" else "Active-High",
+        model_type="I/O" if driver else "Input",
+        polarity="Non-Inverting" if driver else "",
+        enable=("Active-Low" if pad["enable"].get("active", "low") == "low" else "Active-High") if driver else "",
         c_comp={c: float(results[c]["sweep"][1]["c_comp"]) for c in CORNERS},
         voltage_range=vcc,
         temperature_range={c: float(columns[c].temp) for c in CORNERS},
         vinl={c: float(columns[c].vinl) for c in CORNERS},
         vinh={c: float(columns[c].vinh) for c in CORNERS},
         tables=ibis_tables,
-        ramp=IbisRamp(r_load=rising["r_load"], rising=edges["rising"], falling=edges["falling"]),
+        ramp=ramp,
+        waveforms=written,
     )
 
 

@@ -2,7 +2,7 @@
 
 import json
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, field, fields
 
 import numpy as np
 
@@ -21,6 +21,18 @@ class IbisRamp:
     # each corner holds (dv, dt) in volts and seconds, or None for NA
     rising: dict
     falling: dict
+
+
+@dataclass
+class IbisWaveform:
+    edge: str
+    r_fixture: float
+    # V_fixture, V_fixture_min and V_fixture_max in volts under typ, min and max
+    v_fixture: dict
+    # int64 femtoseconds from 0, strictly increasing
+    time_fs: np.ndarray
+    # volts, or None for an NA column
+    columns: dict
 
 
 @dataclass
@@ -47,11 +59,14 @@ class IbisModel:
     vinh: dict
     tables: list[IbisTable]
     ramp: IbisRamp | None = None
+    waveforms: list = field(default_factory=list)
 
 
 CORNERS = ("typ", "min", "max")
 TABLE_KEYWORDS = ("Pulldown", "Pullup", "GND Clamp", "POWER Clamp")
 MAX_TABLE_ROWS = 100
+MAX_WAVEFORM_ROWS = 1000
+WAVEFORM_KEYWORDS = {"rising": "Rising Waveform", "falling": "Falling Waveform"}
 MAX_LINE_LENGTH = 80
 DEFAULT_R_LOAD = 50.0
 
@@ -82,9 +97,16 @@ MAX_SIGNAL_NAME = 40
 MAX_MODEL_NAME = 40
 
 JSON_FORMAT = "odpad_ivwatch IBIS model"
-JSON_VERSION = 1
+JSON_VERSION = 2
 CORNER_FIELDS = ("c_comp", "voltage_range", "temperature_range", "vinl", "vinh")
 TEXT_FIELDS = ("source", "notes", "disclaimer", "copyright")
+
+
+def waveform_name(waveforms, index):
+    """The keyword of a waveform and its number among those of its edge, as in [Falling Waveform] 2."""
+    edge = waveforms[index].edge
+    number = sum(waveform.edge == edge for waveform in waveforms[:index + 1])
+    return f"[{WAVEFORM_KEYWORDS[edge]}] {number}"
 
 
 def number_to_json(value):
@@ -189,19 +211,70 @@ def table_from_json(data):
     return IbisTable(keyword, np.array(voltages, dtype=np.int64), read)
 
 
+def waveform_to_json(waveform):
+    return {
+        "edge": waveform.edge,
+        "r_fixture": number_to_json(waveform.r_fixture),
+        "v_fixture": {corner: number_to_json(waveform.v_fixture[corner]) for corner in CORNERS},
+        "time_fs": [int(femtoseconds) for femtoseconds in waveform.time_fs],
+        "columns": {
+            corner: None if column is None
+            else [number_to_json(value) for value in np.asarray(column, dtype=float)]
+            for corner, column in waveform.columns.items()
+        },
+    }
+
+
+def waveform_from_json(data, index):
+    name = f"waveform {index + 1}"
+    if not isinstance(data, dict) or set(data) != {"edge", "r_fixture", "v_fixture", "time_fs", "columns"}:
+        raise ValueError(f"{name} needs exactly the keys edge, r_fixture, v_fixture, time_fs and columns")
+    edge = data["edge"]
+    if edge not in WAVEFORM_KEYWORDS:
+        raise ValueError(f"{name} has the edge {edge!r}, not rising or falling")
+    times = data["time_fs"]
+    if not isinstance(times, list) or not all(
+        isinstance(value, int) and not isinstance(value, bool) for value in times
+    ):
+        raise ValueError(f"{name} time_fs must be a list of whole femtoseconds")
+    columns = data["columns"]
+    if not isinstance(columns, dict) or set(columns) != set(CORNERS):
+        raise ValueError(f"{name} columns needs exactly the keys {CORNERS}")
+
+    # Read the columns, one value a row
+    read = {}
+    for corner in CORNERS:
+        column = columns[corner]
+        if column is None:
+            read[corner] = None
+            continue
+        if not isinstance(column, list) or len(column) != len(times):
+            raise ValueError(f"{name} {corner} column must hold one value a row")
+        read[corner] = np.array([number_from_json(value, f"{name} {corner}") for value in column], dtype=float)
+    return IbisWaveform(
+        edge=edge,
+        r_fixture=number_from_json(data["r_fixture"], f"{name} r_fixture"),
+        v_fixture=corners_from_json(data["v_fixture"], f"{name} v_fixture"),
+        time_fs=np.array(times, dtype=np.int64),
+        columns=read,
+    )
+
+
 def model_to_json(model: IbisModel) -> str:
     saved = {"format": JSON_FORMAT, "version": JSON_VERSION}
-    for field in fields(IbisModel):
-        value = getattr(model, field.name)
-        if field.name in CORNER_FIELDS:
+    for model_field in fields(IbisModel):
+        value = getattr(model, model_field.name)
+        if model_field.name in CORNER_FIELDS:
             value = {corner: number_to_json(value[corner]) for corner in CORNERS}
-        elif field.name == "tables":
+        elif model_field.name == "tables":
             value = [table_to_json(table) for table in value]
-        elif field.name == "ramp":
+        elif model_field.name == "ramp":
             value = ramp_to_json(value)
-        elif field.name in TEXT_FIELDS:
+        elif model_field.name == "waveforms":
+            value = [waveform_to_json(waveform) for waveform in value]
+        elif model_field.name in TEXT_FIELDS:
             value = list(value)
-        saved[field.name] = value
+        saved[model_field.name] = value
     return json.dumps(saved, indent=1, allow_nan=False) + "\n"
 
 
@@ -209,9 +282,14 @@ def model_from_json(text) -> IbisModel:
     data = json.loads(text)
     if not isinstance(data, dict):
         raise ValueError("the saved model is not a JSON object")
-    if data.get("format") != JSON_FORMAT or data.get("version") != JSON_VERSION:
-        raise ValueError(f"not a saved model of format {JSON_FORMAT!r} version {JSON_VERSION}")
-    names = [field.name for field in fields(IbisModel)]
+    version = data.get("version")
+    if data.get("format") != JSON_FORMAT or version not in (1, JSON_VERSION):
+        raise ValueError(f"not a saved model of format {JSON_FORMAT!r} version 1 or {JSON_VERSION}")
+    names = [model_field.name for model_field in fields(IbisModel)]
+
+    # Take a version 1 model, saved before waveforms, as one without them
+    if version == 1:
+        names.remove("waveforms")
     found = set(data) - {"format", "version"}
     if found != set(names):
         missing = sorted(set(names) - found)
@@ -230,6 +308,10 @@ def model_from_json(text) -> IbisModel:
             value = [table_from_json(table) for table in value]
         elif name == "ramp":
             value = ramp_from_json(value)
+        elif name == "waveforms":
+            if not isinstance(value, list):
+                raise ValueError("waveforms must be a list")
+            value = [waveform_from_json(waveform, index) for index, waveform in enumerate(value)]
         elif name in TEXT_FIELDS:
             if not isinstance(value, list) or not all(isinstance(line, str) for line in value):
                 raise ValueError(f"{name} must be a list of lines")

@@ -3,6 +3,7 @@
 import math
 import re
 from dataclasses import dataclass, field
+from decimal import Decimal
 from pathlib import Path
 
 import numpy as np
@@ -15,15 +16,18 @@ from .model import (
     MAX_PIN_NAME,
     MAX_SIGNAL_NAME,
     MAX_TABLE_ROWS,
+    MAX_WAVEFORM_ROWS,
     MODEL_TYPES,
     NO_RAMP_MODEL_TYPES,
     POLARITIES,
     SINKING_MODEL_TYPES,
     SOURCING_MODEL_TYPES,
     TABLE_KEYWORDS,
+    WAVEFORM_KEYWORDS,
     IbisModel,
     IbisRamp,
     IbisTable,
+    IbisWaveform,
 )
 
 
@@ -48,9 +52,11 @@ SCALE = {
     "p": 1e-12,
     "f": 1e-15,
 }
+SCALE_EXPONENT = {letter: round(math.log10(scale)) for letter, scale in SCALE.items()}
 UNITS = {"", "V", "A", "F", "H", "s", "ohm", "ohms", "Ohm", "Ohms"}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([A-Za-z]*)")
 WORD = re.compile(r"[A-Za-z]+")
+ASSIGNMENT = re.compile(r"([A-Za-z]\w*)\s*=\s*(.*)")
 COMMENT_CHARACTERS = "!\"#$%&'()*,:;<>?@\\^`{|}~"
 
 KEYWORDS = (
@@ -92,11 +98,17 @@ MODEL_SPEC_SUBPARAMETERS = (
     "Vref_falling", "Vmeas_rising", "Vmeas_falling", "Rref_diff", "Cref_diff",
 )
 PACKAGE_SUBPARAMETERS = ("R_pkg", "L_pkg", "C_pkg")
+FIXTURE_SUBPARAMETERS = ("R_fixture", "V_fixture", "V_fixture_min", "V_fixture_max")
+UNREAD_FIXTURE_SUBPARAMETERS = ("C_fixture", "L_fixture", "R_dut", "L_dut", "C_dut")
 
 HEADER_KEYWORDS = ("IBIS Ver", "File Name", "File Rev", "Date")
 TEXT_KEYWORDS = ("Source", "Notes", "Disclaimer", "Copyright")
 COMPONENT_KEYWORDS = ("Manufacturer", "Package", "Pin")
-MODEL_KEYWORDS = ("Model Spec", "Temperature Range", "Voltage Range", "Ramp") + TABLE_KEYWORDS
+WAVEFORM_EDGES = {keyword: edge for edge, keyword in WAVEFORM_KEYWORDS.items()}
+MODEL_KEYWORDS = (
+    ("Model Spec", "Temperature Range", "Voltage Range", "Ramp") + TABLE_KEYWORDS + tuple(WAVEFORM_EDGES)
+)
+REPEATED_KEYWORDS = tuple(WAVEFORM_EDGES)
 READ_KEYWORDS = (
     HEADER_KEYWORDS + TEXT_KEYWORDS + ("Component",) + COMPONENT_KEYWORDS + ("Model",)
     + MODEL_KEYWORDS + ("End",)
@@ -108,7 +120,8 @@ REQUIRED_KEYWORDS = (
 ONE_LINE_KEYWORDS = HEADER_KEYWORDS + (
     "Component", "Manufacturer", "Temperature Range", "Voltage Range", "End",
 )
-BARE_KEYWORDS = ("Package", "Model Spec", "Ramp", "End") + TABLE_KEYWORDS
+BARE_KEYWORDS = ("Package", "Model Spec", "Ramp", "End") + TABLE_KEYWORDS + REPEATED_KEYWORDS
+TABLE_FILE_KEYWORDS = ("Model", "Voltage Range", "End") + TABLE_KEYWORDS + REPEATED_KEYWORDS
 NAMED_KEYWORDS = HEADER_KEYWORDS + ("Component", "Manufacturer", "Model", "Pin")
 
 
@@ -121,6 +134,7 @@ CANONICAL_SUBPARAMETER = {name.lower(): name for name in MODEL_SUBPARAMETERS}
 CANONICAL_SPEC = {name.lower(): name for name in MODEL_SPEC_SUBPARAMETERS}
 CANONICAL_PACKAGE = {name.lower(): name for name in PACKAGE_SUBPARAMETERS}
 CANONICAL_MODEL_TYPE = {name.lower(): name for name in MODEL_TYPES}
+CANONICAL_FIXTURE = {name.lower(): name for name in FIXTURE_SUBPARAMETERS + UNREAD_FIXTURE_SUBPARAMETERS}
 
 
 def parse_number(text):
@@ -145,6 +159,18 @@ def parse_number(text):
     if not math.isfinite(value):
         raise ValueError(f"{text!r} is out of range")
     return value
+
+
+def parse_femtoseconds(text):
+    parse_number(text)
+
+    # Scale the decimal text exactly, as a float of seconds cannot hold every femtosecond
+    mantissa, tail = NUMBER.fullmatch(text).groups()
+    exponent = 0 if tail in UNITS else SCALE_EXPONENT[tail[0]]
+    femtoseconds = Decimal(mantissa).scaleb(exponent + 15)
+    if femtoseconds != femtoseconds.to_integral_value():
+        raise ValueError(f"{text} is not a whole number of femtoseconds")
+    return int(femtoseconds)
 
 
 def ends_in_number(text):
@@ -255,35 +281,45 @@ class Reader:
             ended = keyword == "End"
         return sections
 
-    def table(self, section):
-        rows = section.body
-        if len(rows) > MAX_TABLE_ROWS:
-            message = f"[{section.keyword}] has more than {MAX_TABLE_ROWS} rows"
-            self.fail(rows[MAX_TABLE_ROWS][0], message)
+    def millivolts(self, line, text):
+        volts = self.number(line, text)
+        millivolts = round(volts * 1000)
+        if abs(volts - millivolts / 1000) > 1e-6:
+            self.fail(line, f"{text} is not a whole number of millivolts")
+        return millivolts
+
+    def femtoseconds(self, line, text):
+        self.number(line, text)
+        try:
+            return parse_femtoseconds(text)
+        except ValueError as error:
+            self.fail(line, str(error))
+
+    def grid(self, section, rows, limit, key, label):
+        """The rows of a typ/min/max table as its first column through key and the three columns."""
+        if len(rows) > limit:
+            self.fail(rows[limit][0], f"[{section.keyword}] has more than {limit} rows")
         if len(rows) < 2:
             self.fail(section.line, f"[{section.keyword}] needs at least 2 rows, found {len(rows)}")
 
         # Read the rows
-        voltages = []
-        currents = []
+        keys = []
+        values = []
         for line, text in rows:
             fields = self.values(line, text)
             if len(fields) != 4:
                 self.fail(line, f"a [{section.keyword}] row needs 4 columns, found {len(fields)}")
-            volts = self.number(line, fields[0])
-            millivolts = round(volts * 1000)
-            if abs(volts - millivolts / 1000) > 1e-6:
-                self.fail(line, f"{fields[0]} is not a whole number of millivolts")
-            if voltages and millivolts <= voltages[-1]:
-                self.fail(line, f"[{section.keyword}] voltages are not strictly increasing")
-            voltages.append(millivolts)
-            currents.append([self.number(line, value, allow_na=True) for value in fields[1:]])
+            value = key(line, fields[0])
+            if keys and value <= keys[-1]:
+                self.fail(line, f"[{section.keyword}] {label} are not strictly increasing")
+            keys.append(value)
+            values.append([self.number(line, entry, allow_na=True) for entry in fields[1:]])
 
         # Check the NA pattern of each column
-        currents = np.array(currents, dtype=np.float64)
+        values = np.array(values, dtype=np.float64)
         columns = {}
         for index, corner in enumerate(CORNERS):
-            column = currents[:, index].copy()
+            column = values[:, index].copy()
             if np.all(np.isnan(column)):
                 if corner == "typ":
                     self.fail(section.line, f"[{section.keyword}] typ column is NA throughout")
@@ -294,7 +330,63 @@ class Reader:
                     message = f"[{section.keyword}] {corner} column is NA in its first or last row"
                     self.fail(line, message)
             columns[corner] = column
-        return IbisTable(section.keyword, np.array(voltages, dtype=np.int64), columns)
+        return np.array(keys, dtype=np.int64), columns
+
+    def table(self, section):
+        voltages, columns = self.grid(section, section.body, MAX_TABLE_ROWS, self.millivolts, "voltages")
+        return IbisTable(section.keyword, voltages, columns)
+
+    def waveform(self, section, model_type):
+        keyword = section.keyword
+        if model_type in NO_RAMP_MODEL_TYPES:
+            self.fail(section.line, f"[{keyword}] is not allowed in an {model_type} model")
+
+        # Read the fixture, which comes ahead of the table
+        fixture = {}
+        given = {}
+        rows = []
+        for line, text in section.body:
+            match = ASSIGNMENT.fullmatch(text)
+            if not match:
+                rows.append((line, text))
+                continue
+            name = CANONICAL_FIXTURE.get(match.group(1).lower())
+            if name is None:
+                self.fail(line, f"unknown [{keyword}] subparameter {match.group(1)}")
+            if rows:
+                self.fail(line, f"{name} comes after the [{keyword}] table has started")
+            if name in UNREAD_FIXTURE_SUBPARAMETERS:
+                self.fail(line, f"{name} is an IBIS subparameter that this reader does not read")
+            if name in given:
+                self.fail(line, f"{name} is given twice, first on line {given[name]}")
+            given[name] = line
+            values = self.values(line, match.group(2))
+            if len(values) != 1:
+                self.fail(line, f"{name} takes one value, found {len(values)}")
+            fixture[name] = self.number(line, values[0])
+        for name in ("R_fixture", "V_fixture"):
+            if name not in fixture:
+                self.fail(section.line, f"[{keyword}] lacks {name}")
+        if fixture["R_fixture"] <= 0:
+            self.fail(given["R_fixture"], f"R_fixture must be positive, found {fixture['R_fixture']:g}")
+
+        # Read the table, whose time 0 is the input's 50 % point in this project's fixtures
+        times, columns = self.grid(section, rows, MAX_WAVEFORM_ROWS, self.femtoseconds, "times")
+        if times[0] != 0:
+            first = rows[0][1].split()[0]
+            self.fail(rows[0][0], f"the first [{keyword}] row is at {first}, not at time 0")
+        typical = fixture["V_fixture"]
+        return IbisWaveform(
+            edge=WAVEFORM_EDGES[keyword],
+            r_fixture=fixture["R_fixture"],
+            v_fixture={
+                "typ": typical,
+                "min": fixture.get("V_fixture_min", typical),
+                "max": fixture.get("V_fixture_max", typical),
+            },
+            time_fs=times,
+            columns=columns,
+        )
 
     def subparameters(self, section, canonical):
         """Each row of a typ/min/max section as (line, name, values), names known and given once."""
@@ -459,7 +551,19 @@ class Reader:
                 self.fail(section.line, f"[Ramp] lacks {name}")
         return IbisRamp(r_load, edges["dV/dt_r"], edges["dV/dt_f"])
 
-    def read(self) -> IbisModel:
+    def corner_range(self, section):
+        values = self.values(section.line, section.argument)
+        corners = self.corners(section.line, values, f"[{section.keyword}]")
+
+        # Check that the range follows the columns (min is the slow corner, hot and low)
+        if section.keyword == "Voltage Range":
+            if not ordered(corners["min"], corners["typ"], corners["max"]):
+                self.fail(section.line, "[Voltage Range] must hold min <= typ <= max")
+        elif not ordered(corners["max"], corners["typ"], corners["min"]):
+            self.fail(section.line, f"[{section.keyword}] must hold min >= typ >= max")
+        return corners
+
+    def sections(self):
         try:
             text = self.path.read_bytes().decode("latin-1")
         except OSError as error:
@@ -467,34 +571,55 @@ class Reader:
         sections = self.split(text)
         if not sections:
             self.fail(self.last_line, "the file holds no keyword")
+        return sections
 
+    def place(self, section, seen, present):
+        """Check the place and shape of a keyword, and note its first line in seen."""
+        keyword = section.keyword
+        if keyword in seen and keyword not in REPEATED_KEYWORDS:
+            self.fail(section.line, f"[{keyword}] is given twice, first on line {seen[keyword]}")
+        seen.setdefault(keyword, section.line)
+
+        for scope, members in (("Component", COMPONENT_KEYWORDS), ("Model", MODEL_KEYWORDS)):
+            if keyword in members and scope not in seen:
+                if scope in present:
+                    self.fail(section.line, f"[{keyword}] comes before [{scope}]")
+                self.fail(section.line, f"missing [{scope}] before [{keyword}]")
+        if keyword in COMPONENT_KEYWORDS and "Model" in seen:
+            self.fail(section.line, f"[{keyword}] comes after [Model]")
+        if keyword in BARE_KEYWORDS and section.argument:
+            self.fail(section.line, f"[{keyword}] takes nothing on its own line")
+        if keyword in NAMED_KEYWORDS and not section.argument:
+            self.fail(section.line, f"[{keyword}] needs a value on its own line")
+        if keyword in ONE_LINE_KEYWORDS and section.body:
+            self.fail(section.body[0][0], f"[{keyword}] takes its value on its own line only")
+
+    def require(self, keywords, seen):
+        for keyword in keywords:
+            if keyword in seen:
+                continue
+            if keyword in COMPONENT_KEYWORDS and "Component" in seen:
+                line = seen["Component"]
+            elif keyword in MODEL_KEYWORDS and "Model" in seen:
+                line = seen["Model"]
+            elif keyword in HEADER_KEYWORDS:
+                line = seen["IBIS Ver"]
+            else:
+                line = self.last_line
+            self.fail(line, f"missing [{keyword}]")
+
+    def read(self) -> IbisModel:
+        sections = self.sections()
         fields = {name: [] for name in ("source", "notes", "disclaimer", "copyright")}
         present = {section.keyword for section in sections}
         seen = {}
         tables = {}
+        waveforms = []
         pins = []
         ramp = None
         for section in sections:
             keyword = section.keyword
-            if keyword in seen:
-                message = f"[{keyword}] is given twice, first on line {seen[keyword]}"
-                self.fail(section.line, message)
-            seen[keyword] = section.line
-
-            # Check the place and shape of the keyword
-            for scope, members in (("Component", COMPONENT_KEYWORDS), ("Model", MODEL_KEYWORDS)):
-                if keyword in members and scope not in seen:
-                    if scope in present:
-                        self.fail(section.line, f"[{keyword}] comes before [{scope}]")
-                    self.fail(section.line, f"missing [{scope}] before [{keyword}]")
-            if keyword in COMPONENT_KEYWORDS and "Model" in seen:
-                self.fail(section.line, f"[{keyword}] comes after [Model]")
-            if keyword in BARE_KEYWORDS and section.argument:
-                self.fail(section.line, f"[{keyword}] takes nothing on its own line")
-            if keyword in NAMED_KEYWORDS and not section.argument:
-                self.fail(section.line, f"[{keyword}] needs a value on its own line")
-            if keyword in ONE_LINE_KEYWORDS and section.body:
-                self.fail(section.body[0][0], f"[{keyword}] takes its value on its own line only")
+            self.place(section, seen, present)
 
             if keyword == "IBIS Ver":
                 if section.argument != IBIS_VERSION:
@@ -521,27 +646,16 @@ class Reader:
             elif keyword == "Model Spec":
                 self.model_spec(section, fields)
             elif keyword in ("Temperature Range", "Voltage Range"):
-                values = self.values(section.line, section.argument)
-                name = keyword.lower().replace(" ", "_")
-                fields[name] = self.corners(section.line, values, f"[{keyword}]")
+                fields[keyword.lower().replace(" ", "_")] = self.corner_range(section)
             elif keyword in TABLE_KEYWORDS:
                 tables[keyword] = self.table(section)
             elif keyword == "Ramp":
                 ramp = self.ramp(section)
+            elif keyword in WAVEFORM_EDGES:
+                waveforms.append(self.waveform(section, fields["model_type"]))
 
         # Check that the required keywords are present
-        for keyword in REQUIRED_KEYWORDS:
-            if keyword in seen:
-                continue
-            if keyword in COMPONENT_KEYWORDS and "Component" in seen:
-                line = seen["Component"]
-            elif keyword in MODEL_KEYWORDS and "Model" in seen:
-                line = seen["Model"]
-            elif keyword in HEADER_KEYWORDS:
-                line = seen["IBIS Ver"]
-            else:
-                line = self.last_line
-            self.fail(line, f"missing [{keyword}]")
+        self.require(REQUIRED_KEYWORDS, seen)
         model_type = fields["model_type"]
         needed = []
         if model_type in SINKING_MODEL_TYPES:
@@ -564,14 +678,6 @@ class Reader:
                 self.fail(line, f"[Pin] may not name the {model_type} model {model_name}")
         driven = [pin for pin in pins if pin[3] == fields["model_name"]]
         first_pin = driven[0] if driven else (None, "", "", "")
-
-        # Check that the ranges follow the columns (min is the slow corner, hot and low)
-        voltage = fields["voltage_range"]
-        if not ordered(voltage["min"], voltage["typ"], voltage["max"]):
-            self.fail(seen["Voltage Range"], "[Voltage Range] must hold min <= typ <= max")
-        temperature = fields.get("temperature_range")
-        if temperature and not ordered(temperature["max"], temperature["typ"], temperature["min"]):
-            self.fail(seen["Temperature Range"], "[Temperature Range] must hold min >= typ >= max")
 
         # Take Vinl and Vinh from [Model] where [Model Spec] is absent
         for name in ("vinl", "vinh"):
@@ -596,13 +702,45 @@ class Reader:
             polarity=fields.get("polarity", ""),
             enable=fields.get("enable", ""),
             c_comp=fields["c_comp"],
-            voltage_range=voltage,
-            temperature_range=temperature or dict.fromkeys(CORNERS, math.nan),
+            voltage_range=fields["voltage_range"],
+            temperature_range=fields.get("temperature_range", dict.fromkeys(CORNERS, math.nan)),
             vinl=fields["vinl"],
             vinh=fields["vinh"],
             tables=[tables[keyword] for keyword in TABLE_KEYWORDS if keyword in tables],
             ramp=ramp,
+            waveforms=waveforms,
         )
+
+    def read_tables(self):
+        sections = self.sections()
+        present = {section.keyword for section in sections}
+        fields = {}
+        seen = {}
+        tables = {}
+        waveforms = []
+        voltage_range = None
+        for section in sections:
+            keyword = section.keyword
+            if keyword not in TABLE_FILE_KEYWORDS:
+                continue
+            self.place(section, seen, present)
+            if keyword == "Model":
+                self.model(section, fields)
+            elif keyword == "Voltage Range":
+                voltage_range = self.corner_range(section)
+            elif keyword in TABLE_KEYWORDS:
+                tables[keyword] = self.table(section)
+            elif keyword in WAVEFORM_EDGES:
+                waveforms.append(self.waveform(section, fields["model_type"]))
+
+        # Require [End] too, so that a file cut short at a row boundary fails
+        self.require(("Model", "Voltage Range", "End"), seen)
+        return {
+            "model_type": fields["model_type"],
+            "voltage_range": voltage_range,
+            "tables": [tables[keyword] for keyword in TABLE_KEYWORDS if keyword in tables],
+            "waveforms": waveforms,
+        }
 
 
 def ordered(low, middle, high):
@@ -612,3 +750,8 @@ def ordered(low, middle, high):
 
 def read_ibs(path) -> IbisModel:
     return Reader(path).read()
+
+
+def read_tables(path) -> dict:
+    """The model_type, voltage_range, tables and waveforms of an IBIS file, under read_ibs's checks."""
+    return Reader(path).read_tables()

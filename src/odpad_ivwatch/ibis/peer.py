@@ -9,13 +9,19 @@ from pathlib import Path
 
 from pyibisami.ibis.parser import parse_ibis_file
 
-from .model import CORNERS, TABLE_KEYWORDS, IbisModel
+from .model import CORNERS, TABLE_KEYWORDS, IbisModel, waveform_name
 from .parse import IbisParseError, read_ibs
+from .write import WAVEFORM_DIGITS
 
 PEER = "pyibis-ami"
 STRICT = "strict reader"
 PEER_TABLES = dict(zip(TABLE_KEYWORDS, ("pulldown", "pullup", "gnd_clamp", "power_clamp")))
 FLOAT_MARGIN = 1e-9
+
+# pyibis-ami 10.1.0 does not read waveforms. Its parser maps [Rising Waveform] and [Falling
+# Waveform] to skip_keyword, which leaves this marker, so only the strict reader checks them.
+PEER_WAVEFORMS = {"rising_waveform": "Rising Waveform", "falling_waveform": "Falling Waveform"}
+PEER_SKIPPED = "(Skipped.)"
 
 
 @dataclass
@@ -26,6 +32,8 @@ class PeerView:
     c_comp: list | None = None
     # {"rising": [...], "falling": [...], "load": ohms} with each ratio divided out
     ramp: dict | None = None
+    # peer key -> what the peer kept of the last waveform under that keyword
+    waveforms: dict = field(default_factory=dict)
     complaints: list = field(default_factory=list)
 
 
@@ -93,19 +101,20 @@ def read_with_pyibisami(path, model_name=None) -> PeerView:
             view.tables[keyword] = [(volts, list(currents)) for volts, currents in raw[key]]
     view.c_comp = raw.get("c_comp")
     view.ramp = raw.get("ramp")
+    view.waveforms = {key: raw[key] for key in PEER_WAVEFORMS if key in raw}
     return view
 
 
-def printed_tolerance(value):
-    """Half a unit in the 4th significant digit of value, as the writer rounds it."""
+def printed_tolerance(value, digits=4):
+    """Half a unit in the last significant digit of value, as the writer rounds it."""
     if value == 0:
         return 0.0
     lead = Decimal(repr(abs(float(value)))).adjusted()
-    return 0.5 * 10.0 ** (lead - 3) + FLOAT_MARGIN * abs(value)
+    return 0.5 * 10.0 ** (lead - digits + 1) + FLOAT_MARGIN * abs(value)
 
 
-def within_printed(read, written):
-    return abs(read - written) <= printed_tolerance(written)
+def within_printed(read, written, digits=4):
+    return abs(read - written) <= printed_tolerance(written, digits)
 
 
 def ratio_bounds(dv, dt):
@@ -121,17 +130,17 @@ def is_na(value):
     return value is None or (isinstance(value, float) and math.isnan(value))
 
 
-def value_difference(label, read, written):
+def value_difference(label, read, written, digits=4):
     if is_na(written):
         if is_na(read):
             return None
         return f"{label}: read {read!r}, written NA"
     if is_na(read):
         return f"{label}: read NA, written {written:.6e}"
-    if within_printed(read, written):
+    if within_printed(read, written, digits):
         return None
     return (f"{label}: read {read:.6e}, written {written:.6e}, "
-            f"more than {printed_tolerance(written):.3e} apart")
+            f"more than {printed_tolerance(written, digits):.3e} apart")
 
 
 def table_differences(keyword, written, rows):
@@ -173,6 +182,47 @@ def table_rows(table):
     ]
 
 
+def waveform_differences(written, read):
+    """Every written waveform against the strict reader's, in file order."""
+    if [waveform.edge for waveform in read] != [waveform.edge for waveform in written]:
+        return [f"waveforms read with the edges {[waveform.edge for waveform in read]}, "
+                f"written {[waveform.edge for waveform in written]}"]
+    differences = []
+    for index, (expected, found) in enumerate(zip(written, read)):
+        name = waveform_name(written, index)
+        labels = [f"{name} R_fixture"] + [f"{name} V_fixture {corner}" for corner in CORNERS]
+        pairs = [(found.r_fixture, expected.r_fixture)]
+        pairs += [(found.v_fixture[corner], expected.v_fixture[corner]) for corner in CORNERS]
+        for label, (read_value, written_value) in zip(labels, pairs):
+            difference = value_difference(label, read_value, written_value)
+            if difference:
+                differences.append(difference)
+
+        # Compare the times exactly, then each voltage to 5 digits
+        if len(found.time_fs) != len(expected.time_fs):
+            differences.append(f"{name} has {len(found.time_fs)} rows, written {len(expected.time_fs)}")
+            continue
+        for row, (read_time, written_time) in enumerate(zip(found.time_fs, expected.time_fs), start=1):
+            if int(read_time) != int(written_time):
+                differences.append(f"{name} row {row}: time read {int(read_time)} fs, "
+                                   f"written {int(written_time)} fs")
+        for corner in CORNERS:
+            written_column = expected.columns[corner]
+            read_column = found.columns[corner]
+            if written_column is None or read_column is None:
+                if (written_column is None) != (read_column is None):
+                    differences.append(f"{name} {corner} column: read "
+                                       f"{'NA' if read_column is None else 'values'}, written "
+                                       f"{'NA' if written_column is None else 'values'}")
+                continue
+            for row, (read_value, written_value) in enumerate(zip(read_column, written_column), start=1):
+                label = f"{name} row {row} ({int(expected.time_fs[row - 1])} fs) {corner}"
+                difference = value_difference(label, float(read_value), float(written_value), WAVEFORM_DIGITS)
+                if difference:
+                    differences.append(difference)
+    return differences
+
+
 def strict_differences(written: IbisModel, read: IbisModel):
     differences = []
     if read.model_name != written.model_name:
@@ -183,6 +233,7 @@ def strict_differences(written: IbisModel, read: IbisModel):
             differences.append(difference)
 
     differences += tables_differences(written, {table.keyword: table_rows(table) for table in read.tables})
+    differences += waveform_differences(written.waveforms, read.waveforms)
 
     # Compare the ramp
     if written.ramp is None or read.ramp is None:
@@ -224,6 +275,11 @@ def peer_differences(written: IbisModel, view: PeerView):
             differences.append(difference)
 
     differences += tables_differences(written, view.tables)
+
+    # Report a peer that has learned to read waveforms, which this comparison would then miss
+    for key, value in view.waveforms.items():
+        if value != PEER_SKIPPED:
+            differences.append(f"[{PEER_WAVEFORMS[key]}] is read now, and compare does not check it")
 
     # Compare the ramp as divided out
     if written.ramp is None or view.ramp is None:

@@ -17,13 +17,19 @@ from .model import (
     MAX_PIN_NAME,
     MAX_SIGNAL_NAME,
     MAX_TABLE_ROWS,
+    MAX_WAVEFORM_ROWS,
     MODEL_TYPES,
     NO_RAMP_MODEL_TYPES,
     POLARITIES,
+    SINKING_MODEL_TYPES,
+    SOURCING_MODEL_TYPES,
     TABLE_KEYWORDS,
+    WAVEFORM_KEYWORDS,
     IbisModel,
     IbisRamp,
     IbisTable,
+    IbisWaveform,
+    waveform_name,
 )
 
 SUFFIX_BY_EXPONENT = {
@@ -40,6 +46,7 @@ SUFFIX_BY_EXPONENT = {
 }
 
 TABLE_HEADER = "| Voltage  I(typ)  I(min)  I(max)"
+WAVEFORM_DIGITS = 5
 LABEL_WIDTH = 20
 VALUE_WIDTH = 12
 RATIO_WIDTH = 15
@@ -83,6 +90,17 @@ def format_millivolts(millivolts):
     return f"{sign}{format_number(rest * 1e-3)}"
 
 
+def format_femtoseconds(femtoseconds):
+    femtoseconds = int(femtoseconds)
+    if femtoseconds == 0:
+        return "0"
+
+    # Write the time exactly under the largest suffix that leaves a whole part
+    exponent = min(3 * ((len(str(abs(femtoseconds))) - 1) // 3) - 15, 12)
+    value = Decimal(femtoseconds).scaleb(-exponent - 15).normalize()
+    return f"{value:f}{SUFFIX_BY_EXPONENT[exponent]}"
+
+
 def check_file_name(name):
     if name != name.lower():
         raise ValueError(f"[File Name] {name!r} must be lower case")
@@ -123,12 +141,15 @@ def check_table(table: IbisTable):
             raise ValueError(f"[{table.keyword}] {corner} column holds an infinite value")
 
 
-def positive(value):
+def finite(value):
     try:
-        value = float(value)
+        return math.isfinite(float(value))
     except (TypeError, ValueError):
         return False
-    return math.isfinite(value) and value > 0
+
+
+def positive(value):
+    return finite(value) and float(value) > 0
 
 
 def check_ramp(ramp):
@@ -152,6 +173,47 @@ def check_ramp(ramp):
                     raise ValueError(
                         f"[Ramp] {name} {corner} {part} must be positive and finite, found {value!r}"
                     )
+
+
+def check_waveform(waveform: IbisWaveform, name):
+    # Check the fixture
+    if not positive(waveform.r_fixture):
+        raise ValueError(f"{name} R_fixture must be positive and finite, found {waveform.r_fixture!r}")
+    if not isinstance(waveform.v_fixture, dict) or set(waveform.v_fixture) != set(CORNERS):
+        raise ValueError(f"{name} V_fixture needs exactly the corners {CORNERS}")
+    for corner, value in waveform.v_fixture.items():
+        if not finite(value):
+            raise ValueError(f"{name} V_fixture {corner} must be a finite number, found {value!r}")
+
+    # Check the time column
+    times = np.asarray(waveform.time_fs)
+    if times.ndim != 1 or not np.issubdtype(times.dtype, np.integer):
+        raise ValueError(f"{name} time_fs must be a one-dimensional array of integer femtoseconds")
+    rows = len(times)
+    if rows > MAX_WAVEFORM_ROWS:
+        raise ValueError(f"{name} has {rows} rows, more than {MAX_WAVEFORM_ROWS}")
+    if rows < 2:
+        raise ValueError(f"{name} needs at least 2 rows, found {rows}")
+    if times[0] != 0:
+        raise ValueError(f"{name} starts at {int(times[0])} fs, not at time 0")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError(f"{name} times are not strictly increasing")
+
+    # Check the voltage columns, which this writer never leaves NA inside
+    if not isinstance(waveform.columns, dict) or set(waveform.columns) != set(CORNERS):
+        raise ValueError(f"{name} needs exactly the columns {CORNERS}")
+    if waveform.columns["typ"] is None:
+        raise ValueError(f"{name} has no typ column")
+    for corner in CORNERS:
+        voltages = waveform.columns[corner]
+        if voltages is None:
+            continue
+        voltages = np.asarray(voltages, dtype=float)
+        if voltages.shape != (rows,):
+            raise ValueError(f"{name} {corner} column has shape {voltages.shape} for {rows} rows")
+        if not np.all(np.isfinite(voltages)):
+            row_number = int(np.flatnonzero(~np.isfinite(voltages))[0]) + 1
+            raise ValueError(f"{name} {corner} column holds {voltages[row_number - 1]} in row {row_number}")
 
 
 def check_text(keyword, lines):
@@ -224,6 +286,25 @@ def format_ramp(ramp: IbisRamp):
     ]
 
 
+def format_waveform(waveform: IbisWaveform):
+    lines = [
+        f"[{WAVEFORM_KEYWORDS[waveform.edge]}]",
+        f"R_fixture = {format_number(waveform.r_fixture)}",
+        f"V_fixture = {format_number(waveform.v_fixture['typ'])}",
+        f"V_fixture_min = {format_number(waveform.v_fixture['min'])}",
+        f"V_fixture_max = {format_number(waveform.v_fixture['max'])}",
+        row("| time", [f"V({corner})" for corner in CORNERS]),
+    ]
+    columns = [waveform.columns[corner] for corner in CORNERS]
+    for index, femtoseconds in enumerate(waveform.time_fs):
+        voltages = [
+            format_number(None if column is None else column[index], digits=WAVEFORM_DIGITS)
+            for column in columns
+        ]
+        lines.append(row(format_femtoseconds(femtoseconds), voltages))
+    return lines
+
+
 def format_ibs(model: IbisModel) -> str:
     check_file_name(model.file_name)
     for field, limit in (
@@ -242,7 +323,9 @@ def format_ibs(model: IbisModel) -> str:
         raise ValueError(f"unknown Model_type {model.model_type!r}")
     if model.model_type.endswith("_diff") or model.model_type.startswith("Series"):
         raise ValueError(f"cannot write a Model_type {model.model_type} model on a [Pin]")
-    if model.polarity not in POLARITIES or model.enable not in ENABLES:
+
+    # Take an empty Polarity or Enable as absent
+    if model.polarity not in POLARITIES + ("",) or model.enable not in ENABLES + ("",):
         raise ValueError(f"Polarity {model.polarity!r} or Enable {model.enable!r} is not IBIS")
     for keyword in ("File Rev", "Date", "Component", "Manufacturer"):
         check_text(keyword, [getattr(model, keyword.lower().replace(" ", "_"))])
@@ -256,7 +339,13 @@ def format_ibs(model: IbisModel) -> str:
             raise ValueError(f"[{table.keyword}] is given twice")
         check_table(table)
         tables[table.keyword] = table
-    missing = [keyword for keyword in TABLE_KEYWORDS if keyword not in tables]
+    needed = ["GND Clamp", "POWER Clamp"]
+    for keyword, types in (("Pulldown", SINKING_MODEL_TYPES), ("Pullup", SOURCING_MODEL_TYPES)):
+        if model.model_type in types:
+            needed.append(keyword)
+        elif keyword in tables:
+            raise ValueError(f"an {model.model_type} model may not hold a [{keyword}] table")
+    missing = [keyword for keyword in TABLE_KEYWORDS if keyword in needed and keyword not in tables]
     if missing:
         raise ValueError(f"an {model.model_type} model needs the tables {missing}")
 
@@ -264,8 +353,23 @@ def format_ibs(model: IbisModel) -> str:
     if model.ramp is None:
         if model.model_type not in NO_RAMP_MODEL_TYPES:
             raise ValueError(f"an {model.model_type} model needs a [Ramp]")
+    elif model.model_type in NO_RAMP_MODEL_TYPES:
+        raise ValueError(f"an {model.model_type} model may not hold a [Ramp]")
     else:
         check_ramp(model.ramp)
+
+    # Check the waveforms
+    if not isinstance(model.waveforms, list):
+        raise ValueError(f"waveforms must be a list, found {type(model.waveforms).__name__}")
+    if model.waveforms and model.model_type in NO_RAMP_MODEL_TYPES:
+        raise ValueError(f"an {model.model_type} model may not hold waveforms")
+    for index, waveform in enumerate(model.waveforms, start=1):
+        if not isinstance(waveform, IbisWaveform):
+            raise ValueError(f"waveform {index} must be an IbisWaveform, found {type(waveform).__name__}")
+        if waveform.edge not in WAVEFORM_KEYWORDS:
+            raise ValueError(f"waveform {index} has the edge {waveform.edge!r}, not rising or falling")
+    for index, waveform in enumerate(model.waveforms):
+        check_waveform(waveform, waveform_name(model.waveforms, index))
 
     # Write the file header
     lines = [
@@ -309,8 +413,10 @@ def format_ibs(model: IbisModel) -> str:
     lines += [
         row("[Model]", [model.model_name]),
         row("Model_type", [model.model_type]),
-        row("Polarity", [model.polarity]),
-        row("Enable", [model.enable]),
+    ]
+    lines += [row(label, [value]) for label, value in (("Polarity", model.polarity), ("Enable", model.enable))
+              if value]
+    lines += [
         row("Vinl =", [format_number(model.vinl["typ"])]),
         row("Vinh =", [format_number(model.vinh["typ"])]),
         row("|", CORNERS),
@@ -326,13 +432,17 @@ def format_ibs(model: IbisModel) -> str:
         corner_row("[Voltage Range]", model.voltage_range),
     ]
 
-    # Write the I-V tables and the ramp
+    # Write the I-V tables, the ramp and the waveforms
     for keyword in TABLE_KEYWORDS:
-        lines.append("")
-        lines += format_table(tables[keyword])
+        if keyword in tables:
+            lines.append("")
+            lines += format_table(tables[keyword])
     if model.ramp is not None:
         lines.append("")
         lines += format_ramp(model.ramp)
+    for waveform in model.waveforms:
+        lines.append("")
+        lines += format_waveform(waveform)
     lines += ["", "[End]"]
 
     # Refuse what IBIS cannot hold

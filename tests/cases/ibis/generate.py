@@ -5,9 +5,10 @@ a change to the writer or to a case below, and commit what it writes:
 
     .venv/bin/python tests/cases/ibis/generate.py
 
-good.ibs is the writer's text of a small made-up model. Each other file is the writer's text of
-the same model under the file's own name with one edit, and the reader must refuse it with the
-message and at the line that its case gives.
+good.ibs is the writer's text of a small made-up model, and good_input.ibs that of an Input
+model of the same pad. Each other file is the writer's text of the first model under the file's
+own name with one edit, and the reader must refuse it with the message and at the line that its
+case gives.
 """
 
 import sys
@@ -18,16 +19,46 @@ import numpy as np
 FOLDER = Path(__file__).resolve().parent
 sys.path.insert(0, str(FOLDER.parents[2] / "src"))
 
-from odpad_ivwatch.ibis.model import IbisModel, IbisRamp, IbisTable  # noqa: E402
+from odpad_ivwatch.ibis.model import IbisModel, IbisRamp, IbisTable, IbisWaveform  # noqa: E402
 from odpad_ivwatch.ibis.write import format_ibs  # noqa: E402
 
 GOOD = "good.ibs"
+GOOD_INPUT = "good_input.ibs"
 
 
 def table(keyword, millivolts, currents, min_scale, max_scale):
     typical = np.array(currents, dtype=float)
     columns = {"typ": typical, "min": typical * min_scale, "max": typical * max_scale}
     return IbisTable(keyword, np.array(millivolts, dtype=np.int64), columns)
+
+
+def waveform(edge, v_fixture, times_ps, typical, low, high):
+    columns = {"typ": np.array(typical), "min": np.array(low), "max": np.array(high)}
+    times = np.round(np.array(times_ps) * 1000).astype(np.int64)
+    return IbisWaveform(edge, 50.0, dict(zip(("typ", "min", "max"), v_fixture)), times, columns)
+
+
+def good_waveforms():
+    to_ground = (0.0, 0.0, 0.0)
+    to_supply = (3.3, 3.0, 3.6)
+    return [
+        waveform("rising", to_ground, [0, 150, 412.3, 987.6, 2000],
+                 [0.0123, 0.3456, 1.1234, 1.5432, 1.6021],
+                 [0.0098, 0.2211, 0.8765, 1.3579, 1.4321],
+                 [0.0151, 0.4567, 1.2987, 1.7135, 1.8246]),
+        waveform("rising", to_supply, [0, 98.7, 354.3, 876.5, 1800],
+                 [1.6789, 2.2345, 2.9876, 3.2101, 3.2467],
+                 [1.4987, 1.9876, 2.6543, 2.9012, 2.9345],
+                 [1.8765, 2.4567, 3.3012, 3.5123, 3.5567]),
+        waveform("falling", to_ground, [0, 123.4, 398.7, 912.3, 1900],
+                 [1.5987, 1.2109, 0.4321, 0.0567, 0.0134],
+                 [1.4123, 1.0987, 0.3987, 0.0456, 0.0111],
+                 [1.7891, 1.3456, 0.5123, 0.0678, 0.0162]),
+        waveform("falling", to_supply, [0, 111.1, 377.7, 888.8, 1700],
+                 [3.2876, 2.8765, 2.0123, 1.7234, 1.6912],
+                 [2.9789, 2.5432, 1.8012, 1.5678, 1.5234],
+                 [3.5789, 3.1234, 2.2456, 1.9012, 1.8654]),
+    ]
 
 
 def good_model(file_name=GOOD):
@@ -67,7 +98,19 @@ def good_model(file_name=GOOD):
             rising={"typ": (1.512, 623.4e-12), "min": (1.336, 918.2e-12), "max": (1.713, 401.7e-12)},
             falling={"typ": (1.498, 587.1e-12), "min": (1.324, 866.5e-12), "max": (1.702, 377.3e-12)},
         ),
+        waveforms=good_waveforms(),
     )
+
+
+def good_input_model(file_name=GOOD_INPUT):
+    model = good_model(file_name)
+    model.model_type = "Input"
+    model.polarity = ""
+    model.enable = ""
+    model.tables = [table for table in model.tables if "Clamp" in table.keyword]
+    model.ramp = None
+    model.waveforms = []
+    return model
 
 
 def good_text(file_name=GOOD):
@@ -109,6 +152,47 @@ def drop_block(start):
         return "\n".join(lines)
 
     return edit
+
+
+def waveform_block(lines, keyword):
+    """Line indices of the first waveform under keyword: its keyword, its first row and its end."""
+    start = lines.index(f"[{keyword}]")
+    first = next(index for index in range(start, len(lines)) if lines[index].startswith("| time")) + 1
+    return start, first, lines.index("", first)
+
+
+def replace_waveform_rows(keyword, rows):
+    def edit(text):
+        lines = text.split("\n")
+        _, first, last = waveform_block(lines, keyword)
+        lines[first:last] = rows
+        return "\n".join(lines)
+
+    return edit
+
+
+def drop_waveform_line(keyword, start):
+    def edit(text):
+        lines = text.split("\n")
+        first, _, last = waveform_block(lines, keyword)
+        index = first + line_index(lines[first:last], start)
+        del lines[index]
+        return "\n".join(lines)
+
+    return edit
+
+
+def cut_after(old):
+    def edit(text):
+        if text.count(old) != 1:
+            raise ValueError(f"{old!r} is in the good text {text.count(old)} times, not once")
+        return text[:text.index(old) + len(old)] + "\n"
+
+    return edit
+
+
+def waveform_rows(count):
+    return [f"{index}p  {1.0 + index * 1e-4:.4f}  NA  NA" for index in range(count)]
 
 
 def replace_table_rows(keyword, rows):
@@ -215,6 +299,25 @@ CASES = [
     ("keyword_twice.ibs", replace("[Pin]", "[Manufacturer]      nokit_second\n[Pin]"),
      r"\[Manufacturer\] is given twice, first on line \d+", "[Manufacturer]      nokit_second"),
     ("text_after_end.ibs", replace("[End]\n", "[End]\nmore\n"), r"text after \[End\]", "more"),
+    ("waveform_1001_rows.ibs", replace_waveform_rows("Rising Waveform", waveform_rows(1001)),
+     r"\[Rising Waveform\] has more than 1000 rows", "1000p "),
+    ("waveform_time_not_increasing.ibs",
+     replace("412.3p              1.1234", "100p                1.1234"),
+     r"\[Rising Waveform\] times are not strictly increasing", "100p "),
+    ("waveform_first_row_not_zero.ibs",
+     replace("0                   12.300m", "1f                  12.300m"),
+     r"the first \[Rising Waveform\] row is at 1f, not at time 0", "1f "),
+    ("waveform_missing_r_fixture.ibs", drop_waveform_line("Rising Waveform", "R_fixture"),
+     r"\[Rising Waveform\] lacks R_fixture", "[Rising Waveform]"),
+    ("waveform_missing_v_fixture.ibs", drop_waveform_line("Falling Waveform", "V_fixture ="),
+     r"\[Falling Waveform\] lacks V_fixture", "[Falling Waveform]"),
+    ("waveform_truncated_row.ibs", cut_after("987.6p              1.5432"),
+     r"a \[Rising Waveform\] row needs 4 columns, found 2", "987.6p"),
+    ("waveform_on_input_model.ibs", replace("Model_type          I/O", "Model_type          Input"),
+     r"\[Rising Waveform\] is not allowed in an Input model", "[Rising Waveform]"),
+    ("waveform_typ_na.ibs",
+     replace_waveform_rows("Rising Waveform", ["0  NA  9.8m  15.1m", "1n  NA  1.2  1.4"]),
+     r"\[Rising Waveform\] typ column is NA throughout", "[Rising Waveform]"),
 ]
 
 
@@ -224,7 +327,7 @@ def case_text(name, edit):
 
 def generate(folder=FOLDER):
     folder = Path(folder)
-    written = {GOOD: good_text()}
+    written = {GOOD: good_text(), GOOD_INPUT: format_ibs(good_input_model())}
     for name, edit, _, _ in CASES:
         written[name] = case_text(name, edit)
     for name, text in written.items():

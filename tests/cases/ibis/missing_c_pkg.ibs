@@ -78,4 +78,52 @@ R_load = 50.00
 dV/dt_r             1.512/623.4p   1.336/918.2p   1.713/401.7p
 dV/dt_f             1.498/587.1p   1.324/866.5p   1.702/377.3p
 
+[Rising Waveform]
+R_fixture = 50.00
+V_fixture = 0
+V_fixture_min = 0
+V_fixture_max = 0
+| time              V(typ)      V(min)      V(max)
+0                   12.300m     9.8000m     15.100m
+150p                345.60m     221.10m     456.70m
+412.3p              1.1234      876.50m     1.2987
+987.6p              1.5432      1.3579      1.7135
+2n                  1.6021      1.4321      1.8246
+
+[Rising Waveform]
+R_fixture = 50.00
+V_fixture = 3.300
+V_fixture_min = 3.000
+V_fixture_max = 3.600
+| time              V(typ)      V(min)      V(max)
+0                   1.6789      1.4987      1.8765
+98.7p               2.2345      1.9876      2.4567
+354.3p              2.9876      2.6543      3.3012
+876.5p              3.2101      2.9012      3.5123
+1.8n                3.2467      2.9345      3.5567
+
+[Falling Waveform]
+R_fixture = 50.00
+V_fixture = 0
+V_fixture_min = 0
+V_fixture_max = 0
+| time              V(typ)      V(min)      V(max)
+0                   1.5987      1.4123      1.7891
+123.4p              1.2109      1.0987      1.3456
+398.7p              432.10m     398.70m     512.30m
+912.3p              56.700m     45.600m     67.800m
+1.9n                13.400m     11.100m     16.200m
+
+[Falling Waveform]
+R_fixture = 50.00
+V_fixture = 3.300
+V_fixture_min = 3.000
+V_fixture_max = 3.600
+| time              V(typ)      V(min)      V(max)
+0                   3.2876      2.9789      3.5789
+111.1p              2.8765      2.5432      3.1234
+377.7p              2.0123      1.8012      2.2456
+888.8p              1.7234      1.5678      1.9012
+1.7n                1.6912      1.5234      1.8654
+
 [End]

@@ -1,4 +1,4 @@
-# Test pad of the project: clamp diodes, a push-pull driver and 1 kohm from PAD to GND (VSSIO).
+# Test pad of the project: clamp diodes, a push-pull driver held off and 1 kohm from PAD to GND (VSSIO).
 # It runs at the operating points of sky130_fd_io__top_gpiov2, whose Liberty headers give the corners.
 
 cell = "test_pad_r1k_gnd"
@@ -21,24 +21,10 @@ reference = "VDDIO"
 core = "VCCD"
 pins = { VCCD = "VCCD", VDDIO = "VDDIO", VSSIO = "VSSIO" }
 
+# The driver is held off, so the pad is an input pad: it has no enable and no data pin
 [levels]
-
-[enable]
-pin = "OE_N"
-active = "low"
-on = "0"
-off = "VCCD"
-
-[data]
-pin = "OUT"
-low = "0"
-high = "VCCD"
-
-# The driver and 1 pF settle within a nanosecond, so short windows and a fine step serve.
-[ramp]
-r_load = 50
-step_ps = 5
-window_ns = { tt = 5, ss = 5, ff = 5 }
+OE_N = "VCCD"
+OUT = "0"
 
 [ibis]
 manufacturer = "odpad_ivwatch test case"

@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+"""signoff V-t tables bench"""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+
+from odpad_ivwatch import playback, vt_check  # noqa: E402
+from odpad_ivwatch.ibis.parse import IbisParseError  # noqa: E402
+
+
+def main():
+    pad = sys.argv[1] if len(sys.argv) > 1 else "sky130_fd_io__top_gpiov2"
+    try:
+        environment, expect = playback.signoff_environment("vt_tables")
+        os.chdir(ROOT)
+        pad_data, corner = playback.bench_corner(environment["CORNER"], f"pads/{pad}.toml", expect)
+
+        # judge the corner's column of the written waveforms
+        ibs_path = Path("build") / "ibis" / f"{pad_data['cell'].lower()}.ibs"
+        record = vt_check.run(ibs_path, corner.column, environment["DIR"])
+    except (playback.PlaybackError, vt_check.VtCheckError, IbisParseError) as error:
+        sys.exit(f"vt_tables bench: {error}")
+    for entry in record["entries"]:
+        print(f"vt_tables {corner.name} {entry['waveform']}: starts {entry['first_v']:.4f} V, ends "
+              f"{entry['end_v']:.4f} V, tables {entry['tables_v']:.4f} V, end figure {entry['end_excess']:.3f}")
+    for name, value in record["figures"].items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

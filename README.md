@@ -1,8 +1,8 @@
 # odpad_ivwatch
 
-odpad_ivwatch characterises the I/O pads of open kits with ngspice and writes IBIS models from its own simulations. For each pad it sweeps the transistor netlist in its driving-low, driving-high and three-state modes at the typ, min and max corners, subtracts the three-state current from the driving curves over the whole pad range, chops the clamp tables and writes [Pulldown], [Pullup], [GND Clamp] and [POWER Clamp] with typ, min and max columns into one .ibs file. In the same ngspice session it steps OUT into a 50 ohm load for [Ramp] and ramps the three-stated pad slowly for a second measure of C_comp. The written file is read back by the project's strict IBIS parser and by pyibis-ami. Beside the written tables it computes the piecewise subtraction of s2ibis and reports where it would count clamp current twice, fits the three-state curve for terminations, and reports how far [GND Clamp] moves when the one substituted kit device is scaled. The tables are then played back as a behavioural model in ngspice and compared with the transistor netlist at pad voltages that no sweep used, and the ramp, its DC ends and C_comp are simulated again and compared with the file.
+odpad_ivwatch characterises the I/O pads of open kits with ngspice and writes IBIS models from its own simulations. For each pad it sweeps the transistor netlist in its driving-low, driving-high and three-state modes at the typ, min and max corners, subtracts the three-state current from the driving curves over the whole pad range, chops the clamp tables and writes [Pulldown], [Pullup], [GND Clamp] and [POWER Clamp] with typ, min and max columns into one .ibs file. In the same ngspice session it first checks that the pad switches, and after the sweeps it steps OUT rising and falling into 50 ohm to ground and into 50 ohm to Vcc. These four transients give the [Rising Waveform] and [Falling Waveform] tables and [Ramp]. It also ramps the three-stated pad slowly for a second measure of C_comp. The written file is read back by the project's strict IBIS parser and by pyibis-ami. Beside the written tables it computes the piecewise subtraction of s2ibis and reports where it would count clamp current twice, fits the three-state curve for terminations, and reports how far [GND Clamp] moves when the one substituted kit device is scaled. The tables are then played back as a behavioural model in ngspice and compared with the transistor netlist at pad voltages that no sweep used, the ramp, its DC ends and C_comp are simulated again and compared with the file, and each waveform's end is compared with the load line of the written I-V tables. A pad file without an enable and a data pin is an input pad, which is written as an Input model with its clamp tables alone.
 
-The first pad is `sky130_fd_io__top_gpiov2` of the sky130 kit, in its strong push-pull mode. The design, its limits and what is not built yet are in [doc/guide.md](doc/guide.md), [doc/design_review.rst](doc/design_review.rst) and [signoff/pending](signoff/pending). The last extraction, playback and ramp check are summarised in [reports/sky130_fd_io__top_gpiov2.md](reports/sky130_fd_io__top_gpiov2.md). Two termination test pads of the project (clamp diodes with 1 kohm to GND or to Vcc) run through the same flow, and their reports are beside it. [reports/playback_misses.md](reports/playback_misses.md) lists every playback miss of all three.
+The first pad is `sky130_fd_io__top_gpiov2` of the sky130 kit, in its strong push-pull mode. The design, its limits and what is not built yet are in [doc/guide.md](doc/guide.md), [doc/design_review.rst](doc/design_review.rst) and [signoff/pending](signoff/pending). The last extraction, playback, ramp check and time step check are summarised in [reports/sky130_fd_io__top_gpiov2.md](reports/sky130_fd_io__top_gpiov2.md). Two termination test pads of the project (clamp diodes with 1 kohm to GND or to Vcc) run through the same flow as input pads, and their reports are beside it. [reports/playback_misses.md](reports/playback_misses.md) lists every playback miss of all three.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ make ibis     # creates .venv, installs what the package imports, writes build/i
 make check    # runs the tests, the extraction, both IBIS parsers and then signoff run signoff/gpiov2.toml
 ```
 
-`make ibis` also writes one regression summary a corner to `build/summary/sky130_fd_io__top_gpiov2/`. `make check` compares them with the accepted summaries in `tests/cases/sky130_fd_io__top_gpiov2/` through `ivwatch regress` and fails on any table value that moved. `make ibis` also writes the extraction's figures to `build/ibis/sky130_fd_io__top_gpiov2.report.json` and the model as written, at full precision, to `build/ibis/sky130_fd_io__top_gpiov2.written.json`. `make check` also runs `make cases`, which takes both termination test pads of `tests/cases/pads/` through extraction, both parsers and playback, and fails when their misses and the `case:` rows of signoff/pending disagree. `make check` fails when any of its steps fails. `.ci/run` installs the missing system packages, calls `make check`, and then fails when tests/cases/ differs from the commit.
+`make ibis` also writes one regression summary a corner to `build/summary/sky130_fd_io__top_gpiov2/`. `make check` compares them with the accepted summaries in `tests/cases/sky130_fd_io__top_gpiov2/` through `ivwatch regress` and fails on any table value that moved. `make ibis` also writes the extraction's figures to `build/ibis/sky130_fd_io__top_gpiov2.report.json` and the model as written, at full precision, to `build/ibis/sky130_fd_io__top_gpiov2.written.json`. `make check` also runs `make cases`, which takes both termination test pads of `tests/cases/pads/` through extraction, regression, both parsers and playback, and fails when their misses and the `case:` rows of signoff/pending disagree. `make check` fails when any of its steps fails. `.ci/run` installs the missing system packages, calls `make check`, and then fails when tests/cases/ differs from the commit.
 
 Other commands run from the tree, with `PYTHONPATH=src .venv/bin/python -m odpad_ivwatch`:
 
@@ -23,6 +23,7 @@ Other commands run from the tree, with `PYTHONPATH=src .venv/bin/python -m odpad
 | `check PAD` | reads build/ibis/PAD.ibs with the strict parser and with pyibis-ami and fails on any complaint of either, or on any value that differs from the one written by more than its printed precision |
 | `playback PAD --corner C` | plays corner C's column back against the transistor netlist and prints its figures and every miss |
 | `ramp PAD --corner C` | simulates corner C's ramp edges and charge ramp again and prints the ramp bench's figures |
+| `timestep PAD [--corner C]` | runs every waveform again at half the step limit, in one session a corner, and fails when one moves by more than 0.1 % of its swing |
 | `report PAD` | writes reports/CELL.md from the last extraction, the playback and the ramp bench of every corner |
 | `piecewise PAD` | prints every grid point where the piecewise and whole-curve subtraction differ by more than the playback bound, with both values |
 | `misses PAD... [--report F] [--pending P]` | lists every playback miss of the pads with its cause, writes them as markdown, or checks the `case:` rows of a pending list |
@@ -31,11 +32,11 @@ Other commands run from the tree, with `PYTHONPATH=src .venv/bin/python -m odpad
 | `perf PAD [--report F]` | extracts PAD with an empty cache into build/perf/, runs the hand flow (one `ngspice -b` a corner on the whole kit netlist, the same points) and compares the times and the currents |
 | `plots PAD` | writes PNG plots of every table and corner (written rows, grid points, unseen transistor points, linear and log current) to build/plots/CELL/ |
 
-PAD is a name under pads/ or the path of a pad file, such as `tests/cases/pads/test_pad_r1k_gnd.toml`. `make playback` and `make ramp` run those two at tt, ss and ff for gpiov2. To see the plots of gpiov2 and both test pads, run `make ibis cases playback` and then `make plots`, and open build/plots/. `make regress` extracts gpiov2 and runs the regression gate alone. `make reports` extracts every pad afresh, runs its playback and ramp bench at every corner and rewrites the committed reports, with the regression example that runs tt again at 100 C. The package is never installed into the venv, so every copy of the tree runs its own sources.
+PAD is a name under pads/ or the path of a pad file, such as `tests/cases/pads/test_pad_r1k_gnd.toml`. `make playback` and `make ramp` run those two at tt, ss and ff for gpiov2. To see the plots of gpiov2 and both test pads, run `make ibis cases playback` and then `make plots`, and open build/plots/. `make regress` extracts gpiov2 and runs the regression gate alone. `make reports` extracts every pad afresh, runs its playback and ramp bench at every corner and the time step check of gpiov2, and rewrites the committed reports, with the regression example that runs tt again at 100 C. The package is never installed into the venv, so every copy of the tree runs its own sources.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. `signoff run signoff/gpiov2.toml` runs two command benches at every corner of the locked specification, `signoff/gpiov2.limits.toml`: the playback bench (`benches/playback.py`) for the four playback rows, and the ramp bench (`benches/ramp.py`) for the project's own rows ramp_rate, ramp_end and c_comp_charge in `signoff/gpiov2.toml`. It then plants each fault of `tests/faults/` in a copy of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which CI prints. The locked limits file is copied unchanged from the specification and must not be edited.
+The project needs the machine's `signoff` command. `signoff run signoff/gpiov2.toml` runs three command benches at every corner of the locked specification, `signoff/gpiov2.limits.toml`: the playback bench (`benches/playback.py`) for the four playback rows, the V-t tables bench (`benches/vt_tables.py`) for the vt_end row of `signoff/gpiov2_vt.limits.toml`, and the ramp bench (`benches/ramp.py`) for the project's own rows ramp_rate, ramp_end and c_comp_charge in `signoff/gpiov2.toml`. It then plants each fault of `tests/faults/` in a copy of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which CI prints. The locked limits file is copied unchanged from the specification and must not be edited. `signoff/gpiov2_vt.limits.toml` holds the vt_end row as the specification gives it and is not locked yet.
 
 ## Peer tools
 

@@ -1,6 +1,6 @@
 # User guide
 
-odpad_ivwatch turns a kit's transistor netlist of an I/O pad into the I-V tables and the [Ramp] of an IBIS model and proves them by simulation. You run one extraction for a pad, which simulates every corner in its own libngspice session. The written file is read back by two parsers. signoff then plays each corner's column of the model back against the same netlist at pad voltages that no sweep used, and simulates the ramp edges and C_comp again to compare them with the file.
+odpad_ivwatch turns a kit's transistor netlist of an I/O pad into the I-V tables, the V-t tables and the [Ramp] of an IBIS model and proves them by simulation. You run one extraction for a pad, which simulates every corner in its own libngspice session. The written file is read back by two parsers. signoff then plays each corner's column of the model back against the same netlist at pad voltages that no sweep used, simulates the ramp edges and C_comp again to compare them with the file, and holds the end of every written waveform to the load line of the written I-V tables.
 
 ## Flow
 
@@ -13,14 +13,18 @@ odpad_ivwatch turns a kit's transistor netlist of an I/O pad into the I-V tables
 | structures | structures.py | three-state curves | the fitted conductance of every corner and the verdict |
 | sensitivity | sensitivity.py | netlist.toml, varied three-state sweeps | how far [GND Clamp] moves with the substituted device scaled |
 | assemble | tables.py | per-corner tables | typ/min/max tables on one voltage axis |
-| transients | transient.py, decks/pad.spice | pad file, corner, prepared netlist | both ramp edges and the charge ramp, cached in build/raw/ |
-| ramp | ramp.py | transients, tables | [Ramp], the fixture ends, C_comp by charge |
+| switch check | transient.py | pad file, corner, prepared netlist | the pad's levels with OUT low and high into 1 kohm to Vcc/2, or a stop |
+| transients | transient.py, decks/pad.spice | pad file, corner, prepared netlist | four waveforms and the charge ramp, cached in build/raw/ |
+| V-t tables | waveforms.py | waveforms | the settle figures, one time axis a waveform, what was left out |
+| ramp | ramp.py | waveforms, tables | [Ramp], the fixture ends, C_comp by charge |
 | write | ibis/assemble.py, ibis/write.py | tables, ramp, C_comp, pad file | build/ibis/CELL.ibs, CELL.report.json and CELL.written.json |
 | summary | summary.py | per-corner tables, rows, inputs | build/summary/CELL/CORNER.json |
 | regress | regress.py | build/summary/CELL/, tests/cases/CELL/ | every moved value and every changed input |
 | read back | ibis/parse.py, ibis/peer.py | .ibs, CELL.written.json | refusals with their line, the peer's complaints, differences |
 | playback | playback.py, benches/playback.py, decks/playback_*.spice | .ibs, raw curves, netlist | the four figures and the miss list |
 | ramp check | ramp_check.py, benches/ramp.py | .ibs, netlist | rate, end and C_comp figures |
+| V-t end check | vt_check.py, benches/vt_tables.py | .ibs | the end figure of every waveform |
+| time step check | timestep.py | pad file, corner, prepared netlist | how far halving the step limit moves each waveform |
 | misses | misses.py | playback run folders, raw curves | every miss with its cause, reports/playback_misses.md |
 | plots | plots.py | .ibs, raw curves, playback run folders | PNG plots in build/plots/CELL/ |
 
@@ -70,38 +74,54 @@ The three columns share one axis per table. Rows are chosen by greedy insertion 
 
 The piecewise path of s2ibis is computed from the same sweeps beside the written one. Its pulldown loses only the GND clamp table on -Vtyp to 0 V and keeps everything else of the three-state curve, and its pullup loses only the POWER clamp table on that table's axis at its corner (pad voltages from 0 V up) and keeps the rest. At every grid point the two pulldowns and the two pullups are compared, and a point is listed where they differ by more than the playback bound of the driving sweep's current there. A model built from the piecewise tables would count the listed current twice, once in the driver table and once in a clamp table. The report gives each run of listed points with the worst one and both values, and `ivwatch piecewise PAD` prints every point.
 
-For gpiov2 (`make reports`, reports/sky130_fd_io__top_gpiov2.md) the piecewise pulldown counts the POWER clamp diode twice from 0.66 V (ff) to 0.95 V (ss) above Vc upward, and the piecewise pullup counts the GND clamp diode twice from -0.50 V (ff) to -0.66 V (ss) downward, at every corner. For the test pad with 1 kohm to Vcc the piecewise pulldown also counts the termination twice around 0 V (from -0.81 V to 1.15 V at tt).
+For gpiov2 (`make reports`, reports/sky130_fd_io__top_gpiov2.md) the piecewise pulldown counts the POWER clamp diode twice from 0.66 V (ff) to 0.95 V (ss) above Vc upward, and the piecewise pullup counts the GND clamp diode twice from -0.50 V (ff) to -0.66 V (ss) downward, at every corner. When the test pad with 1 kohm to Vcc still ran with its driver, its piecewise pulldown counted the termination twice around 0 V (from -0.81 V to 1.15 V at tt). The test pads are input pads now and have no driver tables.
 
 ## On-die structures
 
 A straight line is fitted by least squares to the three-state current on 0.1 Vc to 0.9 Vc at every corner. A conductance above 10 uS at any corner, the same threshold for every corner, is reported as a termination. The voltage where the fitted current crosses zero names the rail: within 0.1 Vc of 0 V it is GND, within 0.1 Vc of Vc it is Vcc, and otherwise a split reference. The corner with the largest conductance decides the verdict. Under the chop every pad voltage above 0 V belongs to [POWER Clamp], so any termination lands there, a termination to GND included, and [GND Clamp] carries only how the three-state current changes below 0 V. A simulator that moves the model's ground rail therefore leaves such a termination behind. The report also gives the largest three-state current at each corner whose Vc is above Vtyp on 0 V to Vc - Vtyp, the span that a POWER clamp table ending at Vtyp would have left between the clamp tables (0 to 2.2 V at ff).
 
-Two test pads check this end to end. Each is a small subcircuit in tests/cases/pads/ with its pad file: clamp diodes (1e-15 A, 2 ohm), a push-pull driver of two level-1 MOSFETs whose gates follow OUT and OE_N, 1 pF on the pad, and 1 kohm from PAD to GND (test_pad_r1k_gnd) or to VDDIO (test_pad_r1k_vcc). The driver's bulk junctions carry no current, so the diodes alone clamp. They run at gpiov2's operating points, whose Liberty headers give their corners, and use only ngspice's built-in models. `make cases`, which `make check` runs, extracts both, reads both files with both parsers, plays every corner back and checks the pending list against their misses. A test pad's miss never fails CI. It is listed in reports/playback_misses.md and stands in signoff/pending as `case:CELL:CORNER`, and `ivwatch misses` fails when the two disagree. A miss is never removed by changing a test pad.
+Two test pads check this end to end. Each is a small subcircuit in tests/cases/pads/ with its pad file: clamp diodes (1e-15 A, 2 ohm), a push-pull driver of two level-1 MOSFETs whose gates follow OUT and OE_N, 1 pF on the pad, and 1 kohm from PAD to GND (test_pad_r1k_gnd) or to VDDIO (test_pad_r1k_vcc). The driver's bulk junctions carry no current, so the diodes alone clamp. Their pad files hold OE_N at VCCD and OUT at 0 V as static levels, so the driver is off and each runs as an input pad (see Input pads). They run at gpiov2's operating points, whose Liberty headers give their corners, and use only ngspice's built-in models. `make cases`, which `make check` runs, extracts both, reads both files with both parsers, plays every corner back and checks the pending list against their misses. A test pad's miss never fails CI. It is listed in reports/playback_misses.md and stands in signoff/pending as `case:CELL:CORNER`, and `ivwatch misses` fails when the two disagree. A miss is never removed by changing a test pad.
 
 ## ESD substitution
 
 The substituted ESD device (netlist.toml) conducts below about -0.4 V on the pad, so it feeds [GND Clamp], and signoff simulates the same substituted file, so playback cannot see its error. The row of netlist.toml therefore names the kit device that carries the instance multiplier and the factors 0.5 and 2. In each corner's session, after the main sweeps, the multiplier of every flattened instance is altered and read back (`show`), the three-state sweep from vlow to 0 V is run again on the corner's own grid points, and the multiplier is restored. The report and the .ibs [Notes] give, per corner and factor, the pad voltage where the GND clamp table moves most against the playback bound, with the move. `tests/test_sensitivity.py` checks the altered multiplier against a second netlist written with that multiplier.
 
-## Ramp and C_comp
+## Transients, V-t tables and [Ramp]
 
-Every deck carries a fixture branch from the pad through Rfixture to the drive source. The DC sweeps and the AC analysis see it at 1 uohm, which moves no current by more than 1e-5 of itself (`tests/test_transient.py` sweeps a 160 mA test driver both ways). For an edge, Rfixture is altered to R_load and the source to the fixture voltage.
+Right after the load each corner's session checks that the pad switches. The fixture branch is set to 1 kohm to Vcc/2, and the operating points with OUT low and OUT high (enable on) must differ by more than half of Vcc. Otherwise the extraction stops with "the pad did not switch", the pad voltages and the levels it used, before any sweep. gpiov2 sits at 0.017 and 3.246 V at tt. A pad file whose enable levels are exchanged leaves the pad three-stated at Vcc/2 for both levels and is refused here.
 
-| edge | OUT | R_load to | written as |
+Every deck carries a fixture branch from the pad through Rfixture to the drive source. The DC sweeps and the AC analysis see it at 1 uohm, which moves no current by more than 1e-5 of itself (`tests/test_transient.py` sweeps a 160 mA test driver both ways). For a transient, Rfixture is altered to R_fixture and the source to the fixture voltage. After the DC sweeps each session runs four transients.
+
+| waveform | OUT | fixture | written as |
 | --- | --- | --- | --- |
-| rising | 0 to VCCD in 100 ps, 50 % at 1 ns | 0 V | dV/dt_r |
-| falling | VCCD to 0 in 100 ps, 50 % at 1 ns | Vcc of the corner | dV/dt_f |
+| rising_gnd | 0 to VCCD in 100 ps | 50 ohm to 0 V | [Rising Waveform], also dV/dt_r of [Ramp] |
+| rising_vcc | 0 to VCCD in 100 ps | 50 ohm to Vcc | [Rising Waveform] |
+| falling_gnd | VCCD to 0 in 100 ps | 50 ohm to 0 V | [Falling Waveform] |
+| falling_vcc | VCCD to 0 in 100 ps | 50 ohm to Vcc | [Falling Waveform], also dV/dt_f of [Ramp] |
 
-The swing of an edge runs between the DC operating points with the first and the final OUT level into its load. dV is 60 % of that swing and dt the time from its 20 % to its 80 % point, each found by linear interpolation from the first sample on the starting side of the level. Because the swing ends at the operating point, the transient needs to run only past its 80 % point. The window of each corner is set in the `[ramp]` table of the pad file (40 ns at tt, ss and ff, with a time step limit of 50 ps), and the slowest 80 % point, ss falling, comes at 16 ns. An edge whose swing is less than a tenth of Vcc, or that never reaches its 80 % point within the window, gets no ramp. That column of [Ramp] is then NA and the extraction names the corner and edge on its last lines, but the I-V tables are still written. A typ column without a ramp stops the extraction, because IBIS does not allow NA there.
+OUT's 50 % point is at 1 ns, and it is time zero of every waveform at every corner. Each transient starts from its operating point, and the operating point with the final OUT level into the same fixture gives the DC end. The `[transients]` table of the pad file sets R_fixture, the step limit (200 ps) and the window of each corner (200 ns at tt, 300 ns at ss, 100 ns at ff). The windows are long because gpiov2 settles slowly into the loaded fixtures. At ss, rising into ground comes within 0.2 % of its swing at 159 ns and falling into Vcc at 224 ns. The pull-up gate and the pull-down predriver's bias net are still moving then, and the report names the net from the node voltages of the tt transients. Every deck sets ngspice's trtol to 1. With the default of 7, halving the step limit moved a waveform by 0.13 to 0.15 % of its swing however small the step was, because the truncation-error control and not the step limit sets the error of a fast edge.
 
-The DC end of each edge must agree with the load-line solution of the written tables (pullup or pulldown plus both clamps against R_load to the fixture voltage) within 2 % of the edge's DC range. Row choice alone would leave up to 1.5 % there, so the two grid points on each side of every fixture's DC end, at every corner, are taken as rows of every table that the load line reads.
+A waveform has settled when its last tenth stays within 0.2 % of its swing from the DC end. A column that has not settled is written as NA, and a waveform whose typ column has not settled is left out of the file with its other columns, because IBIS allows no NA typ column. The extraction names each one with its figure on its last lines, and the report names them too. A waveform left out never stops the I-V tables from being written, so an I-V fault still reaches its playback row, while the vt_end figure of that corner fails.
 
-A corner's session runs every DC sweep before its first transient: the main sweeps, the sensitivity sweeps, the AC analysis, then the charge ramp and the edges. ngspice carries the last transient's capacitor state into a later DC sweep of the same session (with the 1 kohm test pad after a 5 ps step transient the sweep was off by up to 160 mA, a conductance near C/dt), while an operating point is not affected. The session therefore refuses a DC sweep after a transient, and the ramp bench sweeps its static current before its edges.
+The three columns of a waveform share one time axis. Rows are chosen by greedy insertion from every simulated time of every column, on a 100 fs grid, starting from time zero and the last time. Each step adds the simulated point that linear interpolation misses most, in shares of its own column's swing, until every point is within 0.25 %. A table holds at most 1000 rows, and gpiov2 needs 53 to 82. A column whose window ends earlier holds its last value. V_fixture of the fixture to Vcc is each column's Vcc (3.3, 3.0 and 5.5 V).
+
+[Ramp] takes dV and dt from the 20 % and 80 % points of rising_gnd and falling_vcc, with the swing between the DC operating points before and after the step, so R_load is 50 ohm. dV is 60 % of that swing and dt the time from its 20 % to its 80 % point, each found by linear interpolation from the first sample on the starting side of the level. An edge whose swing is less than a tenth of Vcc, or that never reaches its 80 % point, gets no ramp. That column of [Ramp] is then NA and the extraction names it, but the I-V tables are still written. A typ column without a ramp stops the extraction, because IBIS does not allow NA there.
+
+The I-V rows include the DC end of every fixture at every corner. The two grid points on each side of each waveform's DC end are taken as rows of every table that the load line reads (pullup or pulldown plus both clamps), so the tables solve for the end as closely as the grid allows. The extraction reports each waveform's end against the load-line solution of the written tables, in units of 2 % of its DC range. The vt_tables bench makes the same comparison from the written file alone.
+
+`ivwatch timestep PAD` checks the step limit once. It runs every waveform of every corner again at half the limit in the same session and compares the two runs at the points of the first, the second interpolated there. Halving must move no waveform by more than 0.1 % of its swing. `make reports` runs it, and the report gives the figure and the step.
+
+A corner's session runs every DC sweep before its first transient: the main sweeps, the sensitivity sweeps, the AC analysis, then the charge ramp and the waveforms. ngspice carries the last transient's capacitor state into a later DC sweep of the same session (with the 1 kohm test pad after a 5 ps step transient the sweep was off by up to 160 mA, a conductance near C/dt), while an operating point is not affected. The session therefore refuses a DC sweep after a transient, and the ramp bench sweeps its static current before its edges.
 
 C_comp is written from the AC analysis at 1 MHz with the three-stated pad at Vtyp/2. The second method ramps the three-stated pad from 0.45 Vtyp to 0.55 Vtyp in 10 ns, holds it for 10 ns, and divides the charge drawn by the step, less the static current of the three-state sweep along the way. The two must agree within 10 %. At tt the AC point sits in a dip of C(V) (0.569 pF at 1.65 V against 0.620 pF at 1.485 V and 0.633 pF at 1.815 V), so the charge value is 6.8 % higher there.
 
+## Input pads
+
+A pad file that gives neither `[enable]` nor `[data]` is an input pad. Its one mode is the pad with its other inputs at their static levels, swept from vlow to Vc - vlow on the same grid and refinement rule. The clamps are chopped as for gpiov2, and the pad is written as an Input model with [GND Clamp], [POWER Clamp], C_comp, Vinl and Vinh and no [Ramp] or waveforms. It gets no switch check and no transients, and its playback has z_excess and sum_excess alone. The two termination test pads run this way, with their driver held off by static levels on OUT and OE_N.
+
 ## Reading the file back
 
-The extraction reads its own file through the strict parser before it keeps it, and deletes it when the parser refuses it. `ivwatch check` then reads it with both parsers and compares every table value, C_comp and the ramp with CELL.written.json to the printed precision (half a unit in the fourth digit). The strict parser refuses, with the line, an unknown or unread keyword, a missing required keyword or subparameter ([Ramp] of an I/O model among them), a number with a bad, garbled or detached scale suffix, an I-V table of more than 100 or fewer than 2 rows, NA in the first or last row of a column or in a typ value, [Voltage Range] or [Temperature Range] out of step with the columns, a [File Name] that is not the file's, a model that the [Pin] list names but the file does not hold, and a line longer than 120 characters. `tests/cases/ibis/` holds one file for each refusal, made by `generate.py` from the writer's output.
+The extraction reads its own file through the strict parser before it keeps it, and deletes it when the parser refuses it. `ivwatch check` then reads it with both parsers and compares every table value, C_comp and the ramp with CELL.written.json to the printed precision (half a unit in the fourth digit). The strict parser refuses, with the line, an unknown or unread keyword, a missing required keyword or subparameter ([Ramp] of an I/O model among them), a number with a bad, garbled or detached scale suffix, an I-V table of more than 100 or fewer than 2 rows, NA in the first or last row of a column or in a typ value, [Voltage Range] or [Temperature Range] out of step with the columns, a [File Name] that is not the file's, a model that the [Pin] list names but the file does not hold, and a line longer than 120 characters. It reads [Rising Waveform] and [Falling Waveform] and refuses a block without R_fixture or V_fixture, a fixture subparameter it does not read (C_fixture, L_fixture, R_dut, L_dut, C_dut), more than 1000 or fewer than 2 rows, a time axis that does not increase or does not start at 0, a typ column that is NA, a row cut short, and a waveform on an Input model. `tests/cases/ibis/` holds one file for each refusal, made by `generate.py` from the writer's output. The vt_tables bench reads the file through `read_tables`, which makes the same table and waveform checks but needs neither [Ramp] nor any particular waveform, so a fault in one part of the file fails the figures of that part. pyibis-ami 10.1.0 skips the waveform keywords, so only the strict parser compares the waveforms with what was written.
 
 ## Playback
 
@@ -126,9 +146,11 @@ The ramp bench runs once a corner from signoff's header and netlist, with the en
 
 An edge whose written [Ramp] is NA in the corner's column counts as a written rate of zero, so its rate_excess is 20 and the row fails. The bench names the edge.
 
+The V-t tables bench runs once a corner and reads only the written file. For each of the four waveforms of the corner's column it takes the last row as the end value and the first and last rows as the DC range, solves the load line of the column's I-V tables for the waveform's R_fixture and V_fixture, and prints end_excess, the worst distance over the four in units of 2 % of the DC range. A corner whose column of a waveform is NA, or a file without exactly two waveforms of each edge, fails the bench with the waveform named.
+
 ## Regression
 
-The extraction writes one summary a corner to build/summary/CELL/CORNER.json once the model has been written and read back. It deletes the old folder before it simulates anything, so a failed extraction leaves no summary behind. A summary holds the four tables of the corner after subtraction and before row choice, at every 50 mV point of each table's span on the table's own axis. These spans depend only on Vtyp, the corner's Vc and the lowest pad voltage, so every run has the same voltages. The written rows of the corner's column are added for information. So are the corner's process, supplies and temperature, the settings, ngspice's version, and the content hash of every model file the deck reads, of the prepared netlist, of the pad file, of the corner's Liberty file, of the deck and of libngspice. Currents are kept to seven significant digits and hashes to 16 hex digits, and a gpiov2 corner takes about 22 kB.
+The extraction writes one summary a corner to build/summary/CELL/CORNER.json once the model has been written and read back. It deletes the old folder before it simulates anything, so a failed extraction leaves no summary behind. A summary holds the four tables of the corner after subtraction and before row choice, at every 50 mV point of each table's span on the table's own axis. These spans depend only on Vtyp, the corner's Vc and the lowest pad voltage, so every run has the same voltages. The written rows of the corner's column are added for information. So are the corner's process, supplies and temperature, the settings, ngspice's version, and the content hash of every model file the deck reads, of the prepared netlist, of the pad file, of the corner's Liberty file, of the deck and of libngspice. Currents are kept to seven significant digits and hashes to 16 hex digits. An output pad's summary also holds its four waveforms on a fixed time grid that depends only on the corner's window (0.1 ns steps to 5 ns, 0.5 ns steps to 20 ns, then 2 ns steps), with voltages to six digits, the DC start and end and the settle figure. A waveform value has moved when it differs from the accepted one by more than 1 % of the accepted waveform's swing, and regress prints it by corner, edge, fixture and time.
 
 The accepted summaries live in tests/cases/CELL/ and are committed. Only `ivwatch accept PAD` writes them. It copies build/summary/CELL/ over them and prints every value it replaced, by table and pad voltage, and every input that changed. It refuses a folder that lacks a corner, holds a garbled file, or comes from a re-run under a requested change.
 
@@ -148,7 +170,7 @@ reports/sky130_fd_io__top_gpiov2_performance.md holds the last run. In that run 
 
 ## Cache
 
-A corner's raw sweeps and its transients are kept in build/raw/ under two keys. Both hold the content hashes of every file the corner's `.lib` section reads, named by their place under `$PDK_ROOT`, the prepared netlist (by content, not path), the corner's Liberty file, the deck text with the kit's and the netlist's paths replaced by names, the settings and the libngspice library. A copy of the kit or of the tree elsewhere therefore finds the same cache, and an edited model file misses it. The sweep key adds the pad file without its `[ramp]` and `[ibis]` tables and the sweep plan with every mode's levels and the multipliers of the sensitivity sweeps. The transient key adds the whole pad file and the levels, fixtures and windows of the edges. A new window therefore runs the transients alone, and a change to the three-state sweep's levels runs the sweeps alone. A change to subtraction, row choice, ramp measurement or the writer simulates nothing. The worker of a corner loads the deck once and runs whatever of the two its cache lacks.
+A corner's raw sweeps and its transients are kept in build/raw/ under two keys. Both hold the content hashes of every file the corner's `.lib` section reads, named by their place under `$PDK_ROOT`, the prepared netlist (by content, not path), the corner's Liberty file, the deck text with the kit's and the netlist's paths replaced by names, the settings and the libngspice library. A copy of the kit or of the tree elsewhere therefore finds the same cache, and an edited model file misses it. The sweep key adds the pad file without its `[transients]`, `[ramp]` and `[ibis]` tables and the sweep plan with every mode's levels and the multipliers of the sensitivity sweeps. The transient key adds the pad file without those tables, the levels, the corner's own four fixtures with its window and step, and the probe times of the node voltages. A new window therefore runs the transients of its corner alone, and a change to the three-state sweep's levels runs the sweeps alone. A change to subtraction, row choice, ramp measurement or the writer simulates nothing. The worker of a corner loads the deck once and runs whatever of the two its cache lacks.
 
 ## Faults
 
@@ -165,6 +187,9 @@ Each fault under tests/faults/ is a patch that signoff plants in a copy of the p
 | three-state sweep removed | sweep.py | `make ibis` stops with "three-state sweep is missing" |
 | [Pulldown] printed with 101 rows | ibis/write.py | `make ibis` stops with the strict parser's "more than 100 rows" |
 | [Ramp] measured from 10 % to 90 % | ramp.py | ramp_rate |
+| enable levels exchanged in the pad file, so the pad never switches | pads/sky130_fd_io__top_gpiov2.toml | `make ibis` stops with "the pad did not switch" |
+| V_fixture written as 0 V, also for the fixture to Vcc | ibis/write.py | vt_end |
+| every waveform row after 20 ns dropped by the writer | ibis/write.py | vt_end |
 | GND clamp subtraction dropped from the piecewise pulldown | subtract.py | `make unit TESTS=tests/test_piecewise.py` fails the difference report's test |
 | termination verdict read under a misspelt key | structures.py | `make unit TESTS=tests/test_structures.py` fails the report's termination test |
 | one ff pulldown value (pad 1.65 V) scaled by 1.1 | subtract.py | `make regress` says "moved: ff pulldown at pad 1.650 V" |
