@@ -1,34 +1,33 @@
 #!/usr/bin/env python3
 """signoff V-t tables bench"""
 
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from odpad_ivwatch import playback, vt_check  # noqa: E402
+from odpad_ivwatch import corners, vt_check  # noqa: E402
 from odpad_ivwatch.ibis.parse import IbisParseError  # noqa: E402
+
+COLUMNS = ("typ", "min", "max")
 
 
 def main():
     pad = sys.argv[1] if len(sys.argv) > 1 else "sky130_fd_io__top_gpiov2"
     try:
-        environment, expect = playback.signoff_environment("vt_tables")
-        os.chdir(ROOT)
-        pad_data, corner = playback.bench_corner(environment["CORNER"], f"pads/{pad}.toml", expect)
+        cell = corners.load_pad(ROOT / "pads" / f"{pad}.toml")["cell"]
+        ibs_path = ROOT / "build" / "ibis" / f"{cell.lower()}.ibs"
 
-        # judge the corner's column of the written waveforms
-        ibs_path = Path("build") / "ibis" / f"{pad_data['cell'].lower()}.ibs"
-        record = vt_check.run(ibs_path, corner.column, environment["DIR"])
-    except (playback.PlaybackError, vt_check.VtCheckError, IbisParseError) as error:
+        # judge every column of the written waveforms from the file alone
+        records = {column: vt_check.run(ibs_path, column) for column in COLUMNS}
+    except (corners.CornerError, vt_check.VtCheckError, IbisParseError) as error:
         sys.exit(f"vt_tables bench: {error}")
-    for entry in record["entries"]:
-        print(f"vt_tables {corner.name} {entry['waveform']}: starts {entry['first_v']:.4f} V, ends "
-              f"{entry['end_v']:.4f} V, tables {entry['tables_v']:.4f} V, end figure {entry['end_excess']:.3f}")
-    for name, value in record["figures"].items():
-        print(f"{name} = {value:.6g}")
+    for column, record in records.items():
+        for entry in record["entries"]:
+            print(f"vt_tables {column} {entry['waveform']}: starts {entry['first_v']:.4f} V, ends "
+                  f"{entry['end_v']:.4f} V, tables {entry['tables_v']:.4f} V, end figure {entry['end_excess']:.3f}")
+    print(f"end_excess = {max(record['figures']['end_excess'] for record in records.values()):.6g}")
 
 
 if __name__ == "__main__":

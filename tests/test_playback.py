@@ -75,6 +75,7 @@ def test_same_grids_give_the_same_points(tmp_path):
 
 
 def test_missing_sweep_file_fails(tmp_path):
+    print("a corner whose kept sweeps are missing stops the playback with the file's name")
     with pytest.raises(playback.PlaybackError, match="ff.npz does not exist"):
         folder = tmp_path / "extract" / "test_cell"
         folder.mkdir(parents=True)

@@ -121,3 +121,48 @@ def test_unsettled_columns_are_left_out():
     table, left_out = waveforms.vt_table("falling_vcc", {"typ": late, "min": settled, "max": settled},
                                          {"typ": 3.3, "min": 3.0, "max": 5.5})
     assert table is None and set(left_out) == {"typ", "min", "max"}
+
+
+def test_timestep_share_by_hand():
+    print("a fine run 3 mV above a coarse one on a 1.5 V swing moves it by 0.2 %, at the coarse run's points")
+    from odpad_ivwatch import timestep
+
+    coarse = np.linspace(0, 10e-9, 51)
+    fine = np.linspace(0, 10e-9, 101)
+    share, at = timestep.moved_share(coarse, 1.5 * coarse / 10e-9, fine, 1.5 * fine / 10e-9 + 0.003 * (fine > 6e-9),
+                                     1.5)
+    assert share == pytest.approx(0.002) and at > 6e-9
+    print("the larger difference is taken whichever run holds it first")
+    bump = np.where(np.abs(fine - 2e-9) < 1e-12, 0.0015, 0.0) + np.where(fine > 8e-9, -0.0009, 0.0)
+    share, at = timestep.moved_share(coarse, np.zeros(51), fine, bump, 1.5)
+    assert share == pytest.approx(0.001) and at == pytest.approx(2e-9)
+    with pytest.raises(timestep.TimestepError, match="not increasing"):
+        timestep.moved_share(coarse[::-1], coarse, fine, fine, 1.5)
+    with pytest.raises(timestep.TimestepError, match="same window"):
+        timestep.moved_share(coarse, coarse, fine[:50], fine[:50], 1.5)
+    with pytest.raises(timestep.TimestepError, match="swing"):
+        timestep.moved_share(coarse, coarse, fine, fine, 0.0)
+
+
+def test_tail_nodes_are_ranked_and_grouped():
+    print("the net that still moves most in the tail comes first, nodes of one net are grouped under the "
+          "shortest name, and nodes that follow the pad or lie outside the cell are left out")
+    pad = [1.0, 1.2, 1.4, 1.5]
+    nodes = {
+        "pad": pad,
+        "pad_fixture": [0.0, 0.0, 0.0, 0.0],
+        "xdut.xio.pad_esd": [1.0, 1.2, 1.4, 1.5005],
+        "xdut.xdrv.xpre.gate_int": [0.6, 0.4, 0.1, 0.0],
+        "xdut.xdrv.gate": [0.6, 0.4, 0.1, 0.0004],
+        "xdut.xdrv.xbias.bias": [1.5, 1.4, 1.2, 1.1],
+        "xdut.quiet": [3.3, 3.3, 3.3, 3.3],
+    }
+    for order in (sorted(nodes), sorted(nodes, reverse=True)):
+        nets, pad_values = waveforms.tail_nodes(order, [nodes[node] for node in order])
+        assert [net["node"] for net in nets] == ["xdut.xdrv.gate", "xdut.xdrv.xbias.bias", "xdut.quiet"]
+        assert nets[0]["members"] == 2 and nets[0]["change_v"] == pytest.approx(0.4, abs=1e-3)
+        assert pad_values == pad
+    with pytest.raises(waveforms.WaveformError, match="no pad node"):
+        waveforms.tail_nodes(["xdut.a"], [[0.0, 1.0]])
+    with pytest.raises(waveforms.WaveformError, match="one row a node"):
+        waveforms.tail_nodes(["pad", "xdut.a"], [[0.0, 1.0]])

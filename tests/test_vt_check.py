@@ -1,0 +1,116 @@
+"""Waveform end values against the written I-V tables"""
+
+import dataclasses
+import sys
+
+import numpy as np
+import pytest
+from conftest import ROOT
+
+from odpad_ivwatch import vt_check
+from odpad_ivwatch.ibis.model import IbisTable, IbisWaveform
+from odpad_ivwatch.ibis.parse import IbisParseError
+from odpad_ivwatch.ibis.write import write_ibs
+
+sys.path.insert(0, str(ROOT / "tests/cases/ibis"))
+from generate import good_model  # noqa: E402
+
+# 50 ohm pulldown and pullup in two rows, clamps flat at zero: every load-line end is V/50 = (V_f - V)/50
+MILLIVOLTS = np.array([-4000, 8000], dtype=np.int64)
+PULLDOWN = MILLIVOLTS / 1000 / 50
+COLUMNS = {"typ": 3.3, "min": 3.0, "max": 3.6}
+
+
+def two_row_tables():
+    flat = np.zeros(2)
+    return [IbisTable("Pulldown", MILLIVOLTS, {column: PULLDOWN.copy() for column in COLUMNS}),
+            IbisTable("Pullup", MILLIVOLTS, {column: -PULLDOWN.copy() for column in COLUMNS}),
+            IbisTable("GND Clamp", np.array([-4000, 0]), {column: flat.copy() for column in COLUMNS}),
+            IbisTable("POWER Clamp", np.array([-4000, 8000]), {column: flat.copy() for column in COLUMNS})]
+
+
+def hand_end(edge, v_fixture, vcc):
+    """Pullup of 50 ohm to Vcc (rising) or pulldown of 50 ohm to ground (falling) against 50 ohm to V_fixture."""
+    return (vcc + v_fixture) / 2 if edge == "rising" else v_fixture / 2
+
+
+def waveforms(ends):
+    """Four waveforms of 3 rows whose last rows sit at the given ends, each column with its own values."""
+    made = []
+    for (edge, fixture), end in zip((("rising", "gnd"), ("rising", "vcc"), ("falling", "gnd"), ("falling", "vcc")),
+                                    ends):
+        v_fixture = {column: (0.0 if fixture == "gnd" else vcc) for column, vcc in COLUMNS.items()}
+        columns = {}
+        for column, vcc in COLUMNS.items():
+            start = hand_end("falling" if edge == "rising" else "rising", v_fixture[column], vcc)
+            stop = end(column, hand_end(edge, v_fixture[column], vcc), start)
+            columns[column] = np.array([start, (start + stop) / 2, stop])
+        made.append(IbisWaveform(edge, 50.0, v_fixture, np.array([0, 1_000_000, 9_000_000], dtype=np.int64),
+                                 columns))
+    return made
+
+
+def written(tmp_path, waves, name="vt.ibs"):
+    model = dataclasses.replace(good_model(name), tables=two_row_tables(), waveforms=waves,
+                                voltage_range=dict(COLUMNS))
+    path = tmp_path / name
+    write_ibs(model, path)
+    return path
+
+
+def exact(column, solved, start):
+    return solved
+
+
+def test_end_figures_against_a_hand_calculation(tmp_path):
+    print("every end on its hand-solved load line gives 0; the solutions are 1.65, 3.3, 0 and 1.65 V at typ")
+    path = written(tmp_path, waveforms([exact] * 4))
+    record = vt_check.run(path, "typ", tmp_path / "run")
+    tables = [entry["tables_v"] for entry in record["entries"]]
+    assert tables == pytest.approx([1.65, 3.3, 0.0, 1.65], abs=1e-6)
+    assert record["figures"]["end_excess"] == pytest.approx(0.0, abs=1e-3)
+    assert (tmp_path / "run/vt_tables.json").is_file()
+
+
+def off_by(share):
+    """An end past the solution by share of 2 % of the range that the end itself gives."""
+    def end(column, solved, start):
+        return solved + share * 0.02 * (solved - start) / (1 - share * 0.02)
+    return end
+
+
+def test_worst_waveform_just_past_the_bound_in_both_orders(tmp_path):
+    print("a waveform 0.98 of 2 % of its range from the tables passes; 1.02 fails, first or last")
+    for index, ends in enumerate(([off_by(1.02), exact, exact, off_by(0.98)], [off_by(0.98), exact, exact, off_by(1.02)])):
+        path = written(tmp_path, waveforms(ends), f"order{index}.ibs")
+        record = vt_check.run(path, "min")
+        figures = [entry["end_excess"] for entry in record["entries"]]
+        print(f"  figures {[round(figure, 3) for figure in figures]}")
+        assert record["figures"]["end_excess"] == pytest.approx(1.02, rel=2e-3)
+        assert record["figures"]["end_excess"] > 1.0
+
+
+def test_missing_column_or_waveform_fails(tmp_path):
+    print("a column left out (NA) fails by name, and so does a file with one rising waveform")
+    waves = waveforms([exact] * 4)
+    waves[3].columns["max"] = None
+    path = written(tmp_path, waves, "na.ibs")
+    assert vt_check.run(path, "typ")["figures"]["end_excess"] < 0.01
+    with pytest.raises(vt_check.VtCheckError, match="no max column; the waveform was left out"):
+        vt_check.run(path, "max")
+    path = written(tmp_path, waveforms([exact] * 4)[1:], "three.ibs")
+    with pytest.raises(vt_check.VtCheckError, match="1 \\[Rising Waveform\\] blocks, not 2"):
+        vt_check.run(path, "typ")
+    with pytest.raises(vt_check.VtCheckError, match="does not exist"):
+        vt_check.run(tmp_path / "none.ibs", "typ")
+
+
+def test_garbled_waveform_block_fails(tmp_path):
+    print("a waveform row cut short fails in the strict parser, with its line")
+    path = written(tmp_path, waveforms([exact] * 4), "cut.ibs")
+    lines = path.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("1n "))
+    lines[index] = " ".join(lines[index].split()[:3])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(IbisParseError, match=f"cut.ibs:{index + 1}:"):
+        vt_check.run(path, "typ")

@@ -125,7 +125,9 @@ The extraction reads its own file through the strict parser before it keeps it, 
 
 ## Playback
 
-The bench plays one column back at a time. Enable pin and polarity come from the Liberty three_state attribute of PAD, not from the pad file. One unseen pad voltage is drawn in every interval of each mode's grid (fixed seed, at least 2 mV from any grid point or row), and the transistor netlist is swept over them through an index source, one DC sweep per mode. The model side is a second ngspice circuit whose pad nodes carry B-source pwl() tables, once with slope extrapolation and once with a flat row added beyond each end.
+The bench plays one column back at a time. Enable pin and polarity come from the Liberty three_state attribute of PAD, not from the pad file. One unseen pad voltage is drawn in every interval of each mode's grid of the corner, with a fixed seed, at least 2 mV (in whole tenths of a millivolt) from every grid point of every corner, so the voltages depend on the sweeps alone and not on the written rows. A row that is not a grid point of the corner (a flat clamp end, or a row of another corner's grid on a Vcc-relative table) can therefore lie near an unseen point, where its value is the corner's sweep interpolated and not a simulated point. The transistor netlist is swept over the unseen voltages through an index source, one DC sweep per mode. The model side is a second ngspice circuit whose pad nodes carry B-source pwl() tables, once with slope extrapolation and once with a flat row added beyond each end. An input pad is played back in its one mode with its clamp tables alone.
+
+The transistor side depends only on signoff's header with every file it includes, the netlist, the deck and the unseen voltages, so it is cached in build/transistor/playback/ under a content key of those (paths replaced by names) and of the libngspice library. signoff copies the build folder into each fault copy, so a fault that changes only the tables costs the behavioural run. In the first runs under signoff a corner's playback took 74 to 107 s when it simulated and 1.7 to 2.0 s when it read the cache, and signoff's header was the same byte for byte between runs (its seed is fixed). figures.json says whether the transistor side was cached, with its key.
 
 | figure | what | bound |
 | --- | --- | --- |
@@ -146,7 +148,7 @@ The ramp bench runs once a corner from signoff's header and netlist, with the en
 
 An edge whose written [Ramp] is NA in the corner's column counts as a written rate of zero, so its rate_excess is 20 and the row fails. The bench names the edge.
 
-The V-t tables bench runs once a corner and reads only the written file. For each of the four waveforms of the corner's column it takes the last row as the end value and the first and last rows as the DC range, solves the load line of the column's I-V tables for the waveform's R_fixture and V_fixture, and prints end_excess, the worst distance over the four in units of 2 % of the DC range. A corner whose column of a waveform is NA, or a file without exactly two waveforms of each edge, fails the bench with the waveform named.
+The V-t tables bench simulates nothing, so it runs once (signoff's `no_corners`) and reads only the written file. For each of the four waveforms of each column it takes the last row as the end value and the first and last rows as the DC range, solves the load line of the column's I-V tables for the waveform's R_fixture and V_fixture, and prints end_excess, the worst distance over the four waveforms and three columns in units of 2 % of the DC range. A column of a waveform that is NA, or a file without exactly two waveforms of each edge, fails the bench with the waveform named.
 
 ## Regression
 
