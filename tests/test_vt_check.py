@@ -114,3 +114,43 @@ def test_garbled_waveform_block_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(IbisParseError, match=f"cut.ibs:{index + 1}:"):
         vt_check.run(path, "typ")
+
+
+def test_dc_end_figures_by_hand_in_both_orders():
+    print("ends 1.5 and 0.7 V against transistor ends 1.5 and 0.73 V on ranges of 1.5 and 2.6 V")
+    rising = {"waveform": "rising", "first_v": 0.0, "end_v": 1.5}
+    falling = {"waveform": "falling", "first_v": 3.3, "end_v": 0.7}
+    for entries, ends in (([rising, falling], [1.5, 0.73]), ([falling, rising], [0.73, 1.5])):
+        worst = vt_check.dc_end_figures([dict(entry) for entry in entries], ends)
+        assert worst == pytest.approx(0.03 / (0.02 * 2.57))
+    with pytest.raises(vt_check.VtCheckError, match="not finite"):
+        vt_check.dc_end_figures([dict(rising)], [float("nan")])
+    with pytest.raises(vt_check.VtCheckError, match="1 operating points for 2"):
+        vt_check.dc_end_figures([dict(rising), dict(falling)], [1.5])
+
+
+def driver_dc_ends(folder):
+    from pathlib import Path
+
+    from conftest import small_corner, small_pad
+
+    folder = Path(folder)
+    header = folder / "header.spice"
+    header.write_text("* no device models\n")
+    entries = [{"waveform": "rising into 50 ohm to 0 V", "edge": "rising", "r_fixture": 50.0, "v_fixture": 0.0},
+               {"waveform": "falling into 50 ohm to 3.3 V", "edge": "falling", "r_fixture": 50.0, "v_fixture": 3.3}]
+    first = vt_check.dc_ends(entries, small_pad("test_driver_pad"), small_corner(), header,
+                             ROOT / "tests/cases/driver_pad.spice", folder / "build", folder / "run")
+    second = vt_check.dc_ends(entries, small_pad("test_driver_pad"), small_corner(), header,
+                              ROOT / "tests/cases/driver_pad.spice", folder / "build", folder / "run2")
+    return first, second
+
+
+def test_dc_ends_of_a_25_ohm_driver(tmp_path):
+    from conftest import in_fresh_process
+
+    print("the 25 ohm driver into 50 ohm: rising to ground ends at 3.3 * 50/75 = 2.2 V, falling to 3.3 V at 1.1 V")
+    (ends, cached), (again, hit) = in_fresh_process(driver_dc_ends, str(tmp_path))
+    assert ends == pytest.approx([2.2, 1.1], abs=1e-4)
+    print("the second bench run reads the same points from the cache")
+    assert not cached and hit and again == ends

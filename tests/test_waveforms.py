@@ -166,3 +166,14 @@ def test_tail_nodes_are_ranked_and_grouped():
         waveforms.tail_nodes(["xdut.a"], [[0.0, 1.0]])
     with pytest.raises(waveforms.WaveformError, match="one row a node"):
         waveforms.tail_nodes(["pad", "xdut.a"], [[0.0, 1.0]])
+
+
+def test_a_waveform_past_the_row_limit_is_left_out(monkeypatch):
+    print("a waveform that 1000 rows cannot meet is left out with the reason, not a stop")
+    monkeypatch.setattr(waveforms, "MAX_ROWS", 5)
+    monkeypatch.setattr(waveforms.choose_rows, "__defaults__", (waveforms.ROW_SHARE, 5))
+    time, voltage = smooth(1.0, 3.0, 60.0, 501)
+    settled = waveform("rising_gnd", time, voltage, 0.0, voltage[-1])
+    table, left_out = waveforms.vt_table("rising_gnd", {"typ": settled, "min": settled, "max": settled},
+                                         {"typ": 3.3, "min": 3.0, "max": 5.5})
+    assert table is None and "5 rows reproduce" in left_out["typ"]

@@ -208,20 +208,21 @@ def transistor_deck(pad, corner, header, netlist_path, unseen, modes, enable):
 
 def transistor_key(header, netlist_path, text, unseen, levels):
     """Cache key of the transistor side, from contents only, so that a copied run folder finds it."""
+    return content_key("playback transistor side", header, netlist_path, text,
+                       unseen_mv={mode: [float(value) for value in points] for mode, points in unseen.items()},
+                       levels=levels)
+
+
+def content_key(kind, header, netlist_path, text, **parts):
+    """Key of a bench's transistor side: signoff's header with its includes, the netlist and the deck by content."""
     keyed_deck = text.replace(str(header), HEADER_PLACEHOLDER).replace(str(netlist_path), NETLIST_PLACEHOLDER)
     try:
         header_files = cache.header_files(header)
     except cache.CacheError as error:
         raise PlaybackError(f"the transistor side cannot be keyed: {error}") from None
-    parts = {
-        "kind": "playback transistor side",
-        "header": [cache.file_hash(path) for path in header_files],
-        "netlist": cache.file_hash(netlist_path),
-        "deck": keyed_deck,
-        "unseen_mv": {mode: [float(value) for value in points] for mode, points in unseen.items()},
-        "levels": levels,
-        "ngspice": cache.file_hash(cache.ngspice_library()),
-    }
+    parts = dict(parts, kind=kind, header=[cache.file_hash(path) for path in header_files],
+                 netlist=cache.file_hash(netlist_path), deck=keyed_deck,
+                 ngspice=cache.file_hash(cache.ngspice_library()))
     return cache.key(parts)[0]
 
 

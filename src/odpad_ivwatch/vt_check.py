@@ -15,6 +15,7 @@ END_SHARE = 0.02
 EDGE_MODE = {"rising": "high", "falling": "low"}
 WAVEFORMS_PER_EDGE = 2
 TABLES = ("pulldown", "pullup", "gnd_clamp", "power_clamp")
+TRANSISTOR_CACHE = Path("transistor") / "vt_tables"
 
 
 class VtCheckError(Exception):
@@ -73,6 +74,43 @@ def end_entries(content, column, where):
     return entries
 
 
+def dc_ends(entries, pad, corner, header, netlist_path, build, run_dir):
+    """The transistor's operating point at the end of each waveform, from signoff's header and netlist.
+
+    Each waveform's final OUT level drives the pad into its R_fixture to its V_fixture, with the
+    enable taken from Liberty. The points are cached in the build folder under a key of contents.
+    """
+    from . import cache, deck, playback, sweep, transient
+    from .session import Session
+
+    enable = playback.liberty_enable(corner, pad)
+    levels = {edge: sweep.mode_levels(pad, corner, mode, enable) for edge, mode in EDGE_MODE.items()}
+    fixtures = [[entry["edge"], entry["r_fixture"], entry["v_fixture"]] for entry in entries]
+    text = deck.render(pad, corner, str(netlist_path), f'.include "{header}"', deck.sweep_drive(),
+                       enable_pin=enable["pin"])
+    Path(run_dir).mkdir(parents=True, exist_ok=True)
+    (Path(run_dir) / "transistor.spice").write_text(text)
+    key = playback.content_key("vt_tables DC ends", header, netlist_path, text, fixtures=fixtures, levels=levels)
+    folder = Path(build) / TRANSISTOR_CACHE
+    hit = cache.load(folder, key)
+    if hit is not None:
+        ends = [float(value) for value in hit[0]["end_v"]]
+        if len(ends) != len(entries):
+            raise VtCheckError(f"{folder}/{key}.npz holds {len(ends)} operating points, not {len(entries)}")
+        return ends, True
+    session = Session(run_dir, f"vt_tables {corner.name}")
+    session.load(text)
+    ends = []
+    node = deck.node(pad["pad"]).lower()
+    for entry in entries:
+        transient.set_fixture(session, entry["r_fixture"], entry["v_fixture"])
+        transient.set_inputs(session, levels[entry["edge"]])
+        ends.append(transient.pad_voltage(session, node, f"vt_tables {corner.name} {entry['waveform']}"))
+    session.close()
+    cache.store(folder, key, {"end_v": np.array(ends)}, {"corner": corner.name, "ngspice": session.version})
+    return ends, False
+
+
 def run(ibs_path, column, run_dir=None):
     """The end figure of one column: the worst over its waveforms, with every waveform's entry."""
     ibs_path = Path(ibs_path)
@@ -85,4 +123,34 @@ def run(ibs_path, column, run_dir=None):
     if run_dir is not None:
         Path(run_dir).mkdir(parents=True, exist_ok=True)
         (Path(run_dir) / "vt_tables.json").write_text(json.dumps(record, indent=1) + "\n")
+    return record
+
+
+def dc_end_figures(entries, ends):
+    """Each waveform's end against the transistor's own DC end, in units of 2 % of its DC range."""
+    if len(ends) != len(entries):
+        raise VtCheckError(f"{len(ends)} operating points for {len(entries)} waveforms")
+    worst = 0.0
+    for entry, end in zip(entries, ends):
+        if not np.isfinite(end):
+            raise VtCheckError(f"{entry['waveform']}: the transistor's DC end is not finite")
+        dc_range = abs(end - entry["first_v"])
+        entry["transistor_v"] = end
+        entry["dc_end_excess"] = abs(entry["end_v"] - end) / (END_SHARE * dc_range) if dc_range > 0 else float("inf")
+        worst = max(worst, entry["dc_end_excess"])
+    return worst
+
+
+def bench(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None):
+    """The corner's column: end figures against the file's I-V tables and against the transistor."""
+    from .playback import bench_corner
+
+    header, netlist_path, pad_path, build, run_dir = (
+        Path(path).resolve() for path in (header, netlist_path, pad_path, build, run_dir))
+    pad, corner = bench_corner(corner_name, pad_path, expect)
+    record = run(build / "ibis" / f"{pad['cell'].lower()}.ibs", corner.column)
+    ends, cached = dc_ends(record["entries"], pad, corner, header, netlist_path, build, run_dir)
+    record["figures"]["dc_end_excess"] = dc_end_figures(record["entries"], ends)
+    record["transistor_cached"] = cached
+    (run_dir / "vt_tables.json").write_text(json.dumps(record, indent=1) + "\n")
     return record

@@ -133,7 +133,10 @@ def vt_table(name, by_column, vcc):
             left_out[column] = "the typ column is left out, and IBIS allows no NA typ column"
         return None, left_out
     first = kept["typ"]
-    axis, worst = choose_rows(list(kept.values()))
+    try:
+        axis, worst = choose_rows(list(kept.values()))
+    except WaveformError as error:
+        return None, {column: f"no time axis: {error}" for column in COLUMNS}
     columns = {column: column_at(kept[column], axis * 1e-15) if column in kept else None for column in COLUMNS}
     v_fixture = {column: (0.0 if first.fixture == "gnd" else vcc[column]) for column in COLUMNS}
     return VtTable(name, first.edge, first.fixture, first.r_fixture, v_fixture, axis, columns, worst,
