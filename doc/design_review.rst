@@ -299,3 +299,11 @@ V-t tables
      - minor
      - Their pad files now hold the driver off through static levels and give no enable and no data pin, so they run as Input models with their clamp tables alone. Their piecewise-path figures are gone with their driver tables.
      - ``make cases``; ``reports/test_pad_r1k_gnd.md``, ``reports/test_pad_r1k_vcc.md``
+   * - signoff refused the first V-t tables bench, which read only the written file, with "the command of bench vt_tables never read $SIGNOFF_NETLIST, so its figures are not this circuit's", and ran it at every corner even with ``no_corners``.
+     - minor
+     - The bench now also solves the transistor's own DC end of every waveform from signoff's header and netlist (one load and four operating points a corner, cached by content in build/transistor/vt_tables/), and prints it as dc_end_excess, held by the project's row vt_dc_end. vt_end itself is still judged from the file alone, as the specification defines it.
+     - ``test_vt_check.py::test_dc_ends_of_a_25_ohm_driver`` (2.2 and 1.1 V by hand), ``test_dc_end_figures_by_hand_in_both_orders``; vt_dc_end in ``signoff run signoff/gpiov2.toml``
+   * - With the row dependence removed, an unseen playback point can lie near a written row that is not a grid point of its corner (a flat clamp end, or a row from another corner's grid on a Vcc-relative table): 16 of about 2,400 points lie within 2 mV of such a row, two of them on it. The specification's wording of the playback rows speaks of voltages that no sweep or table row used.
+     - minor
+     - None. Such a row holds the corner's sweep interpolated, not a simulated point, so the unseen point still tests the model against the transistor. The guide says so.
+     - ``test_playback.py`` (the unseen points depend on the grids of every corner alone)

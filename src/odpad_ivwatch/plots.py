@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .playback import PlaybackError, model_columns
 from .subtract import KEYWORDS, VCC_RELATIVE, SubtractError, checked_modes, tables_of
 from .sweep import MODES
 from .tables import MODE_TABLES, coordinate, interpolate
@@ -71,16 +72,10 @@ def written_tables(model, column, modes=MODES):
     foreign = [keyword for keyword in found if keyword not in {KEYWORDS[name] for name in names}]
     if foreign:
         raise PlotError(f"the model: [{'], ['.join(foreign)}] is not a table of the modes {', '.join(modes)}")
-    result = {}
-    for name in names:
-        keyword = KEYWORDS[name]
-        if keyword not in found:
-            raise PlotError(f"the model: [{keyword}] is missing")
-        values = found[keyword].columns.get(column)
-        if values is None or np.any(np.isnan(values)):
-            raise PlotError(f"the model: [{keyword}] has no complete {column} column")
-        result[name] = (np.asarray(found[keyword].voltage_mv, dtype=np.int64), np.asarray(values, dtype=float))
-    return result
+    try:
+        return model_columns(model, column, "the model", names)
+    except PlaybackError as error:
+        raise PlotError(str(error)) from None
 
 
 def unseen_in_table_terms(model_tables, column, vc_mv, unseen, modes=MODES):

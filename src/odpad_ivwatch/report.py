@@ -5,6 +5,7 @@ import time
 from pathlib import Path
 
 from .deck import SETTINGS
+from .waveforms import waveform_title
 
 COLUMNS = ("typ", "min", "max")
 
@@ -261,12 +262,12 @@ def waveform_section(summary, timesteps, tail):
         f"the written I-V tables for the fixture, and the end figure is its distance from the DC end in units of "
         f"2 % of the DC range.",
         "",
-        "| corner | waveform | DC start (V) | DC end (V) | tables' end (V) | end figure | window (ns) | points | last tenth (%) |",
+        "| corner | waveform | DC start (V) | DC end (V) | tables' end (V) | end figure | last time (ns) | points | last tenth (%) |",
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     for name, corner in waves["corners"].items():
         for wave, entry in corner.items():
-            lines.append(f"| {name} | {wave.replace('_', ' into ')} | {entry['v_start']:.4f} | {entry['v_end']:.4f} | "
+            lines.append(f"| {name} | {waveform_title(wave)} | {entry['v_start']:.4f} | {entry['v_end']:.4f} | "
                          f"{entry['v_tables']:.4f} | {entry['end_excess']:.3f} | {entry['window_ns']:.0f} | "
                          f"{entry['points']} | {100 * entry['settle_share']:.3f} |")
     lines += [
@@ -280,10 +281,11 @@ def waveform_section(summary, timesteps, tail):
     ]
     for wave, table in waves["tables"].items():
         gone = "; ".join(f"{column}: {reason}" for column, reason in table["left_out"].items()) or "nothing"
-        lines.append(f"| {wave.replace('_', ' into ')} | {table['rows']} | {100 * table['worst_share']:.3f} | {gone} |")
+        lines.append(f"| {waveform_title(wave)} | {table['rows']} | {100 * table['worst_share']:.3f} | {gone} |")
     lines.append("")
     if waves["left_out"]:
-        gone = "; ".join(f"{entry['corner']} {entry['waveform']} ({entry['reason']})" for entry in waves["left_out"])
+        gone = "; ".join(f"{entry['corner']} {waveform_title(entry['waveform'])} ({entry['reason']})"
+                         for entry in waves["left_out"])
         lines += [f"Left out of the file: {gone}.", ""]
     else:
         lines += ["Every waveform settled at every corner, so nothing was left out.", ""]
@@ -298,7 +300,7 @@ def waveform_section(summary, timesteps, tail):
         ]
         for name, record in timesteps.items():
             worst = max(record["waveforms"].items(), key=lambda item: item[1]["share"])
-            lines.append(f"| {name} | {worst[1]['step_ps']:g} | {worst[0].replace('_', ' into ')} | "
+            lines.append(f"| {name} | {worst[1]['step_ps']:g} | {waveform_title(worst[0])} | "
                          f"{100 * worst[1]['share']:.4f} | {worst[1]['at_ns']:.2f} | "
                          f"{worst[1]['points'][0]}, {worst[1]['points'][1]} |")
         lines.append("")

@@ -2,19 +2,18 @@
 
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
 from .ibis.parse import read_tables
 from .ramp import load_line_end
-from .subtract import KEYWORDS
 
 # The check keeps its own bound and its own edge rule, so that a fault in the extraction's end
 # figures cannot move both sides of the comparison alike.
 END_SHARE = 0.02
 EDGE_MODE = {"rising": "high", "falling": "low"}
 WAVEFORMS_PER_EDGE = 2
-TABLES = ("pulldown", "pullup", "gnd_clamp", "power_clamp")
 TRANSISTOR_CACHE = Path("transistor") / "vt_tables"
 
 
@@ -29,17 +28,12 @@ def fixture_name(waveform, column):
 
 def column_tables(tables, column, where):
     """Rows (mV) and one column's currents of every I-V table, as load_line_end takes them."""
-    found = {table.keyword: table for table in tables}
-    result = {}
-    for name in TABLES:
-        keyword = KEYWORDS[name]
-        if keyword not in found:
-            raise VtCheckError(f"{where}: [{keyword}] is missing")
-        values = found[keyword].columns.get(column)
-        if values is None or np.any(np.isnan(values)):
-            raise VtCheckError(f"{where}: [{keyword}] has no complete {column} column")
-        result[name] = (np.asarray(found[keyword].voltage_mv, dtype=np.int64), np.asarray(values, dtype=float))
-    return result
+    from .playback import PlaybackError, model_columns
+
+    try:
+        return model_columns(SimpleNamespace(tables=tables), column, where)
+    except PlaybackError as error:
+        raise VtCheckError(str(error)) from None
 
 
 def end_entries(content, column, where):

@@ -252,24 +252,32 @@ def tail_record(per_column, results, columns):
     return found
 
 
+def waveform_title(name):
+    """Words for a waveform name, such as 'rising into 50 ohm to 0 V' for rising_gnd."""
+    edge, _, fixture = name.partition("_")
+    return f"{edge} into 50 ohm to {transient.FIXTURES.get(fixture, fixture)}"
+
+
 def tail_text(summary, corner="tt"):
-    """The sentence of the report that names the net whose slow settling sets the tail at one corner."""
+    """The sentences of the report that name the net whose slow settling sets the tail at one corner."""
     tail = summary["waveforms"].get("tail", {}).get(corner)
     if not tail:
         raise WaveformError(f"the extraction kept no node voltages of the loaded edges at {corner}")
     parts = []
+    times = []
     for name, entry in tail.items():
         if not entry["nets"]:
             raise WaveformError(f"{corner} {name}: no internal net moves in the tail apart from the pad")
         first = entry["nets"][0]
         times = entry["probe_ns"]
-        rest = ", ".join(f"{net['node']} ({net['values_v'][1]:.4f} to {net['values_v'][-1]:.4f} V)"
-                         for net in entry["nets"][1:3])
+        nodes = "one node" if first["members"] == 1 else f"{first['members']} nodes"
+        rest = " and ".join(f"{net['node']} ({net['values_v'][1]:.4f} to {net['values_v'][-1]:.4f} V)"
+                            for net in entry["nets"][1:3])
         parts.append(
-            f"In the {name.replace('_', ' into ')} edge the pad moves from {entry['pad_v'][1]:.4f} V at "
-            f"{times[1]:.1f} ns to {entry['pad_v'][-1]:.4f} V at {times[-1]:.1f} ns, while {first['node']} "
-            f"({first['members']} nodes of one net) still moves from {first['values_v'][1]:.4f} V to "
-            f"{first['values_v'][-1]:.4f} V. The nets that move next most are {rest}.")
-    return (f"The node voltages of the two loaded edges at {corner} were kept at {len(times)} times of the "
-            f"window, and the internal nets are ranked by how far they move from the second time to the last, "
-            f"leaving out those that follow the pad. " + " ".join(parts))
+            f"In the edge {waveform_title(name)} the pad moves from {entry['pad_v'][1]:.4f} V at {times[1]:.1f} ns "
+            f"to {entry['pad_v'][-1]:.4f} V at {times[-1]:.1f} ns. The net that still moves most, and so sets the "
+            f"tail, is {first['node']} ({nodes}), from {first['values_v'][1]:.4f} V to {first['values_v'][-1]:.4f} V. "
+            f"Next come {rest}.")
+    return (f"The node voltages of the two loaded edges at {corner} were kept at {len(times)} times of the window "
+            f"({', '.join(f'{value:.1f}' for value in times)} ns), and the internal nets are ranked by how far they "
+            f"move from the second time to the last, leaving out the nets that follow the pad. " + " ".join(parts))

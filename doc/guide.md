@@ -148,7 +148,14 @@ The ramp bench runs once a corner from signoff's header and netlist, with the en
 
 An edge whose written [Ramp] is NA in the corner's column counts as a written rate of zero, so its rate_excess is 20 and the row fails. The bench names the edge.
 
-The V-t tables bench simulates nothing, so it runs once (signoff's `no_corners`) and reads only the written file. For each of the four waveforms of each column it takes the last row as the end value and the first and last rows as the DC range, solves the load line of the column's I-V tables for the waveform's R_fixture and V_fixture, and prints end_excess, the worst distance over the four waveforms and three columns in units of 2 % of the DC range. A column of a waveform that is NA, or a file without exactly two waveforms of each edge, fails the bench with the waveform named.
+The V-t tables bench runs once a corner and judges the corner's column of the four waveforms. It reads the written file through `read_tables` and takes each waveform's last row as its end value and its first and last rows as its DC range.
+
+| figure | what | 1.0 is |
+| --- | --- | --- |
+| end_excess | \|end value - load-line solution of the column's written I-V tables for the waveform's R_fixture and V_fixture\|, worst waveform | 2 % of the waveform's DC range |
+| dc_end_excess | \|end value - the transistor's operating point with the final OUT level into the same fixture\|, worst waveform | 2 % of the waveform's DC range |
+
+The operating points come from signoff's header and netlist with the enable pin and polarity from Liberty, one load and four operating points a corner, and are cached in build/transistor/vt_tables/ under a content key like the playback's transistor side. A column of a waveform that is NA, or a file without exactly two waveforms of each edge, fails the bench with the waveform named. end_excess is the specification's row vt_end and dc_end_excess the project's own row vt_dc_end.
 
 ## Regression
 

@@ -8,9 +8,9 @@ Playback ran ngspice-45 through libngspice at every corner.
 
 | corner | low_excess | high_excess | z_excess | sum_excess | misses |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.345 | 0.348 | 0.436 | 0.477 | 0 |
-| ss | 0.372 | 0.366 | 0.528 | 0.501 | 0 |
-| ff | 0.463 | 0.278 | 0.433 | 0.465 | 0 |
+| tt | 0.440 | 0.349 | 0.431 | 0.477 | 0 |
+| ss | 0.436 | 0.408 | 0.543 | 0.501 | 0 |
+| ff | 0.464 | 0.232 | 0.492 | 0.490 | 0 |
 
 No point misses at any corner.
 
@@ -20,9 +20,11 @@ Playback ran ngspice-45 through libngspice at every corner.
 
 | corner | low_excess | high_excess | z_excess | sum_excess | misses |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.355 | 0.434 | 0.313 | 0.479 | 0 |
-| ss | 0.403 | 0.491 | 0.449 | 0.490 | 0 |
-| ff | 0.395 | 0.384 | 0.524 | 0.497 | 0 |
+| tt | - | - | 0.466 | 0.479 | 0 |
+| ss | - | - | 0.415 | 0.431 | 0 |
+| ff | - | - | 0.492 | 0.497 | 0 |
+
+This is an input pad, which has no driving modes, so low_excess and high_excess are shown as a dash.
 
 No point misses at any corner.
 
@@ -32,8 +34,10 @@ Playback ran ngspice-45 through libngspice at every corner.
 
 | corner | low_excess | high_excess | z_excess | sum_excess | misses |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.319 | 0.357 | 0.465 | 0.479 | 0 |
-| ss | 0.303 | 0.413 | 0.496 | 0.447 | 0 |
-| ff | 0.362 | 0.398 | 0.530 | 0.496 | 0 |
+| tt | - | - | 0.500 | 0.479 | 0 |
+| ss | - | - | 0.493 | 0.482 | 0 |
+| ff | - | - | 0.493 | 0.496 | 0 |
+
+This is an input pad, which has no driving modes, so low_excess and high_excess are shown as a dash.
 
 No point misses at any corner.
