@@ -274,7 +274,7 @@ V-t tables
    * - 15. The budgets did not close: with windows of 86 to 200 ns at a 50 ps step the extraction was counted at 10.9 minutes on 2 cores, and CI at 60 to 68 minutes.
      - serious
      - Sweeps and transients have separate content keys, and each corner's transient key holds only its own fixtures and window. The step limit is 200 ps, with ngspice's trtol set to 1 so that halving the step moves no waveform by 0.1 % of its swing. The I-V playback's unseen voltages avoid every grid point of every corner and its transistor side is cached in the build folder. The pad-file enable fault is refused right after the load.
-     - the budget figures in the closing note of this step and in reports/sky130_fd_io__top_gpiov2.md; ``test_cache.py::test_ramp_window_keys_the_transients_alone``
+     - Under ``taskset -c 0,1`` (2 cores): ``ivwatch --build /tmp/b2c extract sky130_fd_io__top_gpiov2`` with empty caches took 6 min 25 s, of which the ss transients took 121 s on one core; ``.ci/run`` on a clean clone of 219cd2e with an empty HOME took 23 min 42 s (make check 1422 s, signoff's spec 295 s, its 15 faults 622 s). ``test_cache.py::test_ramp_window_keys_the_transients_alone``
    * - 20. With V_fixture written as 0 V the fixture row failed only by instability of a later model.
      - minor
      - The plant names the end-value row, which the vt_tables bench judges from the file alone through the load line of the written I-V tables.
