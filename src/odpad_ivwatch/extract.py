@@ -356,7 +356,7 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
     for column, corner in columns.items():
         arrays, meta = results[column]["sweep"]
         corner_tables[column] = subtract.subtract(corner.name, corner.vcc_mv, curves_of(arrays), vlow_mv, modes)
-    anchors = {column: [(waveforms.EDGE_MODE[wave.edge], 1000 * wave.v_end) for wave in waves[column].values()]
+    anchors = {column: [(ramp.EDGE_MODE[wave.edge], 1000 * wave.v_end) for wave in waves[column].values()]
                for column in waves}
     table_set = tables.assemble(corner_tables, vtyp_mv, vlow_mv, anchors)
     ends = {column: {name: {"edge": wave.edge, "r_load": wave.r_fixture, "v_fixture": wave.v_fixture,

@@ -10,7 +10,7 @@ import numpy as np
 
 from . import cache, corners, deck, sweep
 from .ibis.parse import read_ibs
-from .subtract import KEYWORDS, TABLES, VCC_RELATIVE
+from .subtract import CLAMP_TABLES, KEYWORDS, TABLES, VCC_RELATIVE
 from .tables import CONVENTIONS, MODE_TABLES
 
 SEED = 20080319
@@ -18,7 +18,6 @@ MARGIN_MV = 2.0
 HOLD_REACH_MV = 100_000
 BOUND = 1.0
 MODES = ("low", "high", "z")
-CLAMP_TABLES = ("gnd_clamp", "power_clamp")
 
 # unseen points lie on a 0.1 mV step, so that distances compare exactly in whole tenths
 TENTHS = 10

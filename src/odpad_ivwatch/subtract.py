@@ -4,11 +4,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .sweep import MODES, Curve, bound
+from .sweep import INPUT_MODES, MODES, Curve, bound
 
 TABLES = ("pulldown", "pullup", "gnd_clamp", "power_clamp")
 CLAMP_TABLES = ("gnd_clamp", "power_clamp")
-INPUT_MODES = ("z",)
 KEYWORDS = {"pulldown": "Pulldown", "pullup": "Pullup",
             "gnd_clamp": "GND Clamp", "power_clamp": "POWER Clamp"}
 VCC_RELATIVE = {"pullup", "power_clamp"}

@@ -11,6 +11,7 @@ BOUND_FLOOR_A = 50e-6
 REFINE_SHARE = 0.25
 
 MODES = ("low", "high", "z")
+INPUT_MODES = ("z",)
 
 
 class SweepError(Exception):
@@ -143,7 +144,7 @@ def is_input(pad):
 
 def pad_modes(pad):
     """Sweep modes of a pad: the three of an output pad, or three-state alone for an input pad."""
-    return ("z",) if is_input(pad) else MODES
+    return INPUT_MODES if is_input(pad) else MODES
 
 
 def mode_levels(pad, corner, mode, enable=None):

@@ -5,12 +5,12 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import transient
+from .ramp import EDGE_MODE
 
 COLUMNS = ("typ", "min", "max")
 MAX_ROWS = 1000
 ROW_SHARE = 0.0025
 TIME_RESOLUTION_FS = 100
-EDGE_MODE = {"rising": "high", "falling": "low"}
 
 
 class WaveformError(Exception):
