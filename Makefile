@@ -51,12 +51,13 @@ ramp: $(VENV)/.installed
 plots: $(VENV)/.installed
 	for pad in $(PAD) $(CASES); do $(IVWATCH) plots $$pad || exit 1; done
 
-# the committed reports, from fresh extractions, playback and ramp benches of every pad and the time
-# step check of gpiov2's transients
+# the committed reports, from fresh extractions, playback and ramp benches of every pad, the V-t
+# benches and time step check of gpiov2's transients
 reports: $(VENV)/.installed
 	$(IVWATCH) extract $(PAD)
 	for corner in $(CORNERS); do \
-		$(IVWATCH) playback $(PAD) --corner $$corner && $(IVWATCH) ramp $(PAD) --corner $$corner || exit 1; \
+		$(IVWATCH) playback $(PAD) --corner $$corner && $(IVWATCH) ramp $(PAD) --corner $$corner \
+			&& $(IVWATCH) vt $(PAD) --corner $$corner || exit 1; \
 	done
 	$(IVWATCH) timestep $(PAD)
 	$(IVWATCH) report $(PAD)

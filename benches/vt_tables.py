@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "src"))
 
 from odpad_ivwatch import playback, vt_check  # noqa: E402
 from odpad_ivwatch.ibis.parse import IbisParseError  # noqa: E402
+from odpad_ivwatch.session import SimulationError  # noqa: E402
 
 
 def main():
@@ -21,13 +22,10 @@ def main():
         # judge the corner's column of the written waveforms
         record = vt_check.bench(environment["CORNER"], environment["HEADER"], environment["NETLIST"],
                                 f"pads/{pad}.toml", "build", environment["DIR"], expect)
-    except (playback.PlaybackError, vt_check.VtCheckError, IbisParseError) as error:
+    except (playback.PlaybackError, vt_check.VtCheckError, IbisParseError, SimulationError) as error:
         sys.exit(f"vt_tables bench: {error}")
-    state = "read from the cache" if record["transistor_cached"] else "simulated"
-    print(f"vt_tables {environment['CORNER']}: the transistor's DC ends were {state}")
-    for entry in record["entries"]:
-        print(f"vt_tables {environment['CORNER']} {entry['waveform']}: starts {entry['first_v']:.4f} V, ends "
-              f"{entry['end_v']:.4f} V, tables {entry['tables_v']:.4f} V, transistor {entry['transistor_v']:.4f} V")
+    for line in vt_check.summary_lines(record, environment["CORNER"]):
+        print(line)
     for name, value in record["figures"].items():
         print(f"{name} = {value:.6g}")
 

@@ -307,3 +307,63 @@ V-t tables
      - minor
      - None. Such a row holds the corner's sweep interpolated, not a simulated point, so the unseen point still tests the model against the transistor. The guide says so.
      - ``test_playback.py`` (the unseen points depend on the grids of every corner alone)
+
+V-t playback
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16. A model waveform that never crosses a level crashed the figure, and a rising search that started above the 20 % level returned a wrong time.
+     - serious
+     - The search starts at the first sample on the starting side of each level. A model that never crosses, or a model run that does not converge, counts the whole window over the bound, so the row fails without a crash.
+     - ``test_vt_playback.py::test_first_crossing_starts_at_the_first_sample_on_the_starting_side``, ``test_first_crossing_none_without_a_crossing``, ``test_compare_model_that_never_crosses_or_did_not_run``; the ``vt_playback_terminated_at_vc`` fault (vt_timing)
+   * - 17. The outside client crashed on a left-out column or edge: pybis2spice reads NA as nan and writes it into its PWL sources.
+     - serious
+     - pybis2spice is given only a column whose edges the file holds. Its subcircuit solves both edges of a column whatever the stimulus, so a column with one edge left out is not converted at all, and it stands in signoff/pending (pybis2spice:ff).
+     - ``test_pybis2spice_client.py::test_held_edges_lists_an_edge_with_a_column_left_out``; signoff/pending
+   * - 18. pybis2spice measures its own choices too: a package of 1 nH, 0.1 pF and 10 mohm where the file gives zero, and the clamps subtracted from pullup and pulldown a second time.
+     - minor
+     - Its crossing figure is printed and reported beside the project's own with these choices named, and gates nothing. Reading the file and running the subcircuit gate CI, because a failure stops the vt_playback bench.
+     - vt_playback in ``signoff run signoff/gpiov2.toml``; the report's V-t playback section
+   * - 19. pybis2spice starts its coefficient PWL at 0, so rows before time zero would not be monotonic.
+     - minor
+     - Rows start at time zero, the OUT 50 % point, as since the V-t tables.
+     - ``test_waveforms.py::test_time_zero_is_the_fifty_percent_point``, ``test_vt_rows_refuse_bad_waveforms``
+   * - The ff falling edge misses vt_timing with 2.163 (signoff sim of vt_playback at ff). Into 50 ohm to Vc/2 the transistor sits on a plateau at 2.50 V, its 50 % level, until 1.20 ns, while the model's plateau lies at 2.32 V and crosses at 0.94 ns. A transistor run with a 5 ps step and only that load crossed at 1203.9 ps against 1203.3 ps, and pybis2spice's own coefficients gave 2.13, so the miss is the model's and not the bench's. tt gave 0.515 and ss 0.776.
+     - serious
+     - None within the model class: switching coefficients that depend on time alone do not follow the pre-driver's dependence on the pad voltage, and the bound is the specification's. The edge is left out of the written file (both [Falling Waveform] tables NA in the max column), named in [Notes] and in signoff/pending (vt-left-out:ff:falling) with its figure. The benches judge the edges that the file holds and refuse an NA edge that the pad file does not leave out.
+     - ``test_vt_playback.py::test_left_out_edges_stand_in_the_pending_list``, ``test_declared_left_out_holds_only_misses``, ``test_held_edges_follow_the_declaration``, ``test_vt_check.py::test_left_out_edge_is_skipped_only_where_declared``
+   * - With rows chosen to 0.25 % of the swing, the switching-coefficient model of the ff column missed its falling fixture to ground by 1.57 % of the swing, and tt by 0.98 %. Between two rows the coefficients follow the waveforms less closely than the waveforms themselves.
+     - serious
+     - Rows are chosen to 0.1 %. gpiov2 then needs 85 to 128 rows a waveform, and the fixture figure was 0.27 at tt, 0.28 at ss and 0.43 at ff (0.38 with the ff falling edge left out).
+     - vt_fixture in ``signoff run signoff/gpiov2.toml``; the ``min_waveforms_written_late`` fault (vt_fixture at ss)
+   * - ngspice's T element stopped the transistor's transient into the line at 13.5 ns at tt with "timestep too small" (trouble at the pad current), with the switch at 1 uohm or 1 mohm.
+     - minor
+     - The line is an LTRA of zero loss and unit length (L = Z0 td, C = td / Z0). In a 20 ns run at tt it gave the T element's crossings within 0.2 ps and ran to the end.
+     - ``test_pybis2spice_client.py::test_run_deck_sets_delay_trigger_and_load`` (the elements); vt_timing at every corner
+   * - The behavioural model behind the line load met a singular matrix at its first operating-point iteration at ss, where the scaled tables are flat, and recovered only by gmin stepping, which the session refuses.
+     - minor
+     - The buffer subcircuit carries 1 Tohm from the pad to ground, a DC path that changes no current by more than a few picoamperes.
+     - vt_timing at ss
+   * - pybis2spice's ngspice subcircuits do not all run: with stimulus TRIG it reads a parameter delay that it never declares, with RISE or FALL the subcircuit line loses its newline before the first .param, and with ALL it declares V17, V18, V37 and V38 twice. Its reader also prints an error and carries on with a half-built model.
+     - minor
+     - The bench uses TRIG and sets ``.param delay=0``, which the report names among the converter's choices. The client refuses a model that lacks tables, waveforms or C_comp and gives what the reader printed.
+     - ``test_pybis2spice_client.py::test_convert_refuses_a_garbled_or_missing_file``, ``test_convert_writes_the_trigger_subcircuit``
+   * - A second ngspice session in one process fails in cffi ("duplicate declaration of struct ngcomplex"), so ``ivwatch vt`` could not run both V-t benches.
+     - minor
+     - Both benches take an open session. The signoff benches run one a process and open their own.
+     - ``test_vt_report.py::test_vt_command_runs_both_benches_into_one_folder``
+   * - The pad file's new ``[vt_playback]`` table keyed the sweeps and the transients, so adding it would have simulated every corner again.
+     - minor
+     - The sweep and transient keys leave out ``[transients]``, ``[ramp]``, ``[ibis]`` and ``[vt_playback]``, and the transient key holds its own fixtures.
+     - ``make ibis`` after the change read every corner from the cache
+   * - The reader of the extraction's kept waveforms accepted a NaN in a time axis, because a NaN passes the test for an increasing axis.
+     - minor
+     - Times are checked for finite values with the voltages.
+     - ``test_vt_playback.py::test_read_simulated_refuses_a_nan_time``

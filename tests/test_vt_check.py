@@ -154,3 +154,40 @@ def test_dc_ends_of_a_25_ohm_driver(tmp_path):
     assert ends == pytest.approx([2.2, 1.1], abs=1e-4)
     print("the second bench run reads the same points from the cache")
     assert not cached and hit and again == ends
+
+
+def test_left_out_edge_is_skipped_only_where_declared(tmp_path):
+    print("a falling edge NA at max is judged on its rising edge when declared, and refused otherwise")
+    waves = waveforms([exact] * 4)
+    for wave in waves[2:]:
+        wave.columns["max"] = None
+    path = written(tmp_path, waves, "left.ibs")
+    record = vt_check.run(path, "max", left_out={"falling"})
+    assert [entry["edge"] for entry in record["entries"]] == ["rising", "rising"]
+    with pytest.raises(vt_check.VtCheckError, match="no max column; the waveform was left out"):
+        vt_check.run(path, "max")
+    with pytest.raises(vt_check.VtCheckError, match="leaves the falling edge out at the typ column, but"):
+        vt_check.run(path, "typ", left_out={"falling"})
+    for wave in waves[:2]:
+        wave.columns["max"] = None
+    path = written(tmp_path, waves, "none.ibs")
+    with pytest.raises(vt_check.VtCheckError, match="every waveform is left out"):
+        vt_check.run(path, "max", left_out={"falling", "rising"})
+
+
+def test_fixture_figure_fails_without_a_crash_when_the_pair_is_one_fixture(tmp_path):
+    print("two waveforms of an edge into one fixture give the whole swing as the fixture figure, with the reason")
+    from odpad_ivwatch import vt_playback
+    from odpad_ivwatch.ibis.parse import read_tables
+
+    waves = waveforms([exact] * 4)
+    for wave in waves:
+        wave.v_fixture = {column: 0.0 for column in COLUMNS}
+    path = written(tmp_path, waves, "one_fixture.ibs")
+    simulated = {name: (np.array([0.0, 1e-9]), np.array([0.0, 1.0]), 0.0, 1.0)
+                 for name in ("rising_gnd", "falling_gnd")}
+    entries, sines = vt_playback.fixture_figures(read_tables(path), "typ", simulated, None, tmp_path, "x.ibs")
+    assert sines == {}
+    assert [entry["fixture_excess"] for entry in entries] == [vt_playback.NO_MODEL_FIXTURE] * 4
+    assert vt_playback.NO_MODEL_FIXTURE == 100.0
+    assert all("so they give one equation" in entry["problem"] for entry in entries)

@@ -95,6 +95,49 @@ def ramp(arguments):
         print(f"{name} = {value:.6g}")
 
 
+def vt(arguments):
+    from . import vt_check, vt_playback
+    from .ibis.parse import IbisParseError
+    from .playback import PlaybackError
+    from .session import Session, SimulationError
+
+    failures = (vt_check.VtCheckError, vt_playback.VtPlaybackError, PlaybackError, IbisParseError, SimulationError)
+    path, corner, run_dir, header, netlist_path = stand_in(arguments, "vt")
+    path, run_dir, header, netlist_path, build = (
+        Path(name).resolve() for name in (path, run_dir, header, netlist_path, arguments.build))
+
+    # clear the last run's records, so that a bench that fails leaves none behind for the report
+    for name in ("vt_tables.json", "vt_playback.json", vt_playback.PLOT_ARRAYS):
+        (run_dir / name).unlink(missing_ok=True)
+
+    # end values and the model in the fixtures, in the one ngspice session that a process can hold
+    try:
+        session = Session(run_dir, f"vt {corner.name}")
+        record = vt_check.bench(corner.name, header, netlist_path, path, build, run_dir, session=session)
+    except failures as error:
+        sys.exit(f"ivwatch: {error}")
+    for line in vt_check.summary_lines(record, corner.name):
+        print(line)
+    for name, value in record["figures"].items():
+        print(f"{name} = {value:.6g}")
+
+    # keep the first bench's transistor deck, which the second one would overwrite
+    if (run_dir / "transistor.spice").is_file():
+        (run_dir / "transistor.spice").replace(run_dir / "vt_tables_transistor.spice")
+
+    # the model into the playback loads, and pybis2spice into its own
+    try:
+        record, _, _, _ = vt_playback.bench(corner.name, header, netlist_path, path, build, run_dir,
+                                            session=session)
+    except failures as error:
+        sys.exit(f"ivwatch: {error}")
+    session.close()
+    for line in vt_playback.summary_lines(record):
+        print(line)
+    for name, value in record["figures"].items():
+        print(f"{name} = {value:.6g}")
+
+
 def check(arguments):
     from .ibis.model import model_from_json
     from .ibis.peer import compare
@@ -119,13 +162,16 @@ def write_report(arguments):
     import json
     import os
 
-    from . import regress, report, waveforms
+    from . import regress, report, vt_report, waveforms
 
     cell = corner_cell(pad_file(arguments.pad))
     build = Path(arguments.build)
     summary = json.loads((build / "ibis" / f"{cell}.report.json").read_text())
     playback = report.bench_records(build, cell, summary["corners"], "playback", "figures.json")
-    checks = timesteps = tail = None
+    command = f"ivwatch report {arguments.pad}"
+    out = Path("reports") / f"{cell}.md"
+    out.parent.mkdir(exist_ok=True)
+    checks = timesteps = tail = vt = vt_plot = None
     if summary.get("kind", "output") == "output":
         checks = report.bench_records(build, cell, summary["corners"], "ramp", "ramp.json")
         timesteps = report.bench_records(build, cell, summary["corners"], "timestep", "timestep.json")
@@ -133,9 +179,11 @@ def write_report(arguments):
             tail = waveforms.tail_text(summary)
         except waveforms.WaveformError as error:
             sys.exit(f"ivwatch: the report names the node that sets the tail, which failed: {error}")
-    command = f"ivwatch report {arguments.pad}"
-    out = Path("reports") / f"{cell}.md"
-    out.parent.mkdir(exist_ok=True)
+        try:
+            vt = vt_report.records(build, cell, summary["corners"])
+        except ValueError as error:
+            sys.exit(f"ivwatch: {error}")
+        vt_plot = draw_vt_plot(build, cell, vt, out.parent, command)
     cores = {corner.get("cores") for corner in summary["corners"].values()} - {None}
     cores = cores.pop() if len(cores) == 1 else len(os.sched_getaffinity(0))
     try:
@@ -144,8 +192,31 @@ def write_report(arguments):
         sys.exit(f"ivwatch: the report needs the regression comparison, which failed: {error}")
     related = sorted(path.name for path in out.parent.glob(f"{cell}_*.md"))
     out.write_text(report.markdown(summary, playback, checks, command, cores, arguments.pad, regression, related,
-                                   timesteps, tail))
+                                   timesteps, tail, vt, vt_plot))
     print(f"wrote {out}")
+
+
+def draw_vt_plot(build, cell, records, out_dir, command):
+    """The tt V-t playback plot beside the report: its file name, or the reason it was not drawn."""
+    from . import plots, vt_report
+
+    corner = vt_report.PLOT_CORNER
+    out = Path(out_dir) / vt_report.plot_name(cell, corner)
+    arrays = vt_report.arrays_path(build, cell, corner)
+    record = records.get(corner, {}).get("playback", f"not run: corner {corner} is not a corner of {cell}")
+    if not arrays.is_file() or isinstance(record, str):
+        # remove an older plot, so that no drawing of an earlier run stays beside the report
+        out.unlink(missing_ok=True)
+        reason = f"{arrays} does not exist" if not arrays.is_file() else record.removeprefix("not run: ")
+        print(f"report: no V-t playback plot, {reason}")
+        return {"reason": reason}
+    try:
+        plots.write_vt_playback(arrays, out, cell, corner, record["pybis2spice"]["load"], record["window_ns"],
+                                command)
+    except plots.PlotError as error:
+        sys.exit(f"ivwatch: {error}")
+    print(f"wrote {out}")
+    return {"image": out.name}
 
 
 def list_misses(arguments):
@@ -349,6 +420,11 @@ def corner_cell(path):
 
 
 def main(argv=None):
+    arguments = command_parser().parse_args(argv)
+    arguments.run(arguments)
+
+
+def command_parser():
     parser = argparse.ArgumentParser(prog="ivwatch")
     parser.add_argument("--build", default="build")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -364,6 +440,10 @@ def main(argv=None):
     command.add_argument("pad")
     command.add_argument("--corner", required=True)
     command.set_defaults(run=ramp)
+    command = commands.add_parser("vt", help="run the V-t tables and V-t playback benches of one corner")
+    command.add_argument("pad")
+    command.add_argument("--corner", required=True)
+    command.set_defaults(run=vt)
     command = commands.add_parser("check", help="read PAD's .ibs with both parsers against what was written")
     command.add_argument("pad")
     command.set_defaults(run=check)
@@ -408,5 +488,4 @@ def main(argv=None):
     command.add_argument("--workers", type=int, default=None)
     command.add_argument("--report", help="copy the markdown record to this file")
     command.set_defaults(run=time_flows)
-    arguments = parser.parse_args(argv)
-    arguments.run(arguments)
+    return parser

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cache, corners, deck, netlist, sensitivity, sweep, transient, waveforms
+from . import cache, corners, deck, netlist, sensitivity, sweep, transient, vt_playback, waveforms
 
 KIT_MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -19,6 +19,10 @@ class ExtractError(Exception):
 
 def models_path():
     return netlist.expand_path(KIT_MODELS)
+
+
+# pad-file tables that the sweeps and the transients do not read; the transient key holds its own fixtures
+BENCH_TABLES = ("transients", "ramp", "ibis", "vt_playback")
 
 
 def pad_without(pad, *keys):
@@ -115,7 +119,7 @@ def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build, 
                         transient.CHARGE_SPAN_SHARE, transient.CHARGE_STEP_PS],
         "multipliers": list(multipliers),
     }
-    keys = {"sweep": cache.key(dict(common, kind="sweeps", pad=pad_without(pad, "transients", "ramp", "ibis"),
+    keys = {"sweep": cache.key(dict(common, kind="sweeps", pad=pad_without(pad, *BENCH_TABLES),
                                     plan=sweep_plan))[0]}
     if fixtures:
         transient_plan = {
@@ -126,7 +130,7 @@ def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build, 
         }
         # the corner's own fixtures carry its window, so another corner's window leaves this key alone
         keys["transient"] = cache.key(dict(common, kind="transients",
-                                           pad=pad_without(pad, "transients", "ramp", "ibis"),
+                                           pad=pad_without(pad, *BENCH_TABLES),
                                            plan=transient_plan))[0]
     return {"corner": corner, "spans": spans, "levels": levels, "fixtures": fixtures, "deck": text,
             "multipliers": list(multipliers), "inputs": inputs, "settings": settings,
@@ -373,7 +377,9 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
     vt = {}
     left_out = []
     if waves:
-        vt, left_out = waveforms.vt_tables(waves, {column: corner.vcc_mv / 1000 for column, corner in columns.items()})
+        excluded = vt_playback.excluded_columns(pad, columns)
+        vt, left_out = waveforms.vt_tables(waves, {column: corner.vcc_mv / 1000 for column, corner in columns.items()},
+                                           excluded)
 
     # the piecewise path, the structures on the pad and the substitution's sensitivity
     differences = []
@@ -399,6 +405,10 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
     playback_dir.mkdir(parents=True, exist_ok=True)
     for column, corner in columns.items():
         np.savez(playback_dir / f"{corner.name}.npz", **results[column]["sweep"][0])
+        simulated = playback_dir / f"{corner.name}{waveforms.SIMULATED_SUFFIX}"
+        simulated.unlink(missing_ok=True)
+        if column in waves:
+            np.savez(simulated, **waveforms.simulated_arrays(waves[column]))
 
     mark = time.monotonic()
     substitutions = netlist.applied(netlist_path, netlist_config)

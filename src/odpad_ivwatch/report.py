@@ -327,9 +327,21 @@ def regression_section(cell, regression):
     return lines
 
 
+def words(names):
+    """Names joined as in a sentence, such as tt, ss and ff."""
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def markdown(summary, playback, checks, command, cores, pad_name=None, regression=None, related=(), timesteps=None,
-             tail=None):
-    """The committed short report of one extraction and its playback."""
+             tail=None, vt=None, vt_plot=None):
+    """The committed short report of one extraction and its playback.
+
+    vt holds every corner's V-t playback records or the words for a missing one, and vt_plot the tt
+    plot's file name (image) or why it was not drawn (reason).
+    """
+    from . import vt_report
+
     cell = summary["cell"]
     pad_name = pad_name or cell
     output = summary.get("kind", "output") == "output"
@@ -342,6 +354,17 @@ def markdown(summary, playback, checks, command, cores, pad_name=None, regressio
             f"`ivwatch ramp {pad_name} --corner C` for each corner"
             + (f", `ivwatch timestep {pad_name}`" if timesteps else "") if output
             else f"`ivwatch extract {pad_name}` and `ivwatch playback {pad_name} --corner C` for each corner")
+    benches = " and the ramp bench" if output else ""
+    if vt is not None:
+        sources = (f"build/playback/*/figures.json, build/ramp/*/ramp.json and the vt_tables.json, vt_playback.json "
+                   f"and waveforms.npz of build/vt/{cell}/*")
+        played = vt_report.ran(vt)
+        if played:
+            missing = [name for name in vt if name not in played]
+            corners_run = ("each corner" if not missing
+                           else f"{words(played)} (not for {words(missing)})")
+            runs += f", `ivwatch vt {pad_name} --corner C` for {corners_run}"
+            benches = ", the ramp bench and the V-t bench"
     modes = ("low", "high", "z") if output else ("z",)
     figure_names = [f"{mode}_excess" for mode in modes] + ["sum_excess"]
     lines = [
@@ -352,7 +375,7 @@ def markdown(summary, playback, checks, command, cores, pad_name=None, regressio
         f"The runs were {runs} and `{command}`, on {time.strftime('%Y-%m-%d', time.gmtime())}, with {cores} cores "
         f"available to each. The extraction ran {summary['ngspice']} through libngspice with reltol = "
         f"{summary['settings']['reltol']} and gmin = {summary['settings']['gmin']}. Playback"
-        f"{' and the ramp bench' if output else ''} ran against the same prepared netlist and {models}. A "
+        f"{benches} ran against the same prepared netlist and {models}. A "
         f"playback figure of 1.0 is the bound (5 % of the transistor current or 50 uA, whichever is larger).",
         "",
     ]
@@ -414,6 +437,8 @@ def markdown(summary, playback, checks, command, cores, pad_name=None, regressio
     lines += structures_section(summary) + sensitivity_section(summary)
     if output:
         lines += waveform_section(summary, timesteps, tail)
+        if vt is not None:
+            lines += vt_report.section(cell, pad_name, vt, vt_plot)
         lines += ramp_section(summary, checks)
     lines += regression_section(cell, regression)
     if related:

@@ -1,6 +1,7 @@
 """Waveform end values against the I-V tables"""
 
 import json
+import time
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -36,8 +37,11 @@ def column_tables(tables, column, where):
         raise VtCheckError(str(error)) from None
 
 
-def end_entries(content, column, where):
-    """Each waveform's end value against the tables' load-line solution for the column."""
+def end_entries(content, column, where, left_out=()):
+    """Each written waveform's end value against the tables' load-line solution for the column.
+
+    Only an edge that the pad file leaves out may be NA in the column.
+    """
     counts = {edge: 0 for edge in EDGE_MODE}
     for waveform in content["waveforms"]:
         if waveform.edge not in counts:
@@ -54,6 +58,11 @@ def end_entries(content, column, where):
     for waveform in content["waveforms"]:
         values = waveform.columns.get(column)
         label = fixture_name(waveform, column)
+        if waveform.edge in left_out:
+            if values is not None:
+                raise VtCheckError(f"{where}: the pad file leaves the {waveform.edge} edge out at the {column} "
+                                   f"column, but {label} holds it")
+            continue
         if values is None:
             raise VtCheckError(f"{where}: {label} has no {column} column; the waveform was left out")
         values = np.asarray(values, dtype=float)
@@ -65,17 +74,18 @@ def end_entries(content, column, where):
         entries.append({"waveform": label, "edge": waveform.edge, "r_fixture": waveform.r_fixture,
                         "v_fixture": waveform.v_fixture[column], "first_v": first, "end_v": last,
                         "tables_v": solved, "end_excess": figure})
+    if not entries:
+        raise VtCheckError(f"{where}: every waveform is left out at the {column} column, so nothing can be judged")
     return entries
 
 
-def dc_ends(entries, pad, corner, header, netlist_path, build, run_dir):
+def dc_ends(entries, pad, corner, header, netlist_path, build, run_dir, session=None):
     """The transistor's operating point at the end of each waveform, from signoff's header and netlist.
 
     Each waveform's final OUT level drives the pad into its R_fixture to its V_fixture, with the
     enable taken from Liberty. The points are cached in the build folder under a key of contents.
     """
     from . import cache, deck, playback, sweep, transient
-    from .session import Session
 
     enable = playback.liberty_enable(corner, pad)
     levels = {edge: sweep.mode_levels(pad, corner, mode, enable) for edge, mode in EDGE_MODE.items()}
@@ -92,7 +102,11 @@ def dc_ends(entries, pad, corner, header, netlist_path, build, run_dir):
         if len(ends) != len(entries):
             raise VtCheckError(f"{folder}/{key}.npz holds {len(ends)} operating points, not {len(entries)}")
         return ends, True
-    session = Session(run_dir, f"vt_tables {corner.name}")
+    own_session = session is None
+    if own_session:
+        from .session import Session
+
+        session = Session(run_dir, f"vt_tables {corner.name}")
     session.load(text)
     ends = []
     node = deck.node(pad["pad"]).lower()
@@ -100,18 +114,19 @@ def dc_ends(entries, pad, corner, header, netlist_path, build, run_dir):
         transient.set_fixture(session, entry["r_fixture"], entry["v_fixture"])
         transient.set_inputs(session, levels[entry["edge"]])
         ends.append(transient.pad_voltage(session, node, f"vt_tables {corner.name} {entry['waveform']}"))
-    session.close()
+    if own_session:
+        session.close()
     cache.store(folder, key, {"end_v": np.array(ends)}, {"corner": corner.name, "ngspice": session.version})
     return ends, False
 
 
-def run(ibs_path, column, run_dir=None):
+def run(ibs_path, column, run_dir=None, left_out=()):
     """The end figure of one column: the worst over its waveforms, with every waveform's entry."""
     ibs_path = Path(ibs_path)
     if not ibs_path.is_file():
         raise VtCheckError(f"{ibs_path} does not exist; run the extraction first")
     content = read_tables(ibs_path)
-    entries = end_entries(content, column, str(ibs_path))
+    entries = end_entries(content, column, str(ibs_path), left_out)
     record = {"column": column, "entries": entries,
               "figures": {"end_excess": max(entry["end_excess"] for entry in entries)}}
     if run_dir is not None:
@@ -135,16 +150,64 @@ def dc_end_figures(entries, ends):
     return worst
 
 
-def bench(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None):
-    """The corner's column: end figures against the file's I-V tables and against the transistor."""
+def bench(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None, session=None):
+    """The corner's column: end figures against the file's I-V tables and the transistor, and the
+    switching-coefficient model in each fixture against the extraction's own transient."""
+    from . import vt_playback, waveforms
+    from .corners import read_corners
     from .playback import bench_corner
+    from .session import Session
 
     header, netlist_path, pad_path, build, run_dir = (
         Path(path).resolve() for path in (header, netlist_path, pad_path, build, run_dir))
     pad, corner = bench_corner(corner_name, pad_path, expect)
-    record = run(build / "ibis" / f"{pad['cell'].lower()}.ibs", corner.column)
-    ends, cached = dc_ends(record["entries"], pad, corner, header, netlist_path, build, run_dir)
+    ibs_path = build / "ibis" / f"{pad['cell'].lower()}.ibs"
+    try:
+        left_out = vt_playback.left_out_edges(pad, corner.name,
+                                              [other.name for other in read_corners(pad_path).values()])
+    except vt_playback.VtPlaybackError as error:
+        raise VtCheckError(str(error)) from None
+    record = run(ibs_path, corner.column, left_out=left_out)
+    record["left_out"] = sorted(left_out)
+    own_session = session is None
+    if own_session:
+        session = Session(run_dir, f"vt_tables {corner.name}")
+    ends, cached = dc_ends(record["entries"], pad, corner, header, netlist_path, build, run_dir, session)
     record["figures"]["dc_end_excess"] = dc_end_figures(record["entries"], ends)
     record["transistor_cached"] = cached
+
+    # play the written column back into each fixture
+    started = time.monotonic()
+    names = [f"{edge}_{fixture}" for edge in EDGE_MODE if edge not in left_out for fixture in ("gnd", "vcc")]
+    try:
+        simulated = waveforms.read_simulated(build / "extract" / pad["cell"] / f"{corner.name}{waveforms.SIMULATED_SUFFIX}",
+                                             names)
+        entries, sines = vt_playback.fixture_figures(read_tables(ibs_path), corner.column, simulated, session,
+                                                     run_dir, str(ibs_path), left_out)
+    except (waveforms.WaveformError, vt_playback.VtPlaybackError) as error:
+        raise VtCheckError(str(error)) from None
+    if own_session:
+        session.close()
+    record["fixtures"] = entries
+    record["worst_sine"] = sines
+    record["figures"]["fixture_excess"] = max(entry["fixture_excess"] for entry in entries)
+    record["seconds"] = {"fixtures": time.monotonic() - started}
     (run_dir / "vt_tables.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
+
+
+def summary_lines(record, corner_name):
+    """Lines of text for every waveform's ends, every fixture of the model and every edge left out."""
+    state = "read from the cache" if record["transistor_cached"] else "simulated"
+    lines = [f"vt_tables {corner_name}: the transistor's DC ends were {state}"]
+    for entry in record["entries"]:
+        lines.append(f"vt_tables {corner_name} {entry['waveform']}: starts {entry['first_v']:.4f} V, ends "
+                     f"{entry['end_v']:.4f} V, tables {entry['tables_v']:.4f} V, transistor {entry['transistor_v']:.4f} V")
+    for entry in record["fixtures"]:
+        where = f"worst at {entry['worst_at_ns']:.3f} ns" if "worst_at_ns" in entry else entry["problem"]
+        lines.append(f"vt_tables {corner_name} model into the {entry['waveform']} fixture: "
+                     f"{entry['fixture_excess']:.3f} of 1 % of the {entry['swing_v']:.4f} V swing, {where}")
+    for edge in record.get("left_out", []):
+        lines.append(f"vt_tables {corner_name}: the {edge} edge is left out of the file at this corner and stands "
+                     f"in signoff/pending, so it is not judged")
+    return lines

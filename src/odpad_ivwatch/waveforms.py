@@ -9,7 +9,9 @@ from .ramp import EDGE_MODE
 
 COLUMNS = ("typ", "min", "max")
 MAX_ROWS = 1000
-ROW_SHARE = 0.0025
+# 0.1 %: at 0.25 % the switching-coefficient model of the ff column missed its falling
+# fixture to ground by 1.57 % of the swing; see the design review's V-t playback section
+ROW_SHARE = 0.001
 TIME_RESOLUTION_FS = 100
 
 
@@ -71,6 +73,40 @@ def corner_waveforms(corner_name, arrays, meta, fixtures):
     return found
 
 
+# The simulated waveforms of a corner go beside its sweeps, for the V-t playback's fixture figure
+SIMULATED_SUFFIX = ".waveforms.npz"
+
+
+def simulated_arrays(by_name):
+    """Arrays of a corner's simulated waveforms from time zero on, with their DC ends, by fixture name."""
+    arrays = {}
+    for name, waveform in by_name.items():
+        arrays[f"{name}_s"] = waveform.time_s
+        arrays[f"{name}_v"] = waveform.voltage_v
+        arrays[f"{name}_ends_v"] = np.array([waveform.v_start, waveform.v_end])
+    return arrays
+
+
+def read_simulated(path, names):
+    """Time, voltage and DC ends of each named waveform that simulated_arrays wrote."""
+    if not path.is_file():
+        raise WaveformError(f"{path} does not exist; run the extraction first")
+    found = {}
+    with np.load(path) as arrays:
+        for name in names:
+            keys = [f"{name}_s", f"{name}_v", f"{name}_ends_v"]
+            missing = [key for key in keys if key not in arrays.files]
+            if missing:
+                raise WaveformError(f"{path} holds no {', '.join(missing)}")
+            time, voltage, ends = (np.asarray(arrays[key], dtype=float) for key in keys)
+            if len(time) < 2 or len(time) != len(voltage) or len(ends) != 2 or np.any(np.diff(time) <= 0):
+                raise WaveformError(f"{path}: the {name} waveform is not a time series with two DC ends")
+            if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage)) and np.all(np.isfinite(ends))):
+                raise WaveformError(f"{path}: the {name} waveform holds a value that is not finite")
+            found[name] = (time, voltage, float(ends[0]), float(ends[1]))
+    return found
+
+
 def column_at(waveform, time_s):
     """A column's voltage at some times, its last value held beyond its own window."""
     return np.interp(np.asarray(time_s, dtype=float), waveform.time_s, waveform.voltage_v)
@@ -115,14 +151,20 @@ def choose_rows(waveforms, share=ROW_SHARE, max_rows=MAX_ROWS):
         rows.add(worst[1])
 
 
-def vt_table(name, by_column, vcc):
-    """The V-t table of one waveform over the columns; an unsettled column is left out with its figure."""
+def vt_table(name, by_column, vcc, excluded=None):
+    """The V-t table of one waveform over the columns; an unsettled column is left out with its figure.
+
+    excluded maps a column to the reason it must be left out although it settled.
+    """
+    excluded = excluded or {}
     kept = {}
     left_out = {}
     for column in COLUMNS:
         waveform = by_column.get(column)
         if waveform is None:
             left_out[column] = "not simulated"
+        elif column in excluded:
+            left_out[column] = excluded[column]
         elif not waveform.settled:
             left_out[column] = (f"its last tenth is {100 * waveform.settle_share:.3g} % of the swing from the DC end, "
                                 f"more than {100 * transient.SETTLE_SHARE:g} %")
@@ -143,15 +185,22 @@ def vt_table(name, by_column, vcc):
                    left_out), left_out
 
 
-def vt_tables(per_column, vcc):
-    """Every waveform's V-t table; per_column maps a column to its corner's waveforms by name."""
+def vt_tables(per_column, vcc, excluded=None):
+    """Every waveform's V-t table; per_column maps a column to its corner's waveforms by name.
+
+    excluded maps (column, edge) to the reason that the edge's waveforms leave that column out.
+    """
+    excluded = excluded or {}
     names = sorted({name for waveforms in per_column.values() for name in waveforms},
                    key=lambda name: (name.split("_")[0] != "rising", name))
     written = {}
     left_out = []
     for name in names:
+        edge = name.split("_")[0]
         table, missing = vt_table(name, {column: per_column[column].get(name)
-                                         for column in COLUMNS if column in per_column}, vcc)
+                                         for column in COLUMNS if column in per_column}, vcc,
+                                  {column: reason for (column, excluded_edge), reason in excluded.items()
+                                   if excluded_edge == edge})
         for column, reason in missing.items():
             left_out.append((column, name, reason))
         if table is not None:

@@ -7,6 +7,7 @@ import numpy as np
 
 from ..deck import SETTINGS
 from ..subtract import TABLES
+from ..waveforms import ROW_SHARE
 from .model import CORNERS, IbisModel, IbisRamp, IbisTable, IbisWaveform
 
 
@@ -78,7 +79,7 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substituti
             f"The waveforms follow a 100 ps step on OUT, and time zero is its 50 % point. Each edge "
             f"runs into {rising['r_load']:g} ohm to ground and into {rising['r_load']:g} ohm to Vcc. A column "
             f"ends at its corner's window and holds its last value beyond it. Rows were chosen so that "
-            f"linear interpolation meets every simulated point within 0.25 % of the swing. The I-V "
+            f"linear interpolation meets every simulated point within {100 * ROW_SHARE:g} % of the swing. The I-V "
             f"tables hold rows on both sides of every fixture's DC end.",
             f"The ramp is the 20 % to 80 % part of the swing between the DC operating points before "
             f"and after the step, from the waveforms into R_load = {rising['r_load']:g} ohm to ground for "

@@ -736,7 +736,9 @@ class Reader:
         # Require [End] too, so that a file cut short at a row boundary fails
         self.require(("Model", "Voltage Range", "End"), seen)
         return {
+            "model_name": fields["model_name"],
             "model_type": fields["model_type"],
+            "c_comp": fields.get("c_comp"),
             "voltage_range": voltage_range,
             "tables": [tables[keyword] for keyword in TABLE_KEYWORDS if keyword in tables],
             "waveforms": waveforms,
@@ -753,5 +755,5 @@ def read_ibs(path) -> IbisModel:
 
 
 def read_tables(path) -> dict:
-    """The model_type, voltage_range, tables and waveforms of an IBIS file, under read_ibs's checks."""
+    """The model's name, type, C_comp, voltage_range, tables and waveforms of an IBIS file, under read_ibs's checks."""
     return Reader(path).read_tables()

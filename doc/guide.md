@@ -1,6 +1,6 @@
 # User guide
 
-odpad_ivwatch turns a kit's transistor netlist of an I/O pad into the I-V tables, the V-t tables and the [Ramp] of an IBIS model and proves them by simulation. You run one extraction for a pad, which simulates every corner in its own libngspice session. The written file is read back by two parsers. signoff then plays each corner's column of the model back against the same netlist at pad voltages that no sweep used, simulates the ramp edges and C_comp again to compare them with the file, and holds the end of every written waveform to the load line of the written I-V tables.
+odpad_ivwatch turns a kit's transistor netlist of an I/O pad into the I-V tables, the V-t tables and the [Ramp] of an IBIS model and proves them by simulation. You run one extraction for a pad, which simulates every corner in its own libngspice session. The written file is read back by two parsers. signoff then plays each corner's column of the model back against the same netlist at pad voltages that no sweep used, simulates the ramp edges and C_comp again to compare them with the file, and holds the end of every written waveform to the load line of the written I-V tables. The written waveforms are then played back through switching coefficients, as a signal-integrity simulator uses them, in their own fixtures and at three loads that no fixture uses.
 
 ## Flow
 
@@ -23,7 +23,8 @@ odpad_ivwatch turns a kit's transistor netlist of an I/O pad into the I-V tables
 | read back | ibis/parse.py, ibis/peer.py | .ibs, CELL.written.json | refusals with their line, the peer's complaints, differences |
 | playback | playback.py, benches/playback.py, decks/playback_*.spice | .ibs, raw curves, netlist | the four figures and the miss list |
 | ramp check | ramp_check.py, benches/ramp.py | .ibs, netlist | rate, end and C_comp figures |
-| V-t end check | vt_check.py, benches/vt_tables.py | .ibs | the end figure of every waveform |
+| V-t end and fixture check | vt_check.py, vt_playback.py, benches/vt_tables.py, decks/vt_*.spice | .ibs, the extraction's waveforms, netlist | the end figures of every waveform and the switching-coefficient model in each fixture |
+| V-t playback | vt_playback.py, pybis2spice_client.py, benches/vt_playback.py | .ibs, netlist | crossing times of the model and of pybis2spice's subcircuit against the transistor at three loads |
 | time step check | timestep.py | pad file, corner, prepared netlist | how far halving the step limit moves each waveform |
 | misses | misses.py | playback run folders, raw curves | every miss with its cause, reports/playback_misses.md |
 | plots | plots.py | .ibs, raw curves, playback run folders | PNG plots in build/plots/CELL/ |
@@ -103,7 +104,7 @@ OUT's 50 % point is at 1 ns, and it is time zero of every waveform at every corn
 
 A waveform has settled when its last tenth stays within 0.2 % of its swing from the DC end. A column that has not settled is written as NA, and a waveform whose typ column has not settled is left out of the file with its other columns, because IBIS allows no NA typ column. The extraction names each one with its figure on its last lines, and the report names them too. A waveform left out never stops the I-V tables from being written, so an I-V fault still reaches its playback row, while the vt_end figure of that corner fails.
 
-The three columns of a waveform share one time axis. Rows are chosen by greedy insertion from every simulated time of every column, on a 100 fs grid, starting from time zero and the last time. Each step adds the simulated point that linear interpolation misses most, in shares of its own column's swing, until every point is within 0.25 %. A table holds at most 1000 rows, and gpiov2 needs 53 to 82. A column whose window ends earlier holds its last value. V_fixture of the fixture to Vcc is each column's Vcc (3.3, 3.0 and 5.5 V).
+The three columns of a waveform share one time axis. Rows are chosen by greedy insertion from every simulated time of every column, on a 100 fs grid, starting from time zero and the last time. Each step adds the simulated point that linear interpolation misses most, in shares of its own column's swing, until every point is within 0.1 %. A table holds at most 1000 rows, and gpiov2 needs 85 to 128. At 0.25 % the switching-coefficient model of the ff column missed its falling fixture to ground by 1.57 % of the swing, because the coefficients between two rows follow the waveforms less closely than the waveforms themselves. A column whose window ends earlier holds its last value. V_fixture of the fixture to Vcc is each column's Vcc (3.3, 3.0 and 5.5 V).
 
 [Ramp] takes dV and dt from the 20 % and 80 % points of rising_gnd and falling_vcc, with the swing between the DC operating points before and after the step, so R_load is 50 ohm. dV is 60 % of that swing and dt the time from its 20 % to its 80 % point, each found by linear interpolation from the first sample on the starting side of the level. An edge whose swing is less than a tenth of Vcc, or that never reaches its 80 % point, gets no ramp. That column of [Ramp] is then NA and the extraction names it, but the I-V tables are still written. A typ column without a ramp stops the extraction, because IBIS does not allow NA there.
 
@@ -155,7 +156,40 @@ The V-t tables bench runs once a corner and judges the corner's column of the fo
 | end_excess | \|end value - load-line solution of the column's written I-V tables for the waveform's R_fixture and V_fixture\|, worst waveform | 2 % of the waveform's DC range |
 | dc_end_excess | \|end value - the transistor's operating point with the final OUT level into the same fixture\|, worst waveform | 2 % of the waveform's DC range |
 
-The operating points come from signoff's header and netlist with the enable pin and polarity from Liberty, one load and four operating points a corner, and are cached in build/transistor/vt_tables/ under a content key like the playback's transistor side. A column of a waveform that is NA, or a file without exactly two waveforms of each edge, fails the bench with the waveform named. end_excess is the specification's row vt_end and dc_end_excess the project's own row vt_dc_end.
+The operating points come from signoff's header and netlist with the enable pin and polarity from Liberty, one load and four operating points a corner, and are cached in build/transistor/vt_tables/ under a content key like the playback's transistor side. A column of a waveform that is NA, or a file without exactly two waveforms of each edge, fails the bench with the waveform named, unless the pad file leaves that edge out at that corner (see V-t playback). end_excess is the specification's row vt_end and dc_end_excess the project's own row vt_dc_end.
+
+## V-t playback
+
+A simulator does not use the written waveforms as they stand. For each edge and column it solves two switching coefficients, Ku(t) for the pullup and Kd(t) for the pulldown, from the two waveforms of the edge, so that the model reproduces both fixtures. vt_playback.py does the same from the written file alone. At every row time of either waveform of the edge it solves the two equations
+
+    (V_fixture - V) / R_fixture = Ku I_pullup(Vcc - V) + Kd I_pulldown(V) + I_gnd_clamp(V) + I_power_clamp(Vcc - V) + C_comp dV/dt
+
+one for each fixture, with V of a waveform held at its last value beyond its last row and dV/dt from the rows (second order, on the uneven axis). A time at which the two equations are nearly parallel (the sine of their angle below 0.05) is refused with its time, because an error in either row would then move the coefficients by about that error over the sine. gpiov2's rows stay above 0.37. The behavioural model is a subcircuit (decks/vt_buffer.spice) with the four tables as B-sources, the pullup and pulldown multiplied by Ku and Kd from PWL voltage sources, C_comp to ground and a 1 Tohm resistor that gives the pad a DC path behind a line load. The tables extend along their end segments, as pwl() does.
+
+The vt_tables bench plays the corner's column into each fixture of its waveforms and compares the model with the extraction's own transient, which the extraction keeps beside its sweeps in build/extract/CELL/CORNER.waveforms.npz. The vt_playback bench runs the transistor netlist from signoff's header and netlist, and the model, into three loads that no fixture uses. The pad file's `[vt_playback]` table gives them.
+
+| load | elements |
+| --- | --- |
+| 50 ohm to Vc/2 | 50 ohm to a source at half the corner's Vcc |
+| 200 ohm parallel to 10 pF | 200 ohm and 10 pF to ground |
+| 50 ohm line of 0.5 ns into 5 pF | a lossless line (an LTRA of zero loss) with 5 pF at its far end |
+
+The transistor deck holds every load behind its own switch, a resistor of 1 uohm when the load is in use and 1 Gohm otherwise, so the netlist is loaded once a corner. ngspice's T element stopped a transistor transient at 13.5 ns at tt with "timestep too small", so the line is an LTRA, which gave the same crossings within 0.2 ps. Each edge starts from the operating point with the first OUT level and the load, and the transistor's swing ends at the operating point with the final OUT level and the load. The window (8 ns at tt, 12 ns at ss, 6 ns at ff, step limit 20 ps) must hold the last 80 % crossing of every edge into every load, and the bench refuses a window whose last tenth is not past the 80 % level. The transistor transients are cached in build/transistor/vt_playback/ under a content key of the header with its includes, the netlist, the deck, the loads, the levels, the window and the step, so a fault on the model side costs only the behavioural runs.
+
+| figure | what | 1.0 is |
+| --- | --- | --- |
+| fixture_excess | worst \|V_model - V_transistor\| over time, fixtures and held edges, in the extraction's fixtures | 1 % of the waveform's swing |
+| timing_excess | worst \|t_model - t_transistor\| at the first crossings of 20, 50 and 80 % of the transistor's swing, over loads and held edges | 10 % of the transistor's delay from time zero to the crossing, or 4 ps |
+
+A crossing is searched from the first sample on the starting side of its level and found by linear interpolation. A model that never crosses a level counts the whole window, and so does a model run that does not converge, so either fails the row with the window over the bound. The worst voltage difference in % of the swing is printed for each load and gates nothing. fixture_excess is the specification's row vt_fixture and timing_excess its row vt_timing.
+
+In the runs of `signoff sim signoff/gpiov2.toml vt_playback`, the worst crossings were at tt 0.515 and at ss 0.776 of the bound, both falling into 50 ohm to Vc/2 or into the line at 50 and 80 %. The ff falling edge gave 2.163: into 50 ohm to Vc/2 the transistor sits on a plateau at 2.50 V, the 50 % level, until 1.20 ns, while the model's plateau lies at 2.32 V and crosses at 0.94 ns. The pulldown's drive follows the pad voltage through the pre-driver, which coefficients that depend on time alone do not represent, and pybis2spice's own coefficients gave 2.13 there. An edge that misses is left out of the written file. The pad file's `[vt_playback] left_out` names it with its figure, the extraction writes its column NA in both waveforms of the edge and names it in [Notes], and signoff/pending holds a row vt-left-out:CORNER:EDGE with the same figure. The benches judge the edges that the file holds and refuse an edge that is NA without that entry, and a test holds the pad file and the pending list to the same edges.
+
+### pybis2spice
+
+pybis2spice 1.3.0rc13, which reads the file through ecdtools 0.7.0, is run as a client that nobody here wrote. The vt_playback bench converts the corner's column into its ngspice subcircuit with the outside trigger (stimulus TRIG), runs it into 50 ohm to Vc/2 for each edge and compares its crossings with the transistor's the same way. A conversion or a run that fails stops the bench, so reading and running gate CI. Its figure gates nothing, because the converter makes its own choices. It adds a package of 1 nH, 0.1 pF and 10 mohm where the file gives zero, its pin is read behind that package, and it subtracts the clamp tables from [Pullup] and [Pulldown] a second time. Its TRIG subcircuit reads a parameter `delay` that it never declares, so the deck sets `.param delay=0`. Its RISE and FALL subcircuits lose the newline after the port list, and its ALL subcircuit declares V17, V18, V37 and V38 twice, so neither runs. The converter solves both edges of a column whatever the stimulus and writes an NA column as NaN, so a column with an edge left out is not given to it at all and stands in signoff/pending (pybis2spice:ff).
+
+`ivwatch vt PAD --corner C` runs both V-t benches outside signoff, with the kit's section of the combined models as the header, into build/vt/CELL/CORNER/. `make reports` runs it at every corner, and the report's V-t playback section and reports/CELL_vt_playback_tt.png come from those runs.
 
 ## Regression
 
@@ -179,7 +213,7 @@ reports/sky130_fd_io__top_gpiov2_performance.md holds the last run. In that run 
 
 ## Cache
 
-A corner's raw sweeps and its transients are kept in build/raw/ under two keys. Both hold the content hashes of every file the corner's `.lib` section reads, named by their place under `$PDK_ROOT`, the prepared netlist (by content, not path), the corner's Liberty file, the deck text with the kit's and the netlist's paths replaced by names, the settings and the libngspice library. A copy of the kit or of the tree elsewhere therefore finds the same cache, and an edited model file misses it. The sweep key adds the pad file without its `[transients]`, `[ramp]` and `[ibis]` tables and the sweep plan with every mode's levels and the multipliers of the sensitivity sweeps. The transient key adds the pad file without those tables, the levels, the corner's own four fixtures with its window and step, and the probe times of the node voltages. A new window therefore runs the transients of its corner alone, and a change to the three-state sweep's levels runs the sweeps alone. A change to subtraction, row choice, ramp measurement or the writer simulates nothing. The worker of a corner loads the deck once and runs whatever of the two its cache lacks.
+A corner's raw sweeps and its transients are kept in build/raw/ under two keys. Both hold the content hashes of every file the corner's `.lib` section reads, named by their place under `$PDK_ROOT`, the prepared netlist (by content, not path), the corner's Liberty file, the deck text with the kit's and the netlist's paths replaced by names, the settings and the libngspice library. A copy of the kit or of the tree elsewhere therefore finds the same cache, and an edited model file misses it. The sweep key adds the pad file without its `[transients]`, `[ramp]`, `[ibis]` and `[vt_playback]` tables and the sweep plan with every mode's levels and the multipliers of the sensitivity sweeps. The transient key adds the pad file without those tables, the levels, the corner's own four fixtures with its window and step, and the probe times of the node voltages. A new window therefore runs the transients of its corner alone, and a change to the three-state sweep's levels runs the sweeps alone. A change to subtraction, row choice, ramp measurement or the writer simulates nothing. The worker of a corner loads the deck once and runs whatever of the two its cache lacks.
 
 ## Faults
 
@@ -198,6 +232,8 @@ Each fault under tests/faults/ is a patch that signoff plants in a copy of the p
 | [Ramp] measured from 10 % to 90 % | ramp.py | ramp_rate |
 | enable levels exchanged in the pad file, so the pad never switches | pads/sky130_fd_io__top_gpiov2.toml | `make ibis` stops with "the pad did not switch" |
 | V_fixture written as 0 V, also for the fixture to Vcc | ibis/write.py | vt_end |
+| the min column's waveforms written 1 ns late | waveforms.py | vt_fixture at ss |
+| the model side of vt_playback terminated at Vc instead of Vc/2 | vt_playback.py | vt_timing |
 | every waveform row after 20 ns dropped by the writer | ibis/write.py | vt_end |
 | GND clamp subtraction dropped from the piecewise pulldown | subtract.py | `make unit TESTS=tests/test_piecewise.py` fails the difference report's test |
 | termination verdict read under a misspelt key | structures.py | `make unit TESTS=tests/test_structures.py` fails the report's termination test |
