@@ -290,3 +290,25 @@ def test_vt_command_exits_with_the_bench_error(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         cli.main(["--build", str(tmp_path), "vt", "sky130_fd_io__top_gpiov2", "--corner", "tt"])
     assert stop.value.code == "ivwatch: made-up failure of the fixtures"
+
+
+def test_section_names_an_edge_left_out_of_the_file_and_one_not_converted(tmp_path):
+    print("the ff falling edge left out of the file, and the rising edge that pybis2spice was not given")
+    folder = tmp_path / "vt" / CELL / "ff"
+    folder.mkdir(parents=True)
+    tables = tables_record([0.1, 0.2], {"rising": 0.38})
+    tables["fixtures"] = tables["fixtures"][:2]
+    tables["left_out"] = ["falling"]
+    playback = playback_record("ff", cached=False)
+    playback["entries"] = [entry for entry in playback["entries"] if entry["edge"] == "rising"]
+    playback["left_out"] = ["falling"]
+    playback["pybis2spice"].update(entries=[], left_out=["falling"], not_given=["rising"], timing_excess=None)
+    (folder / "vt_tables.json").write_text(json.dumps(tables))
+    (folder / "vt_playback.json").write_text(json.dumps(playback))
+    found = vt_report.records(tmp_path, CELL, ["ff"])
+    text = "\n".join(vt_report.section(CELL, "vt_pad", found, {"reason": "waveforms.npz does not exist"}))
+    assert "| ff | falling: left out of the file, listed in signoff/pending | | | | |" in text
+    assert "| ff | every load | falling | left out of the file, listed in signoff/pending |" in text
+    assert "Left out of the file, so not converted: the falling edge at ff." in text
+    assert "Held by the file but not converted" in text and "the rising edge at ff" in text
+    assert "| ff | 50 ohm to Vc/2 | rising | written |" in text

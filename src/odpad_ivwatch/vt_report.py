@@ -73,8 +73,15 @@ def fixture_lines(found):
             where = (f"{entry['worst_at_ns']:.3f}" if "worst_at_ns" in entry
                      else f"the model did not run: {entry['problem']}")
             lines.append(f"| {name} | {fixture_label(entry)} | {entry['swing_v']:.4f} | "
-                         f"{entry['fixture_excess']:.3f} | {where} | {record['worst_sine'][entry['edge']]:.3f} |")
+                         f"{entry['fixture_excess']:.3f} | {where} | {sine_cell(record, entry['edge'])} |")
+        for edge in record.get("left_out", []):
+            lines.append(f"| {name} | {edge}: left out of the file, listed in signoff/pending | | | | |")
     return lines
+
+
+def sine_cell(record, edge):
+    sine = record["worst_sine"].get(edge)
+    return "not solved" if sine is None else f"{sine:.3f}"
 
 
 def playback_lines(found):
@@ -92,6 +99,8 @@ def playback_lines(found):
             lines.append(playback_row(name, entry, "written"))
             if (entry["load"], entry["edge"]) in outside:
                 lines.append(playback_row(name, outside[(entry["load"], entry["edge"])], "pybis2spice"))
+        for edge in record.get("left_out", []):
+            lines.append(f"| {name} | every load | {edge} | left out of the file, listed in signoff/pending | | | | | |")
     return lines
 
 
@@ -111,9 +120,14 @@ def converter_lines(found):
     lines.append("")
     left_out = [f"the {edge} edge at {name}" for name, record in played.items()
                 for edge in record["pybis2spice"]["left_out"]]
+    not_given = [f"the {edge} edge at {name}" for name, record in played.items()
+                 for edge in record["pybis2spice"].get("not_given", [])]
     if left_out:
         lines += [f"Left out of the file, so not converted: {', '.join(left_out)}.", ""]
-    else:
+    if not_given:
+        lines += [f"Held by the file but not converted, because the converter solves both edges of a column and "
+                  f"turns an NA column into NaN sources: {', '.join(not_given)}. These stand in signoff/pending.", ""]
+    if not left_out and not not_given:
         lines += ["Every edge of every corner that ran was converted.", ""]
     return lines
 

@@ -189,6 +189,8 @@ In the runs of `signoff sim signoff/gpiov2.toml vt_playback`, the worst crossing
 
 pybis2spice 1.3.0rc13, which reads the file through ecdtools 0.7.0, is run as a client that nobody here wrote. The vt_playback bench converts the corner's column into its ngspice subcircuit with the outside trigger (stimulus TRIG), runs it into 50 ohm to Vc/2 for each edge and compares its crossings with the transistor's the same way. A conversion or a run that fails stops the bench, so reading and running gate CI. Its figure gates nothing, because the converter makes its own choices. It adds a package of 1 nH, 0.1 pF and 10 mohm where the file gives zero, its pin is read behind that package, and it subtracts the clamp tables from [Pullup] and [Pulldown] a second time. Its TRIG subcircuit reads a parameter `delay` that it never declares, so the deck sets `.param delay=0`. Its RISE and FALL subcircuits lose the newline after the port list, and its ALL subcircuit declares V17, V18, V37 and V38 twice, so neither runs. The converter solves both edges of a column whatever the stimulus and writes an NA column as NaN, so a column with an edge left out is not given to it at all and stands in signoff/pending (pybis2spice:ff).
 
+In a clone with an empty transistor cache, `signoff sim signoff/gpiov2.toml vt_playback --corner C`, one corner at a time with one ngspice thread, spent 133 s (tt), 169 s (ss) and 189 s (ff) on the transistor side and took 4.5 s at each corner once the cache held it. The fixture figure of the vt_tables bench took 1.0 s at ss.
+
 `ivwatch vt PAD --corner C` runs both V-t benches outside signoff, with the kit's section of the combined models as the header, into build/vt/CELL/CORNER/. `make reports` runs it at every corner, and the report's V-t playback section and reports/CELL_vt_playback_tt.png come from those runs.
 
 ## Regression

@@ -1,6 +1,6 @@
 # Regression of sky130_fd_io__top_gpiov2: tt with the temperature 100 C
 
-This report was written by `ivwatch regress sky130_fd_io__top_gpiov2 --corner tt --temp 100 --report reports/sky130_fd_io__top_gpiov2_regress_tt_temp100.md` on 2026-12-20 with ngspice-45, on 8 cores in 208 s. The sweeps of tt were run again with the temperature 100 C into build/regress/sky130_fd_io__top_gpiov2/tt_temp100, tt in 207 s on one core. The fresh summaries were compared with the accepted ones in tests/cases/sky130_fd_io__top_gpiov2/ point by point on the 50 mV grid of every table, before row choice. A value has moved when it differs from the accepted value by more than 1 playback bound (5 % of the accepted current or 50 uA, whichever is larger). Where the summaries hold the output waveforms, they were compared on their fixed time grid, and a waveform value has moved when it differs by more than 1 % of the accepted waveform's swing.
+This report was written by `ivwatch regress sky130_fd_io__top_gpiov2 --corner tt --temp 100 --report reports/sky130_fd_io__top_gpiov2_regress_tt_temp100.md` on 2026-12-20 with ngspice-45, on 8 cores in 0 s. The sweeps of tt were run again with the temperature 100 C into build/regress/sky130_fd_io__top_gpiov2/tt_temp100, tt in 207 s on one core (read from that folder's cache by this command). The fresh summaries were compared with the accepted ones in tests/cases/sky130_fd_io__top_gpiov2/ point by point on the 50 mV grid of every table, before row choice. A value has moved when it differs from the accepted value by more than 1 playback bound (5 % of the accepted current or 50 uA, whichever is larger). Where the summaries hold the output waveforms, they were compared on their fixed time grid, and a waveform value has moved when it differs by more than 1 % of the accepted waveform's swing.
 
 ## Moved tables
 

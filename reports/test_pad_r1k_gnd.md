@@ -57,4 +57,4 @@ Each corner ran in its own process with one ngspice thread. The sweep and transi
 | ss | 1 | 0 | 0 | 0.0 | none | 83 | 1 | 0 | none |
 | ff | 1 | 0 | 0 | 0.0 | none | 83 | 1 | 0 | none |
 
-The last extraction read every corner from the caches and took 0 s in all: 0.3 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 0.1 s to subtract and choose rows and 0.01 s to write the model.
+The last extraction read every corner from the caches and took 0 s in all: 0.3 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 0.1 s to subtract and choose rows and 0.02 s to write the model.
