@@ -8,6 +8,7 @@ import pytest
 from conftest import in_fresh_process
 
 from odpad_ivwatch import vt_playback
+from odpad_ivwatch.ramp import crossing
 from odpad_ivwatch.ibis.model import IbisWaveform
 from odpad_ivwatch.vt_playback import VtPlaybackError
 from odpad_ivwatch.waveforms import Waveform, WaveformError, read_simulated, simulated_arrays
@@ -76,24 +77,24 @@ def test_first_crossing_of_a_ringing_edge():
     times = np.array([0, 1, 2, 3, 4, 5]) * 1e-9
     rising = [0.0, 0.4, 1.2, 0.8, 1.3, 1.0]
     falling = [2.0, 1.6, 0.8, 1.2, 0.7, 1.0]
-    assert vt_playback.first_crossing(times, rising, 1.0, True) == pytest.approx(1.75e-9, rel=1e-12)
-    assert vt_playback.first_crossing(times, falling, 1.0, False) == pytest.approx(1.75e-9, rel=1e-12)
+    assert crossing(times, rising, 1.0, True) == pytest.approx(1.75e-9, rel=1e-12)
+    assert crossing(times, falling, 1.0, False) == pytest.approx(1.75e-9, rel=1e-12)
 
 
 def test_first_crossing_starts_at_the_first_sample_on_the_starting_side():
     print("an edge that starts past 1 V, dips back and then crosses at 2.5 ns")
     times = np.array([0, 1, 2, 3, 4]) * 1e-9
-    assert vt_playback.first_crossing(times, [1.2, 0.9, 0.5, 1.5, 1.0], 1.0, True) == pytest.approx(2.5e-9)
-    assert vt_playback.first_crossing(times, [0.8, 1.1, 1.5, 0.5, 1.0], 1.0, False) == pytest.approx(2.5e-9)
+    assert crossing(times, [1.2, 0.9, 0.5, 1.5, 1.0], 1.0, True) == pytest.approx(2.5e-9)
+    assert crossing(times, [0.8, 1.1, 1.5, 0.5, 1.0], 1.0, False) == pytest.approx(2.5e-9)
 
 
 def test_first_crossing_none_without_a_crossing():
     print("an edge past the level from the start, or one that never reaches it, has no crossing")
     times = np.array([0, 1, 2]) * 1e-9
-    assert vt_playback.first_crossing(times, [1.2, 1.5, 1.3], 1.0, True) is None
-    assert vt_playback.first_crossing(times, [0.0, 0.5, 0.9], 1.0, True) is None
-    assert vt_playback.first_crossing(times, [0.8, 0.5, 0.7], 1.0, False) is None
-    assert vt_playback.first_crossing(times, [2.0, 1.5, 1.1], 1.0, False) is None
+    assert crossing(times, [1.2, 1.5, 1.3], 1.0, True) is None
+    assert crossing(times, [0.0, 0.5, 0.9], 1.0, True) is None
+    assert crossing(times, [0.8, 0.5, 0.7], 1.0, False) is None
+    assert crossing(times, [2.0, 1.5, 1.1], 1.0, False) is None
 
 
 def test_timing_excess_by_hand():

@@ -30,18 +30,24 @@ def pad_tables(modes):
     return modes, tables_of(modes)
 
 
-def read_unseen(path, modes=MODES):
-    """Pad voltages (mV) and transistor currents (A) of every mode of the pad from a playback run."""
-    modes, _ = pad_tables(modes)
+def open_arrays(path, what, remedy):
+    """The named arrays of an npz file that a bench kept, or a PlotError that says why not."""
     path = Path(path)
     if not path.is_file():
-        raise PlotError(f"{path} does not exist; run the playback first")
+        raise PlotError(f"{path} does not exist; {remedy}")
     try:
         arrays = np.load(path)
     except (OSError, ValueError, zipfile.BadZipFile) as error:
-        raise PlotError(f"{path} cannot be read as a playback record: {error}") from None
+        raise PlotError(f"{path} cannot be read as {what}: {error}") from None
     if not isinstance(arrays, np.lib.npyio.NpzFile):
-        raise PlotError(f"{path} holds one array, not a playback record of named arrays")
+        raise PlotError(f"{path} holds one array, not {what} of named arrays")
+    return arrays
+
+
+def read_unseen(path, modes=MODES):
+    """Pad voltages (mV) and transistor currents (A) of every mode of the pad from a playback run."""
+    modes, _ = pad_tables(modes)
+    arrays = open_arrays(path, "a playback record", "run the playback first")
     with arrays:
         names = set(arrays.files)
         foreign = [mode for mode in MODES if mode not in modes and f"{mode}_mv" in names]
@@ -210,15 +216,7 @@ PLAYBACK_SIDES = {"transistor": ("transistor", "black"), "model": ("written mode
 
 def read_playback_arrays(path):
     """Time (s) and pad voltage of each edge and side kept by the V-t playback bench; a side may be absent."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path} does not exist; run ivwatch vt first")
-    try:
-        arrays = np.load(path)
-    except (OSError, ValueError, zipfile.BadZipFile) as error:
-        raise PlotError(f"{path} cannot be read as V-t playback waveforms: {error}") from None
-    if not isinstance(arrays, np.lib.npyio.NpzFile):
-        raise PlotError(f"{path} holds one array, not V-t playback waveforms")
+    arrays = open_arrays(path, "V-t playback waveforms", "run ivwatch vt first")
     found = {}
     with arrays:
         for edge in PLAYBACK_EDGES:

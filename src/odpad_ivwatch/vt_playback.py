@@ -10,6 +10,7 @@ from types import SimpleNamespace
 import numpy as np
 
 from . import deck
+from .ramp import crossing
 from .subtract import TABLES, VCC_RELATIVE
 from .tables import interpolate
 
@@ -414,7 +415,11 @@ def transistor_loads(loads, vcc):
 
 
 def model_load(load, vcc):
-    """The model side's load at node pad."""
+    """The model side's load at node pad.
+
+    The model side writes its loads apart from the transistor side, so that a mistake in one of them
+    cannot pass through both and leave the crossings equal.
+    """
     end = "pad"
     lines = []
     if "z0_ohm" in load:
@@ -429,24 +434,6 @@ def model_load(load, vcc):
 
 
 # crossings and the timing figure
-
-
-def first_crossing(time_s, voltage, level, rising):
-    """Time of the first crossing of a level after a sample on its starting side, or None."""
-    time_s = np.asarray(time_s, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    starting = voltage < level if rising else voltage > level
-    before = np.flatnonzero(starting)
-    if not len(before):
-        return None
-    first = before[0]
-    past = np.flatnonzero(~starting[first:])
-    if not len(past):
-        return None
-    after = first + past[0]
-    low, high = voltage[after - 1], voltage[after]
-    share = (level - low) / (high - low) if high != low else 1.0
-    return float(time_s[after - 1] + share * (time_s[after] - time_s[after - 1]))
 
 
 def swing_levels(v_start, v_end):
@@ -477,10 +464,10 @@ def compare(transistor, played, window_s):
     crossings = []
     worst = 0.0
     for share, level in swing_levels(v_start, v_end).items():
-        own = first_crossing(transistor["time_s"], transistor["voltage"], level, rising)
+        own = crossing(transistor["time_s"], transistor["voltage"], level, rising)
         if own is None:
             raise VtPlaybackError(f"the transistor never crosses its own {100 * share:g} % level of {level:.4f} V")
-        model = None if played is None else first_crossing(played[0], played[1], level, rising)
+        model = None if played is None else crossing(played[0], played[1], level, rising)
         figure = timing_excess(own, model, window_s)
         crossings.append({"share": share, "level_v": level, "transistor_ps": own * 1e12,
                           "model_ps": None if model is None else model * 1e12, "timing_excess": figure})
