@@ -335,7 +335,7 @@ V-t playback
      - minor
      - Rows start at time zero, the OUT 50 % point, as since the V-t tables.
      - ``test_waveforms.py::test_time_zero_is_the_fifty_percent_point``, ``test_vt_rows_refuse_bad_waveforms``
-   * - The ff falling edge misses vt_timing with 2.163 (signoff sim of vt_playback at ff). Into 50 ohm to Vc/2 the transistor sits on a plateau at 2.50 V, its 50 % level, until 1.20 ns, while the model's plateau lies at 2.32 V and crosses at 0.94 ns. A transistor run with a 5 ps step and only that load crossed at 1203.9 ps against 1203.3 ps, and pybis2spice's own coefficients gave 2.13, so the miss is the model's and not the bench's. tt gave 0.515 and ss 0.776.
+   * - The ff falling edge misses vt_timing with 2.163 (signoff sim of vt_playback at ff). Into 50 ohm to Vc/2 the transistor sits on a plateau at 2.50 V, its 50 % level, until 1.20 ns, while the model's plateau lies at 2.32 V and crosses at 0.94 ns. A transistor run with a 5 ps step and only that load crossed at 1203.9 ps against 1203.3 ps, and pybis2spice's own coefficients gave 2.13, so the miss is the model's and not the bench's. In `signoff run signoff/gpiov2.toml` tt gave 0.513, ss 0.773 and the ff rising edge 0.762.
      - serious
      - None within the model class: switching coefficients that depend on time alone do not follow the pre-driver's dependence on the pad voltage, and the bound is the specification's. The edge is left out of the written file (both [Falling Waveform] tables NA in the max column), named in [Notes] and in signoff/pending (vt-left-out:ff:falling) with its figure. The benches judge the edges that the file holds and refuse an NA edge that the pad file does not leave out.
      - ``test_vt_playback.py::test_left_out_edges_stand_in_the_pending_list``, ``test_declared_left_out_holds_only_misses``, ``test_held_edges_follow_the_declaration``, ``test_vt_check.py::test_left_out_edge_is_skipped_only_where_declared``
@@ -367,3 +367,7 @@ V-t playback
      - minor
      - Times are checked for finite values with the voltages.
      - ``test_vt_playback.py::test_read_simulated_refuses_a_nan_time``
+   * - The V-t playback step adds a transistor run of three loads and two edges at every corner, and two faults.
+     - minor
+     - The transistor side is cached by content, so both faults cost the rebuild and the behavioural runs. One corner at a time with one ngspice thread, in a clone with an empty cache, the transistor side took 133 s (tt), 169 s (ss) and 189 s (ff), and the bench took 4.5 s with the cache full. The fixture figure took 1.0 s at ss.
+     - ``.ci/run`` on a clean clone of de73b72 under ``taskset -c 0,1`` with an empty HOME: 1707 s (signoff's spec 576 s, its 17 faults 598 s), SIGNOFF PASS

@@ -37,7 +37,7 @@ PAD is a name under pads/ or the path of a pad file, such as `tests/cases/pads/t
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. `signoff run signoff/gpiov2.toml` runs three command benches at every corner of the locked specification, `signoff/gpiov2.limits.toml`: the playback bench (`benches/playback.py`) for the four playback rows, the ramp bench (`benches/ramp.py`) for the project's own rows ramp_rate, ramp_end and c_comp_charge in `signoff/gpiov2.toml`, and the V-t tables bench (`benches/vt_tables.py`). The last judges the end of every written waveform against the load line of the written I-V tables for the vt_end row of `signoff/gpiov2_vt.limits.toml`, and against the transistor's own DC operating point for the project's row vt_dc_end, and plays the switching-coefficient model into each fixture for the vt_fixture row of `signoff/gpiov2_vt_playback.limits.toml`. The fourth bench, `benches/vt_playback.py`, runs the transistor and the model into three loads that no fixture uses for that file's vt_timing row, and pybis2spice's subcircuit into one of them. signoff then plants each fault of `tests/faults/` in a copy of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which CI prints. The locked limits file is copied unchanged from the specification and must not be edited. `signoff/gpiov2_vt.limits.toml` and `signoff/gpiov2_vt_playback.limits.toml` hold the V-t rows as the specification gives them and are not locked yet.
+The project needs the machine's `signoff` command. `signoff run signoff/gpiov2.toml` runs four command benches at every corner of the locked specification, `signoff/gpiov2.limits.toml`: the playback bench (`benches/playback.py`) for the four playback rows, the ramp bench (`benches/ramp.py`) for the project's own rows ramp_rate, ramp_end and c_comp_charge in `signoff/gpiov2.toml`, and the V-t tables bench (`benches/vt_tables.py`). The last judges the end of every written waveform against the load line of the written I-V tables for the vt_end row of `signoff/gpiov2_vt.limits.toml`, and against the transistor's own DC operating point for the project's row vt_dc_end, and plays the switching-coefficient model into each fixture for the vt_fixture row of `signoff/gpiov2_vt_playback.limits.toml`. The fourth bench, `benches/vt_playback.py`, runs the transistor and the model into three loads that no fixture uses for that file's vt_timing row, and pybis2spice's subcircuit into one of them. signoff then plants each fault of `tests/faults/` in a copy of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which CI prints. The locked limits file is copied unchanged from the specification and must not be edited. `signoff/gpiov2_vt.limits.toml` and `signoff/gpiov2_vt_playback.limits.toml` hold the V-t rows as the specification gives them and are not locked yet.
 
 ## Peer tools
 

@@ -183,7 +183,7 @@ The transistor deck holds every load behind its own switch, a resistor of 1 uohm
 
 A crossing is searched from the first sample on the starting side of its level and found by linear interpolation. A model that never crosses a level counts the whole window, and so does a model run that does not converge, so either fails the row with the window over the bound. The worst voltage difference in % of the swing is printed for each load and gates nothing. fixture_excess is the specification's row vt_fixture and timing_excess its row vt_timing.
 
-In the runs of `signoff sim signoff/gpiov2.toml vt_playback`, the worst crossings were at tt 0.515 and at ss 0.776 of the bound, both falling into 50 ohm to Vc/2 or into the line at 50 and 80 %. The ff falling edge gave 2.163: into 50 ohm to Vc/2 the transistor sits on a plateau at 2.50 V, the 50 % level, until 1.20 ns, while the model's plateau lies at 2.32 V and crosses at 0.94 ns. The pulldown's drive follows the pad voltage through the pre-driver, which coefficients that depend on time alone do not represent, and pybis2spice's own coefficients gave 2.13 there. An edge that misses is left out of the written file. The pad file's `[vt_playback] left_out` names it with its figure, the extraction writes its column NA in both waveforms of the edge and names it in [Notes], and signoff/pending holds a row vt-left-out:CORNER:EDGE with the same figure. The benches judge the edges that the file holds and refuse an edge that is NA without that entry, and a test holds the pad file and the pending list to the same edges.
+In `signoff run signoff/gpiov2.toml` the worst crossings were 0.513 of the bound at tt (falling into 50 ohm to Vc/2, at 50 %), 0.773 at ss (falling into the line, at 80 %) and 0.762 at ff (rising into 50 ohm to Vc/2, at 50 %), and the fixture figure was at most 0.377. Before it was left out, the ff falling edge gave 2.163 in `signoff sim signoff/gpiov2.toml vt_playback --corner ff`: into 50 ohm to Vc/2 the transistor sits on a plateau at 2.50 V, the 50 % level, until 1.20 ns, while the model's plateau lies at 2.32 V and crosses at 0.94 ns. The pulldown's drive follows the pad voltage through the pre-driver, which coefficients that depend on time alone do not represent, and pybis2spice's own coefficients gave 2.13 there. An edge that misses is left out of the written file. The pad file's `[vt_playback] left_out` names it with its figure, the extraction writes its column NA in both waveforms of the edge and names it in [Notes], and signoff/pending holds a row vt-left-out:CORNER:EDGE with the same figure. The benches judge the edges that the file holds and refuse an edge that is NA without that entry, and a test holds the pad file and the pending list to the same edges.
 
 ### pybis2spice
 
