@@ -191,3 +191,16 @@ def test_fixture_figure_fails_without_a_crash_when_the_pair_is_one_fixture(tmp_p
     assert [entry["fixture_excess"] for entry in entries] == [vt_playback.NO_MODEL_FIXTURE] * 4
     assert vt_playback.NO_MODEL_FIXTURE == 100.0
     assert all("so they give one equation" in entry["problem"] for entry in entries)
+
+
+def test_an_unsolved_edge_leaves_the_other_edge_solved(tmp_path):
+    print("the rising pair into one fixture is refused with its reason, and the falling edge is still solved")
+    from odpad_ivwatch import vt_playback
+    from odpad_ivwatch.ibis.parse import read_tables
+
+    waves = waveforms([exact] * 4)
+    waves[1].v_fixture = {column: 0.0 for column in COLUMNS}
+    path = written(tmp_path, waves, "rising_one_fixture.ibs")
+    solved, _, _, _ = vt_playback.solve_held(read_tables(path), "typ", ["rising", "falling"], "x.ibs")
+    assert "so they give one equation" in solved["rising"]
+    assert isinstance(solved["falling"], vt_playback.Coefficients)

@@ -120,15 +120,19 @@ def dc_ends(entries, pad, corner, header, netlist_path, build, run_dir, session=
     return ends, False
 
 
+def end_record(content, column, where, left_out=()):
+    """Every written waveform's end entry of a column and the worst end figure."""
+    entries = end_entries(content, column, where, left_out)
+    return {"column": column, "entries": entries, "left_out": sorted(left_out),
+            "figures": {"end_excess": max(entry["end_excess"] for entry in entries)}}
+
+
 def run(ibs_path, column, run_dir=None, left_out=()):
     """The end figure of one column: the worst over its waveforms, with every waveform's entry."""
     ibs_path = Path(ibs_path)
     if not ibs_path.is_file():
         raise VtCheckError(f"{ibs_path} does not exist; run the extraction first")
-    content = read_tables(ibs_path)
-    entries = end_entries(content, column, str(ibs_path), left_out)
-    record = {"column": column, "entries": entries,
-              "figures": {"end_excess": max(entry["end_excess"] for entry in entries)}}
+    record = end_record(read_tables(ibs_path), column, str(ibs_path), left_out)
     if run_dir is not None:
         Path(run_dir).mkdir(parents=True, exist_ok=True)
         (Path(run_dir) / "vt_tables.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -167,8 +171,10 @@ def bench(corner_name, header, netlist_path, pad_path, build, run_dir, expect=No
                                               [other.name for other in read_corners(pad_path).values()])
     except vt_playback.VtPlaybackError as error:
         raise VtCheckError(str(error)) from None
-    record = run(ibs_path, corner.column, left_out=left_out)
-    record["left_out"] = sorted(left_out)
+    if not ibs_path.is_file():
+        raise VtCheckError(f"{ibs_path} does not exist; run the extraction first")
+    content = read_tables(ibs_path)
+    record = end_record(content, corner.column, str(ibs_path), left_out)
     own_session = session is None
     if own_session:
         session = Session(run_dir, f"vt_tables {corner.name}")
@@ -182,15 +188,15 @@ def bench(corner_name, header, netlist_path, pad_path, build, run_dir, expect=No
     try:
         simulated = waveforms.read_simulated(build / "extract" / pad["cell"] / f"{corner.name}{waveforms.SIMULATED_SUFFIX}",
                                              names)
-        entries, sines = vt_playback.fixture_figures(read_tables(ibs_path), corner.column, simulated, session,
-                                                     run_dir, str(ibs_path), left_out)
+        fixtures, sines = vt_playback.fixture_figures(content, corner.column, simulated, session, run_dir,
+                                                      str(ibs_path), left_out)
     except (waveforms.WaveformError, vt_playback.VtPlaybackError) as error:
         raise VtCheckError(str(error)) from None
     if own_session:
         session.close()
-    record["fixtures"] = entries
+    record["fixtures"] = fixtures
     record["worst_sine"] = sines
-    record["figures"]["fixture_excess"] = max(entry["fixture_excess"] for entry in entries)
+    record["figures"]["fixture_excess"] = max(entry["fixture_excess"] for entry in fixtures)
     record["seconds"] = {"fixtures": time.monotonic() - started}
     (run_dir / "vt_tables.json").write_text(json.dumps(record, indent=1) + "\n")
     return record

@@ -161,12 +161,19 @@ def column_values(content, column, where):
     return c_comp, vcc, column_tables(content, column, where)
 
 
-def coefficients(content, column, where, left_out=()):
-    """Ku and Kd of the held edges of a column of a file read by read_tables."""
+def solve_held(content, column, held, where):
+    """Ku and Kd of each held edge, or the reason its coefficients could not be solved, by edge.
+
+    An edge that cannot be solved fails its own figures and leaves the other edge alone.
+    """
     c_comp, vcc, tables = column_values(content, column, where)
-    found = {edge: solve(edge_waveforms(content, edge, column, where), tables, c_comp, vcc, column, edge)
-             for edge in held_edges(content, column, left_out, where)}
-    return found, tables, c_comp, vcc
+    solved = {}
+    for edge in held:
+        try:
+            solved[edge] = solve(edge_waveforms(content, edge, column, where), tables, c_comp, vcc, column, edge)
+        except VtPlaybackError as error:
+            solved[edge] = str(error)
+    return solved, tables, c_comp, vcc
 
 
 # behavioural decks
@@ -234,17 +241,11 @@ def fixture_figures(content, column, simulated, session, run_dir, where, left_ou
     simulated maps a fixture name (rising_gnd, ...) to (time, voltage, v_start, v_end) from time zero.
     An edge whose coefficients cannot be solved, or whose model does not run, counts its whole swing.
     """
-    held = held_edges(content, column, left_out, where)
-    c_comp, vcc, tables = column_values(content, column, where)
+    solved, tables, c_comp, vcc = solve_held(content, column, held_edges(content, column, left_out, where), where)
     entries = []
-    sines = {}
-    for edge in held:
-        try:
-            found = solve(edge_waveforms(content, edge, column, where), tables, c_comp, vcc, column, edge)
-            sines[edge] = found.worst_sine
-            unsolved = None
-        except VtPlaybackError as error:
-            found, unsolved = None, str(error)
+    sines = {edge: found.worst_sine for edge, found in solved.items() if isinstance(found, Coefficients)}
+    for edge, found in solved.items():
+        unsolved = None if isinstance(found, Coefficients) else found
         for waveform in (waveform for waveform in content["waveforms"] if waveform.edge == edge):
             name = fixture_name(edge, fixture_of(waveform, column))
             if name not in simulated:
@@ -253,7 +254,7 @@ def fixture_figures(content, column, simulated, session, run_dir, where, left_ou
             entry = {"waveform": name, "edge": edge, "r_fixture": waveform.r_fixture,
                      "v_fixture": waveform.v_fixture[column], "swing_v": abs(v_end - v_start)}
             played, problem = None, unsolved
-            if found is not None:
+            if unsolved is None:
                 subckt = buffer_subckt("buffer", found, tables, c_comp, vcc, content["model_name"])
                 instance = (f"Xpad pad buffer\nRfixture pad fixture {waveform.r_fixture:.6g}\n"
                             f"Vfixture fixture 0 dc {waveform.v_fixture[column]:.6f}")
@@ -613,19 +614,15 @@ def bench(corner_name, header, netlist_path, pad_path, build, run_dir, expect=No
         raise VtPlaybackError(f"{ibs_path} does not exist; run the extraction first")
     content = read_tables(ibs_path)
     left_out = left_out_edges(pad, corner.name, [other.name for other in corners.read_corners(pad_path).values()])
-    held = held_edges(content, column, left_out, str(ibs_path))
+    solved, tables, c_comp, model_vcc = solve_held(content, column, held_edges(content, column, left_out,
+                                                                                str(ibs_path)), str(ibs_path))
     entries = []
-    try:
-        found, tables, c_comp, model_vcc = coefficients(content, column, str(ibs_path), left_out)
-        problem = None
-    except VtPlaybackError as error:
-        found, problem = None, str(error)
     for index, load in enumerate(loads):
-        for edge in held:
+        for edge, found in solved.items():
             name = f"{edge} into {load['name']}"
-            played = None
-            if found is not None:
-                subckt = buffer_subckt("buffer", found[edge], tables, c_comp, model_vcc, content["model_name"])
+            played, problem = None, None if isinstance(found, Coefficients) else found
+            if problem is None:
+                subckt = buffer_subckt("buffer", found, tables, c_comp, model_vcc, content["model_name"])
                 instance = "\n".join(["Xpad pad buffer"] + model_load(load, model_vcc))
                 model_text = model_deck(f"{content['model_name']} {column} {name}", [subckt], [instance])
                 (run_dir / f"model_load{index}_{edge}.spice").write_text(model_text)
