@@ -370,4 +370,4 @@ V-t playback
    * - The V-t playback step adds a transistor run of three loads and two edges at every corner, and two faults.
      - minor
      - The transistor side is cached by content, so both faults cost the rebuild and the behavioural runs. One corner at a time with one ngspice thread, in a clone with an empty cache, the transistor side took 133 s (tt), 169 s (ss) and 189 s (ff), and the bench took 4.5 s with the cache full. The fixture figure took 1.0 s at ss.
-     - ``.ci/run`` on a clean clone of de73b72 under ``taskset -c 0,1`` with an empty HOME: 1707 s (signoff's spec 576 s, its 17 faults 598 s), SIGNOFF PASS
+     - ``.ci/run`` on a clean clone of 4e9f89c under ``taskset -c 0,1`` with an empty HOME: 1781 s (signoff's spec 548 s, its 17 faults 607 s), SIGNOFF PASS
