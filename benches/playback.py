@@ -21,7 +21,8 @@ def main():
     # play the corner back from the project's own build
     os.chdir(ROOT)
     record, misses = playback.run(environment["CORNER"], environment["HEADER"], environment["NETLIST"],
-                                  f"pads/{pad}.toml", "build", environment["DIR"], expect=expect)
+                                  f"pads/{pad}.toml", "build", environment["DIR"], expect=expect,
+                                  osdi=environment["OSDI"])
     print(f"playback {record['corner']}: {record['points']} unseen points, {len(misses)} misses "
           f"(list in {environment['DIR']}/misses.csv)")
     for name, value in record["figures"].items():

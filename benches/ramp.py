@@ -21,7 +21,8 @@ def main():
     # re-simulate the corner's edges and charge ramp against the project's own model
     os.chdir(ROOT)
     record = ramp_check.run(environment["CORNER"], environment["HEADER"], environment["NETLIST"],
-                            f"pads/{pad}.toml", "build", environment["DIR"], expect=expect)
+                            f"pads/{pad}.toml", "build", environment["DIR"], expect=expect,
+                            osdi=environment["OSDI"])
     for edge, entry in record["edges"].items():
         written = entry.get("written_v_per_s")
         written = f"{written * 1e-9:.4f} V/ns" if written is not None else "NA"

@@ -21,7 +21,8 @@ def main():
 
         # play the corner's column into the loads that no fixture uses
         record, _, _, _ = vt_playback.bench(environment["CORNER"], environment["HEADER"], environment["NETLIST"],
-                                         f"pads/{pad}.toml", "build", environment["DIR"], expect)
+                                         f"pads/{pad}.toml", "build", environment["DIR"], expect,
+                                         osdi=environment["OSDI"])
     except (playback.PlaybackError, vt_playback.VtPlaybackError, IbisParseError, SimulationError) as error:
         sys.exit(f"vt_playback bench: {error}")
     for line in vt_playback.summary_lines(record):

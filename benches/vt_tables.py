@@ -21,7 +21,8 @@ def main():
 
         # judge the corner's column of the written waveforms
         record = vt_check.bench(environment["CORNER"], environment["HEADER"], environment["NETLIST"],
-                                f"pads/{pad}.toml", "build", environment["DIR"], expect)
+                                f"pads/{pad}.toml", "build", environment["DIR"], expect,
+                                osdi=environment["OSDI"])
     except (playback.PlaybackError, vt_check.VtCheckError, IbisParseError, SimulationError) as error:
         sys.exit(f"vt_tables bench: {error}")
     for line in vt_check.summary_lines(record, environment["CORNER"]):

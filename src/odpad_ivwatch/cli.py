@@ -81,14 +81,14 @@ def stand_in(arguments, bench):
     header = run_dir / "header.spice"
     header.write_text(f'{extraction.models_line(pad, corner)}\n.temp {corner.temp:g}\n')
     netlist_path = Path(arguments.build) / "netlist" / f"{pad['cell']}.spice"
-    return path, corner, run_dir, header, netlist_path
+    return path, corner, run_dir, header, netlist_path, extraction.osdi_files(pad)
 
 
 def playback(arguments):
     from . import playback as bench
 
-    path, corner, run_dir, header, netlist_path = stand_in(arguments, "playback")
-    record, misses = bench.run(corner.name, header, netlist_path, path, arguments.build, run_dir)
+    path, corner, run_dir, header, netlist_path, osdi = stand_in(arguments, "playback")
+    record, misses = bench.run(corner.name, header, netlist_path, path, arguments.build, run_dir, osdi=osdi)
     for miss in misses:
         print(f"miss {miss.get('model', '') + ' ' if 'model' in miss else ''}{miss['figure']} {miss['mode']} {miss['corner']} pad {miss['pad_v']:.4f} V: model "
               f"{miss['model_a']:.4e} A, transistor {miss['transistor_a']:.4e} A, excess {miss['excess']:.3f} "
@@ -105,8 +105,8 @@ def ramp(arguments):
 
     if is_input(load_pad(pad_file(arguments.pad))):
         sys.exit(f"ivwatch: {arguments.pad} is an input pad, which has no [Ramp] to check")
-    path, corner, run_dir, header, netlist_path = stand_in(arguments, "ramp")
-    record = ramp_check.run(corner.name, header, netlist_path, path, arguments.build, run_dir)
+    path, corner, run_dir, header, netlist_path, osdi = stand_in(arguments, "ramp")
+    record = ramp_check.run(corner.name, header, netlist_path, path, arguments.build, run_dir, osdi=osdi)
     for edge, entry in record["edges"].items():
         print(f"{edge}: measured {entry['measured_v_per_s'] * 1e-9:.4f} V/ns, written "
               f"{entry.get('written_v_per_s', 0.0) * 1e-9:.4f} V/ns, DC end {entry['v_end']:.4f} V, "
@@ -124,7 +124,7 @@ def vt(arguments):
     from .session import Session, SimulationError
 
     failures = (vt_check.VtCheckError, vt_playback.VtPlaybackError, PlaybackError, IbisParseError, SimulationError)
-    path, corner, run_dir, header, netlist_path = stand_in(arguments, "vt")
+    path, corner, run_dir, header, netlist_path, osdi = stand_in(arguments, "vt")
     path, run_dir, header, netlist_path, build = (
         Path(name).resolve() for name in (path, run_dir, header, netlist_path, arguments.build))
 
@@ -135,7 +135,7 @@ def vt(arguments):
     # end values and the model in the fixtures, in the one ngspice session that a process can hold
     try:
         session = Session(run_dir, f"vt {corner.name}")
-        record = vt_check.bench(corner.name, header, netlist_path, path, build, run_dir, session=session)
+        record = vt_check.bench(corner.name, header, netlist_path, path, build, run_dir, session=session, osdi=osdi)
     except failures as error:
         sys.exit(f"ivwatch: {error}")
     for line in vt_check.summary_lines(record, corner.name):
@@ -150,7 +150,7 @@ def vt(arguments):
     # the model into the playback loads, and pybis2spice into its own
     try:
         record, _, _, _ = vt_playback.bench(corner.name, header, netlist_path, path, build, run_dir,
-                                            session=session)
+                                            session=session, osdi=osdi)
     except failures as error:
         sys.exit(f"ivwatch: {error}")
     session.close()

@@ -6,10 +6,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import kit as kits
+
 COLUMNS = ("typ", "min", "max")
 CORNER_KEYS = ("name", "process", "liberty")
 SUPPLY_KEYS = ("reference", "core", "pins")
-PAD_KEYS = ("cell", "pad", "corners", "supplies", "levels")
+PAD_KEYS = ("kit", "cell", "pad", "supplies", "levels")
 MODEL_KEYS = ("name", "figure", "description", "liberty_input_voltage", "structure")
 MODEL_OPTIONAL = ("levels", "join")
 
@@ -44,6 +46,7 @@ class Corner:
     vinl: float
     vinh: float
     three_state: str
+    res: str = ""
 
 
 def load_pad(path) -> dict:
@@ -60,6 +63,19 @@ def load_pad(path) -> dict:
     missing = [key for key in PAD_KEYS if key not in pad]
     if missing:
         raise CornerError(f"pad file {path} is missing {', '.join(missing)}")
+
+    # Take the Liberty folder and the corners from the kit file
+    given = [key for key in kits.KIT_FACTS if key in pad]
+    if given:
+        raise CornerError(f"pad file {path} gives {', '.join(given)}, which its kit file holds")
+    try:
+        kit = kits.load_kit(pad["kit"])
+    except kits.KitError as error:
+        raise CornerError(f"pad file {path}: {error}") from None
+    liberty_cell = pad.get("liberty_cell", pad["cell"])
+    if not isinstance(liberty_cell, str) or not liberty_cell:
+        raise CornerError(f"pad file {path}: liberty_cell must name a cell")
+    pad.update(kits.pad_facts(kit, liberty_cell))
 
     # Check that an output pad gives both its enable and its data pin
     if ("enable" in pad) != ("data" in pad):
@@ -167,7 +183,7 @@ def has_models(pad):
     return isinstance(pad.get("model"), list)
 
 
-def read_liberty_header(path, input_group, pad_pin, three_state=True) -> dict:
+def read_liberty_header(path, input_group, pad_pin, three_state=True, cell=None) -> dict:
     path = Path(path)
     try:
         raw = path.read_text(encoding="utf-8", errors="replace")
@@ -176,8 +192,8 @@ def read_liberty_header(path, input_group, pad_pin, three_state=True) -> dict:
     text = _clean(raw)
 
     # Split off the library header
-    cell = CELL_START.search(text)
-    header_end = cell.start() if cell else len(text)
+    first_cell = CELL_START.search(text)
+    header_end = first_cell.start() if first_cell else len(text)
     header = text[:header_end]
 
     # Read nominal temperature
@@ -205,8 +221,15 @@ def read_liberty_header(path, input_group, pad_pin, three_state=True) -> dict:
             raise CornerError(f"Liberty file {path} has no {key} in input_voltage ({input_group})")
         levels[key] = _number(found.group(1), path, f"input_voltage ({input_group}) {key}")
 
-    # Read the pad pin enable
-    pin = _group(text, "pin", pad_pin, header_end)
+    # Read the pad pin enable, inside the cell's group where the library holds several cells
+    scope = text
+    start = header_end
+    if cell is not None:
+        scope = _group(text, "cell", cell, header_end)
+        if scope is None:
+            raise CornerError(f"Liberty file {path} has no cell ({cell}) group")
+        start = 0
+    pin = _group(scope, "pin", pad_pin, start)
     if pin is None:
         raise CornerError(f"Liberty file {path} has no pin ({pad_pin}) group")
     found = re.search(r'\bthree_state\s*:\s*("(?:[^"\\]|\\.)*"|[^;\n]+);', _top_level(pin))
@@ -246,7 +269,8 @@ def read_corners(pad_path, kit_root=None, input_group=None) -> dict:
     for column in COLUMNS:
         entry = pad["corners"][column]
         liberty = Path(os.path.abspath(liberty_dir / entry["liberty"]))
-        header = read_liberty_header(liberty, input_group, pad["pad"], three_state="enable" in pad)
+        header = read_liberty_header(liberty, input_group, pad["pad"], three_state="enable" in pad,
+                                     cell=pad.get("liberty_cell", pad["cell"]))
 
         # Convert supplies to millivolts
         supplies_mv = {name: _millivolts(volts, liberty, name) for name, volts in header["voltage_map"].items()}
@@ -269,6 +293,7 @@ def read_corners(pad_path, kit_root=None, input_group=None) -> dict:
             vinl=header["vil"],
             vinh=header["vih"],
             three_state=header["three_state"],
+            res=str(entry.get("res", "")),
         )
     return corners
 

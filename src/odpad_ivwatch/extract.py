@@ -9,16 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from . import cache, corners, deck, netlist, sensitivity, sweep, transient, vt_playback, waveforms
-
-KIT_MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-
+from . import kit as kits
 
 class ExtractError(Exception):
     pass
-
-
-def models_path():
-    return netlist.expand_path(KIT_MODELS)
 
 
 # pad-file tables that the sweeps and the transients do not read; the transient key holds its own fixtures
@@ -26,7 +20,7 @@ BENCH_TABLES = ("transients", "ramp", "ibis", "vt_playback")
 
 
 def pad_without(pad, *keys):
-    return {name: value for name, value in pad.items() if name not in keys}
+    return {name: value for name, value in pad.items() if name not in keys + kits.PAD_KIT_KEYS}
 
 
 def own_models(pad):
@@ -37,16 +31,46 @@ def own_models(pad):
     return models == "own"
 
 
+def libraries(pad, corner):
+    """(unexpanded, expanded) path and section of every model library that a corner's deck reads."""
+    if own_models(pad):
+        return []
+    return [(library, kits.expand(library), section) for library, section in kits.library_lines(kits.of_pad(pad), corner)]
+
+
 def models_line(pad, corner):
     if own_models(pad):
         return "* device models: the pad's own netlist"
-    return f'.lib "{models_path()}" {corner.process}'
+    return "\n".join(f'.lib "{path}" {section}' for _, path, section in libraries(pad, corner))
 
 
-def model_files(pad, corner):
+def model_names(pad, corner):
+    """Content hash of every model file the deck reads, named by its place under the kit's models."""
+    names = {}
+    for library, path, section in libraries(pad, corner):
+        for file in cache.lib_section_files(path, section):
+            relative = os.path.relpath(file, path.parent)
+            names[os.path.normpath(os.path.join(os.path.dirname(library), relative))] = cache.file_hash(file)
+    return names
+
+
+def osdi_files(pad):
+    """Expanded paths of the OSDI files that a session of the pad loads before its deck."""
     if own_models(pad):
         return []
-    return cache.lib_section_files(models_path(), corner.process)
+    return [path for _, path in kits.osdi_files(kits.of_pad(pad))]
+
+
+def osdi_names(pad):
+    """Content hash of every OSDI file a session of the pad loads, named by its kit path."""
+    if own_models(pad):
+        return {}
+    names = {}
+    for name, path in kits.osdi_files(kits.of_pad(pad)):
+        if not path.is_file():
+            raise ExtractError(f"the OSDI file {path} of kit {pad['kit']} does not exist")
+        names[name] = cache.file_hash(path)
+    return names
 
 
 def netlist_source(pad, pad_path):
@@ -59,27 +83,24 @@ def netlist_source(pad, pad_path):
     return path
 
 
-def model_names(pad, corner):
-    """Content hash of every model file the deck reads, named by its place under the kit's models."""
-    library = models_path()
-    names = {}
-    for path in model_files(pad, corner):
-        relative = os.path.relpath(path, library.parent)
-        names[os.path.normpath(os.path.join(os.path.dirname(KIT_MODELS), relative))] = cache.file_hash(path)
-    return names
-
-
 def keyed(pad, text, netlist_text):
     """A deck with the netlist and the kit named, not their paths, so that a copy of either finds the same cache."""
     keyed_deck = text.replace(netlist_text, "PREPARED_NETLIST")
     if not own_models(pad):
-        keyed_deck = keyed_deck.replace(str(models_path()), KIT_MODELS)
+        kit = kits.of_pad(pad)
+        for library, _ in kit["models"]["sections"]:
+            name = f"{kit['models']['folder']}/{library}"
+            keyed_deck = keyed_deck.replace(str(kits.expand(name)), name)
     return keyed_deck
 
 
 def job_inputs(pad, pad_path, corner, netlist_path, keyed_deck):
-    """Content hashes of what a corner's simulation reads, as the summaries keep them."""
-    return {
+    """Content hashes of what a corner's simulation reads, as the summaries keep them.
+
+    The OSDI files enter only for a kit that has them, so the inputs of a kit without them keep
+    their old form.
+    """
+    inputs = {
         "models": model_names(pad, corner),
         "netlist": cache.file_hash(netlist_path),
         "pad_file": cache.file_hash(pad_path),
@@ -87,6 +108,25 @@ def job_inputs(pad, pad_path, corner, netlist_path, keyed_deck):
         "deck": cache.text_hash(keyed_deck),
         "ngspice_library": cache.file_hash(cache.ngspice_library()),
     }
+    osdi = osdi_names(pad)
+    if osdi:
+        inputs["osdi"] = osdi
+    return inputs
+
+
+def common_key(inputs, keyed_deck, settings):
+    """The part of every cache key of a corner's simulation that its inputs give."""
+    common = {
+        "models": inputs["models"],
+        "netlist": inputs["netlist"],
+        "liberty": inputs["liberty"]["sha256"],
+        "deck": keyed_deck,
+        "settings": settings,
+        "ngspice": inputs["ngspice_library"],
+    }
+    if "osdi" in inputs:
+        common["osdi"] = inputs["osdi"]
+    return common
 
 
 def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build, multipliers=(), settings=None):
@@ -107,14 +147,7 @@ def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build, 
 
     keyed_deck = keyed(pad, text, netlist_text)
     inputs = job_inputs(pad, pad_path, corner, netlist_path, keyed_deck)
-    common = {
-        "models": inputs["models"],
-        "netlist": inputs["netlist"],
-        "liberty": inputs["liberty"]["sha256"],
-        "deck": keyed_deck,
-        "settings": settings,
-        "ngspice": inputs["ngspice_library"],
-    }
+    common = common_key(inputs, keyed_deck, settings)
 
     # the [transients] table keys only the transients, so that a new window leaves the sweeps cached
     sweep_plan = {
@@ -145,6 +178,7 @@ def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build, 
     return {"corner": corner, "spans": spans, "levels": levels, "fixtures": fixtures, "deck": text,
             "multipliers": list(multipliers), "inputs": inputs, "settings": settings,
             "pad_node": deck.node(pad["pad"]).lower(), "vtyp_mv": vtyp_mv, "keys": keys,
+            "osdi": [str(path) for path in osdi_files(pad)],
             "run_dir": str(Path(build) / "run" / pad["cell"] / corner.name)}
 
 
@@ -166,6 +200,7 @@ def open_session(job):
 
     started = time.monotonic()
     session = Session(job["run_dir"], job["corner"].name)
+    session.load_osdi(job["osdi"])
     session.load(job["deck"])
     loaded = time.monotonic()
     progress(f"{job['corner'].name}: load {loaded - started:.0f} s")
@@ -354,7 +389,7 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
     started = time.monotonic()
 
     columns = corners.read_corners(pad_path)
-    netlist_path, subckt_count = netlist.prepare(cell, netlist_config, build / "netlist",
+    netlist_path, subckt_count = netlist.prepare(cell, netlist_config, build / "netlist", kits.of_pad(pad),
                                                  source=netlist_source(pad, pad_path))
     log(f"netlist: {netlist_path} with {subckt_count} subcircuits")
     multipliers = sensitivity.plan(netlist_path, cell, netlist_config)
@@ -445,7 +480,7 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
             np.savez(simulated, **waveforms.simulated_arrays(waves[column]))
 
     mark = time.monotonic()
-    substitutions = netlist.applied(netlist_path, netlist_config)
+    substitutions = netlist.applied(netlist_path, kits.of_pad(pad), netlist_config)
     model = assemble.ibis_model(pad, columns, table_set, results, netlist_path, ramps, substitutions, moved,
                                 vt, left_out)
     summary = report.extraction_summary(pad, columns, corner_tables, table_set, results, timings, ramps, charge)

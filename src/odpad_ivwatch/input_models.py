@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import kit as kits
 from . import cache, corners, deck, extract, netlist, ramp, sensitivity, structures, sweep, transient, trip
 from .extract import ExtractError, progress
 
@@ -56,13 +57,12 @@ def corner_job(pad_path, pad, views, corner, vtyp_mv, vcc_all_mv, netlist_path, 
         "trip": {"step_mv": trip.STEP_MV, "nodes": nodes, "half_v": half_v},
         "multipliers": multipliers,
     }
-    key = cache.key({"kind": "input model sweeps", "models": inputs["models"], "netlist": inputs["netlist"],
-                     "liberty": inputs["liberty"]["sha256"], "deck": keyed_deck, "settings": settings,
-                     "ngspice": inputs["ngspice_library"], "plan": plan,
-                     "pad": extract.pad_without(pad, *extract.BENCH_TABLES)})[0]
+    key = cache.key(dict(extract.common_key(inputs, keyed_deck, settings), kind="input model sweeps", plan=plan,
+                         pad=extract.pad_without(pad, *extract.BENCH_TABLES)))[0]
     return {"corner": corner, "spans": spans, "views": views, "deck": text, "multipliers": multipliers,
             "inputs": inputs, "settings": settings, "vtyp_mv": vtyp_mv, "keys": {"sweep": key},
-            "nodes": nodes, "half_v": half_v, "run_dir": str(Path(build) / "run" / pad["cell"] / corner.name)}
+            "nodes": nodes, "half_v": half_v, "osdi": [str(path) for path in extract.osdi_files(pad)],
+            "run_dir": str(Path(build) / "run" / pad["cell"] / corner.name)}
 
 
 def run_worker(job):
@@ -209,7 +209,7 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
     columns = {view["model"]: corners.read_corners(pad_path, input_group=view["liberty_input_voltage"])
                for view in views}
     shared = columns[views[0]["model"]]
-    netlist_path, subckt_count = netlist.prepare(cell, netlist_config, build / "netlist",
+    netlist_path, subckt_count = netlist.prepare(cell, netlist_config, build / "netlist", kits.of_pad(pad),
                                                  source=extract.netlist_source(pad, pad_path))
     log(f"netlist: {netlist_path} with {subckt_count} subcircuits")
 
@@ -242,7 +242,7 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
     half_v = {job["corner"].column: job["half_v"] for job in jobs}
 
     # tables, structures, trip points and the model of every view
-    substitutions = netlist.applied(netlist_path, netlist_config)
+    substitutions = netlist.applied(netlist_path, kits.of_pad(pad), netlist_config)
     written = []
     records = {}
     entries = {}
@@ -327,7 +327,7 @@ def rerun(pad_path, change, chosen, build, settings, netlist_config="netlist.tom
     views = corners.model_views(pad)
     cell = pad["cell"]
     build = Path(build)
-    netlist_path, _ = netlist.prepare(cell, netlist_config, build / "netlist",
+    netlist_path, _ = netlist.prepare(cell, netlist_config, build / "netlist", kits.of_pad(pad),
                                       source=extract.netlist_source(pad, pad_path))
     shared = corners.read_corners(pad_path)
     vtyp_mv = shared["typ"].vcc_mv

@@ -1,9 +1,13 @@
 """Netlist preparation"""
 
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+ROW_FIELDS = ("kit", "subckt", "instance", "before", "after", "reason")
+COPY_FIELDS = ("kit", "device", "library", "name", "parameters", "reason", "note")
 
 
 class NetlistError(Exception):
@@ -72,7 +76,15 @@ def instance_master(words):
     return names[-1]
 
 
-def closure(subckts, top, device_prefix):
+def is_device(name, kit):
+    """True for a subcircuit name that the kit's device models define."""
+    netlist = kit["netlist"]
+    lowered = name.lower()
+    return (lowered in {device.lower() for device in netlist.get("devices", [])}
+            or any(lowered.startswith(prefix.lower()) for prefix in netlist.get("device_prefixes", [])))
+
+
+def closure(subckts, top, kit):
     """Return the subcircuits that top uses, in definition order of first need."""
     key = top.lower()
     if key not in subckts:
@@ -89,10 +101,10 @@ def closure(subckts, top, device_prefix):
         for child in sorted(subckts[name].children, reverse=True):
             if child in subckts:
                 stack.append(child)
-            elif not child.startswith(device_prefix.lower()):
+            elif not is_device(child, kit):
                 raise NetlistError(
                     f"subcircuit {child} used in {subckts[name].name} is defined neither in "
-                    f"the netlist nor as a kit device ({device_prefix}*)")
+                    f"the netlist nor as a device of kit {kit['name']}")
     return order
 
 
@@ -115,34 +127,162 @@ def apply_substitution(subckts, row):
 def load_config(path):
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
-    for row in config.get("substitution", []):
-        for field in ("subckt", "instance", "before", "after", "reason"):
-            if not str(row.get(field, "")).strip():
-                raise NetlistError(f"{path}: a substitution has no {field}")
+    for kind, fields in (("substitution", ROW_FIELDS), ("copy", COPY_FIELDS)):
+        for row in config.get(kind, []):
+            for field in fields:
+                if not str(row.get(field, "")).strip():
+                    raise NetlistError(f"{path}: a {kind} row has no {field}")
+    for row in config.get("copy", []):
+        if not isinstance(row["parameters"], dict):
+            raise NetlistError(f"{path}: the copy of {row['device']} gives parameters that are not a table")
     return config
 
 
-def prepare(cell, config_path, out_dir, source=None):
-    """Write OUT_DIR/CELL.spice with the subcircuits CELL uses and the listed substitutions."""
+def kit_rows(config, kind, kit):
+    return [row for row in config.get(kind, []) if row["kit"] == kit["name"]]
+
+
+def global_nodes(path):
+    nodes = set()
+    for card in join_continuations(Path(path).read_text()):
+        words = card.split()
+        if words and words[0].lower() == ".global":
+            nodes.update(word.lower() for word in words[1:])
+    return nodes
+
+
+def refuse_floating(subckts, order, globals_):
+    """Refuse a node name ending in '!' that is not declared global, naming it and its subcircuit."""
+    for name in order:
+        for card in subckts[name].lines:
+            words = card.split()
+            if not words or words[0][0] in ".*+":
+                continue
+            for word in words[1:]:
+                if "=" in word:
+                    break
+                if word.endswith("!") and word.lower() not in globals_:
+                    raise NetlistError(
+                        f"node {word} of {words[0]} in subcircuit {subckts[name].name} is not declared "
+                        f"global, so it floats; give it a netlist row")
+
+
+def read_library_cards(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"model library {path} does not exist")
+    return join_continuations(path.read_text(errors="replace"))
+
+
+def device_copy(row, kit):
+    """A kit device's subcircuit copied under the row's name, with its model cards renamed and set.
+
+    The model cards go inside the copy, so that the copy travels with every subcircuit that uses it.
+    """
+    from .kit import expand
+
+    library = expand(f"{kit['models']['folder']}/{row['library']}")
+    cards = read_library_cards(library)
+    device = row["device"].lower()
+    suffix = row["name"][len(row["device"]) + 1:] if row["name"].lower().startswith(device + "_") else row["name"]
+    body = None
+    for card in cards:
+        words = card.split()
+        if not words:
+            continue
+        if body is None and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == device:
+            body = [card]
+        elif body is not None:
+            body.append(card)
+            if words[0].lower() == ".ends":
+                break
+    if body is None or body[-1].split()[0].lower() != ".ends":
+        raise NetlistError(f"{library} defines no complete subcircuit {row['device']}")
+
+    # rename the diode models of the copy
+    models = {}
+    lines = []
+    for card in body:
+        words = card.split()
+        if words[0][0].lower() == "d" and len(words) >= 4:
+            models[words[3].lower()] = f"{words[3]}_{suffix}"
+            words[3] = models[words[3].lower()]
+            card = " ".join(words)
+        elif words[0].lower() in (".subckt", ".ends"):
+            words[1] = row["name"]
+            card = " ".join(words)
+        lines.append(card)
+    if not models:
+        raise NetlistError(f"subcircuit {row['device']} of {library} uses no model card to copy")
+    copied = []
+    for card in cards:
+        words = card.split()
+        if len(words) > 1 and words[0].lower() == ".model" and words[1].lower() in models:
+            text = card.replace(words[1], models.pop(words[1].lower()), 1)
+            for key, value in row["parameters"].items():
+                pattern = re.compile(rf"\b{re.escape(key)}\s*=\s*[^\s)]+", re.IGNORECASE)
+                if pattern.search(text):
+                    text = pattern.sub(f"{key}={value}", text)
+                elif text.rstrip().endswith(")"):
+                    text = text.rstrip()[:-1] + f" {key}={value})"
+                else:
+                    text = f"{text} {key}={value}"
+            copied.append(text)
+    if models:
+        raise NetlistError(f"{library} has no .model card {', '.join(sorted(models))} for {row['device']}")
+    return Subckt(row["name"], lines[:-1] + copied + lines[-1:], set())
+
+
+def apply_copy(subckts, order, row):
+    """Point every instance of the row's device in the used subcircuits at the copy; return the count."""
+    count = 0
+    for name in order:
+        lines = subckts[name].lines
+        for index, card in enumerate(lines):
+            words = card.split()
+            if not words or words[0][0].lower() != "x":
+                continue
+            if instance_master(words).lower() == row["device"].lower():
+                position = max(place for place, word in enumerate(words) if "=" not in word)
+                words[position] = row["name"]
+                lines[index] = " ".join(words)
+                count += 1
+    return count
+
+
+def prepare(cell, config_path, out_dir, kit, source=None):
+    """Write OUT_DIR/CELL.spice with the subcircuits CELL uses and the kit's listed rows."""
+    from .kit import expand
+
     config = load_config(config_path)
-    source_path = Path(source) if source else expand_path(config["source"])
+    source_path = Path(source) if source else expand(kit["netlist"]["source"])
     subckts = read_subckts(source_path)
-    order = closure(subckts, cell, config.get("device_prefix", "sky130_fd_pr__"))
-    for row in config.get("substitution", []):
-        if row["subckt"].lower() in order:
-            apply_substitution(subckts, row)
+    order = closure(subckts, cell, kit)
+    rows = [row for row in kit_rows(config, "substitution", kit) if row["subckt"].lower() in order]
+    for row in rows:
+        apply_substitution(subckts, row)
+    copies = []
+    for row in kit_rows(config, "copy", kit):
+        if apply_copy(subckts, order, row):
+            copies.append((row, device_copy(row, kit)))
+    refuse_floating(subckts, order, global_nodes(source_path))
 
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / f"{cell}.spice"
     body = [f"* {cell}, prepared by odpad_ivwatch.netlist from {source_path.name}",
             f"* {len(order)} subcircuits; substitutions listed in netlist.toml"]
-    for row in config.get("substitution", []):
-        if row["subckt"].lower() in order:
-            body.append(f"* {row['subckt']} {row['instance']}: '{row['before']}' -> '{row['after']}'")
+    for row in rows:
+        body.append(f"* {row['subckt']} {row['instance']}: '{row['before']}' -> '{row['after']}'")
+    for row, _ in copies:
+        settings = ", ".join(f"{key}={value}" for key, value in row["parameters"].items())
+        body.append(f"* {row['device']} of {row['library']} copied as {row['name']} with {settings}")
     for name in reversed(order):
         body.append("")
         body.extend(wrap_card(card) for card in subckts[name].lines if card.strip())
+    for _, subckt in copies:
+        body.append("")
+        body.extend(wrap_card(card) for card in subckt.lines)
     tmp = out.with_suffix(".spice.tmp")
     tmp.write_text("\n".join(body) + "\n")
     tmp.replace(out)
@@ -170,11 +310,17 @@ def subckt_ports(path, cell):
     raise NetlistError(f"cell {cell} is not defined in {path}")
 
 
-def applied(netlist_path, config_path="netlist.toml"):
-    """The substitution rows of the configuration that apply to a prepared netlist."""
+def applied(netlist_path, kit, config_path="netlist.toml"):
+    """The rows of the configuration that apply to a prepared netlist."""
     present = read_subckts(netlist_path)
+    config = load_config(config_path)
     rows = []
-    for row in load_config(config_path).get("substitution", []):
+    for row in kit_rows(config, "substitution", kit):
         if row["subckt"].lower() in present:
             rows.append({key: row[key] for key in ("subckt", "instance", "before", "after", "note") if key in row})
+    for row in kit_rows(config, "copy", kit):
+        if row["name"].lower() in present:
+            rows.append({"subckt": row["name"], "instance": row["device"], "before": row["library"],
+                         "after": ", ".join(f"{key}={value}" for key, value in row["parameters"].items()),
+                         "note": row["note"]})
     return rows

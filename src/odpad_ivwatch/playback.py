@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cache, corners, deck, sweep
+from . import kit as kits
 from .ibis.model import model_named
 from .ibis.parse import read_ibs
 from .subtract import CLAMP_TABLES, KEYWORDS, TABLES, VCC_RELATIVE
@@ -35,8 +36,10 @@ class PlaybackError(Exception):
 def liberty_enable(corner, pad):
     """Enable pin and levels from the Liberty three_state expression of the pad pin."""
     expression = corner.three_state.strip().strip("()").strip()
-    inverted = expression.startswith("!")
-    pin = expression.lstrip("!").strip()
+
+    # Liberty writes an inversion as a leading ! or a trailing '
+    inverted = expression.startswith("!") != expression.endswith("'")
+    pin = expression.lstrip("!").rstrip("'").strip()
     if not pin or any(mark in pin for mark in "&|^ ()"):
         raise PlaybackError(f"three_state '{corner.three_state}' of {corner.liberty.name} is not one pin")
     high = pad["supplies"]["core"]
@@ -48,13 +51,34 @@ def liberty_enable(corner, pad):
 
 
 def signoff_environment(bench):
-    """What signoff gives a command bench, and the corner figures to hold the Liberty header to."""
+    """What signoff gives a command bench, and the corner figures to hold the Liberty header to.
+
+    The OSDI files are those that signoff's own start-up file loads, which libngspice does not read,
+    so the bench loads them into its session itself.
+    """
     environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("CORNER", "HEADER", "NETLIST", "DIR")}
     missing = [name for name, value in environment.items() if not value]
     if missing:
         raise PlaybackError(f"{bench} bench: SIGNOFF_{', SIGNOFF_'.join(missing)} not set")
-    expect = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("vddio", "vdd", "temp")}
+    environment["OSDI"] = signoff_osdi(os.environ.get("SPICE_USERINIT_DIR"))
+    expect = {name[len("SIGNOFF_"):].lower(): value for name, value in os.environ.items()
+              if name.startswith("SIGNOFF_") and name[len("SIGNOFF_"):] not in environment}
     return environment, expect
+
+
+def signoff_osdi(folder):
+    """The OSDI files that the start-up file in signoff's folder loads, in its order."""
+    if not folder:
+        return []
+    path = Path(folder) / ".spiceinit"
+    if not path.is_file():
+        raise PlaybackError(f"signoff's start-up file {path} does not exist")
+    files = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == "osdi":
+            files.append(Path(words[1].strip("'\"")))
+    return files
 
 
 def bench_corner(corner_name, pad_path, expect=None):
@@ -65,8 +89,9 @@ def bench_corner(corner_name, pad_path, expect=None):
     if len(matches) != 1:
         raise PlaybackError(f"corner {corner_name} is not a column of {pad_path}")
     corner = matches[0]
-    for name, value in (expect or {}).items():
-        have = {"vddio": corner.vcc_mv / 1000, "vdd": corner.vcore_mv / 1000, "temp": corner.temp}[name]
+    reference = kits.of_pad(pad)["signoff_reference"]
+    for name, have in ((reference, corner.vcc_mv / 1000), ("vdd", corner.vcore_mv / 1000), ("temp", corner.temp)):
+        value = (expect or {}).get(name)
         if value is not None and abs(float(value) - have) > 1e-6:
             raise PlaybackError(f"corner {corner_name}: {name} is {value} here but {have} in the Liberty header")
     return pad, corner
@@ -212,15 +237,16 @@ def transistor_deck(pad, corner, header, netlist_path, unseen, modes, enable):
                        enable_pin=enable["pin"] if enable else None)
 
 
-def transistor_key(header, netlist_path, text, unseen, levels):
+def transistor_key(header, netlist_path, text, unseen, levels, osdi=()):
     """Cache key of the transistor side, from contents only, so that a copied run folder finds it."""
-    return content_key("playback transistor side", header, netlist_path, text,
+    return content_key("playback transistor side", header, netlist_path, text, osdi,
                        unseen_mv={mode: [float(value) for value in points] for mode, points in unseen.items()},
                        levels=levels)
 
 
-def content_key(kind, header, netlist_path, text, **parts):
-    """Key of a bench's transistor side: signoff's header with its includes, the netlist and the deck by content."""
+def content_key(kind, header, netlist_path, text, osdi=(), **parts):
+    """Key of a bench's transistor side: signoff's header with its includes, the netlist, the deck and the
+    OSDI files by content; a kit without OSDI files keeps the key it had before they entered."""
     keyed_deck = text.replace(str(header), HEADER_PLACEHOLDER).replace(str(netlist_path), NETLIST_PLACEHOLDER)
     try:
         header_files = cache.header_files(header)
@@ -229,6 +255,8 @@ def content_key(kind, header, netlist_path, text, **parts):
     parts = dict(parts, kind=kind, header=[cache.file_hash(path) for path in header_files],
                  netlist=cache.file_hash(netlist_path), deck=keyed_deck,
                  ngspice=cache.file_hash(cache.ngspice_library()))
+    if osdi:
+        parts["osdi"] = [cache.file_hash(path) for path in osdi]
     return cache.key(parts)[0]
 
 
@@ -321,12 +349,12 @@ def write_misses(path, misses, fields=MISS_FIELDS):
         writer.writerows(misses)
 
 
-def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None, log=print):
+def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None, log=print, osdi=()):
     """Play one corner's column back against the transistor netlist; return figures and misses."""
     from .session import Session
 
     if corners.has_models(corners.load_pad(pad_path)):
-        return run_models(corner_name, header, netlist_path, pad_path, build, run_dir, expect, log)
+        return run_models(corner_name, header, netlist_path, pad_path, build, run_dir, expect, log, osdi)
     started = time.monotonic()
 
     # the session moves into the run folder, so every path is made absolute first
@@ -361,11 +389,12 @@ def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None
     run_dir.mkdir(parents=True, exist_ok=True)
     text = transistor_deck(pad, corner, header, netlist_path, unseen, modes, enable)
     (run_dir / "transistor.spice").write_text(text)
-    key = transistor_key(header, netlist_path, text, unseen, levels)
+    key = transistor_key(header, netlist_path, text, unseen, levels, osdi)
     cache_dir = build / TRANSISTOR_CACHE
     transistor = cached_transistor(cache_dir, key, unseen)
     cached = transistor is not None
     session = Session(run_dir, f"playback {corner.name}")
+    session.load_osdi(osdi)
     if cached:
         loaded = time.monotonic()
         log(f"playback {corner.name}: transistor side read from the cache, key {key}")
@@ -414,7 +443,7 @@ def shared_index(points):
     return {tag: np.concatenate([values, np.full(count - len(values), values[-1])]) for tag, values in points.items()}
 
 
-def run_models(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None, log=print):
+def run_models(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None, log=print, osdi=()):
     """Play every model of an input pad back in one session: one transistor deck, one model deck each.
 
     Figures carry each model's figure prefix, as in vddio_z_excess.
@@ -459,11 +488,12 @@ def run_models(corner_name, header, netlist_path, pad_path, build, run_dir, expe
     run_dir.mkdir(parents=True, exist_ok=True)
     text = deck.render_models(views, corner, str(netlist_path), f'.include "{header}"', drives)
     (run_dir / "transistor.spice").write_text(text)
-    key = content_key("playback transistor side of input models", header, netlist_path, text,
+    key = content_key("playback transistor side of input models", header, netlist_path, text, osdi,
                       unseen_mv={tag: [float(value) for value in part["unseen"]["z"]] for tag, part in parts.items()})
     cache_dir = build / TRANSISTOR_CACHE
     hit = cache.load(cache_dir, key)
     session = Session(run_dir, f"playback {corner.name}")
+    session.load_osdi(osdi)
     if hit is not None:
         transistor = {}
         for tag, part in parts.items():

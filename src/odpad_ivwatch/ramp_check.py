@@ -65,7 +65,7 @@ def bench_figures(edges, written_c_comp, charge_c_comp):
     return figures, missing
 
 
-def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None):
+def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None, osdi=()):
     """Re-simulate one corner's [Ramp], fixture ends and C_comp; return figures and details."""
     from .session import Session
 
@@ -94,6 +94,7 @@ def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "transistor.spice").write_text(text)
     session = Session(run_dir, f"ramp {corner.name}")
+    session.load_osdi(osdi)
     session.load(text)
     loaded = time.monotonic()
 

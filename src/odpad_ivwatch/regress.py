@@ -4,6 +4,7 @@ import dataclasses
 import shutil
 from pathlib import Path
 
+from . import kit as kits
 from . import cache, corners, deck, extract, netlist, subtract, sweep, waveforms
 from . import summary as regression
 from .subtract import tables_of
@@ -82,7 +83,7 @@ def rerun(pad_path, change, corner_names, build, netlist_config="netlist.toml", 
         return entries, runs
 
     # prepare the same netlist and plan as the extraction
-    netlist_path, _ = netlist.prepare(cell, netlist_config, build / "netlist",
+    netlist_path, _ = netlist.prepare(cell, netlist_config, build / "netlist", kits.of_pad(pad),
                                       source=extract.netlist_source(pad, pad_path))
     vtyp_mv = columns["typ"].vcc_mv
     vcc_all = [corner.vcc_mv for corner in columns.values()]

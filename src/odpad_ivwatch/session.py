@@ -14,15 +14,31 @@ FATAL = re.compile(
 GMIN_FAILED = re.compile(r"gmin stepping failed", re.IGNORECASE)
 RECOVERED = re.compile(r"source stepping completed|stepping completed|converged", re.IGNORECASE)
 
+# When gmin and source stepping fail, ngspice finds the operating point by a transient instead and
+# carries on, so a floating node would otherwise pass unseen.
+TRANSIENT_OP = re.compile(r"transient op started", re.IGNORECASE)
+SINGULAR_NODE = re.compile(r"singular matrix:\s*check node\s+(\S+)", re.IGNORECASE)
+
 
 class SimulationError(Exception):
     pass
 
 
 def refusal(lines):
-    """The first line that voids a run, or a note that gmin stepping failed with nothing recovered."""
+    """The first line that voids a run, or a note that gmin stepping failed with nothing recovered.
+
+    A singular matrix names its node; a fallback to a transient operating point quotes the node of
+    the last singular matrix before it.
+    """
     pending_gmin = False
+    node = None
     for line in lines:
+        found = SINGULAR_NODE.search(line)
+        if found:
+            node = found.group(1)
+        if TRANSIENT_OP.search(line):
+            cause = f" after a singular matrix at node {node}" if node else ""
+            return f"ngspice fell back to a transient operating point{cause} ({line.strip()})"
         if GMIN_FAILED.search(line):
             pending_gmin = True
             continue
@@ -76,6 +92,24 @@ class Session:
         self.after_transient = False
         self.ngspice = Shared(ngspice_id=0, send_data=False)
         self.version = self.query_version()
+        self.osdi = []
+
+    def load_osdi(self, paths):
+        """Load compiled Verilog-A models before any deck; a missing or unloadable file stops the run."""
+        for path in paths:
+            path = Path(path)
+            if str(path) in self.osdi:
+                continue
+            if not path.is_file():
+                raise SimulationError(f"{self.label}: the OSDI file {path} does not exist")
+            start = len(self.lines)
+            self.command(f"osdi {path}", check=False)
+            problem = refusal(self.lines[start:])
+            printed = [line.strip() for line in self.lines[start:] if line.strip()]
+            if problem or any(re.search(r"fail|unable|invalid|cannot", line, re.IGNORECASE) for line in printed):
+                raise SimulationError(f"{self.label}: the OSDI file {path} did not load: "
+                                      f"{problem or printed[-1]}")
+            self.osdi.append(str(path))
 
     def query_version(self):
         text = self.command("version -s", check=False)

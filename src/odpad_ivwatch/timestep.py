@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import kit as kits
 from . import corners, extract, netlist, sweep, transient
 
 # Halving the largest step may move no waveform by more than this share of its swing
@@ -39,6 +40,7 @@ def run_corner(job):
     corner = job["corner"]
     started = time.monotonic()
     session = Session(job["run_dir"], f"timestep {corner.name}")
+    session.load_osdi(job["osdi"])
     session.load(job["deck"])
     extract.progress(f"{corner.name}: load {time.monotonic() - started:.0f} s")
     found = {}
@@ -74,7 +76,7 @@ def run(pad_path, corner_names, build="build", netlist_config="netlist.toml", wo
     unknown = set(corner_names or ()) - {corner.name for corner in chosen}
     if unknown:
         raise TimestepError(f"corner {', '.join(sorted(unknown))} is not a column of {pad_path}")
-    netlist_path, _ = netlist.prepare(pad["cell"], netlist_config, build / "netlist",
+    netlist_path, _ = netlist.prepare(pad["cell"], netlist_config, build / "netlist", kits.of_pad(pad),
                                       source=extract.netlist_source(pad, pad_path))
     vtyp_mv = columns["typ"].vcc_mv
     vcc_all = [corner.vcc_mv for corner in columns.values()]

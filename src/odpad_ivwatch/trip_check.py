@@ -75,13 +75,15 @@ def run(pad_path, build="build", corner_name="tt", log=print):
     key = cache.key({"kind": "trip ramp", "deck": text.replace(str(netlist_path), "PREPARED_NETLIST"),
                      "netlist": cache.file_hash(netlist_path), "models": extract.model_names(pad, corner),
                      "plans": plans, "step_ns": trip.RAMP_STEP_NS,
-                     "ngspice": cache.file_hash(cache.ngspice_library())})[0]
+                     "ngspice": cache.file_hash(cache.ngspice_library()),
+                     **({"osdi": extract.osdi_names(pad)} if extract.osdi_names(pad) else {})})[0]
     hit = cache.load(build / CACHE, key)
     if hit is not None:
         arrays = hit[0]
         log(f"trip {corner.name}: transient ramps read from the cache, key {key}")
     else:
         session = Session(run_dir, f"trip {corner.name}")
+        session.load_osdi(extract.osdi_files(pad))
         session.load(text)
         log(f"trip {corner.name}: deck of {len(views)} models loaded in {time.monotonic() - started:.0f} s")
         arrays = {}

@@ -79,7 +79,7 @@ def end_entries(content, column, where, left_out=()):
     return entries
 
 
-def dc_ends(entries, pad, corner, header, netlist_path, build, run_dir, session=None):
+def dc_ends(entries, pad, corner, header, netlist_path, build, run_dir, session=None, osdi=()):
     """The transistor's operating point at the end of each waveform, from signoff's header and netlist.
 
     Each waveform's final OUT level drives the pad into its R_fixture to its V_fixture, with the
@@ -94,7 +94,8 @@ def dc_ends(entries, pad, corner, header, netlist_path, build, run_dir, session=
                        enable_pin=enable["pin"])
     Path(run_dir).mkdir(parents=True, exist_ok=True)
     (Path(run_dir) / "transistor.spice").write_text(text)
-    key = playback.content_key("vt_tables DC ends", header, netlist_path, text, fixtures=fixtures, levels=levels)
+    key = playback.content_key("vt_tables DC ends", header, netlist_path, text, osdi, fixtures=fixtures,
+                               levels=levels)
     folder = Path(build) / TRANSISTOR_CACHE
     hit = cache.load(folder, key)
     if hit is not None:
@@ -107,6 +108,7 @@ def dc_ends(entries, pad, corner, header, netlist_path, build, run_dir, session=
         from .session import Session
 
         session = Session(run_dir, f"vt_tables {corner.name}")
+    session.load_osdi(osdi)
     session.load(text)
     ends = []
     node = deck.node(pad["pad"]).lower()
@@ -154,7 +156,7 @@ def dc_end_figures(entries, ends):
     return worst
 
 
-def bench(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None, session=None):
+def bench(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None, session=None, osdi=()):
     """The corner's column: end figures against the file's I-V tables and the transistor, and the
     switching-coefficient model in each fixture against the extraction's own transient."""
     from . import vt_playback, waveforms
@@ -178,7 +180,7 @@ def bench(corner_name, header, netlist_path, pad_path, build, run_dir, expect=No
     own_session = session is None
     if own_session:
         session = Session(run_dir, f"vt_tables {corner.name}")
-    ends, cached = dc_ends(record["entries"], pad, corner, header, netlist_path, build, run_dir, session)
+    ends, cached = dc_ends(record["entries"], pad, corner, header, netlist_path, build, run_dir, session, osdi)
     record["figures"]["dc_end_excess"] = dc_end_figures(record["entries"], ends)
     record["transistor_cached"] = cached
 

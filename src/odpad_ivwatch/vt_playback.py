@@ -493,10 +493,10 @@ def check_window(time_s, voltage, v_start, v_end, window_s, what):
 # transistor side
 
 
-def transistor_key(header, netlist_path, text, loads, levels, window_s, step_s):
+def transistor_key(header, netlist_path, text, loads, levels, window_s, step_s, osdi=()):
     from .playback import content_key
 
-    return content_key("vt_playback transistor side", header, netlist_path, text, loads=loads, levels=levels,
+    return content_key("vt_playback transistor side", header, netlist_path, text, osdi, loads=loads, levels=levels,
                        window_s=window_s, step_s=step_s, edge_s=edge_timing())
 
 
@@ -564,7 +564,8 @@ def transistor_waveform(arrays, index, edge, where):
 # the bench
 
 
-def bench(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None, log=print, session=None):
+def bench(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None, log=print, session=None,
+          osdi=()):
     """Transistor and written model of a corner's column into every load and edge; figures and entries."""
     from . import cache, corners, playback, pybis2spice_client, sweep
     from .ibis.parse import read_tables
@@ -586,11 +587,12 @@ def bench(corner_name, header, netlist_path, pad_path, build, run_dir, expect=No
                        enable_pin=enable["pin"])
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "transistor.spice").write_text(text)
-    key = transistor_key(header, netlist_path, text, loads, levels, window_s, step_s)
+    key = transistor_key(header, netlist_path, text, loads, levels, window_s, step_s, osdi)
     folder = build / TRANSISTOR_CACHE
     own_session = session is None
     if own_session:
         session = Session(run_dir, f"vt_playback {corner.name}")
+    session.load_osdi(osdi)
     hit = cache.load(folder, key)
     if hit is None:
         arrays = transistor_runs(session, text, loads, levels, window_s, step_s, deck.node(pad["pad"]).lower(),
