@@ -2,6 +2,7 @@
 
 PAD := sky130_fd_io__top_gpiov2
 INPUT_PAD := sky130_fd_io__top_xres4v2
+IHP_PADS := sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
 CASES := tests/cases/pads/test_pad_r1k_gnd.toml tests/cases/pads/test_pad_r1k_vcc.toml
 CORNERS := tt ss ff
 PYTHON_SYSTEM ?= /usr/bin/python3.13
@@ -10,7 +11,7 @@ PYTHON := $(VENV)/bin/python
 IVWATCH := PYTHONPATH=src $(PYTHON) -m odpad_ivwatch
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: ibis check test unit cases inputs trip regress signoff playback ramp plots reports venv clean
+.PHONY: ibis check test unit cases inputs ihp trip regress signoff playback ramp plots reports venv clean
 
 ibis: $(VENV)/.installed
 	$(IVWATCH) extract $(PAD)
@@ -22,8 +23,10 @@ check: $(VENV)/.installed
 	$(IVWATCH) check $(PAD)
 	$(MAKE) cases
 	$(MAKE) inputs
+	$(MAKE) ihp
 	signoff run signoff/gpiov2.toml
 	signoff run signoff/xres4v2.toml
+	for cell in $(IHP_PADS); do signoff run signoff/$$cell.toml || exit 1; done
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
@@ -47,6 +50,14 @@ inputs: $(VENV)/.installed
 	$(IVWATCH) regress $(INPUT_PAD)
 	$(IVWATCH) check $(INPUT_PAD)
 	$(IVWATCH) trip $(INPUT_PAD) --corner tt
+
+# the sg13g2_io pads: extraction, regression gate, both readers and the measured Vinl and Vinh against
+# a slow transient ramp
+ihp: $(VENV)/.installed
+	for pad in $(IHP_PADS); do \
+		$(IVWATCH) extract $$pad && $(IVWATCH) regress $$pad && $(IVWATCH) check $$pad \
+			&& $(IVWATCH) trip $$pad --corner typ || exit 1; \
+	done
 
 trip: $(VENV)/.installed
 	$(IVWATCH) extract $(INPUT_PAD)

@@ -335,13 +335,17 @@ def test_held_edges_follow_the_declaration():
 
 
 def test_left_out_edges_stand_in_the_pending_list():
-    print("every edge the pad file leaves out has its vt-left-out row with its figure, and no row more")
+    print("every edge a pad file leaves out has its vt-left-out row with its figure, and no row more")
     from conftest import ROOT
 
-    from odpad_ivwatch.corners import load_pad
+    from odpad_ivwatch.corners import load_pad, read_corners
 
-    pad = load_pad(ROOT / "pads/sky130_fd_io__top_gpiov2.toml")
-    declared = vt_playback.declared_left_out(pad, ["tt", "ss", "ff"])
+    declared = {}
+    for path in sorted((ROOT / "pads").glob("*.toml")):
+        pad = load_pad(path)
+        names = [corner.name for corner in read_corners(path).values()]
+        for (corner, edge), figure in vt_playback.declared_left_out(pad, names).items():
+            declared[(pad["cell"], corner, edge)] = figure
     rows = {}
     for line in (ROOT / "signoff/pending").read_text().splitlines():
         if line.startswith("vt-left-out:"):

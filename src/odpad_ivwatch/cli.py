@@ -15,10 +15,14 @@ def pad_file(name):
 
 def extract(arguments):
     from . import extract as extraction
+    from .corners import CornerError
+    from .netlist import NetlistError
+    from .session import SimulationError
 
     try:
         summary = extraction.run(pad_file(arguments.pad), build=arguments.build, workers=arguments.workers)
-    except (extraction.ExtractError, extraction.transient.TransientError) as error:
+    except (extraction.ExtractError, extraction.transient.TransientError, CornerError, NetlistError,
+            SimulationError) as error:
         sys.exit(f"ivwatch: {error}")
     if summary["kind"] == "input models":
         print_models(summary)
@@ -164,8 +168,14 @@ def check_trips(arguments):
     from . import trip_check
     from .session import SimulationError
 
+    from .corners import load_pad
+
+    path = pad_file(arguments.pad)
     try:
-        record = trip_check.run(pad_file(arguments.pad), arguments.build, arguments.corner)
+        if "thresholds" in load_pad(path):
+            record = trip_check.run_thresholds(path, arguments.build, arguments.corner or "typ")
+        else:
+            record = trip_check.run(path, arguments.build, arguments.corner or "tt")
     except (trip_check.TripCheckError, trip_check.trip.TripError, SimulationError) as error:
         sys.exit(f"ivwatch: {error}")
     for row in record["rows"]:
@@ -589,9 +599,10 @@ def command_parser():
     command.add_argument("pad")
     command.add_argument("--corner", required=True)
     command.set_defaults(run=vt)
-    command = commands.add_parser("trip", help="compare an input pad's DC trip points with a slow transient ramp")
+    command = commands.add_parser("trip", help="compare an input pad's DC trip points, or a bidirectional pad's "
+                                               "measured Vinl and Vinh, with a slow transient ramp")
     command.add_argument("pad")
-    command.add_argument("--corner", default="tt")
+    command.add_argument("--corner", help="the corner to ramp (default: tt, or typ for measured thresholds)")
     command.set_defaults(run=check_trips)
     command = commands.add_parser("check", help="read PAD's .ibs with both parsers against what was written")
     command.add_argument("pad")

@@ -1,5 +1,6 @@
 """Extraction of one pad"""
 
+import dataclasses
 import multiprocessing
 import os
 import shutil
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cache, corners, deck, netlist, sensitivity, sweep, transient, vt_playback, waveforms
+from . import cache, corners, deck, netlist, sensitivity, sweep, thresholds, transient, vt_playback, waveforms
 from . import kit as kits
 
 class ExtractError(Exception):
@@ -162,6 +163,10 @@ def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build, 
                         transient.CHARGE_SPAN_SHARE, transient.CHARGE_STEP_PS],
         "multipliers": list(multipliers),
     }
+    measured = threshold_plan(pad, corner)
+    if measured:
+        sweep_plan["thresholds"] = dict(measured, coarse_mv=thresholds.COARSE_MV, fine_tenths=thresholds.FINE_TENTHS,
+                                        fine_span_mv=thresholds.FINE_SPAN_MV)
     keys = {"sweep": cache.key(dict(common, kind="sweeps", pad=pad_without(pad, *BENCH_TABLES),
                                     plan=sweep_plan))[0]}
     if fixtures:
@@ -178,8 +183,33 @@ def corner_job(pad_path, pad, corner, vtyp_mv, vcc_all_mv, netlist_path, build, 
     return {"corner": corner, "spans": spans, "levels": levels, "fixtures": fixtures, "deck": text,
             "multipliers": list(multipliers), "inputs": inputs, "settings": settings,
             "pad_node": deck.node(pad["pad"]).lower(), "vtyp_mv": vtyp_mv, "keys": keys,
-            "osdi": [str(path) for path in osdi_files(pad)],
+            "osdi": [str(path) for path in osdi_files(pad)], "thresholds": measured,
             "run_dir": str(Path(build) / "run" / pad["cell"] / corner.name)}
+
+
+def threshold_plan(pad, corner):
+    """The output node and its supply where a pad file asks for its input thresholds to be measured."""
+    settings = pad.get("thresholds")
+    if settings is None:
+        return None
+    if not isinstance(settings, dict) or any(key not in settings for key in ("output", "supply")):
+        raise ExtractError("the pad file's [thresholds] needs output and supply")
+    if sweep.is_input(pad):
+        raise ExtractError("[thresholds] measures the input of a bidirectional pad, which needs [enable] and [data]")
+    if settings["output"] not in pad.get("open", []):
+        raise ExtractError(f"[thresholds] output {settings['output']} must be listed as open in the pad file")
+    supply = pad["supplies"]["pins"].get(settings["supply"])
+    if supply is None:
+        raise ExtractError(f"[thresholds] supply {settings['supply']} is not a supply pin of the pad file")
+    return {"node": deck.node(settings["output"]).lower(), "supply_v": corner.supplies_mv[supply] / 1000}
+
+
+def measured_thresholds(arrays, job):
+    """Vinl, Vinh and the crossings of half the supply of a corner from its threshold sweeps."""
+    try:
+        return thresholds.located(arrays, job["thresholds"]["supply_v"], job["corner"].name)
+    except thresholds.ThresholdError as error:
+        raise ExtractError(str(error)) from None
 
 
 # Node voltages are kept at these shares of the loaded edges' windows, to find the node that sets the tail
@@ -237,12 +267,21 @@ def run_worker(job):
         scaled = time.monotonic()
         if varied:
             progress(f"{label}: {len(varied)} three-state sweeps with a scaled multiplier {scaled - swept:.0f} s")
+        measured = {}
+        if job["thresholds"]:
+            sweep.set_levels(session, job["levels"]["z"])
+            try:
+                measured = thresholds.measure(session, "vdrive", corner.vcc_mv, job["thresholds"]["node"],
+                                              job["thresholds"]["supply_v"], label)
+            except thresholds.ThresholdError as error:
+                raise ExtractError(str(error)) from None
+            progress(f"{label}: threshold sweeps {time.monotonic() - scaled:.0f} s")
         capacitance = sweep.c_comp(session, job["levels"]["z"], job["vtyp_mv"], label)
         charge = transient.charge_ramp(session, job["levels"]["z"], job["vtyp_mv"], job["pad_node"],
                                        f"{label} three-state charge ramp")
         finished = time.monotonic()
         progress(f"{label}: C_comp by AC and charge {finished - scaled:.0f} s")
-        arrays = dict(varied_arrays)
+        arrays = dict(varied_arrays, **measured)
         for mode, curve in curves.items():
             arrays[f"{mode}_mv"] = curve.voltage_mv
             arrays[f"{mode}_a"] = curve.current
@@ -481,9 +520,19 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
 
     mark = time.monotonic()
     substitutions = netlist.applied(netlist_path, kits.of_pad(pad), netlist_config)
-    model = assemble.ibis_model(pad, columns, table_set, results, netlist_path, ramps, substitutions, moved,
-                                vt, left_out)
+
+    # measured input thresholds take the place of Liberty's vil and vih
+    found = {job["corner"].column: measured_thresholds(results[job["corner"].column]["sweep"][0], job)
+             for job in jobs if job["thresholds"]}
+    written_columns = {column: dataclasses.replace(corner, vinl=found[column]["vinl"], vinh=found[column]["vinh"])
+                       if column in found else corner for column, corner in columns.items()}
+    model = assemble.ibis_model(pad, written_columns, table_set, results, netlist_path, ramps, substitutions, moved,
+                                vt, left_out, found)
     summary = report.extraction_summary(pad, columns, corner_tables, table_set, results, timings, ramps, charge)
+    if found:
+        summary["thresholds"] = {columns[column].name: dict(entry, liberty_vil=columns[column].vinl,
+                                                            liberty_vih=columns[column].vinh)
+                                 for column, entry in found.items()}
     summary["waveforms"] = waveforms.record(waves, ends, vt, left_out, columns)
     summary["waveforms"]["tail"] = waveforms.tail_record(waves, results, columns)
     summary["piecewise"] = report.piecewise_record(differences, spans)

@@ -10,8 +10,8 @@ COLUMNS = ("typ", "min", "max")
 
 # Sections and keys of a kit file; the [osdi] section is for kits with compiled Verilog-A models
 KEYS = {
-    "": ("name", "manufacturer", "description", "signoff_reference", "netlist", "models", "osdi", "liberty",
-         "corners"),
+    "": ("name", "manufacturer", "description", "signoff_reference", "column_note", "notes", "netlist", "models",
+         "osdi", "liberty", "corners"),
     "netlist": ("source", "devices", "device_prefixes"),
     "models": ("folder", "sections", "description"),
     "osdi": ("folder", "files", "reason"),

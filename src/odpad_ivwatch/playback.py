@@ -209,13 +209,32 @@ def pwl_rows(rows_mv, values, convention):
     return ",\n".join(lines)
 
 
-def model_deck(tables, column, corner, model_name, drive_v, modes=MODES):
+def model_modes(model, enable, modes):
+    """The tables that the model plays in each transistor mode, decided by the written Enable keyword.
+
+    The transistor side sets the enable pin as Liberty says. The model side reads the pin's level of
+    each mode through the file's own Enable, so a wrong keyword plays the wrong tables.
+    """
+    if enable is None:
+        return {mode: mode for mode in modes}
+    if model.enable not in ("Active-High", "Active-Low"):
+        raise PlaybackError(f"[Model] {model.model_name} has no Enable to read the enable pin by")
+    played = {}
+    for mode in modes:
+        pin_high = str(enable[sweep.MODE_LEVELS[mode][0]]) != "0"
+        enabled = pin_high == (model.enable == "Active-High")
+        played[mode] = sweep.MODE_LEVELS[mode][1] if enabled else "z"
+    return played
+
+
+def model_deck(tables, column, corner, model_name, drive_v, modes=MODES, played=None):
     """Behavioural deck: one pad node per mode and convention, all on one index drive."""
+    played = played or {}
     pads = []
     for mode in modes:
         for convention in CONVENTIONS:
             sources = []
-            for table in MODE_TABLES[mode]:
+            for table in MODE_TABLES[played.get(mode, mode)]:
                 rows_mv, values = tables[table]
                 node = f"pad_{mode}_{convention}"
                 vcc = f"{corner.vcc_mv / 1000:.4f}"
@@ -414,7 +433,8 @@ def run(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None
     # model side: unseen points and grid points of every mode on one behavioural sweep
     segments = segments_of(unseen, grids[corner.name], modes)
     model_v = np.concatenate([points for _, _, points in segments]) / 1000
-    model_text = model_deck(tables, column, corner, model.model_name, model_v, modes)
+    model_text = model_deck(tables, column, corner, model.model_name, model_v, modes,
+                            model_modes(model, enable, modes))
     (run_dir / "model.spice").write_text(model_text)
     vectors = sweep_model(session, model_text, model_v, modes, f"playback {corner.name} model", log)
     session.close()

@@ -17,6 +17,7 @@ RECOVERED = re.compile(r"source stepping completed|stepping completed|converged"
 # When gmin and source stepping fail, ngspice finds the operating point by a transient instead and
 # carries on, so a floating node would otherwise pass unseen.
 TRANSIENT_OP = re.compile(r"transient op started", re.IGNORECASE)
+UNKNOWN_TYPE = re.compile(r"unknown model type\s+(\S+)", re.IGNORECASE)
 SINGULAR_NODE = re.compile(r"singular matrix:\s*check node\s+(\S+)", re.IGNORECASE)
 
 
@@ -45,6 +46,10 @@ def refusal(lines):
         if pending_gmin and RECOVERED.search(line):
             pending_gmin = False
         if FATAL.search(line):
+            unknown = UNKNOWN_TYPE.search(line)
+            if unknown:
+                return (f"ngspice printed: {line.strip()} (no loaded OSDI file or model library defines the model "
+                        f"type {unknown.group(1)})")
             return f"ngspice printed: {line.strip()}"
     if pending_gmin:
         return "gmin stepping failed and no point converged"

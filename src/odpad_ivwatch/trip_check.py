@@ -123,3 +123,87 @@ def run(pad_path, build="build", corner_name="tt", log=print):
               "cached": hit is not None, "seconds": time.monotonic() - started}
     (run_dir / "trip_check.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
+
+
+def run_thresholds(pad_path, build="build", corner_name="typ", log=print):
+    """Ramp a bidirectional pad slowly across its measured Vinl and Vinh with the output off, and compare
+    where the output enters its band with the DC values."""
+    from . import sweep, thresholds, transient
+    from .playback import liberty_enable
+    from .session import Session
+
+    started = time.monotonic()
+    pad_path, build = Path(pad_path).resolve(), Path(build).resolve()
+    pad = corners.load_pad(pad_path)
+    cell = pad["cell"]
+    columns = corners.read_corners(pad_path)
+    matches = [corner for corner in columns.values() if corner.name == corner_name]
+    if len(matches) != 1:
+        raise TripCheckError(f"corner {corner_name} is not a column of {pad_path}")
+    corner = matches[0]
+    record_path = build / "ibis" / f"{cell}.report.json"
+    if not record_path.is_file():
+        raise TripCheckError(f"{record_path} does not exist; run the extraction first")
+    entry = json.loads(record_path.read_text()).get("thresholds", {}).get(corner.name)
+    if entry is None:
+        raise TripCheckError(f"{record_path} holds no {corner.name} thresholds")
+    plan = extract.threshold_plan(pad, corner)
+    dc = {(pad["model"], "rising"): float(entry["vinh"]), (pad["model"], "falling"): float(entry["vinl"])}
+    netlist_path = build / "netlist" / f"{cell}.spice"
+    if not netlist_path.is_file():
+        raise TripCheckError(f"{netlist_path} does not exist; run the extraction first")
+
+    # one ramp a direction, the output off by the Liberty enable
+    vc_v = corner.vcc_mv / 1000
+    plans = {edge: trip.ramp_plan(dc[(pad["model"], edge)], edge, vc_v) for edge in trip.DIRECTIONS}
+    levels = sweep.mode_levels(pad, corner, "z", liberty_enable(corner, pad))
+    text = deck.render(pad, corner, str(netlist_path), extract.models_line(pad, corner), deck.sweep_drive())
+    run_dir = build / "trip" / cell / corner.name
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "transient.spice").write_text(text)
+    pad_node, out_node = deck.node(pad["pad"]).lower(), plan["node"]
+    key = cache.key({"kind": "threshold ramp", "deck": text.replace(str(netlist_path), "PREPARED_NETLIST"),
+                     "netlist": cache.file_hash(netlist_path), "models": extract.model_names(pad, corner),
+                     "osdi": extract.osdi_names(pad), "plans": plans, "levels": levels,
+                     "step_ns": trip.RAMP_STEP_NS, "ngspice": cache.file_hash(cache.ngspice_library())})[0]
+    hit = cache.load(build / CACHE, key)
+    if hit is not None:
+        arrays = hit[0]
+        log(f"trip {corner.name}: threshold ramps read from the cache, key {key}")
+    else:
+        session = Session(run_dir, f"trip {corner.name}")
+        session.load_osdi(extract.osdi_files(pad))
+        session.load(text)
+        sweep.set_levels(session, levels)
+        arrays = {}
+        for edge in trip.DIRECTIONS:
+            mark = time.monotonic()
+            session.command(f"alter @vdrive[pwl] = [ {pwl_text(plans[edge])} ]")
+            stop = plans[edge][-1][0]
+            step = trip.RAMP_STEP_NS * 1e-9
+            vectors = session.run_analysis(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                                           f"trip {corner.name} {edge} threshold ramp", ["time", pad_node, out_node])
+            for name, values in vectors.items():
+                arrays[f"{edge}_{name}"] = values
+            log(f"trip {corner.name}: {edge} ramp of {stop * 1e6:.1f} us {time.monotonic() - mark:.0f} s")
+        session.close()
+        cache.store(build / CACHE, key, arrays, {"cell": cell, "corner": corner.name})
+
+    # where the output enters its band after the hold; a ramp that does not get there disagrees
+    ramp = {}
+    failed = {}
+    for edge in trip.DIRECTIONS:
+        level = (1 - thresholds.RAIL_SHARE if edge == "rising" else thresholds.RAIL_SHARE) * plan["supply_v"]
+        try:
+            ramp[(pad["model"], edge)] = trip.ramp_crossing(
+                arrays[f"{edge}_time"], arrays[f"{edge}_{pad_node}"], arrays[f"{edge}_{out_node}"], level,
+                plans[edge][2][0], f"{corner.name} {pad['model']} {edge} threshold ramp")
+        except trip.TripError as error:
+            failed[(pad["model"], edge)] = str(error)
+    rows = trip.compare({key: value for key, value in dc.items() if key not in failed}, ramp)
+    rows += [{"model": model, "edge": edge, "dc_v": dc[(model, edge)], "ramp_v": None, "difference_mv": None,
+              "agrees": False, "reason": reason} for (model, edge), reason in sorted(failed.items())]
+    record = {"corner": corner.name, "rate_v_per_ms": trip.RAMP_V_PER_MS, "limit_mv": trip.AGREE_MV, "rows": rows,
+              "cached": hit is not None, "seconds": time.monotonic() - started, "kind": "thresholds"}
+    (run_dir / "trip.json").write_text(json.dumps(record, indent=1) + "\n")
+    return record

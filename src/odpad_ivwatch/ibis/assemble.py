@@ -6,18 +6,18 @@ from pathlib import Path
 import numpy as np
 
 from ..deck import SETTINGS
+from ..kit import library_lines, of_pad
 from ..subtract import TABLES
 from ..trip import STEP_MV
 from ..waveforms import ROW_SHARE
 from .model import CORNERS, IbisModel, IbisRamp, IbisTable, IbisWaveform
 
 
-KIT_MANUFACTURER = "SkyWater sky130 open kit"
 KIT_COPYRIGHT = "The kit's netlist and device models are under the Apache License 2.0."
 
 
 def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substitutions=(), moved=None, vt=None,
-               left_out=()):
+               left_out=(), thresholds=None):
     """The written model of one pad from its tables, ramps, V-t tables and corners.
 
     A pad without an enable and a data pin is written as an Input model with its clamp tables alone.
@@ -33,13 +33,14 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substituti
     vt = vt or {}
 
     own = pad.get("models", "kit") == "own"
+    kit = of_pad(pad)
     if own:
         origin = (f"odpad_ivwatch from its own test netlist of {cell} ({Path(netlist_path).name}), "
                   f"which carries its own device models.")
     else:
-        origin = (f"odpad_ivwatch from the sky130 kit cell {cell} (netlist {Path(netlist_path).name}, "
-                  f"prepared as netlist.toml lists) with the kit's combined device models, "
-                  f"sections {', '.join(columns[c].process for c in CORNERS)}.")
+        origin = (f"odpad_ivwatch from {kit['description']} cell {cell} (netlist {Path(netlist_path).name}, "
+                  f"prepared as netlist.toml lists) with {kit['models']['description']}, "
+                  f"sections {section_text(kit, columns)}.")
     source = [
         origin,
         f"Corners from the Liberty headers {liberty}.",
@@ -51,13 +52,12 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substituti
         windows = ", ".join(f"{columns[c].name} {settings['window_ns'][columns[c].name]:g} ns" for c in CORNERS)
         source.append(f"The transients ran with a time step limit of {settings['step_ps']:g} ps over windows "
                       f"of {windows}.")
-    notes = [
+    column_note = " ".join(kit.get("column_note", "").split()).format(cell=liberty_cell(columns["max"]),
+                                                                       vmax=vcc["max"], vtyp=vcc["typ"])
+    notes = [" ".join([
         f"Columns: typ is {typ.name} at {vcc['typ']:.2f} V and {typ.temp:g} C, min is "
         f"{columns['min'].name} at {vcc['min']:.2f} V and {columns['min'].temp:g} C, max is "
-        f"{columns['max'].name} at {vcc['max']:.2f} V and {columns['max'].temp:g} C. The kit "
-        f"ships no ff Liberty for {liberty_cell(columns['max'])} at 3.6 V, so the max column is a "
-        f"{vcc['max']:.1f} V operating point and not a +10 % corner of {vcc['typ']:.1f} V.",
-    ]
+        f"{columns['max'].name} at {vcc['max']:.2f} V and {columns['max'].temp:g} C.", column_note]).strip()]
     if driver:
         notes.append("The pulldown and pullup are the driving sweeps less the three-state sweep over the "
                      "whole pad range, as the IBIS-Users messages of 9 September 2004 and 19 March 2008 "
@@ -74,6 +74,7 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substituti
         f"extrapolates them flat and counts the three-state current exactly once.",
         "The model is of the die. The package parasitics are zero.",
     ]
+    notes += [" ".join(note.split()) for note in kit.get("notes", [])]
     if driver:
         rising = ramps["typ"]["rising"]
         notes += [
@@ -87,6 +88,8 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substituti
             f"the rising edge and to Vcc for the falling edge.",
         ]
     notes.append("C_comp is the three-state pad's capacitance at Vtyp/2 from an AC analysis at 1 MHz.")
+    if thresholds:
+        notes += threshold_notes(pad, columns, thresholds)
     notes += [" ".join(row["note"].split()) for row in substitutions if row.get("note")]
     notes += sensitivity_notes(columns, moved or {})
     if left_out:
@@ -124,7 +127,7 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substituti
                     f"netlist and carries no measured data."],
         copyright=list(pad.get("ibis", {}).get("copyright", [KIT_COPYRIGHT])),
         component=pad.get("component", cell),
-        manufacturer=pad.get("ibis", {}).get("manufacturer", KIT_MANUFACTURER),
+        manufacturer=pad.get("ibis", {}).get("manufacturer", kit["manufacturer"]),
         pin_name=pad["pad"],
         signal_name=pad["pad"],
         model_name=pad.get("model", cell),
@@ -203,3 +206,33 @@ def sensitivity_notes(columns, moved):
 
 def scaled(factor):
     return {0.5: "Halved", 2.0: "Doubled"}.get(factor, f"Times {factor:g}")
+
+
+def section_text(kit, columns):
+    """The model library sections of every column, as the source line names them."""
+    per_column = []
+    for column in CORNERS:
+        names = [section for _, section in library_lines(kit, columns[column])]
+        per_column.append(", ".join(dict.fromkeys(names)))
+    return ("; " if any("," in text for text in per_column) else ", ").join(per_column)
+
+
+def threshold_notes(pad, columns, thresholds):
+    """How Vinl and Vinh were measured, and what the sweeps show of hysteresis."""
+    settings = pad["thresholds"]
+    values = "; ".join(f"{columns[c].name} Vinl {thresholds[c]['vinl']:.4f} V and Vinh {thresholds[c]['vinh']:.4f} V"
+                       for c in CORNERS)
+    crossings = "; ".join(f"{columns[c].name} {thresholds[c]['rising_half_v']:.4f} V rising and "
+                          f"{thresholds[c]['falling_half_v']:.4f} V falling" for c in CORNERS)
+    widest = max(abs(thresholds[c]["hysteresis_v"]) for c in CORNERS)
+    hysteresis = ("No hysteresis was found: the two directions cross within "
+                  f"{1000 * widest:.2f} mV of each other at every corner." if widest <= 0.5e-3 else
+                  f"The directions differ by up to {1000 * widest:.2f} mV, which is the receiver's hysteresis.")
+    return [
+        f"Vinl and Vinh are measured, because the Liberty input_voltage group of the pad gives the rails. With the "
+        f"output off, the pad was swept up and down in 5 mV steps and each threshold located in 0.5 mV steps. Vinl "
+        f"is the highest pad voltage at which {settings['output']} stays within 10 % of {settings['supply']} from "
+        f"its low rail on the falling sweep, and Vinh the lowest at which it stays within 10 % of its high rail on "
+        f"the rising sweep: {values}.",
+        f"{settings['output']} crosses half of {settings['supply']} at {crossings}. {hysteresis}",
+    ]
