@@ -194,6 +194,20 @@ def check_trips(arguments):
           f"{record['limit_mv']:g} mV")
 
 
+def check_diode(arguments):
+    from . import diode_check
+
+    try:
+        record = diode_check.run(pad_file(arguments.pad), arguments.build, arguments.corner)
+    except diode_check.DiodeCheckError as error:
+        sys.exit(f"ivwatch: {error}")
+    if record["problem"]:
+        print(f"diode {record['corner']}: not run: {record['problem']}")
+        return
+    print(f"diode {record['corner']}: with tt at {record['scale']:g} of the kit's value the waveforms differ from "
+          f"those with tt = 0 by at most {100 * record['worst']:.2g} % of their swing")
+
+
 def check(arguments):
     from .ibis.model import model_from_json
     from .ibis.peer import compare
@@ -604,6 +618,11 @@ def command_parser():
     command.add_argument("pad")
     command.add_argument("--corner", help="the corner to ramp (default: tt, or typ for measured thresholds)")
     command.set_defaults(run=check_trips)
+    command = commands.add_parser("diode", help="run a corner's waveforms again with the copied diodes at a hundredth "
+                                                "of the kit's transit time")
+    command.add_argument("pad")
+    command.add_argument("--corner", default="typ")
+    command.set_defaults(run=check_diode)
     command = commands.add_parser("check", help="read PAD's .ibs with both parsers against what was written")
     command.add_argument("pad")
     command.set_defaults(run=check)

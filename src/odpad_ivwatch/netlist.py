@@ -174,10 +174,11 @@ def read_library_cards(path):
     return join_continuations(path.read_text(errors="replace"))
 
 
-def device_copy(row, kit):
+def device_copy(row, kit, scale=None):
     """A kit device's subcircuit copied under the row's name, with its model cards renamed and set.
 
     The model cards go inside the copy, so that the copy travels with every subcircuit that uses it.
+    With scale, each of the row's parameters is the kit's own value times the factor instead.
     """
     from .kit import expand
 
@@ -220,8 +221,13 @@ def device_copy(row, kit):
         if len(words) > 1 and words[0].lower() == ".model" and words[1].lower() in models:
             text = card.replace(words[1], models.pop(words[1].lower()), 1)
             for key, value in row["parameters"].items():
-                pattern = re.compile(rf"\b{re.escape(key)}\s*=\s*[^\s)]+", re.IGNORECASE)
-                if pattern.search(text):
+                pattern = re.compile(rf"\b{re.escape(key)}\s*=\s*([^\s)]+)", re.IGNORECASE)
+                found = pattern.search(text)
+                if scale is not None:
+                    if found:
+                        text = pattern.sub(f"{key}={float(found.group(1)) * scale:.6g}", text)
+                    continue
+                if found:
                     text = pattern.sub(f"{key}={value}", text)
                 elif text.rstrip().endswith(")"):
                     text = text.rstrip()[:-1] + f" {key}={value})"
@@ -250,8 +256,12 @@ def apply_copy(subckts, order, row):
     return count
 
 
-def prepare(cell, config_path, out_dir, kit, source=None):
-    """Write OUT_DIR/CELL.spice with the subcircuits CELL uses and the kit's listed rows."""
+def prepare(cell, config_path, out_dir, kit, source=None, copy_scale=None):
+    """Write OUT_DIR/CELL.spice with the subcircuits CELL uses and the kit's listed rows.
+
+    copy_scale sets the parameters of every copy row to the kit's values times the factor, for a
+    comparison with the row's own values.
+    """
     from .kit import expand
 
     config = load_config(config_path)
@@ -264,7 +274,7 @@ def prepare(cell, config_path, out_dir, kit, source=None):
     copies = []
     for row in kit_rows(config, "copy", kit):
         if apply_copy(subckts, order, row):
-            copies.append((row, device_copy(row, kit)))
+            copies.append((row, device_copy(row, kit, copy_scale)))
     refuse_floating(subckts, order, global_nodes(source_path))
 
     out_dir = Path(out_dir)
@@ -275,7 +285,8 @@ def prepare(cell, config_path, out_dir, kit, source=None):
     for row in rows:
         body.append(f"* {row['subckt']} {row['instance']}: '{row['before']}' -> '{row['after']}'")
     for row, _ in copies:
-        settings = ", ".join(f"{key}={value}" for key, value in row["parameters"].items())
+        settings = ", ".join(f"{key}={value}" if copy_scale is None else f"{key} of the kit times {copy_scale:g}"
+                             for key, value in row["parameters"].items())
         body.append(f"* {row['device']} of {row['library']} copied as {row['name']} with {settings}")
     for name in reversed(order):
         body.append("")
