@@ -78,7 +78,10 @@ plots: $(VENV)/.installed
 	for pad in $(PAD) $(CASES); do $(IVWATCH) plots $$pad || exit 1; done
 
 # the committed reports, from fresh extractions, playback and ramp benches of every pad, the V-t
-# benches and time step check of gpiov2's transients
+# benches and time step check of gpiov2's and the sg13g2_io pads' transients, and the threshold ramp
+# and diode transit-time check of the sg13g2_io pads at typ. An sg13g2_io pad whose time step or
+# threshold ramp check is unmet still gets its report, which names the check, and the target fails
+# once every sg13g2_io pad has been written.
 reports: $(VENV)/.installed
 	$(IVWATCH) extract $(PAD)
 	for corner in $(CORNERS); do \
@@ -101,6 +104,18 @@ reports: $(VENV)/.installed
 		status=0; $(IVWATCH) regress $$pad --corner tt --temp 100 \
 			--report reports/$${pad}_regress_tt_temp100.md || status=$$?; [ $$status -le 1 ] || exit 1; \
 	done
+	failed=""; \
+	for pad in $(IHP_PADS); do \
+		$(IVWATCH) extract $$pad || exit 1; \
+		for corner in typ slow fast; do \
+			$(IVWATCH) playback $$pad --corner $$corner && $(IVWATCH) ramp $$pad --corner $$corner \
+				&& $(IVWATCH) vt $$pad --corner $$corner || exit 1; \
+		done; \
+		$(IVWATCH) timestep $$pad || failed="$$failed $$pad:timestep"; \
+		$(IVWATCH) trip $$pad --corner typ || failed="$$failed $$pad:trip"; \
+		$(IVWATCH) diode $$pad --corner typ && $(IVWATCH) report $$pad || exit 1; \
+	done; \
+	[ -z "$$failed" ] || { echo "reports: unmet checks:$$failed"; exit 1; }
 
 venv: $(VENV)/.installed
 

@@ -5,8 +5,11 @@ import shutil
 import numpy as np
 from conftest import ROOT
 
+from odpad_ivwatch import kit as kits
 from odpad_ivwatch import cache, corners, deck, extract, netlist, sweep
 from odpad_ivwatch import summary as regression
+
+SKY130 = kits.load_kit("sky130")
 
 PAD = ROOT / "pads/sky130_fd_io__top_gpiov2.toml"
 
@@ -31,7 +34,7 @@ def inputs_of(job):
 
 def test_key_follows_model_contents_not_paths(tmp_path, monkeypatch):
     print("an edited ss parameter file in a copy of the kit misses the cache and is named; an unedited copy hits it")
-    prepared, _ = netlist.prepare("sky130_fd_io__top_gpiov2", ROOT / "netlist.toml", tmp_path / "a")
+    prepared, _ = netlist.prepare("sky130_fd_io__top_gpiov2", ROOT / "netlist.toml", tmp_path / "a", SKY130)
     moved = tmp_path / "b" / prepared.name
     moved.parent.mkdir()
     shutil.copy(prepared, moved)
@@ -71,7 +74,7 @@ def test_key_follows_model_contents_not_paths(tmp_path, monkeypatch):
 
 def test_key_follows_the_pad_file_and_the_plan(tmp_path, monkeypatch):
     print("a static input keys both parts; the refinement share keys the sweeps alone")
-    prepared, _ = netlist.prepare("sky130_fd_io__top_gpiov2", ROOT / "netlist.toml", tmp_path)
+    prepared, _ = netlist.prepare("sky130_fd_io__top_gpiov2", ROOT / "netlist.toml", tmp_path, SKY130)
     base = job_keys(PAD, prepared)
     edited = tmp_path / PAD.name
     edited.write_text(PAD.read_text().replace('SLOW = "0"', 'SLOW = "VCCD"'))
@@ -84,7 +87,7 @@ def test_key_follows_the_pad_file_and_the_plan(tmp_path, monkeypatch):
 
 def test_ramp_window_keys_the_transients_alone(tmp_path):
     print("a new ss window re-runs the transients and leaves the sweeps cached")
-    prepared, _ = netlist.prepare("sky130_fd_io__top_gpiov2", ROOT / "netlist.toml", tmp_path)
+    prepared, _ = netlist.prepare("sky130_fd_io__top_gpiov2", ROOT / "netlist.toml", tmp_path, SKY130)
     base = job_keys(PAD, prepared)
     edited = tmp_path / PAD.name
     edited.write_text(PAD.read_text().replace("ss = 300", "ss = 320"))
@@ -103,7 +106,7 @@ def test_ramp_window_keys_the_transients_alone(tmp_path):
 
 def test_three_state_levels_key_the_sweeps_alone(tmp_path, monkeypatch):
     print("a change to the three-state sweep's levels re-runs the sweeps and leaves the transients cached")
-    prepared, _ = netlist.prepare("sky130_fd_io__top_gpiov2", ROOT / "netlist.toml", tmp_path)
+    prepared, _ = netlist.prepare("sky130_fd_io__top_gpiov2", ROOT / "netlist.toml", tmp_path, SKY130)
     base = job_keys(PAD, prepared)
     monkeypatch.setitem(sweep.MODE_LEVELS, "z", ("on", "low"))
     keys = job_keys(PAD, prepared)
@@ -119,7 +122,7 @@ def test_missing_section_fails():
 
 def test_settings_key_both_parts(tmp_path):
     print("a requested reltol enters the deck and both keys")
-    prepared, _ = netlist.prepare("sky130_fd_io__top_gpiov2", ROOT / "netlist.toml", tmp_path)
+    prepared, _ = netlist.prepare("sky130_fd_io__top_gpiov2", ROOT / "netlist.toml", tmp_path, SKY130)
     pad = corners.load_pad(PAD)
     columns = corners.read_corners(PAD)
     vcc = [corner.vcc_mv for corner in columns.values()]

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from odpad_ivwatch import kit as kits
 from odpad_ivwatch.corners import (
     Corner,
     CornerError,
@@ -61,9 +62,24 @@ def write_kit(folder, header=None, tail=PAD_TAIL):
     return folder
 
 
+@pytest.fixture(autouse=True)
+def kit_folder(tmp_path, monkeypatch):
+    """A copy of the sky130 kit file that each test may point at its own Liberty folder."""
+    folder = tmp_path / "kits"
+    folder.mkdir()
+    (folder / "sky130.toml").write_text((ROOT / "kits" / "sky130.toml").read_text())
+    monkeypatch.setattr(kits, "KITS_DIR", folder)
+    return folder
+
+
 def write_pad(path, liberty_dir, drop_section=None):
+    # Point the kit copy beside the pad file at the Liberty folder
+    kit_file = path.parent / "kits" / "sky130.toml"
+    kit_text = re.sub(r'(?m)^folder = "\$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib"$', f'folder = "{liberty_dir}"',
+                      kit_file.read_text())
+    assert str(liberty_dir) in kit_text
+    kit_file.write_text(kit_text)
     text = PAD_FILE.read_text()
-    text = re.sub(r'(?m)^liberty_dir = ".*"$', f'liberty_dir = "{liberty_dir}"', text)
     if drop_section:
         text = re.sub(rf"(?ms)^\[{drop_section}\]\n.*?(?=^\[|\Z)", "", text)
     path.write_text(text)

@@ -8,7 +8,10 @@ import numpy as np
 import pytest
 from conftest import ROOT, in_fresh_process, small_corner, small_pad
 
+from odpad_ivwatch import kit as kits
 from odpad_ivwatch import deck, extract, netlist, sweep
+
+SKY130 = kits.load_kit("sky130")
 
 CAPACITOR = ROOT / "tests/cases/capacitor_pad.spice"
 TEST_PAD = small_pad("test_capacitor_pad")
@@ -74,12 +77,12 @@ def test_ngspice_refusals():
 def test_missing_subcircuit_fails():
     with pytest.raises(netlist.NetlistError, match="test_not_defined"):
         netlist.closure(netlist.read_subckts(ROOT / "tests/cases/missing_subckt.spice"),
-                        "test_broken_pad", "sky130_fd_pr__")
+                        "test_broken_pad", SKY130)
 
 
 def test_prepared_gpiov2_netlist(tmp_path):
     print("the prepared gpiov2 netlist holds 95 subcircuits and the listed substitution")
-    path, count = netlist.prepare("sky130_fd_io__top_gpiov2", ROOT / "netlist.toml", tmp_path)
+    path, count = netlist.prepare("sky130_fd_io__top_gpiov2", ROOT / "netlist.toml", tmp_path, SKY130)
     assert count == 95
     text = path.read_text()
     assert "esd_nfet_g5v0d10v5 m={5.4/17.5} w=17.5 l=0.6" in text
@@ -91,7 +94,7 @@ def test_substitution_that_matches_nothing_fails(tmp_path):
     config = (ROOT / "netlist.toml").read_text().replace('before = "m=1 w=5.4 l=0.6"', 'before = "m=1 w=9.9"')
     (tmp_path / "netlist.toml").write_text(config)
     with pytest.raises(netlist.NetlistError, match="not found once"):
-        netlist.prepare("sky130_fd_io__top_gpiov2", tmp_path / "netlist.toml", tmp_path / "out")
+        netlist.prepare("sky130_fd_io__top_gpiov2", tmp_path / "netlist.toml", tmp_path / "out", SKY130)
 
 
 def stale_model(build):

@@ -81,8 +81,8 @@ def test_floating_node_refused():
     assert any("singular matrix" in line and "check node b" in line for line in lines)
     assert any("Transient op started" in line for line in lines)
     assert message is not None
-    assert "singular matrix" in message
-    assert re.search(r"check node b\b", message)
+    assert "transient operating point" in message
+    assert re.search(r"singular matrix at node b\b", message)
 
 
 def osdi_refusal(path):

@@ -232,9 +232,13 @@ def write_report(arguments):
     import json
     import os
 
+    from . import kit as kits
     from . import regress, report, vt_report, waveforms
+    from .corners import load_pad
 
-    cell = corner_cell(pad_file(arguments.pad))
+    pad = load_pad(pad_file(arguments.pad))
+    kit = kits.of_pad(pad)
+    cell = pad["cell"]
     build = Path(arguments.build)
     summary = json.loads((build / "ibis" / f"{cell}.report.json").read_text())
     playback = report.bench_records(build, cell, summary["corners"], "playback", "figures.json")
@@ -244,19 +248,20 @@ def write_report(arguments):
         return
     out = Path("reports") / f"{cell}.md"
     out.parent.mkdir(exist_ok=True)
+    typ = next(name for name, corner in summary["corners"].items() if corner["column"] == "typ")
     checks = timesteps = tail = vt = vt_plot = None
     if summary.get("kind", "output") == "output":
         checks = report.bench_records(build, cell, summary["corners"], "ramp", "ramp.json")
         timesteps = report.bench_records(build, cell, summary["corners"], "timestep", "timestep.json")
         try:
-            tail = waveforms.tail_text(summary)
+            tail = waveforms.tail_text(summary, typ, pad["transients"]["r_fixture"])
         except waveforms.WaveformError as error:
             sys.exit(f"ivwatch: the report names the node that sets the tail, which failed: {error}")
         try:
             vt = vt_report.records(build, cell, summary["corners"])
         except ValueError as error:
             sys.exit(f"ivwatch: {error}")
-        vt_plot = draw_vt_plot(build, cell, vt, out.parent, command)
+        vt_plot = draw_vt_plot(build, cell, vt, out.parent, command, typ)
     cores = {corner.get("cores") for corner in summary["corners"].values()} - {None}
     cores = cores.pop() if len(cores) == 1 else len(os.sched_getaffinity(0))
     try:
@@ -264,9 +269,36 @@ def write_report(arguments):
     except (regress.RegressError, regress.regression.SummaryError) as error:
         sys.exit(f"ivwatch: the report needs the regression comparison, which failed: {error}")
     related = sorted(path.name for path in out.parent.glob(f"{cell}_*.md"))
+    records = kit_records(build, cell, pad, kit, typ)
     out.write_text(report.markdown(summary, playback, checks, command, cores, arguments.pad, regression, related,
-                                   timesteps, tail, vt, vt_plot))
+                                   timesteps, tail, vt, vt_plot, kit=kit, pad=pad, records=records))
     print(f"wrote {out}")
+
+
+def kit_records(build, cell, pad, kit, corner):
+    """What the report's kit sections read, or None for a pad whose kit and pad file ask for none.
+
+    A missing trip or diode record stays as the words that say so, because the report must name a
+    check that was not run.
+    """
+    import json
+
+    from . import netlist
+
+    copies = [row for row in netlist.load_config("netlist.toml").get("copy", []) if row["kit"] == kit["name"]]
+    if not kit.get("osdi") and not copies and "thresholds" not in pad:
+        return None
+
+    # read the OSDI hashes from the extraction's summary at the corner
+    summary_path = build / "summary" / cell / f"{corner}.json"
+    osdi = json.loads(summary_path.read_text())["inputs"].get("osdi", {}) if summary_path.is_file() else {}
+
+    # read the trip and diode records at the same corner
+    found = {"corner": corner, "copies": copies, "osdi": osdi}
+    for bench in ("trip", "diode"):
+        path = build / bench / cell / corner / f"{bench}.json"
+        found[bench] = json.loads(path.read_text()) if path.is_file() else f"{path} does not exist"
+    return found
 
 
 def write_models_report(arguments, cell, build, summary, playback, command):
@@ -294,11 +326,10 @@ def write_models_report(arguments, cell, build, summary, playback, command):
     print(f"wrote {out}")
 
 
-def draw_vt_plot(build, cell, records, out_dir, command):
-    """The tt V-t playback plot beside the report: its file name, or the reason it was not drawn."""
+def draw_vt_plot(build, cell, records, out_dir, command, corner):
+    """The typ column's V-t playback plot beside the report: its file name, or the reason it was not drawn."""
     from . import plots, vt_report
 
-    corner = vt_report.PLOT_CORNER
     out = Path(out_dir) / vt_report.plot_name(cell, corner)
     arrays = vt_report.arrays_path(build, cell, corner)
     record = records.get(corner, {}).get("playback", f"not run: corner {corner} is not a corner of {cell}")
@@ -307,14 +338,14 @@ def draw_vt_plot(build, cell, records, out_dir, command):
         out.unlink(missing_ok=True)
         reason = f"{arrays} does not exist" if not arrays.is_file() else record.removeprefix("not run: ")
         print(f"report: no V-t playback plot, {reason}")
-        return {"reason": reason}
+        return {"reason": reason, "corner": corner}
     try:
         plots.write_vt_playback(arrays, out, cell, corner, record["pybis2spice"]["load"], record["window_ns"],
                                 command)
     except plots.PlotError as error:
         sys.exit(f"ivwatch: {error}")
     print(f"wrote {out}")
-    return {"image": out.name}
+    return {"image": out.name, "corner": corner}
 
 
 def list_misses(arguments):

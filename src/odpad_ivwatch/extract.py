@@ -55,19 +55,25 @@ def model_names(pad, corner):
     return names
 
 
-def osdi_files(pad):
-    """Expanded paths of the OSDI files that a session of the pad loads before its deck."""
+def osdi_loads(pad):
+    """(kit path, expanded path) of every OSDI file that a session of the pad loads before its deck."""
     if own_models(pad):
         return []
-    return [path for _, path in kits.osdi_files(kits.of_pad(pad))]
+    return kits.osdi_files(kits.of_pad(pad))
+
+
+def osdi_files(pad):
+    """Expanded paths of the OSDI files that a session of the pad loads before its deck."""
+    return [path for _, path in osdi_loads(pad)]
 
 
 def osdi_names(pad):
-    """Content hash of every OSDI file a session of the pad loads, named by its kit path."""
-    if own_models(pad):
-        return {}
+    """Content hash of every OSDI file a session of the pad loads, named by its kit path.
+
+    The loads and the keys come from one list, so a file that is not loaded keys nothing either.
+    """
     names = {}
-    for name, path in kits.osdi_files(kits.of_pad(pad)):
+    for name, path in osdi_loads(pad):
         if not path.is_file():
             raise ExtractError(f"the OSDI file {path} of kit {pad['kit']} does not exist")
         names[name] = cache.file_hash(path)
@@ -522,17 +528,18 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
     substitutions = netlist.applied(netlist_path, kits.of_pad(pad), netlist_config)
 
     # measured input thresholds take the place of Liberty's vil and vih
-    found = {job["corner"].column: measured_thresholds(results[job["corner"].column]["sweep"][0], job)
-             for job in jobs if job["thresholds"]}
-    written_columns = {column: dataclasses.replace(corner, vinl=found[column]["vinl"], vinh=found[column]["vinh"])
-                       if column in found else corner for column, corner in columns.items()}
+    thresholds_found = {job["corner"].column: measured_thresholds(results[job["corner"].column]["sweep"][0], job)
+                        for job in jobs if job["thresholds"]}
+    written_columns = {column: dataclasses.replace(corner, vinl=thresholds_found[column]["vinl"],
+                                                   vinh=thresholds_found[column]["vinh"])
+                       if column in thresholds_found else corner for column, corner in columns.items()}
     model = assemble.ibis_model(pad, written_columns, table_set, results, netlist_path, ramps, substitutions, moved,
-                                vt, left_out, found)
+                                vt, left_out, thresholds_found)
     summary = report.extraction_summary(pad, columns, corner_tables, table_set, results, timings, ramps, charge)
-    if found:
+    if thresholds_found:
         summary["thresholds"] = {columns[column].name: dict(entry, liberty_vil=columns[column].vinl,
                                                             liberty_vih=columns[column].vinh)
-                                 for column, entry in found.items()}
+                                 for column, entry in thresholds_found.items()}
     summary["waveforms"] = waveforms.record(waves, ends, vt, left_out, columns)
     summary["waveforms"]["tail"] = waveforms.tail_record(waves, results, columns)
     summary["piecewise"] = report.piecewise_record(differences, spans)

@@ -67,6 +67,9 @@ def load_kit(name, folder=None):
         raise KitError(f"kit file {path} is not valid TOML: {error}") from None
 
     # check sections and keys
+    missing = [section for section in KEYS if section and section in REQUIRED[""] and section not in kit]
+    if missing:
+        raise KitError(f"kit file {path} has no [{missing[0]}] section")
     for section, allowed in KEYS.items():
         table = kit if not section else kit.get(section)
         if table is None:

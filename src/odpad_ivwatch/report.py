@@ -5,7 +5,8 @@ import time
 from pathlib import Path
 
 from .deck import SETTINGS
-from .waveforms import waveform_title
+from .thresholds import COARSE_MV, FINE_TENTHS, RAIL_SHARE
+from .transient import FIXTURES
 
 COLUMNS = ("typ", "min", "max")
 
@@ -110,6 +111,12 @@ def structures_section(summary):
     from .structures import describe, siemens
 
     found = summary["structures"]
+
+    # name a record that holds no fit instead of failing
+    if "fits" not in found:
+        return ["## On-die structures", "",
+                f"The extraction's record build/ibis/{summary['cell']}.report.json holds no fit of the three-state "
+                f"current under \"structures\", so no termination or pull can be named here.", ""]
     low, high = found["fit_span"]
     lines = [
         "## On-die structures",
@@ -190,13 +197,13 @@ def bench_records(build, cell, corner_names, bench, file_name):
     return records
 
 
-def ramp_section(summary, checks):
+def ramp_section(summary, checks, data_pin="OUT"):
     """The ramp, fixture-end and C_comp part of the report."""
     lines = [
         "## Ramp and C_comp",
         "",
-        f"Each edge is a 100 ps step on OUT, into R_load to ground (rising) or to Vcc (falling), taken from the "
-        f"waveforms below. Times are counted from OUT's 50 % point. The swing runs "
+        f"Each edge is a 100 ps step on {data_pin}, into R_load to ground (rising) or to Vcc (falling), taken from "
+        f"the waveforms below. Times are counted from {data_pin}'s 50 % point. The swing runs "
         f"between the DC operating points before and after the step, so [Ramp] is the 20 % to 80 % part of "
         f"that swing over its time. The DC end is compared with the load-line solution of the written I-V "
         f"tables. The end figure is that difference in units of 2 % of the edge's DC range. The last column "
@@ -248,16 +255,23 @@ def ramp_section(summary, checks):
     return lines
 
 
-def waveform_section(summary, timesteps, tail):
+def fixture_title(name, r_fixture=50):
+    """Words for a waveform name, such as 'rising into 50 ohm to 0 V' for rising_gnd."""
+    edge, _, fixture = name.partition("_")
+    return f"{edge} into {r_fixture:g} ohm to {FIXTURES.get(fixture, fixture)}"
+
+
+def waveform_section(summary, timesteps, tail, data_pin="OUT", r_fixture=50):
     """The V-t tables: settling, end values, rows, the time step and the node that sets the tail."""
     waves = summary["waveforms"]
     lines = [
         "## V-t tables",
         "",
-        f"Each corner's session steps OUT in 100 ps into 50 ohm to 0 V and into 50 ohm to Vcc for both edges, "
-        f"after its DC sweeps, with a time step limit of {summary['step_ps']:g} ps. Time zero of every waveform "
-        f"is OUT's 50 % point. A waveform has settled when the last tenth of its window stays within "
-        f"{100 * waves['settle_share']:g} % of its swing from the operating point at the final OUT level. A "
+        f"Each corner's session steps {data_pin} in 100 ps into {r_fixture:g} ohm to 0 V and into {r_fixture:g} ohm "
+        f"to Vcc for both edges, after its DC sweeps, with a time step limit of {summary['step_ps']:g} ps. Time zero "
+        f"of every waveform is {data_pin}'s 50 % point. A waveform has settled when the last tenth of its window "
+        f"stays within {100 * waves['settle_share']:g} % of its swing from the operating point at the final "
+        f"{data_pin} level. A "
         f"waveform that has not settled is left out of the file. The tables' end is the load-line solution of "
         f"the written I-V tables for the fixture, and the end figure is its distance from the DC end in units of "
         f"2 % of the DC range.",
@@ -267,9 +281,9 @@ def waveform_section(summary, timesteps, tail):
     ]
     for name, corner in waves["corners"].items():
         for wave, entry in corner.items():
-            lines.append(f"| {name} | {waveform_title(wave)} | {entry['v_start']:.4f} | {entry['v_end']:.4f} | "
-                         f"{entry['v_tables']:.4f} | {entry['end_excess']:.3f} | {entry['window_ns']:.0f} | "
-                         f"{entry['points']} | {100 * entry['settle_share']:.3f} |")
+            lines.append(f"| {name} | {fixture_title(wave, r_fixture)} | {entry['v_start']:.4f} | "
+                         f"{entry['v_end']:.4f} | {entry['v_tables']:.4f} | {entry['end_excess']:.3f} | "
+                         f"{entry['window_ns']:.0f} | {entry['points']} | {100 * entry['settle_share']:.3f} |")
     lines += [
         "",
         f"The columns of each waveform share one time axis, chosen by greedy insertion from every simulated time "
@@ -281,10 +295,11 @@ def waveform_section(summary, timesteps, tail):
     ]
     for wave, table in waves["tables"].items():
         gone = "; ".join(f"{column}: {reason}" for column, reason in table["left_out"].items()) or "nothing"
-        lines.append(f"| {waveform_title(wave)} | {table['rows']} | {100 * table['worst_share']:.3f} | {gone} |")
+        lines.append(f"| {fixture_title(wave, r_fixture)} | {table['rows']} | {100 * table['worst_share']:.3f} | "
+                     f"{gone} |")
     lines.append("")
     if waves["left_out"]:
-        gone = "; ".join(f"{entry['corner']} {waveform_title(entry['waveform'])} ({entry['reason']})"
+        gone = "; ".join(f"{entry['corner']} {fixture_title(entry['waveform'], r_fixture)} ({entry['reason']})"
                          for entry in waves["left_out"])
         lines += [f"Left out of the file: {gone}.", ""]
     else:
@@ -300,12 +315,169 @@ def waveform_section(summary, timesteps, tail):
         ]
         for name, record in timesteps.items():
             worst = max(record["waveforms"].items(), key=lambda item: item[1]["share"])
-            lines.append(f"| {name} | {worst[1]['step_ps']:g} | {waveform_title(worst[0])} | "
+            lines.append(f"| {name} | {worst[1]['step_ps']:g} | {fixture_title(worst[0], r_fixture)} | "
                          f"{100 * worst[1]['share']:.4f} | {worst[1]['at_ns']:.2f} | "
                          f"{worst[1]['points'][0]}, {worst[1]['points'][1]} |")
         lines.append("")
+        failed = [name for name, record in timesteps.items() if record["worst"] > record["limit"]]
+        if failed:
+            lines += [f"The check fails at {words(failed)}, where halving moves a waveform by more than "
+                      f"{100 * timesteps[failed[0]]['limit']:g} % of its swing. The V-t tables there are still "
+                      f"written from the runs at the step limit.", ""]
     if tail:
         lines += [tail, ""]
+    return lines
+
+
+def plain(text):
+    return " ".join(str(text).split())
+
+
+def unsigned_zero(value, digits):
+    """A value to the given decimals, without the sign of a value that rounds to zero."""
+    text = f"{value:.{digits}f}"
+    return text.lstrip("-") if float(text) == 0 else text
+
+
+def netlist_rows_section(summary, kit, copies, pad_name):
+    """The netlist.toml rows that the extraction applied, with their notes."""
+    applied = summary.get("substitutions", [])
+    if not applied:
+        return []
+    names = {row["name"] for row in copies}
+    lines = [
+        "## Netlist rows",
+        "",
+        f"`ivwatch extract {pad_name}` applied these rows of netlist.toml for {kit['description']} to the kit's "
+        f"netlist before any simulation. The benches read the same prepared netlist, except `ivwatch diode`, "
+        f"which prepares its own with the transit time of the copies scaled.",
+        "",
+        "| row | where | change | note |",
+        "| --- | --- | --- | --- |",
+    ]
+    for row in applied:
+        if row["subckt"] in names:
+            lines.append(f"| copy | {row['subckt']}, a copy of {row['instance']} from {row['before']} | "
+                         f"{row['after']} | {plain(row['note'])} |")
+        else:
+            lines.append(f"| substitution | {row['subckt']}, instance {row['instance']} | `{row['before']}` "
+                         f"becomes `{row['after']}` | {plain(row['note'])} |")
+    lines.append("")
+    return lines
+
+
+def osdi_section(kit, hashes, pad_name, corner):
+    """The compiled Verilog-A files that every session of the kit loads."""
+    osdi = kit.get("osdi")
+    if not osdi:
+        return []
+    reason = f", because {osdi['reason']}" if osdi.get("reason") else ""
+    lines = [
+        "## OSDI files",
+        "",
+        f"Every session of the extraction and of the benches loads these compiled Verilog-A files of "
+        f"{kit['description']} from {osdi['folder']} before its deck{reason}. The hashes are those that "
+        f"`ivwatch extract {pad_name}` kept in its {corner} summary.",
+        "",
+        "| file | sha256 (first 16 digits) |",
+        "| --- | --- |",
+    ]
+    for name in osdi["files"]:
+        path = f"{osdi['folder']}/{name}"
+        lines.append(f"| {name} | {hashes.get(path, 'not in the summary')} |")
+    lines.append("")
+    return lines
+
+
+def thresholds_section(summary, settings, trip, pad_name, corner):
+    """Measured Vinl and Vinh beside Liberty's, and the slow ramp's check of them."""
+    found = summary.get("thresholds")
+    if not found:
+        return []
+    output, supply = settings["output"], settings["supply"]
+    lines = [
+        "## Input thresholds",
+        "",
+        f"The Liberty input_voltage group of the pad gives the rails, so Vinl and Vinh are measured on {output} "
+        f"with the output off, by `ivwatch extract {pad_name}`. The pad is swept up and down in {COARSE_MV:g} mV "
+        f"steps and again in {FINE_TENTHS / 10:g} mV steps near each threshold. Vinh is the pad voltage from which "
+        f"{output} stays within {100 * RAIL_SHARE:g} % of {supply} from its high rail on the rising sweep, and "
+        f"Vinl the same for the low rail on the falling sweep. The measured values are written to the model. The hysteresis is the rising half-supply "
+        f"crossing of {output} less the falling one.",
+        "",
+        "| corner | Vinl (V) | Vinh (V) | Liberty vil (V) | Liberty vih (V) | rising half-supply (V) | "
+        "falling half-supply (V) | hysteresis (mV) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for name, entry in found.items():
+        lines.append(f"| {name} | {entry['vinl']:.4f} | {entry['vinh']:.4f} | {entry['liberty_vil']:.2f} | "
+                     f"{entry['liberty_vih']:.2f} | {entry['rising_half_v']:.4f} | {entry['falling_half_v']:.4f} | "
+                     f"{unsigned_zero(1000 * entry['hysteresis_v'], 3)} |")
+    lines.append("")
+    command = f"`ivwatch trip {pad_name} --corner {corner}`"
+    if isinstance(trip, str):
+        lines += [f"The slow transient ramp at {corner} ({command}) was not run, because {trip}. The thresholds "
+                  f"above have no transient check.", ""]
+        return lines
+    failed = [row for row in trip["rows"] if not row["agrees"]]
+    verdict = ("Each threshold agrees." if not failed
+               else f"{len(failed)} of {len(trip['rows'])} thresholds disagree, so the check fails.")
+    lines += [
+        f"{command} ramps the pad at {trip['rate_v_per_ms']:g} V/ms across each threshold at {trip['corner']} "
+        f"and takes the pad voltage where {output} enters its band. It must agree with the DC value within "
+        f"{trip['limit_mv']:g} mV. {verdict}",
+        "",
+        "| threshold | ramp | DC sweep (V) | ramp (V) | difference (mV) | agrees |",
+        "| --- | --- | --- | --- | --- | --- |",
+    ]
+    for row in trip["rows"]:
+        name = "Vinh" if row["edge"] == "rising" else "Vinl"
+        if row["ramp_v"] is None:
+            lines.append(f"| {name} | {row['edge']} | {row['dc_v']:.4f} | no crossing: {row['reason']} | | no |")
+            continue
+        lines.append(f"| {name} | {row['edge']} | {row['dc_v']:.4f} | {row['ramp_v']:.4f} | "
+                     f"{row['difference_mv']:+.1f} | {'yes' if row['agrees'] else 'no'} |")
+    lines.append("")
+    return lines
+
+
+def diode_section(copies, diode, pad_name, corner, r_fixture=50):
+    """How far the waveforms move with the copied diodes' transit time restored in part."""
+    if not copies:
+        return []
+    names = words(f"{row['name']} (the copy of {row['device']})" for row in copies)
+    command = f"`ivwatch diode {pad_name} --corner {corner}`"
+    lines = ["## Diode transit time", ""]
+    if isinstance(diode, str):
+        return lines + [f"The extraction simulates {names} with tt = 0. The comparison with part of the kit's "
+                        f"transit time ({command}) was not run, because {diode}.", ""]
+    if diode["problem"]:
+        return lines + [f"The extraction simulates {names} with tt = 0. {command} set tt to {diode['scale']:g} of "
+                        f"the kit's value, and the transients of {diode['corner']} did not run, so there is no "
+                        f"comparison. {diode['ngspice']} reported: {plain(diode['problem'])}", ""]
+    lines += [
+        f"The extraction simulates {names} with tt = 0. {command} ran the four waveforms of {diode['corner']} again "
+        f"with tt at {diode['scale']:g} of the kit's value and compared them with the extraction's own. The "
+        f"largest move is {100 * diode['worst']:.2g} % of the swing. The comparison gates nothing.",
+        "",
+        "| waveform | largest move (% of swing) | at (ns) |",
+        "| --- | --- | --- |",
+    ]
+    for name, entry in diode["waveforms"].items():
+        lines.append(f"| {fixture_title(name, r_fixture)} | {100 * entry['share']:.2g} | {entry['at_ns']:.2f} |")
+    lines.append("")
+    return lines
+
+
+def kit_sections(summary, kit, pad, records, pad_name):
+    """Netlist rows, OSDI files, thresholds and the diode check of a pad whose kit or pad file asks for them."""
+    corner = records["corner"]
+    r_fixture = pad.get("transients", {}).get("r_fixture", 50)
+    lines = netlist_rows_section(summary, kit, records["copies"], pad_name)
+    lines += osdi_section(kit, records["osdi"], pad_name, corner)
+    if "thresholds" in pad:
+        lines += thresholds_section(summary, pad["thresholds"], records["trip"], pad_name, corner)
+    lines += diode_section(records["copies"], records["diode"], pad_name, corner, r_fixture)
     return lines
 
 
@@ -334,11 +506,12 @@ def words(names):
 
 
 def markdown(summary, playback, checks, command, cores, pad_name=None, regression=None, related=(), timesteps=None,
-             tail=None, vt=None, vt_plot=None):
+             tail=None, vt=None, vt_plot=None, *, kit, pad, records=None):
     """The committed short report of one extraction and its playback.
 
     vt holds every corner's V-t playback records or the words for a missing one, and vt_plot the tt
-    plot's file name (image) or why it was not drawn (reason).
+    plot's file name (image) or why it was not drawn (reason). records holds what the kit sections read
+    (see kit_sections), or None for a pad that has none.
     """
     from . import vt_report
 
@@ -346,18 +519,27 @@ def markdown(summary, playback, checks, command, cores, pad_name=None, regressio
     pad_name = pad_name or cell
     output = summary.get("kind", "output") == "output"
     models = ("the device models that the test netlist carries" if summary.get("models") == "own"
-              else "the kit's combined models")
+              else kit["models"]["description"])
+    data_pin = pad.get("data", {}).get("pin", "OUT")
+    r_fixture = pad.get("transients", {}).get("r_fixture", 50)
     title = "I-V tables, V-t tables, ramp and playback" if output else "clamp tables of an input pad and playback"
-    sources = ("build/playback/*/figures.json and build/ramp/*/ramp.json" if output
-               else "build/playback/*/figures.json")
+    sources = ["build/playback/*/figures.json"] + (["build/ramp/*/ramp.json"] if output else [])
     runs = (f"`ivwatch extract {pad_name}`, `ivwatch playback {pad_name} --corner C` and "
             f"`ivwatch ramp {pad_name} --corner C` for each corner"
             + (f", `ivwatch timestep {pad_name}`" if timesteps else "") if output
             else f"`ivwatch extract {pad_name}` and `ivwatch playback {pad_name} --corner C` for each corner")
     benches = " and the ramp bench" if output else ""
+    kit_runs = []
+    if records is not None:
+        ran_at = records["corner"]
+        if kit.get("osdi"):
+            sources.append(f"build/summary/{cell}/{ran_at}.json")
+        for bench in ("trip", "diode"):
+            if not isinstance(records[bench], str):
+                sources.append(f"build/{bench}/{cell}/{ran_at}/{bench}.json")
+                kit_runs.append(f", `ivwatch {bench} {pad_name} --corner {ran_at}`")
     if vt is not None:
-        sources = (f"build/playback/*/figures.json, build/ramp/*/ramp.json and the vt_tables.json, vt_playback.json "
-                   f"and waveforms.npz of build/vt/{cell}/*")
+        sources.append(f"the vt_tables.json, vt_playback.json and waveforms.npz of build/vt/{cell}/*")
         played = vt_report.ran(vt)
         if played:
             missing = [name for name in vt if name not in played]
@@ -365,12 +547,14 @@ def markdown(summary, playback, checks, command, cores, pad_name=None, regressio
                            else f"{words(played)} (not for {words(missing)})")
             runs += f", `ivwatch vt {pad_name} --corner C` for {corners_run}"
             benches = ", the ramp bench and the V-t bench"
+    runs += "".join(kit_runs)
     modes = ("low", "high", "z") if output else ("z",)
     figure_names = [f"{mode}_excess" for mode in modes] + ["sum_excess"]
     lines = [
         f"# {cell}: {title}",
         "",
-        f"This file is generated by `{command}` from build/ibis/{cell}.report.json and {sources}. Do not edit it.",
+        f"This file is generated by `{command}` from build/ibis/{cell}.report.json and {words(sources)}. "
+        f"Do not edit it.",
         "",
         f"The runs were {runs} and `{command}`, on {time.strftime('%Y-%m-%d', time.gmtime())}, with {cores} cores "
         f"available to each. The extraction ran {summary['ngspice']} through libngspice with reltol = "
@@ -399,10 +583,10 @@ def markdown(summary, playback, checks, command, cores, pad_name=None, regressio
             "The data-leak figure is the largest difference between the three-state sweeps with the data "
             "input low and high, in playback bounds. It is reported and does not change the tables.",
             "",
-            "Right after each corner's load the pad must switch: the operating points with OUT low and OUT high "
-            "into 1 kohm to Vcc/2 must differ by more than half of Vcc.",
+            f"Right after each corner's load the pad must switch: the operating points with {data_pin} low and "
+            f"{data_pin} high into 1 kohm to Vcc/2 must differ by more than half of Vcc.",
             "",
-            "| corner | OUT low (V) | OUT high (V) | apart (V) | half of Vcc (V) |",
+            f"| corner | {data_pin} low (V) | {data_pin} high (V) | apart (V) | half of Vcc (V) |",
             "| --- | --- | --- | --- | --- |",
         ]
         for name, corner in summary["corners"].items():
@@ -436,10 +620,12 @@ def markdown(summary, playback, checks, command, cores, pad_name=None, regressio
         lines += piecewise_section(summary)
     lines += structures_section(summary) + sensitivity_section(summary)
     if output:
-        lines += waveform_section(summary, timesteps, tail)
+        lines += waveform_section(summary, timesteps, tail, data_pin, r_fixture)
         if vt is not None:
             lines += vt_report.section(cell, pad_name, vt, vt_plot)
-        lines += ramp_section(summary, checks)
+        lines += ramp_section(summary, checks, data_pin)
+    if records is not None:
+        lines += kit_sections(summary, kit, pad, records, pad_name)
     lines += regression_section(cell, regression)
     if related:
         lines += ["Further reports of this pad: " + ", ".join(f"[{name}]({name})" for name in related) + ".", ""]

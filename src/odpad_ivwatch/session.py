@@ -28,18 +28,17 @@ class SimulationError(Exception):
 def refusal(lines):
     """The first line that voids a run, or a note that gmin stepping failed with nothing recovered.
 
-    A singular matrix names its node; a fallback to a transient operating point quotes the node of
-    the last singular matrix before it.
+    A singular matrix names its node. Where ngspice then falls back to a transient operating point,
+    the refusal says so and quotes the node of the last singular matrix before it.
     """
+    lines = list(lines)
+    fallback = next((index for index, line in enumerate(lines) if TRANSIENT_OP.search(line)), None)
+    if fallback is not None:
+        nodes = [found.group(1) for found in map(SINGULAR_NODE.search, lines[:fallback]) if found]
+        cause = f" after a singular matrix at node {nodes[-1]}" if nodes else ""
+        return f"ngspice fell back to a transient operating point{cause} ({lines[fallback].strip()})"
     pending_gmin = False
-    node = None
     for line in lines:
-        found = SINGULAR_NODE.search(line)
-        if found:
-            node = found.group(1)
-        if TRANSIENT_OP.search(line):
-            cause = f" after a singular matrix at node {node}" if node else ""
-            return f"ngspice fell back to a transient operating point{cause} ({line.strip()})"
         if GMIN_FAILED.search(line):
             pending_gmin = True
             continue

@@ -179,12 +179,13 @@ def section(cell, pad_name, found, plot):
     lines += playback_lines(found)
     lines.append("")
     lines += converter_lines(found)
+    corner = plot.get("corner", PLOT_CORNER)
     if "image" in plot:
-        lines += [f"Both edges at {PLOT_CORNER} of the transistor, the written model and pybis2spice into "
+        lines += [f"Both edges at {corner} of the transistor, the written model and pybis2spice into "
                   f"pybis2spice's load:", "",
-                  f"![V-t playback of {cell} at {PLOT_CORNER}]({plot['image']})", ""]
+                  f"![V-t playback of {cell} at {corner}]({plot['image']})", ""]
     else:
-        lines += [f"No plot of {PLOT_CORNER} was drawn, because {plot['reason']}.", ""]
+        lines += [f"No plot of {corner} was drawn, because {plot['reason']}.", ""]
     lines += ["The runs that made these records:", ""]
     lines += run_lines(found, pad_name)
     lines.append("")

@@ -301,13 +301,13 @@ def tail_record(per_column, results, columns):
     return found
 
 
-def waveform_title(name):
+def waveform_title(name, r_fixture=50):
     """Words for a waveform name, such as 'rising into 50 ohm to 0 V' for rising_gnd."""
     edge, _, fixture = name.partition("_")
-    return f"{edge} into 50 ohm to {transient.FIXTURES.get(fixture, fixture)}"
+    return f"{edge} into {r_fixture:g} ohm to {transient.FIXTURES.get(fixture, fixture)}"
 
 
-def tail_text(summary, corner="tt"):
+def tail_text(summary, corner="tt", r_fixture=50):
     """The sentences of the report that name the net whose slow settling sets the tail at one corner."""
     tail = summary["waveforms"].get("tail", {}).get(corner)
     if not tail:
@@ -323,7 +323,7 @@ def tail_text(summary, corner="tt"):
         rest = " and ".join(f"{net['node']} ({net['values_v'][1]:.4f} to {net['values_v'][-1]:.4f} V)"
                             for net in entry["nets"][1:3])
         parts.append(
-            f"In the edge {waveform_title(name)} the pad moves from {entry['pad_v'][1]:.4f} V at {times[1]:.1f} ns "
+            f"In the edge {waveform_title(name, r_fixture)} the pad moves from {entry['pad_v'][1]:.4f} V at {times[1]:.1f} ns "
             f"to {entry['pad_v'][-1]:.4f} V at {times[-1]:.1f} ns. The net that still moves most, and so sets the "
             f"tail, is {first['node']} ({nodes}), from {first['values_v'][1]:.4f} V to {first['values_v'][-1]:.4f} V. "
             f"Next come {rest}.")
