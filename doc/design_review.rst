@@ -423,3 +423,67 @@ The reset input pad: sky130_fd_io__top_xres4v2
      - minor
      - With empty caches on 2 cores the extraction took 1 min 55 s (budget 4 minutes), the playback 19 to 20 s a corner on one core (budget 2 minutes) and the trip check 96 s. In CI its signoff run took 14 to 23 s for the spec rows and 143 to 173 s for the three faults.
      - ``.ci/run`` on a clean clone of 41fcd88 under ``taskset -c 0,1`` with an empty HOME: make check took 1824 s (gpiov2's spec 464 s and 17 faults 479 s, xres4v2's spec 23 s and 3 faults 173 s), both signoff runs SIGNOFF PASS; e972c6f took 1594 s with nothing else running
+
+The IHP kit and the sg13g2_io bidirectional pads
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 22. The poly resistor of sg13g2_SecondaryProtection takes its substrate terminal from sub!, which the kit netlist never declares global. ngspice meets a singular matrix at x1.xleveldown.xsecondprot.sub!, gmin and source stepping fail, and a transient operating point then succeeds, so every sweep would return its points.
+     - serious
+     - A row of netlist.toml gives the resistor node 0 inside its subcircuit, because signoff's netlist reader keeps no top-level source. Netlist preparation refuses a node ending in "!" that no .global declares, naming the node, the instance and the subcircuit. The session refuses a singular matrix, quoting ngspice's line with the node, and ngspice's fallback to a transient operating point, quoting the node of the singular matrix before it.
+     - ``test_netlist_rows.py::test_no_node_left_floating``, ``test_protection_resistor_tied_to_ground``, ``test_undeclared_global_node_refused``; ``test_session_refusals.py::test_transient_op_after_singular_matrix``, ``test_floating_node_refused``; the ``sub_row_left_out`` fault in ``signoff run signoff/sg13g2_IOPadInOut16mA.toml``
+   * - 23. Into 50 ohm to Vc/2 the 4 mA and 16 mA pads swing less than Vc/2 at typ and every cell at the slow corner, so the switch check would stop them.
+     - serious
+     - The check runs into 1 kohm to Vc/2. The 4 mA pad at slow gives 0.427 and 2.522 V, and gpiov2's pad-file enable fault is still refused.
+     - ``test_switch_check_ihp.py::test_the_4ma_pad_switches_at_the_slow_corner``; the ``pad_enable_levels_exchanged`` fault of gpiov2
+   * - 25. The OSDI files were in no cache key, so a replaced psp103.osdi would reuse every cached sweep and ``ivwatch regress`` could not name the cause.
+     - serious
+     - The content hash of every OSDI file a session loads enters the sweep, transient and transistor-side keys and the summaries' inputs. The files that a session loads and the files that key it come from one list. A kit without OSDI files keys as before, so the sky130 caches still hit.
+     - ``test_osdi_inputs.py::test_an_altered_osdi_file_misses_the_cache_and_regress_names_it``; the ``osdi_load_left_out`` fault
+   * - 26. The writer always wrote Enable Active-Low, and no check read the written keyword.
+     - minor
+     - The keyword comes from the pad file. The playback's model side reads the enable pin's level of each mode, as the transistor side sets it from Liberty's three_state, through the written keyword, so a wrong keyword plays the driving tables in three-state.
+     - ``test_playback.py::test_model_plays_each_mode_by_the_written_enable``; the ``enable_written_active_low`` and ``enable_taken_as_active_low_in_sweep_plan`` faults (playback_z)
+   * - 27. p2c crosses in the same 5 mV interval in both directions, so a 5 mV sweep alone gives a window one step wide.
+     - minor
+     - After the 5 mV sweeps each threshold is located in 0.5 mV steps over the 50 mV on the starting side. [Notes] say how Vinl and Vinh were found and that no hysteresis was found. At typ Vinl is 0.5880 V and Vinh 0.5895 V for every cell, and p2c crosses half of vdd at 0.5887 V both ways. The slow ramp of ``ivwatch trip`` agrees within 0.1 mV.
+     - ``test_thresholds.py``; ``ivwatch trip CELL --corner typ`` in ``make ihp``
+   * - The kit's MOSFET libraries also define RF devices of model type pspnqs103va. Without psp103_nqs.osdi ngspice prints "Unknown model type pspnqs103va - ignored", which the session refuses like any unknown model.
+     - minor
+     - The kit file loads psp103_nqs.osdi beside psp103.osdi, r3_cmc.osdi and mosvar.osdi, as signoff's own start-up file does. The pads use no RF device.
+     - ``test_kit.py::test_osdi_files_in_order``; every sg13g2 extraction
+   * - The rows were to move into the kit files. The prepared netlist's second line names netlist.toml, and its hash keys every cache and summary, so moving the rows would have missed every sky130 cache.
+     - minor
+     - The rows stay in netlist.toml, each with its kit. The kit files hold the netlist source, the device names and the rest. After the move ``ivwatch regress`` found nothing moved for gpiov2, xres4v2 and both test pads, the only changed input was each pad file's hash, and every sweep and transient was read from the cache. Those summaries were then accepted with the new pad-file hashes. The waveform values that this machine simulated afresh before the move differ from the earlier accepted ones in the sixth digit, far inside the tolerance, and were accepted with them.
+     - ``test_kit.py::test_sky130_facts_as_pad_file_held_them``; ``test_netlist_rows.py::test_gpiov2_header_unchanged``; ``ivwatch regress`` of every sky130 pad in ``make check``
+   * - The kit's Liberty writes the enable as "c2p_en'", with a trailing ' for the inversion, and one library holds every cell, so the pad pin of the first cell was read.
+     - minor
+     - The three_state expression is read with either form of inversion, and the pad pin is looked up inside the cell's own group.
+     - every sg13g2 extraction; the ``enable_written_active_low`` fault
+   * - Into 50 ohm the 4 mA driver swings only 0.2 V (6 % of Vcc at typ), too little for [Ramp] to tell a switching pad from one that does not switch. At 500 ohm the switching-coefficient model missed its own fixture by up to 2.68 % of the swing at fast, because C_comp carries a larger share of the current.
+     - minor
+     - The 4 mA pad's fixtures are 200 ohm. At 10 ps the time step check moved its fast falling edge into 200 ohm to 0 V by 0.104 % of the swing, so its transients run at 5 ps (0.038 % at most).
+     - ``signoff run signoff/sg13g2_IOPadInOut4mA.toml``; ``ivwatch timestep sg13g2_IOPadInOut4mA``
+   * - The 16 mA pad's fast rising edge misses vt_timing with 1.851. Into the 0.5 ns line the pad rises slowly through its 80 % level after the reflection returns, and the model, 0.9 % of the swing away, crosses it at 2788 ps where the transistor crosses at 3422 ps.
+     - minor
+     - The edge is left out of the written file and stands in signoff/pending with its figure. pybis2spice is not run at fast for that cell.
+     - ``test_vt_playback.py::test_left_out_edges_stand_in_the_pending_list``; ``ivwatch vt sg13g2_IOPadInOut16mA --corner fast``
+   * - The 30 mA pad's falling edge into the line stopped with "timestep too small" at 15.6 ns of a 15 ns window at typ (node vsupply3#branch), long after the edge had settled.
+     - minor
+     - The typ window of that bench is 12 ns, which still reaches past every 80 % crossing, as the bench checks.
+     - ``signoff run signoff/sg13g2_IOPadInOut30mA.toml``
+   * - The dantenna copy with tt = 0 changes what the transients see of the kit's model.
+     - minor
+     - tt enters only the diffusion charge, so the DC sweeps with and without the copy agree within 5.6e-16 A. ``ivwatch diode CELL --corner typ`` runs the four waveforms again with a hundredth of the kit's transit time (7.009 ns), which ran, and they moved by at most 0.00073 % of the swing.
+     - ``test_netlist_rows.py::test_copy_leaves_dc_sweep_unchanged``; ``make reports``
+   * - The first osdi_load_left_out plant left the key alone, so the fault copy read its cached sweeps and the extraction passed.
+     - minor
+     - The fault removes the files from the one list that both loads and keys them, so the copy misses the cache and stops at the load.
+     - the ``osdi_load_left_out`` fault

@@ -295,3 +295,25 @@ def test_input_model_columns_are_the_clamps():
     assert set(found) == {"gnd_clamp", "power_clamp"}
     with pytest.raises(playback.PlaybackError, match=r"\[Pulldown\] is missing"):
         playback.model_columns(model, "typ", "the input model")
+
+
+def test_model_plays_each_mode_by_the_written_enable():
+    print("the model side reads each mode's enable pin through the written Enable keyword")
+    from types import SimpleNamespace
+
+    from odpad_ivwatch.playback import PlaybackError, model_modes
+
+    active_high = {"pin": "c2p_en", "on": "vdd", "off": "0"}
+    active_low = {"pin": "OE_N", "on": "0", "off": "VCCD"}
+    modes = ("low", "high", "z")
+    right = {"low": "low", "high": "high", "z": "z"}
+    assert model_modes(SimpleNamespace(enable="Active-High", model_name="m"), active_high, modes) == right
+    assert model_modes(SimpleNamespace(enable="Active-Low", model_name="m"), active_low, modes) == right
+
+    # a wrong keyword drives in three-state and floats the driving modes
+    wrong = {"low": "z", "high": "z", "z": "low"}
+    assert model_modes(SimpleNamespace(enable="Active-Low", model_name="m"), active_high, modes) == wrong
+    assert model_modes(SimpleNamespace(enable="Active-High", model_name="m"), active_low, modes) == wrong
+    assert model_modes(SimpleNamespace(enable="", model_name="m"), None, ("z",)) == {"z": "z"}
+    with pytest.raises(PlaybackError, match="no Enable"):
+        model_modes(SimpleNamespace(enable="", model_name="m"), active_high, modes)

@@ -42,10 +42,44 @@ def pwl_text(points):
     return " ".join(f"{seconds:.9g} {volts:.6f}" for seconds, volts in points)
 
 
-def run(pad_path, build="build", corner_name="tt", log=print):
-    """Ramp each threshold mode's pad slowly across its DC trip points and compare the crossings."""
+def ramp_runs(folder, key, run_dir, pad, corner, text, drives, wanted, levels, log):
+    """One transient a direction with each named source on its PWL ramp, or the cached arrays and the hit.
+
+    levels sets the enable and data of a pad that has them before the first ramp.
+    """
+    from . import sweep
     from .session import Session
 
+    hit = cache.load(folder, key)
+    if hit is not None:
+        log(f"trip {corner.name}: transient ramps read from the cache, key {key}")
+        return hit[0], hit
+    started = time.monotonic()
+    session = Session(run_dir, f"trip {corner.name}")
+    session.load_osdi(extract.osdi_files(pad))
+    session.load(text)
+    sweep.set_levels(session, levels)
+    log(f"trip {corner.name}: deck loaded in {time.monotonic() - started:.0f} s")
+    arrays = {}
+    for edge in trip.DIRECTIONS:
+        mark = time.monotonic()
+        for source, points in drives[edge].items():
+            session.command(f"alter @{source}[pwl] = [ {pwl_text(points)} ]")
+        stop = max(points[-1][0] for points in drives[edge].values())
+        step = trip.RAMP_STEP_NS * 1e-9
+        vectors = session.run_analysis(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"trip {corner.name} {edge} ramp",
+                                       wanted)
+        for name in wanted:
+            arrays[f"{edge}_{name}"] = vectors[name]
+        log(f"trip {corner.name}: {edge} ramps of {stop * 1e6:.1f} us {time.monotonic() - mark:.0f} s, "
+            f"{len(vectors['time'])} points")
+    session.close()
+    cache.store(folder, key, arrays, {"cell": pad["cell"], "corner": corner.name})
+    return arrays, None
+
+
+def run(pad_path, build="build", corner_name="tt", log=print):
+    """Ramp each threshold mode's pad slowly across its DC trip points and compare the crossings."""
     started = time.monotonic()
     pad_path, build = Path(pad_path).resolve(), Path(build).resolve()
     pad = corners.load_pad(pad_path)
@@ -77,31 +111,9 @@ def run(pad_path, build="build", corner_name="tt", log=print):
                      "plans": plans, "step_ns": trip.RAMP_STEP_NS,
                      "ngspice": cache.file_hash(cache.ngspice_library()),
                      **({"osdi": extract.osdi_names(pad)} if extract.osdi_names(pad) else {})})[0]
-    hit = cache.load(build / CACHE, key)
-    if hit is not None:
-        arrays = hit[0]
-        log(f"trip {corner.name}: transient ramps read from the cache, key {key}")
-    else:
-        session = Session(run_dir, f"trip {corner.name}")
-        session.load_osdi(extract.osdi_files(pad))
-        session.load(text)
-        log(f"trip {corner.name}: deck of {len(views)} models loaded in {time.monotonic() - started:.0f} s")
-        arrays = {}
-        for edge in trip.DIRECTIONS:
-            mark = time.monotonic()
-            for tag, points in plans[edge].items():
-                session.command(f"alter @vdrive_{tag}[pwl] = [ {pwl_text(points)} ]")
-            stop = max(points[-1][0] for points in plans[edge].values())
-            step = trip.RAMP_STEP_NS * 1e-9
-            wanted = ["time"] + [node for pair in nodes.values() for node in pair]
-            vectors = session.run_analysis(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"trip {corner.name} {edge} ramp",
-                                           wanted)
-            for name in wanted:
-                arrays[f"{edge}_{name}"] = vectors[name]
-            log(f"trip {corner.name}: {edge} ramps of {stop * 1e6:.1f} us {time.monotonic() - mark:.0f} s, "
-                f"{len(vectors['time'])} points")
-        session.close()
-        cache.store(build / CACHE, key, arrays, {"cell": cell, "corner": corner.name})
+    drives = {edge: {f"vdrive_{tag}": points for tag, points in plans[edge].items()} for edge in trip.DIRECTIONS}
+    wanted = ["time"] + [node for pair in nodes.values() for node in pair]
+    arrays, hit = ramp_runs(build / CACHE, key, run_dir, pad, corner, text, drives, wanted, None, log)
 
     # the crossing of each ramp after its hold; a ramp that does not cross once disagrees
     ramp = {}
@@ -128,9 +140,8 @@ def run(pad_path, build="build", corner_name="tt", log=print):
 def run_thresholds(pad_path, build="build", corner_name="typ", log=print):
     """Ramp a bidirectional pad slowly across its measured Vinl and Vinh with the output off, and compare
     where the output enters its band with the DC values."""
-    from . import sweep, thresholds, transient
+    from . import sweep, thresholds
     from .playback import liberty_enable
-    from .session import Session
 
     started = time.monotonic()
     pad_path, build = Path(pad_path).resolve(), Path(build).resolve()
@@ -166,28 +177,9 @@ def run_thresholds(pad_path, build="build", corner_name="typ", log=print):
                      "netlist": cache.file_hash(netlist_path), "models": extract.model_names(pad, corner),
                      "osdi": extract.osdi_names(pad), "plans": plans, "levels": levels,
                      "step_ns": trip.RAMP_STEP_NS, "ngspice": cache.file_hash(cache.ngspice_library())})[0]
-    hit = cache.load(build / CACHE, key)
-    if hit is not None:
-        arrays = hit[0]
-        log(f"trip {corner.name}: threshold ramps read from the cache, key {key}")
-    else:
-        session = Session(run_dir, f"trip {corner.name}")
-        session.load_osdi(extract.osdi_files(pad))
-        session.load(text)
-        sweep.set_levels(session, levels)
-        arrays = {}
-        for edge in trip.DIRECTIONS:
-            mark = time.monotonic()
-            session.command(f"alter @vdrive[pwl] = [ {pwl_text(plans[edge])} ]")
-            stop = plans[edge][-1][0]
-            step = trip.RAMP_STEP_NS * 1e-9
-            vectors = session.run_analysis(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-                                           f"trip {corner.name} {edge} threshold ramp", ["time", pad_node, out_node])
-            for name, values in vectors.items():
-                arrays[f"{edge}_{name}"] = values
-            log(f"trip {corner.name}: {edge} ramp of {stop * 1e6:.1f} us {time.monotonic() - mark:.0f} s")
-        session.close()
-        cache.store(build / CACHE, key, arrays, {"cell": cell, "corner": corner.name})
+    drives = {edge: {"vdrive": plans[edge]} for edge in trip.DIRECTIONS}
+    arrays, hit = ramp_runs(build / CACHE, key, run_dir, pad, corner, text, drives, ["time", pad_node, out_node],
+                            levels, log)
 
     # where the output enters its band after the hold; a ramp that does not get there disagrees
     ramp = {}

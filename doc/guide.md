@@ -6,12 +6,13 @@ odpad_ivwatch turns a kit's transistor netlist of an I/O pad into the I-V tables
 
 | step | module | reads | writes |
 | --- | --- | --- | --- |
-| corners | corners.py | the pad file and the kit's Liberty headers | one corner per IBIS column |
-| netlist | netlist.py | the kit's SPICE netlist and netlist.toml | build/netlist/CELL.spice |
-| sweep | session.py, sweep.py, decks/pad.spice | pad file, corner, prepared netlist | raw curves, cached in build/raw/ |
+| corners | corners.py, kit.py | the pad file, its kit file and the kit's Liberty headers | one corner per IBIS column |
+| netlist | netlist.py | the SPICE netlist that the kit file names and the kit's rows of netlist.toml | build/netlist/CELL.spice |
+| sweep | session.py, sweep.py, decks/pad.spice | pad file, corner, prepared netlist, the kit's model library sections and OSDI files | raw curves, cached in build/raw/ |
+| thresholds | thresholds.py | the pad file's `[thresholds]`, the three-stated pad swept up and down | measured Vinl and Vinh of every corner |
 | subtract | subtract.py | raw curves | per-corner tables, the piecewise tables and where the two paths differ |
 | structures | structures.py | three-state curves | the fitted conductance of every corner and the verdict |
-| sensitivity | sensitivity.py | netlist.toml, varied three-state sweeps | how far [GND Clamp] moves with the substituted device scaled |
+| sensitivity | sensitivity.py | the substitution row of netlist.toml that names a device, varied three-state sweeps | how far [GND Clamp] moves with the substituted device scaled |
 | assemble | tables.py | per-corner tables | typ/min/max tables on one voltage axis |
 | switch check | transient.py | pad file, corner, prepared netlist | the pad's levels with OUT low and high into 1 kohm to Vcc/2, or a stop |
 | transients | transient.py, decks/pad.spice | pad file, corner, prepared netlist | four waveforms and the charge ramp, cached in build/raw/ |
@@ -26,14 +27,15 @@ odpad_ivwatch turns a kit's transistor netlist of an I/O pad into the I-V tables
 | V-t end and fixture check | vt_check.py, vt_playback.py, benches/vt_tables.py, decks/vt_*.spice | .ibs, the extraction's waveforms, netlist | the end figures of every waveform and the switching-coefficient model in each fixture |
 | V-t playback | vt_playback.py, pybis2spice_client.py, benches/vt_playback.py | .ibs, netlist | crossing times of the model and of pybis2spice's subcircuit against the transistor at three loads |
 | time step check | timestep.py | pad file, corner, prepared netlist | how far halving the step limit moves each waveform |
+| diode check | diode_check.py | the kit's copy rows of netlist.toml, pad file, corner | how far the waveforms move with the copied diodes at a hundredth of the kit's transit time |
 | misses | misses.py | playback run folders, raw curves | every miss with its cause, reports/playback_misses.md |
 | plots | plots.py | .ibs, raw curves, playback run folders | PNG plots in build/plots/CELL/ |
 
-The prepared netlist holds only the 95 subcircuits that gpiov2 uses. netlist.toml lists its one substitution with the reason. signoff simulates that same file (library key `schematic`). A pad file may instead name its own netlist (`netlist`, beside the pad file) and set `models = "own"` when that netlist carries its own device models, so that no kit library is loaded. The two termination test pads below do this.
+The prepared netlist holds only the subcircuits that the cell uses (95 for gpiov2, 22 for each sg13g2_io pad), with the rows of netlist.toml that belong to the cell's kit applied (see Kits). signoff simulates that same file (library key `schematic`). A pad file may instead name its own netlist (`netlist`, beside the pad file) and set `models = "own"` when that netlist carries its own device models, so that no kit library is loaded. The two termination test pads below do this.
 
 ## Corners
 
-The columns come from the Liberty files that the pad file names. Their supplies and temperature are read from each header (voltage_map and nom_temperature) when the extraction runs.
+The columns come from the pad's kit file, which names the corner and the Liberty file of each IBIS column. The supplies and temperature of each column are read from its Liberty header (voltage_map and nom_temperature) when the extraction runs. For gpiov2 and the other sky130 pads they are:
 
 | IBIS column | process | Liberty file | VCCD | VDDIO = Vcc | temperature |
 | --- | --- | --- | --- | --- | --- |
@@ -41,7 +43,55 @@ The columns come from the Liberty files that the pad file names. Their supplies 
 | min | ss | sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_3v00.lib | 1.60 V | 3.00 V | 100 C |
 | max | ff | sky130_fd_io__top_gpiov2_ff_ff_n40C_1v95_5v50.lib | 1.95 V | 5.50 V | -40 C |
 
-The kit ships no ff Liberty for this pad at 3.6 V, so the max column is a 5.5 V operating point. The device models are the kit's combined models, section tt, ss or ff.
+The kit ships no ff Liberty for this pad at 3.6 V, so the max column is a 5.5 V operating point. The device models are the kit's combined models, section tt, ss or ff. The corners of the ihp-sg13g2 kit are given in The sg13g2_io pads.
+
+## Kits
+
+Everything that belongs to a kit and not to a pad is kept in a kit file under kits/ (kits/sky130.toml and kits/ihp-sg13g2.toml), which kit.py reads and checks for unknown or missing keys.
+
+| key | holds | sky130 | ihp-sg13g2 |
+| --- | --- | --- | --- |
+| `[netlist] source` | the kit's SPICE netlist of its I/O cells | sky130_fd_io.spice | sg13g2_io.spi |
+| `[netlist] devices`, `device_prefixes` | the subcircuit names that are kit devices and not cells of the netlist | prefix sky130_fd_pr__ | sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos, rppd, dantenna, dpantenna |
+| `[models]` | the model library sections that a corner's deck reads, with `{process}` and `{res}` taken from the corner | the combined models, sky130.lib.spice section `{process}` | cornerMOSlv.lib and cornerMOShv.lib section `mos_{process}`, cornerDIO.lib `dio_{process}`, cornerRES.lib `res_{res}` |
+| `[osdi]` | the compiled Verilog-A models that every session loads before its deck | none | psp103.osdi, psp103_nqs.osdi, r3_cmc.osdi, mosvar.osdi |
+| `[liberty] folder` | the folder of the Liberty files | sky130_fd_io/lib | sg13g2_io/lib |
+| `[corners]` | for each IBIS column the corner's name, process, resistor corner and the Liberty file whose header gives the corner (`{cell}` stands for the pad's cell) | `{cell}_tt_tt_025C_1v80_3v30.lib` and so on | one library for every cell, sg13g2_io_typ_1p2V_3p3V_25C.lib and so on |
+| `manufacturer`, `description` | the text of [Manufacturer] and the kit's name in [Source] | SkyWater sky130 open kit | IHP SG13G2 open kit |
+| `signoff_reference` | signoff's corner parameter that holds Vcc, which the benches hold to the Liberty header | vddio | iovdd |
+| `column_note`, `notes` | a note on the columns, and notes added to every model's [Notes] | the 5.5 V max column | the remark on the kit's diode models |
+
+A pad file names its kit with `kit = "sky130"` or `kit = "ihp-sg13g2"`. It takes the Liberty folder and the corners from the kit file and is refused when it gives `liberty_dir` or `[corners]` itself. `liberty_cell` lets a pad take the Liberty files of another cell, and the two termination test pads take gpiov2's this way. Neither key enters a cache key.
+
+The ihp-sg13g2 kit's diode models dantenna and dpantenna carry the remark that they are designed for the reverse direction, and that dpantenna's bipolar effect in the forward direction is not modelled. The kit file's `notes` repeat this in the [Notes] of every ihp-sg13g2 model, because the forward currents of the clamp tables come from those models outside their stated range.
+
+### Netlist rows
+
+The netlist rows stay in netlist.toml, each with its kit and its reason. The second line of every prepared netlist names that file, and the prepared netlist's hash keys every cache and summary, so the move to kit files left the sky130 pads' prepared netlists, cache keys and summary tables as they were. `ivwatch regress` on gpiov2, xres4v2 and both test pads found nothing moved and only the pad_file hash changed, and every sweep and transient was read from the cache (runs of `ivwatch extract` and `ivwatch regress` on this machine).
+
+A row is one of two kinds. A `[[substitution]]` row edits one instance line of a subcircuit, from the text `before` to the text `after`. A `[[copy]]` row gives a kit device a copy under its own name, with model parameters set, and points every instance of the device in the cell's subcircuits at the copy. The model cards are copied from the kit's library into the copy's subcircuit, so the prepared netlist that signoff simulates carries them too.
+
+| kit | row | where | change | reason |
+| --- | --- | --- | --- | --- |
+| sky130 | substitution | XI1 of sky130_fd_io__signal_5_sym_hv_local_5term | W = 5.4 um becomes W = 17.5 um with m = 5.4/17.5 | the kit's model bins start at W = 17.495 um (see ESD substitution) |
+| ihp-sg13g2 | substitution | XR of sg13g2_SecondaryProtection | `sub!` becomes `0` | the substrate node sub! is never declared global and floats |
+| ihp-sg13g2 | copy | dantenna of diodes.lib, simulated as dantenna_tt0 | tt = 0 on the model cards darea, dperim and dcorner | the kit's transit time makes the transients stiff |
+
+The poly resistor XR of the secondary protection takes its substrate terminal from sub!, which the kit netlist never declares global, so every instance has a floating node. The operating point then meets a singular matrix at every corner ("check node x1.xleveldown.xsecondprot.sub!"), gmin and source stepping fail, and ngspice falls back on a transient operating point that succeeds. Without the row the sweeps would therefore return every point. Tying the node to 0 V moves the pad current by up to 202 uA at typ (driving low at -0.25 V). The node is tied inside the subcircuit, because signoff's netlist reader keeps no top-level source that could drive a global node.
+
+The antenna diode model darea has rs = 219 kohm and tt = 700.9 ns. With it a 40 ns edge of sg13g2_IOPadInOut16mA at typ into 50 ohm crawls at 2.18 ns with femtosecond steps, and the unloaded pad stops with "timestep too small" on the internal node of the diode on the n-clamp's gate. tt enters only the diffusion charge, so the DC sweeps with and without the copy are identical. How far the transit time moves the waveforms is measured by `ivwatch diode` (see The sg13g2_io pads).
+
+Two refusals keep a floating node from passing unseen. Netlist preparation refuses a node ending in "!" that no `.global` of the kit netlist declares, and names the node, the instance and the subcircuit:
+
+    node sub! of XR in subcircuit sg13g2_SecondaryProtection is not declared global, so it floats; give it a netlist row
+
+The session refuses a singular matrix and quotes ngspice's line with the node. When ngspice falls back to a transient operating point, the session refuses that too, with "ngspice fell back to a transient operating point after a singular matrix at node" and the node of the last singular matrix.
+
+### OSDI files
+
+The MOSFETs (PSP 103) and the resistors (R3_CMC) of the ihp-sg13g2 kit are compiled Verilog-A models. Every libngspice session of an ihp-sg13g2 pad loads psp103.osdi, psp103_nqs.osdi, r3_cmc.osdi and mosvar.osdi from the kit's ngspice folder with the `osdi` command before its deck. psp103_nqs.osdi is loaded although the pads do not use it, because the kit's MOSFET libraries also define RF devices of type pspnqs103va. Without it ngspice prints "Unknown model type pspnqs103va - ignored", which the session refuses like any unknown model. A missing or unloadable file stops the run with its name. A deck loaded without the files stops with "Unknown model type psp103va - ignored (no loaded OSDI file or model library defines the model type psp103va)".
+
+The benches load the OSDI files that signoff's start-up file names ($SPICE_USERINIT_DIR/.spiceinit), because libngspice does not read that file itself. signoff's file loads the same four. Outside signoff (`ivwatch playback`, `ramp`, `vt`) the benches load the kit file's list. The content hashes of the OSDI files enter the sweep, transient and transistor-side cache keys and the summaries' inputs. They enter only for a kit that has OSDI files, so sky130's keys are unchanged.
 
 ## Modes and sweeps
 
@@ -146,13 +196,15 @@ The pad file's `[trip]` table names the buffer output (XRES_H_N) and its supply 
 
 `ivwatch trip PAD --corner tt` checks the DC trip points of each threshold mode against a second simulation. The pad moves quickly from the rail on the right side of the hysteresis to 15 mV before the trip point, holds for 1 us, and then ramps at 1 V/ms across 30 mV. The ramp's crossing must agree with the DC trip point within 10 mV in both directions. A ramp that does not cross disagrees. The rate is far below the 30 V/ms that the RC filter ahead of the buffer (about 163 ns at tt) would allow, because the VCCHIB mode's rising trip lags its DC value by 18.9 mV at 10 V/ms and 10.2 mV at 3 V/ms (runs of `ivwatch trip` at tt with the rate changed).
 
+A bidirectional pad whose pad file has `[thresholds]` gets its Vinl and Vinh measured instead (see The sg13g2_io pads). `ivwatch trip PAD` then ramps the pad across each of them the same way, with the output off, and its default corner is typ.
+
 ## Reading the file back
 
 The extraction reads its own file through the strict parser before it keeps it, and deletes it when the parser refuses it. `ivwatch check` then reads it with both parsers and compares every table value, C_comp and the ramp with CELL.written.json to the printed precision (half a unit in the fourth digit). The strict parser refuses, with the line, an unknown or unread keyword, a missing required keyword or subparameter ([Ramp] of an I/O model among them), a number with a bad, garbled or detached scale suffix, an I-V table of more than 100 or fewer than 2 rows, NA in the first or last row of a column or in a typ value, [Voltage Range] or [Temperature Range] out of step with the columns, a [File Name] that is not the file's, a model that the [Pin] list names but the file does not hold, and a line longer than 120 characters. It reads [Rising Waveform] and [Falling Waveform] and refuses a block without R_fixture or V_fixture, a fixture subparameter it does not read (C_fixture, L_fixture, R_dut, L_dut, C_dut), more than 1000 or fewer than 2 rows, a time axis that does not increase or does not start at 0, a typ column that is NA, a row cut short, and a waveform on an Input model. `tests/cases/ibis/` holds one file for each refusal, made by `generate.py` from the writer's output. The vt_tables bench reads the file through `read_tables`, which makes the same table and waveform checks but needs neither [Ramp] nor any particular waveform, so a fault in one part of the file fails the figures of that part. pyibis-ami 10.1.0 skips the waveform keywords, so only the strict parser compares the waveforms with what was written.
 
 ## Playback
 
-The bench plays one column back at a time. Enable pin and polarity come from the Liberty three_state attribute of PAD, not from the pad file. One unseen pad voltage is drawn in every interval of each mode's grid of the corner, with a fixed seed, at least 2 mV (in whole tenths of a millivolt) from every grid point of every corner, so the voltages depend on the sweeps alone and not on the written rows. A row that is not a grid point of the corner (a flat clamp end, or a row of another corner's grid on a Vcc-relative table) can therefore lie near an unseen point, where its value is the corner's sweep interpolated and not a simulated point. The transistor netlist is swept over the unseen voltages through an index source, one DC sweep per mode. The model side is a second ngspice circuit whose pad nodes carry B-source pwl() tables, once with slope extrapolation and once with a flat row added beyond each end. An input pad is played back in its one mode with its clamp tables alone. The models of a [Model Selector] are played back in one session: the transistor deck holds every model's instance, each stepped through its own unseen points by the one index source, and each model then gets its own behavioural deck. Their figures carry the model's prefix (vddio_z_excess, pullup_sum_excess). The bench and `ivwatch playback` print a line with the seconds as each deck loads and each sweep finishes.
+The bench plays one column back at a time. Enable pin and polarity come from the Liberty three_state attribute of PAD, not from the pad file. Liberty writes an inversion either as a leading ! or as a trailing ' (as in "c2p_en'" of the sg13g2_io pads), and both are read. The model side plays the tables of each mode by the written Enable keyword. It reads the enable pin's level in each mode, as the transistor side sets it from Liberty, through the file's Enable, so a file with the wrong Enable plays its driving tables against the three-stated transistor and fails playback_z. One unseen pad voltage is drawn in every interval of each mode's grid of the corner, with a fixed seed, at least 2 mV (in whole tenths of a millivolt) from every grid point of every corner, so the voltages depend on the sweeps alone and not on the written rows. A row that is not a grid point of the corner (a flat clamp end, or a row of another corner's grid on a Vcc-relative table) can therefore lie near an unseen point, where its value is the corner's sweep interpolated and not a simulated point. The transistor netlist is swept over the unseen voltages through an index source, one DC sweep per mode. The model side is a second ngspice circuit whose pad nodes carry B-source pwl() tables, once with slope extrapolation and once with a flat row added beyond each end. An input pad is played back in its one mode with its clamp tables alone. The models of a [Model Selector] are played back in one session: the transistor deck holds every model's instance, each stepped through its own unseen points by the one index source, and each model then gets its own behavioural deck. Their figures carry the model's prefix (vddio_z_excess, pullup_sum_excess). The bench and `ivwatch playback` print a line with the seconds as each deck loads and each sweep finishes.
 
 The transistor side depends only on signoff's header with every file it includes, the netlist, the deck and the unseen voltages, so it is cached in build/transistor/playback/ under a content key of those (paths replaced by names) and of the libngspice library. signoff copies the build folder into each fault copy, so a fault that changes only the tables costs the behavioural run. In the first runs under signoff a corner's playback took 74 to 107 s when it simulated and 1.7 to 2.0 s when it read the cache, and signoff's header was the same byte for byte between runs (its seed is fixed). figures.json says whether the transistor side was cached, with its key.
 
@@ -209,19 +261,19 @@ The transistor deck holds every load behind its own switch, a resistor of 1 uohm
 
 A crossing is searched from the first sample on the starting side of its level and found by linear interpolation. A model that never crosses a level counts the whole window, and so does a model run that does not converge, so either fails the row with the window over the bound. The worst voltage difference in % of the swing is printed for each load and gates nothing. fixture_excess is the specification's row vt_fixture and timing_excess its row vt_timing.
 
-In `signoff run signoff/gpiov2.toml` the worst crossings were 0.513 of the bound at tt (falling into 50 ohm to Vc/2, at 50 %), 0.773 at ss (falling into the line, at 80 %) and 0.762 at ff (rising into 50 ohm to Vc/2, at 50 %), and the fixture figure was at most 0.377. Before it was left out, the ff falling edge gave 2.163 in `signoff sim signoff/gpiov2.toml vt_playback --corner ff`: into 50 ohm to Vc/2 the transistor sits on a plateau at 2.50 V, the 50 % level, until 1.20 ns, while the model's plateau lies at 2.32 V and crosses at 0.94 ns. The pulldown's drive follows the pad voltage through the pre-driver, which coefficients that depend on time alone do not represent, and pybis2spice's own coefficients gave 2.13 there. An edge that misses is left out of the written file. The pad file's `[vt_playback] left_out` names it with its figure, the extraction writes its column NA in both waveforms of the edge and names it in [Notes], and signoff/pending holds a row vt-left-out:CORNER:EDGE with the same figure. The benches judge the edges that the file holds and refuse an edge that is NA without that entry, and a test holds the pad file and the pending list to the same edges.
+In `signoff run signoff/gpiov2.toml` the worst crossings were 0.513 of the bound at tt (falling into 50 ohm to Vc/2, at 50 %), 0.773 at ss (falling into the line, at 80 %) and 0.762 at ff (rising into 50 ohm to Vc/2, at 50 %), and the fixture figure was at most 0.377. Before it was left out, the ff falling edge gave 2.163 in `signoff sim signoff/gpiov2.toml vt_playback --corner ff`: into 50 ohm to Vc/2 the transistor sits on a plateau at 2.50 V, the 50 % level, until 1.20 ns, while the model's plateau lies at 2.32 V and crosses at 0.94 ns. The pulldown's drive follows the pad voltage through the pre-driver, which coefficients that depend on time alone do not represent, and pybis2spice's own coefficients gave 2.13 there. An edge that misses is left out of the written file. The pad file's `[vt_playback] left_out` names it with its figure, the extraction writes its column NA in both waveforms of the edge and names it in [Notes], and signoff/pending holds a row vt-left-out:CELL:CORNER:EDGE with the same figure (vt-left-out:sky130_fd_io__top_gpiov2:ff:falling). The benches judge the edges that the file holds and refuse an edge that is NA without that entry, and a test holds the pad file and the pending list to the same edges.
 
 ### pybis2spice
 
-pybis2spice 1.3.0rc13, which reads the file through ecdtools 0.7.0, is run as a client that nobody here wrote. The vt_playback bench converts the corner's column into its ngspice subcircuit with the outside trigger (stimulus TRIG), runs it into 50 ohm to Vc/2 for each edge and compares its crossings with the transistor's the same way. A conversion or a run that fails stops the bench, so reading and running gate CI. Its figure gates nothing, because the converter makes its own choices. It adds a package of 1 nH, 0.1 pF and 10 mohm where the file gives zero, its pin is read behind that package, and it subtracts the clamp tables from [Pullup] and [Pulldown] a second time. Its TRIG subcircuit reads a parameter `delay` that it never declares, so the deck sets `.param delay=0`. Its RISE and FALL subcircuits lose the newline after the port list, and its ALL subcircuit declares V17, V18, V37 and V38 twice, so neither runs. The converter solves both edges of a column whatever the stimulus and writes an NA column as NaN, so a column with an edge left out is not given to it at all and stands in signoff/pending (pybis2spice:ff).
+pybis2spice 1.3.0rc13, which reads the file through ecdtools 0.7.0, is run as a client that nobody here wrote. The vt_playback bench converts the corner's column into its ngspice subcircuit with the outside trigger (stimulus TRIG), runs it into 50 ohm to Vc/2 for each edge and compares its crossings with the transistor's the same way. A conversion or a run that fails stops the bench, so reading and running gate CI. Its figure gates nothing, because the converter makes its own choices. It adds a package of 1 nH, 0.1 pF and 10 mohm where the file gives zero, its pin is read behind that package, and it subtracts the clamp tables from [Pullup] and [Pulldown] a second time. Its TRIG subcircuit reads a parameter `delay` that it never declares, so the deck sets `.param delay=0`. Its RISE and FALL subcircuits lose the newline after the port list, and its ALL subcircuit declares V17, V18, V37 and V38 twice, so neither runs. The converter solves both edges of a column whatever the stimulus and writes an NA column as NaN, so a column with an edge left out is not given to it at all and stands in signoff/pending as pybis2spice:CELL:CORNER (pybis2spice:sky130_fd_io__top_gpiov2:ff).
 
 In a clone with an empty transistor cache, `signoff sim signoff/gpiov2.toml vt_playback --corner C`, one corner at a time with one ngspice thread, spent 133 s (tt), 169 s (ss) and 189 s (ff) on the transistor side and took 4.5 s at each corner once the cache held it. The fixture figure of the vt_tables bench took 1.0 s at ss.
 
-`ivwatch vt PAD --corner C` runs both V-t benches outside signoff, with the kit's section of the combined models as the header, into build/vt/CELL/CORNER/. `make reports` runs it at every corner, and the report's V-t playback section and reports/CELL_vt_playback_tt.png come from those runs.
+`ivwatch vt PAD --corner C` runs both V-t benches outside signoff, with the kit's model library sections as the header and the kit file's OSDI files loaded, into build/vt/CELL/CORNER/. `make reports` runs it at every corner, and the report's V-t playback section and reports/sky130_fd_io__top_gpiov2_vt_playback_tt.png come from those runs.
 
 ## Regression
 
-The extraction writes one summary a corner to build/summary/CELL/CORNER.json once the model has been written and read back. It deletes the old folder before it simulates anything, so a failed extraction leaves no summary behind. A summary holds the four tables of the corner after subtraction and before row choice, at every 50 mV point of each table's span on the table's own axis. These spans depend only on Vtyp, the corner's Vc and the lowest pad voltage, so every run has the same voltages. The written rows of the corner's column are added for information. So are the corner's process, supplies and temperature, the settings, ngspice's version, and the content hash of every model file the deck reads, of the prepared netlist, of the pad file, of the corner's Liberty file, of the deck and of libngspice. Currents are kept to seven significant digits and hashes to 16 hex digits. An output pad's summary also holds its four waveforms on a fixed time grid that depends only on the corner's window (0.1 ns steps to 5 ns, 0.5 ns steps to 20 ns, then 2 ns steps), with voltages to six digits, the DC start and end and the settle figure. A waveform value has moved when it differs from the accepted one by more than 1 % of the accepted waveform's swing, and regress prints it by corner, edge, fixture and time.
+The extraction writes one summary a corner to build/summary/CELL/CORNER.json once the model has been written and read back. It deletes the old folder before it simulates anything, so a failed extraction leaves no summary behind. A summary holds the four tables of the corner after subtraction and before row choice, at every 50 mV point of each table's span on the table's own axis. These spans depend only on Vtyp, the corner's Vc and the lowest pad voltage, so every run has the same voltages. The written rows of the corner's column are added for information. So are the corner's process, supplies and temperature, the settings, ngspice's version, and the content hash of every model file the deck reads, of every OSDI file loaded, of the prepared netlist, of the pad file, of the corner's Liberty file, of the deck and of libngspice. Currents are kept to seven significant digits and hashes to 16 hex digits. An output pad's summary also holds its four waveforms on a fixed time grid that depends only on the corner's window (0.1 ns steps to 5 ns, 0.5 ns steps to 20 ns, then 2 ns steps), with voltages to six digits, the DC start and end and the settle figure. A waveform value has moved when it differs from the accepted one by more than 1 % of the accepted waveform's swing, and regress prints it by corner, edge, fixture and time.
 
 The accepted summaries live in tests/cases/CELL/ and are committed. Only `ivwatch accept PAD` writes them. It copies build/summary/CELL/ over them and prints every value it replaced, by table and pad voltage, and every input that changed. It refuses a folder that lacks a corner, holds a garbled file, or comes from a re-run under a requested change.
 
@@ -241,7 +293,7 @@ reports/sky130_fd_io__top_gpiov2_performance.md holds the last run. In that run 
 
 ## Cache
 
-A corner's raw sweeps and its transients are kept in build/raw/ under two keys. Both hold the content hashes of every file the corner's `.lib` section reads, named by their place under `$PDK_ROOT`, the prepared netlist (by content, not path), the corner's Liberty file, the deck text with the kit's and the netlist's paths replaced by names, the settings and the libngspice library. A copy of the kit or of the tree elsewhere therefore finds the same cache, and an edited model file misses it. The sweep key adds the pad file without its `[transients]`, `[ramp]`, `[ibis]` and `[vt_playback]` tables and the sweep plan with every mode's levels and the multipliers of the sensitivity sweeps. The transient key adds the pad file without those tables, the levels, the corner's own four fixtures with its window and step, and the probe times of the node voltages. A new window therefore runs the transients of its corner alone, and a change to the three-state sweep's levels runs the sweeps alone. A change to subtraction, row choice, ramp measurement or the writer simulates nothing. The worker of a corner loads the deck once and runs whatever of the two its cache lacks.
+A corner's raw sweeps and its transients are kept in build/raw/ under two keys. Both hold the content hashes of every file the corner's `.lib` sections read, named by their place under `$PDK_ROOT`, of every OSDI file where the kit has them, the prepared netlist (by content, not path), the corner's Liberty file, the deck text with the kit's and the netlist's paths replaced by names, the settings and the libngspice library. A copy of the kit or of the tree elsewhere therefore finds the same cache, and an edited model file misses it. The sweep key adds the pad file without its `[transients]`, `[ramp]`, `[ibis]` and `[vt_playback]` tables and the sweep plan with every mode's levels and the multipliers of the sensitivity sweeps. The transient key adds the pad file without those tables, the levels, the corner's own four fixtures with its window and step, and the probe times of the node voltages. A new window therefore runs the transients of its corner alone, and a change to the three-state sweep's levels runs the sweeps alone. A change to subtraction, row choice, ramp measurement or the writer simulates nothing. The worker of a corner loads the deck once and runs whatever of the two its cache lacks.
 
 ## Faults
 
@@ -266,3 +318,9 @@ Each fault under tests/faults/ is a patch that signoff plants in a copy of the p
 | GND clamp subtraction dropped from the piecewise pulldown | subtract.py | `make unit TESTS=tests/test_piecewise.py` fails the difference report's test |
 | termination verdict read under a misspelt key | structures.py | `make unit TESTS=tests/test_structures.py` fails the report's termination test |
 | one ff pulldown value (pad 1.65 V) scaled by 1.1 | subtract.py | `make regress` says "moved: ff pulldown at pad 1.650 V" |
+| enable polarity inverted in the sweep plan of sg13g2_IOPadInOut16mA, the patch of the fifth row | sweep.py | playback_z |
+| Enable written Active-Low for every driven model | ibis/assemble.py | playback_z |
+| the kit's OSDI files left out of every extraction session | extract.py | `make ibis PAD=sg13g2_IOPadInOut16mA` stops with "Unknown model type psp103va" |
+| the row that ties sub! to 0 V removed | netlist.toml | `make ibis PAD=sg13g2_IOPadInOut16mA` stops with "node sub! of XR in subcircuit sg13g2_SecondaryProtection is not declared global" |
+
+signoff/gpiov2.toml plants the first seventeen faults, and signoff/sg13g2_IOPadInOut16mA.toml the last four (enable_taken_as_active_low_in_sweep_plan, enable_written_active_low, osdi_load_left_out and sub_row_left_out).
