@@ -481,7 +481,7 @@ The IHP kit and the sg13g2_io bidirectional pads
      - ``signoff run signoff/sg13g2_IOPadInOut30mA.toml``
    * - The dantenna copy with tt = 0 changes what the transients see of the kit's model.
      - minor
-     - tt enters only the diffusion charge, so the DC sweeps with and without the copy agree within 5.6e-16 A. ``ivwatch diode CELL --corner typ`` runs the four waveforms again with a hundredth of the kit's transit time (7.009 ns), which ran, and they moved by at most 0.00073 % of the swing.
+     - tt enters only the diffusion charge, so the DC sweeps with and without the copy agree within 5.6e-16 A. ``ivwatch diode CELL --corner typ`` runs the four waveforms again with a hundredth of the kit's transit time (7.009 ns), which ran, and they moved by at most 0.0078 % of the swing (the 4 mA pad falling into 200 ohm to Vcc; 0.00039 % and 0.0016 % for the 16 and 30 mA pads).
      - ``test_netlist_rows.py::test_copy_leaves_dc_sweep_unchanged``; ``make reports``
    * - The first osdi_load_left_out plant left the key alone, so the fault copy read its cached sweeps and the extraction passed.
      - minor

@@ -14,6 +14,12 @@ SKY130 = kits.load_kit("sky130")
 PAD = ROOT / "pads/sky130_fd_io__top_gpiov2.toml"
 
 
+def combined_models():
+    """The kit's combined model library, where the corner sections are found."""
+    library, _ = SKY130["models"]["sections"][0]
+    return kits.expand(f"{SKY130['models']['folder']}/{library}")
+
+
 def corner_job(pad_path, netlist_path, column="min"):
     pad = corners.load_pad(pad_path)
     columns = corners.read_corners(pad_path)
@@ -42,7 +48,7 @@ def test_key_follows_model_contents_not_paths(tmp_path, monkeypatch):
     original = corner_job(PAD, prepared)
 
     # copy the kit's model folder, then edit one parameter of the ss section
-    library = extract.models_path()
+    library = combined_models()
     root = tmp_path / "pdk"
     kit = root / "sky130A/libs.tech/combined"
     shutil.copytree(library.parent, kit)
@@ -117,7 +123,7 @@ def test_missing_section_fails():
     import pytest
 
     with pytest.raises(cache.CacheError, match="no section zz"):
-        cache.lib_section_files(extract.models_path(), "zz")
+        cache.lib_section_files(combined_models(), "zz")
 
 
 def test_settings_key_both_parts(tmp_path):

@@ -18,9 +18,7 @@ VCC_MV = {"typ": 3300, "min": 3000, "max": 5500}
 def pad_file(**changes):
     """A made-up input pad of two models, the second with its pull-up joined."""
     pad = {
-        "cell": "padin", "pad": "PAD", "selector": "padin", "open": ["OUT_N", "TIE_WEAK", "PAD_ESD"],
-        "corners": {column: {"name": name, "process": name, "liberty": f"padin_{name}.lib"}
-                    for column, name in NAMES.items()},
+        "kit": "sky130", "cell": "padin", "pad": "PAD", "selector": "padin", "open": ["OUT_N", "TIE_WEAK", "PAD_ESD"],
         "supplies": {"reference": "VDDIO", "core": "VCCD", "pins": {"VDDIO": "VDDIO", "VCCD": "VCCD", "VSSIO": "VSSIO"}},
         "levels": {},
         "trip": {"output": "OUT_N", "supply": "VDDIO"},

@@ -72,15 +72,11 @@ def test_case_rows_against_the_misses(tmp_path):
     assert misses.case_rows(tmp_path / "none", pads) == [f"{tmp_path / 'none'} does not exist"]
 
 
-INPUT_PAD = """cell = "nokit_input"
+INPUT_PAD = """kit = "sky130"
+cell = "nokit_input"
 pad = "PAD"
-liberty_dir = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib"
+liberty_cell = "sky130_fd_io__top_gpiov2"
 liberty_input_voltage = "GENERAL_IO_VDDIO_VOLTAGE"
-
-[corners]
-typ = { name = "tt", process = "tt", liberty = "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib" }
-min = { name = "ss", process = "ss", liberty = "sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_3v00.lib" }
-max = { name = "ff", process = "ff", liberty = "sky130_fd_io__top_gpiov2_ff_ff_n40C_1v95_5v50.lib" }
 
 [supplies]
 reference = "VDDIO"

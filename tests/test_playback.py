@@ -154,9 +154,7 @@ def test_worse_convention_in_both_orders():
         assert playback.worst_excess(by_convention) == pytest.approx([2.0, 3.0])
 
 
-LIBERTY = {"typ": ("tt", "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib"),
-           "min": ("ss", "sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_3v00.lib"),
-           "max": ("ff", "sky130_fd_io__top_gpiov2_ff_ff_n40C_1v95_5v50.lib")}
+CORNER_NAMES = ("tt", "ss", "ff")
 OUTPUT_CONTROLS = '[enable]\npin = "OE_N"\non = "0"\noff = "VCCD"\n\n[data]\npin = "OUT"\nlow = "0"\nhigh = "VCCD"\n'
 INPUT_NETLIST = """* test input pad: clamp diodes and a leak
 .subckt test_input_pad PAD VDDIO VCCD VSSIO
@@ -187,12 +185,10 @@ def small_project(folder, cell, netlist_text, output=True, scale=1.0):
     from odpad_ivwatch.ibis.write import write_ibs
 
     folder.mkdir(parents=True, exist_ok=True)
-    corner_lines = "\n".join(f'{column} = {{ name = "{name}", process = "{name}", liberty = "{liberty}" }}'
-                             for column, (name, liberty) in LIBERTY.items())
     pad_path = folder / f"{cell}.toml"
     pad_path.write_text(
-        f'cell = "{cell}"\npad = "PAD"\nliberty_dir = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib"\n'
-        f'liberty_input_voltage = "GENERAL_IO_VDDIO_VOLTAGE"\nopen = []\n\n[corners]\n{corner_lines}\n\n'
+        f'kit = "sky130"\ncell = "{cell}"\npad = "PAD"\nliberty_cell = "sky130_fd_io__top_gpiov2"\n'
+        f'liberty_input_voltage = "GENERAL_IO_VDDIO_VOLTAGE"\nopen = []\n\n'
         f'[supplies]\nreference = "VDDIO"\ncore = "VCCD"\n'
         f'pins = {{ VCCD = "VCCD", VDDIO = "VDDIO", VSSIO = "VSSIO" }}\n\n[levels]\n\n'
         + (OUTPUT_CONTROLS if output else ""))
@@ -204,7 +200,7 @@ def small_project(folder, cell, netlist_text, output=True, scale=1.0):
 
     # kept sweeps of every corner, with grid points of ss and ff inside the intervals of tt
     modes = playback.MODES if output else ("z",)
-    for offset, (name, _) in zip((0, 20, 30), LIBERTY.values()):
+    for offset, name in zip((0, 20, 30), CORNER_NAMES):
         grids = {mode: np.array(SMALL_GRIDS[mode]) + offset for mode in modes}
         arrays = {f"{mode}_{kind}": values for mode, grid in grids.items()
                   for kind, values in (("mv", grid), ("a", grid * 1e-6))}

@@ -25,9 +25,8 @@ Xdirect PAD GND esd_cell
 .ends top
 """
 
-CONFIG = """source = "unused"
-device_prefix = "kit_"
-[[substitution]]
+CONFIG = """[[substitution]]
+kit = "sky130"
 subckt = "esd_cell"
 instance = "XI1"
 before = "m=1 w=5.4 l=0.6"

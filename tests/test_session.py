@@ -104,30 +104,48 @@ def stale_model(build):
     return path
 
 
-def test_bad_inputs_leave_no_model(tmp_path):
+@pytest.fixture
+def fresh_kits():
+    """Kits that of_pad keeps by name are cleared before and after, so that no edited copy outlives its test."""
+    kits._cached.cache_clear()
+    yield
+    kits._cached.cache_clear()
+
+
+def edited_kit(folder, monkeypatch, before, after):
+    """A copy of the sky130 kit file with one edit, in use for the rest of the test."""
+    text = (ROOT / "kits" / "sky130.toml").read_text()
+    assert before in text
+    kit_folder = folder / "kits"
+    kit_folder.mkdir()
+    (kit_folder / "sky130.toml").write_text(text.replace(before, after))
+    monkeypatch.setattr(kits, "KITS_DIR", kit_folder)
+    kits._cached.cache_clear()
+
+
+def test_bad_inputs_leave_no_model(tmp_path, monkeypatch, fresh_kits):
     print("a missing Liberty file, the kit nokit and a missing subcircuit each stop before a model is written")
     pad_text = (ROOT / "pads/sky130_fd_io__top_gpiov2.toml").read_text()
+
+    # rename a used subcircuit in a copy of the kit netlist
+    broken = tmp_path / "broken.spice"
+    source = kits.expand(SKY130["netlist"]["source"]).read_text()
+    broken.write_text(source.replace(".SUBCKT sky130_fd_io__res250only_small", ".SUBCKT renamed_away"))
+    assert broken.read_text() != source
+
     cases = {
-        "liberty": pad_text.replace("sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_3v00.lib", "missing.lib"),
-        "nokit": pad_text.replace("$PDK_ROOT/sky130A/", "$PDK_ROOT/nokit/"),
-        "subckt": pad_text,
+        "liberty": ("{cell}_ss_ss_100C_1v60_3v00.lib", "missing.lib"),
+        "nokit": ("$PDK_ROOT/sky130A/", "$PDK_ROOT/nokit/"),
+        "subckt": (SKY130["netlist"]["source"], str(broken)),
     }
-    for name, text in cases.items():
+    for name, (before, after) in cases.items():
         folder = tmp_path / name
         folder.mkdir()
         pad_path = folder / "sky130_fd_io__top_gpiov2.toml"
-        pad_path.write_text(text)
-        config = ROOT / "netlist.toml"
-        if name == "subckt":
-            broken = folder / "broken.spice"
-            source = (netlist.expand_path(netlist.load_config(config)["source"])).read_text()
-            broken.write_text(source.replace(".SUBCKT sky130_fd_io__res250only_small", ".SUBCKT renamed_away"))
-            config_text = config.read_text().replace(
-                'source = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"', f'source = "{broken}"')
-            config = folder / "netlist.toml"
-            config.write_text(config_text)
+        pad_path.write_text(pad_text)
+        edited_kit(folder, monkeypatch, before, after)
         stale = stale_model(folder / "build")
         with pytest.raises(Exception) as caught:
-            extract.run(pad_path, build=folder / "build", netlist_config=config, log=lambda text: None)
+            extract.run(pad_path, build=folder / "build", netlist_config=ROOT / "netlist.toml", log=lambda text: None)
         print(f"  {name}: {caught.value}")
         assert not stale.exists()

@@ -235,10 +235,12 @@ def test_vt_command_runs_both_benches_into_one_folder(tmp_path, monkeypatch, cap
 
     monkeypatch.chdir(ROOT)
     calls = []
+    loads = []
 
-    def tables_bench(corner, header, netlist_path, pad_path, build, run_dir, session):
+    def tables_bench(corner, header, netlist_path, pad_path, build, run_dir, session, osdi=()):
         assert session.label == "vt tt"
         calls.append(("vt_tables", corner, header, netlist_path, pad_path, build, run_dir))
+        loads.append(list(osdi))
         # a session moves into the run folder, as ngspice's does
         monkeypatch.chdir(run_dir)
         (run_dir / "transistor.spice").write_text("* DC ends\n")
@@ -247,9 +249,10 @@ def test_vt_command_runs_both_benches_into_one_folder(tmp_path, monkeypatch, cap
                               "tables_v": 1.5001, "transistor_v": 1.4999}]
         return record
 
-    def playback_bench(corner, header, netlist_path, pad_path, build, run_dir, session):
+    def playback_bench(corner, header, netlist_path, pad_path, build, run_dir, session, osdi=()):
         assert session.label == "vt tt"
         calls.append(("vt_playback", corner, header, netlist_path, pad_path, build, run_dir))
+        loads.append(list(osdi))
         return playback_record(corner, cached=True), None, None, None
 
     monkeypatch.setattr(vt_check, "bench", tables_bench)
@@ -265,6 +268,7 @@ def test_vt_command_runs_both_benches_into_one_folder(tmp_path, monkeypatch, cap
 
     assert [call[0] for call in calls] == ["vt_tables", "vt_playback"]
     assert calls[0][1:] == calls[1][1:]
+    assert loads == [[], []]
     assert all(path.is_absolute() for path in calls[1][2:])
     assert calls[1][6] == run_dir.resolve()
     assert calls[1][4] == ROOT / "pads" / "sky130_fd_io__top_gpiov2.toml"

@@ -4,10 +4,8 @@ import json
 import time
 from pathlib import Path
 
-import numpy as np
-
-from . import kit as kits
 from . import corners, extract, netlist, transient, waveforms
+from . import kit as kits
 from .timestep import moved_share
 
 # The copy row's tt = 0 is compared with a hundredth of the kit's own transit time

@@ -12,6 +12,7 @@ import numpy as np
 from . import cache, corners, deck, netlist, sensitivity, sweep, thresholds, transient, vt_playback, waveforms
 from . import kit as kits
 
+
 class ExtractError(Exception):
     pass
 
@@ -36,7 +37,8 @@ def libraries(pad, corner):
     """(unexpanded, expanded) path and section of every model library that a corner's deck reads."""
     if own_models(pad):
         return []
-    return [(library, kits.expand(library), section) for library, section in kits.library_lines(kits.of_pad(pad), corner)]
+    return [(library, kits.expand(library), section)
+            for library, section in kits.library_lines(kits.of_pad(pad), corner)]
 
 
 def models_line(pad, corner):

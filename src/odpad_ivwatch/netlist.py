@@ -1,6 +1,5 @@
 """Netlist preparation"""
 
-import os
 import re
 import tomllib
 from dataclasses import dataclass
@@ -19,11 +18,6 @@ class Subckt:
     name: str
     lines: list
     children: set
-
-
-def expand_path(text):
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return Path(text.replace("$PDK_ROOT", pdk_root))
 
 
 def join_continuations(text):

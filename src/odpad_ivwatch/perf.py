@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners, deck, extract, netlist, sweep
+from . import kit as kits
 from .session import refusal
 
 MODES = ("low", "high", "z", "z_high")
@@ -223,16 +224,16 @@ def run_hands(program, jobs, workers, log=print):
     return {job["label"]: result for job, result in zip(jobs, results)}, time.monotonic() - started
 
 
-def whole_netlist(config_path, out_dir, source=None):
+def whole_netlist(config_path, out_dir, kit, source=None):
     """Write the whole source netlist with the substitutions applied; return its path and the rows applied.
 
-    Every substitution must apply to the kit's netlist. A pad's own netlist takes only the rows
-    whose subcircuit it defines, as the prepared netlist does.
+    Every substitution of the kit must apply to the kit's netlist. A pad's own netlist takes only the
+    rows whose subcircuit it defines, as the prepared netlist does.
     """
     config = netlist.load_config(config_path)
-    source_path = Path(source) if source else netlist.expand_path(config["source"])
+    source_path = Path(source) if source else kits.expand(kit["netlist"]["source"])
     subckts = netlist.read_subckts(source_path)
-    rows = [row for row in config.get("substitution", [])
+    rows = [row for row in netlist.kit_rows(config, "substitution", kit)
             if source is None or row["subckt"].lower() in subckts]
     for row in rows:
         netlist.apply_substitution(subckts, row)
@@ -364,7 +365,8 @@ def run(pad_path, build="build", workers=None, log=print, netlist_config="netlis
 
     # write the whole netlist and one deck a corner
     mark = time.monotonic()
-    whole_path, rows = whole_netlist(netlist_config, root / "netlist", extract.netlist_source(pad, pad_path))
+    whole_path, rows = whole_netlist(netlist_config, root / "netlist", kits.of_pad(pad),
+                                     extract.netlist_source(pad, pad_path))
     jobs = []
     for corner in columns.values():
         plans = {mode: dc_runs(curve.voltage_mv, f"{corner.name} {mode}") for mode, curve in kept[corner.name].items()}

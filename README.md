@@ -15,7 +15,7 @@ make ibis     # creates .venv, installs what the package imports, writes build/i
 make check    # runs the tests, every pad's extraction, both IBIS parsers, then signoff of every pad
 ```
 
-`make ibis PAD=sky130_fd_io__top_xres4v2` writes build/ibis/sky130_fd_io__top_xres4v2.ibs with its three models. `make check` runs `make inputs` for it (extraction, regression gate, both parsers and `ivwatch trip` at tt) and `make ihp` for the three sg13g2_io pads (extraction, regression gate, both parsers and `ivwatch trip` at typ for each). It then runs `signoff run signoff/gpiov2.toml`, `signoff run signoff/xres4v2.toml` and `signoff run` on each of the three sg13g2_io configurations, all of which must end in SIGNOFF PASS. `make ibis PAD=sg13g2_IOPadInOut16mA` writes build/ibis/sg13g2_iopadinout16ma.ibs, because IBIS wants the file name in lower case.
+`make ibis PAD=sky130_fd_io__top_xres4v2` writes build/ibis/sky130_fd_io__top_xres4v2.ibs with its three models. `make check` runs `make inputs` for it (extraction, regression gate, both parsers and `ivwatch trip` at tt) and `make ihp` for the three sg13g2_io pads (extraction, regression gate, both parsers and `ivwatch trip` at typ for each). It then runs `signoff run signoff/gpiov2.toml`, `signoff run signoff/xres4v2.toml` and `signoff run` on each of the three sg13g2_io configurations, all of which must end in SIGNOFF PASS. `make ibis PAD=sg13g2_IOPadInOut16mA` writes build/ibis/sg13g2_iopadinout16ma.ibs, because IBIS requires the file name in lower case.
 
 `make ibis` also writes one regression summary a corner to `build/summary/sky130_fd_io__top_gpiov2/`. `make check` compares them with the accepted summaries in `tests/cases/sky130_fd_io__top_gpiov2/` through `ivwatch regress` and fails on any table value that moved. `make ibis` also writes the extraction's figures to `build/ibis/sky130_fd_io__top_gpiov2.report.json` and the model as written, at full precision, to `build/ibis/sky130_fd_io__top_gpiov2.written.json`. `make check` also runs `make cases`, which takes both termination test pads of `tests/cases/pads/` through extraction, regression, both parsers and playback, and fails when their misses and the `case:` rows of signoff/pending disagree. `make check` fails when any of its steps fails. `.ci/run` installs the missing system packages, calls `make check`, and then fails when tests/cases/ differs from the commit.
 
@@ -45,7 +45,7 @@ PAD is a name under pads/ or the path of a pad file, such as `tests/cases/pads/t
 
 The project needs the machine's `signoff` command. `signoff run signoff/gpiov2.toml` runs four command benches at every corner of the locked specification, `signoff/gpiov2.limits.toml`: the playback bench (`benches/playback.py`) for the four playback rows, the ramp bench (`benches/ramp.py`) for the project's own rows ramp_rate, ramp_end and c_comp_charge in `signoff/gpiov2.toml`, and the V-t tables bench (`benches/vt_tables.py`). The last judges the end of every written waveform against the load line of the written I-V tables for the vt_end row of `signoff/gpiov2_vt.limits.toml`, and against the transistor's own DC operating point for the project's row vt_dc_end, and plays the switching-coefficient model into each fixture for the vt_fixture row of `signoff/gpiov2_vt_playback.limits.toml`. The fourth bench, `benches/vt_playback.py`, runs the transistor and the model into three loads that no fixture uses for that file's vt_timing row, and pybis2spice's subcircuit into one of them. `signoff run signoff/xres4v2.toml` runs the playback bench for xres4v2's three models at every corner of `signoff/xres4v2.limits.toml` (as the specification gives it, not locked yet), whose six rows bound each model's z_excess and sum_excess. signoff then plants each fault of its configuration's list (from `tests/faults/`) in a copy of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which CI prints. The locked limits file is copied unchanged from the specification and must not be edited. `signoff/gpiov2_vt.limits.toml` and `signoff/gpiov2_vt_playback.limits.toml` hold the V-t rows as the specification gives them and are not locked yet.
 
-Each sg13g2_io pad has its own configuration: `signoff/sg13g2_IOPadInOut4mA.toml`, `signoff/sg13g2_IOPadInOut16mA.toml` and `signoff/sg13g2_IOPadInOut30mA.toml`. Each includes `signoff/sg13g2_io.limits.toml`, which holds the specification's rows playback_low, playback_high, playback_z, sum_back, vt_end, vt_fixture and vt_timing for the kit ihp-sg13g2 and is not locked yet. Each configuration carries the project's own rows ramp_rate, ramp_end, c_comp_charge and vt_dc_end and runs the playback, ramp, vt_tables and vt_playback benches at typ, slow and fast. The benches load the OSDI files that signoff's start-up file names, because libngspice does not read that file. The 16 mA configuration also plants four faults: the enable taken as active low in the sweep plan and the Enable written active low (both caught by playback_z), the OSDI loads left out (the extraction must print "Unknown model type psp103va") and the sub! row left out (the extraction must print "node sub! of XR in subcircuit sg13g2_SecondaryProtection is not declared global"). The 16 mA pad's fast rising edge is left out of its file and stands in signoff/pending (see the guide's section on the sg13g2_io pads).
+Each sg13g2_io pad has its own configuration: `signoff/sg13g2_IOPadInOut4mA.toml`, `signoff/sg13g2_IOPadInOut16mA.toml` and `signoff/sg13g2_IOPadInOut30mA.toml`. Each includes `signoff/sg13g2_io.limits.toml`, which holds the specification's rows playback_low, playback_high, playback_z, sum_back, vt_end, vt_fixture and vt_timing for the kit ihp-sg13g2 and is not locked yet. Each configuration carries the project's own rows ramp_rate, ramp_end, c_comp_charge and vt_dc_end and runs the playback, ramp, vt_tables and vt_playback benches at typ, slow and fast. The benches load the OSDI files that signoff's start-up file names, because libngspice does not read that file. The 16 mA configuration also plants four faults: the enable taken as active low in the sweep plan and the Enable written active low (both caught by playback_z), the OSDI loads left out (the extraction must print "Unknown model type psp103va") and the sub! row left out (the extraction must print "node sub! of XR in subcircuit sg13g2_SecondaryProtection is not declared global"). The 16 mA pad's fast rising edge is left out of its file and stands in signoff/pending (see the guide's section The sg13g2_io pads). The 4 mA and 30 mA configurations plant no faults.
 
 ## Peer tools
 

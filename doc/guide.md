@@ -12,7 +12,7 @@ odpad_ivwatch turns a kit's transistor netlist of an I/O pad into the I-V tables
 | thresholds | thresholds.py | the pad file's `[thresholds]`, the three-stated pad swept up and down | measured Vinl and Vinh of every corner |
 | subtract | subtract.py | raw curves | per-corner tables, the piecewise tables and where the two paths differ |
 | structures | structures.py | three-state curves | the fitted conductance of every corner and the verdict |
-| sensitivity | sensitivity.py | the substitution row of netlist.toml that names a device, varied three-state sweeps | how far [GND Clamp] moves with the substituted device scaled |
+| sensitivity | sensitivity.py | the `sensitivity` table of a substitution row in netlist.toml, varied three-state sweeps | how far [GND Clamp] moves with the substituted device scaled |
 | assemble | tables.py | per-corner tables | typ/min/max tables on one voltage axis |
 | switch check | transient.py | pad file, corner, prepared netlist | the pad's levels with OUT low and high into 1 kohm to Vcc/2, or a stop |
 | transients | transient.py, decks/pad.spice | pad file, corner, prepared netlist | four waveforms and the charge ramp, cached in build/raw/ |
@@ -67,7 +67,7 @@ The ihp-sg13g2 kit's diode models dantenna and dpantenna carry the remark that t
 
 ### Netlist rows
 
-The netlist rows stay in netlist.toml, each with its kit and its reason. The second line of every prepared netlist names that file, and the prepared netlist's hash keys every cache and summary, so the move to kit files left the sky130 pads' prepared netlists, cache keys and summary tables as they were. `ivwatch regress` on gpiov2, xres4v2 and both test pads found nothing moved and only the pad_file hash changed, and every sweep and transient was read from the cache (runs of `ivwatch extract` and `ivwatch regress` on this machine).
+The netlist rows stay in netlist.toml, each with its kit and its reason, because the second line of every prepared netlist names that file and the prepared netlist's hash keys every cache and summary. The move to kit files therefore left the sky130 pads' prepared netlists, cache keys and summary tables as they were. `ivwatch regress` on gpiov2, xres4v2 and both test pads found nothing moved and only the pad_file hash changed, and every sweep and transient was read from the cache (runs of `ivwatch extract` and `ivwatch regress` on this machine).
 
 A row is one of two kinds. A `[[substitution]]` row edits one instance line of a subcircuit, from the text `before` to the text `after`. A `[[copy]]` row gives a kit device a copy under its own name, with model parameters set, and points every instance of the device in the cell's subcircuits at the copy. The model cards are copied from the kit's library into the copy's subcircuit, so the prepared netlist that signoff simulates carries them too.
 
@@ -270,6 +270,121 @@ pybis2spice 1.3.0rc13, which reads the file through ecdtools 0.7.0, is run as a 
 In a clone with an empty transistor cache, `signoff sim signoff/gpiov2.toml vt_playback --corner C`, one corner at a time with one ngspice thread, spent 133 s (tt), 169 s (ss) and 189 s (ff) on the transistor side and took 4.5 s at each corner once the cache held it. The fixture figure of the vt_tables bench took 1.0 s at ss.
 
 `ivwatch vt PAD --corner C` runs both V-t benches outside signoff, with the kit's model library sections as the header and the kit file's OSDI files loaded, into build/vt/CELL/CORNER/. `make reports` runs it at every corner, and the report's V-t playback section and reports/sky130_fd_io__top_gpiov2_vt_playback_tt.png come from those runs.
+
+## The sg13g2_io pads
+
+The three bidirectional pads of the ihp-sg13g2 kit, sg13g2_IOPadInOut4mA, sg13g2_IOPadInOut16mA and sg13g2_IOPadInOut30mA, run through the same flow as gpiov2. Each cell is written as one I/O model into its own .ibs (build/ibis/sg13g2_iopadinout4ma.ibs and so on) with I-V tables, [Ramp], C_comp by AC and by charge, and V-t tables into both fixtures. Each is played back against the transistor netlist, its V-t tables are played into the three loads of gpiov2, and its regression summaries are accepted in tests/cases/CELL/ and gated by CI. `ivwatch report` writes its report to reports/CELL.md. An extraction of one cell with empty caches takes about 20 s on 8 cores (`ivwatch extract`).
+
+The TriOut and Out pads use the same drivers as the InOut pad of their strength (sg13g2_Clamp_N2N2D and sg13g2_Clamp_P2N2D at 4 mA, N8N8D and P8N8D at 16 mA, N15N15D and P15N15D at 30 mA) and are not extracted. A TriOut pad lacks only the input buffer of its InOut pad, and an Out pad drives the gates through sg13g2_GateLevelUpInv with no enable. sg13g2_IOPadIn and sg13g2_IOPadAnalog are not extracted either, and signoff/pending lists them (plan:sg13g2-io).
+
+### Corners
+
+| IBIS column | corner | MOSFET and diode sections | resistor section | Liberty file | vdd | iovdd = Vcc | temperature |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | typ | mos_tt, dio_tt | res_typ | sg13g2_io_typ_1p2V_3p3V_25C.lib | 1.20 V | 3.30 V | 25 C |
+| min | slow | mos_ss, dio_ss | res_wcs | sg13g2_io_slow_1p08V_3p0V_125C.lib | 1.08 V | 3.00 V | 125 C |
+| max | fast | mos_ff, dio_ff | res_bcs | sg13g2_io_fast_1p32V_3p6V_m40C.lib | 1.32 V | 3.60 V | -40 C |
+
+The corners are named typ, slow and fast on the command line and in signoff. The kit's Liberty files for a higher core supply (typ at 1.5 V, slow at 1.35 V, fast at 1.65 V) are not used.
+
+### Pins and modes
+
+| pin | function | level |
+| --- | --- | --- |
+| vss, iovss | core and pad ground | 0 V |
+| vdd | core supply | the corner's vdd |
+| iovdd | pad supply, Vcc of the model | the corner's iovdd |
+| c2p_en | output enable, active high | vdd to drive, 0 V for three-state |
+| c2p | data | 0 V or vdd |
+| p2c | input buffer output | left open, watched for Vinl and Vinh |
+| pad | pad | swept, or driven through the fixture |
+
+| mode | c2p_en | c2p | pad range |
+| --- | --- | --- | --- |
+| driving low | vdd | 0 | -Vtyp to 2 Vtyp |
+| driving high | vdd | vdd | Vc - 2 Vtyp to Vc + Vtyp |
+| three-state | 0 | 0 | vlow to Vc - vlow |
+| three-state, data high | 0 | vdd | the same, coarse grid only |
+
+Vtyp is 3.3 V and vlow is -3.6 V, as for gpiov2. Playback takes the enable from the Liberty three_state attribute "c2p_en'", whose trailing ' marks the inversion.
+
+### Fixtures
+
+| cell | R_fixture and R_load | step limit | transient window | V-t playback window (typ, slow, fast) |
+| --- | --- | --- | --- | --- |
+| sg13g2_IOPadInOut4mA | 200 ohm | 5 ps | 20 ns | 40, 60, 30 ns |
+| sg13g2_IOPadInOut16mA | 50 ohm | 10 ps | 20 ns | 15, 20, 12 ns |
+| sg13g2_IOPadInOut30mA | 50 ohm | 10 ps | 20 ns | 12, 20, 12 ns |
+
+V_fixture of the fixture to Vcc is the column's iovdd. The V-t playback runs at a step limit of 10 ps for every cell. Into 50 ohm the 4 mA driver swings only 0.2 V, 6 % of Vcc at typ, which is too little for [Ramp] to tell a switching pad from one that does not switch, so its fixtures are 200 ohm. At a 10 ps step limit, halving the step moved the 4 mA pad's fast falling edge into 200 ohm to 0 V by 0.104 % of its swing, past the 0.1 % limit (`ivwatch timestep`), so its transients run at 5 ps. At 5 ps the largest move was 0.048 % at typ (`ivwatch timestep sg13g2_IOPadInOut4mA`). The 16 mA and 30 mA pads moved by at most 0.054 % and 0.039 % at 10 ps. The 30 mA pad's V-t playback window at typ is 12 ns, because with 15 ns its falling edge into the line stopped with "timestep too small" at 15.6 ns, long after the edge had settled.
+
+The switch check runs into 1 kohm to Vc/2, as for gpiov2. The 4 mA pad, the weakest, sits at 0.427 V with c2p low and 2.522 V with c2p high at slow (tests/test_switch_check_ihp.py), 2.095 V apart where 1.5 V is needed.
+
+### Measured thresholds
+
+The Liberty input_voltage (pad) group gives the rails (vil 0 V, vih 3.3 V), so Vinl and Vinh are measured. The pad file's `[thresholds]` names the output (p2c) and its supply (vdd). With the output off, each corner's session sweeps the pad from 0 V to Vc and back in 5 mV steps. It then locates each threshold in 0.5 mV steps over the 50 mV below the coarse point (rising) or above it (falling). Vinl is the highest pad voltage at which p2c stays within 10 % of vdd from its low rail on the falling sweep. Vinh is the lowest at which p2c stays within 10 % of vdd from its high rail on the rising sweep. [Model] takes the typ values and [Model Spec] the three columns, and [Notes] say how they were found and that no hysteresis was found.
+
+| corner | Vinl | Vinh | p2c at half of vdd, both directions |
+| --- | --- | --- | --- |
+| typ | 0.5880 V | 0.5895 V | 0.5887 V |
+| slow | 0.5600 V | 0.5615 V | 0.5606 V |
+| fast | 0.6125 V | 0.6150 V | 0.6137 V |
+
+The values come from `ivwatch extract` of each cell and are the same for all three cells. `ivwatch trip CELL --corner typ` checks them against a transient. The pad moves from the rail to 15 mV before the threshold, holds for 1 us, and ramps at 1 V/ms across 30 mV, and the pad voltage where p2c enters its band must agree with the DC value within 10 mV. Both thresholds of every cell agreed within 0.1 mV at typ. `make ihp`, which `make check` runs, makes this check. The ramp check is not run at slow or fast.
+
+### Diode transit time
+
+The extraction simulates the antenna diode as dantenna_tt0, with tt = 0 (see Kits). `ivwatch diode CELL --corner typ` prepares its own netlist with the copy's tt at a hundredth of the kit's value (7.009 ns instead of 0, on darea and dperim, since dcorner has no tt), runs the corner's four waveforms in the extraction's fixtures and compares them with the extraction's. The comparison gates nothing. The kit's own 700.9 ns is not simulated, because the transients with it are stiff.
+
+| cell | largest move at typ (% of swing) | waveform |
+| --- | --- | --- |
+| sg13g2_IOPadInOut4mA | 0.0078 | falling into 200 ohm to Vcc |
+| sg13g2_IOPadInOut16mA | 0.00039 | rising into 50 ohm to Vcc |
+| sg13g2_IOPadInOut30mA | 0.0016 | rising into 50 ohm to 0 V |
+
+The figures are those of the `ivwatch diode` runs that the reports record. The comparison was not run at slow or fast.
+
+### Playback figures
+
+The I-V playback figures come from `ivwatch playback CELL --corner C`, where 1.0 is the bound, and no corner had a miss. C_comp is the AC value.
+
+| cell | corner | low_excess | high_excess | z_excess | sum_excess | C_comp |
+| --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_IOPadInOut4mA | typ | 0.393 | 0.384 | 0.393 | 0.393 | 0.122 pF |
+| sg13g2_IOPadInOut4mA | slow | 0.338 | 0.392 | 0.390 | 0.392 | 0.127 pF |
+| sg13g2_IOPadInOut4mA | fast | 0.440 | 0.347 | 0.422 | 0.441 | 0.117 pF |
+| sg13g2_IOPadInOut16mA | typ | 0.345 | 0.434 | 0.441 | 0.442 | 0.171 pF |
+| sg13g2_IOPadInOut16mA | slow | 0.305 | 0.460 | 0.457 | 0.465 | 0.179 pF |
+| sg13g2_IOPadInOut16mA | fast | 0.395 | 0.395 | 0.475 | 0.475 | 0.163 pF |
+| sg13g2_IOPadInOut30mA | typ | 0.322 | 0.317 | 0.480 | 0.469 | 0.228 pF |
+| sg13g2_IOPadInOut30mA | slow | 0.351 | 0.303 | 0.420 | 0.431 | 0.239 pF |
+| sg13g2_IOPadInOut30mA | fast | 0.318 | 0.424 | 0.372 | 0.454 | 0.217 pF |
+
+### The left-out edge
+
+The 16 mA pad's fast rising edge is left out of its V-t tables, and both [Rising Waveform] columns are NA at max. Into the 50 ohm line of 0.5 ns into 5 pF the pad rises slowly through its 80 % level after the reflection returns. The model, 0.9 % of the swing away, crosses 80 % at 2788 ps, where the transistor crosses at 3422 ps, and the timing figure is 1.851 (`ivwatch vt sg13g2_IOPadInOut16mA --corner fast`, and the same in signoff). The edge stands in signoff/pending as vt-left-out:sg13g2_IOPadInOut16mA:fast:rising. pybis2spice is not run at fast for that cell, because it would turn the NA column into NaN sources, and this stands as pybis2spice:sg13g2_IOPadInOut16mA:fast.
+
+### Sign-off
+
+Each cell has its own signoff configuration, signoff/sg13g2_IOPadInOut4mA.toml, signoff/sg13g2_IOPadInOut16mA.toml and signoff/sg13g2_IOPadInOut30mA.toml. Each includes signoff/sg13g2_io.limits.toml, which holds the specification's rows for the kit ihp-sg13g2 (kind models) and is not locked yet. Each configuration adds the project's own rows and runs the playback, ramp, vt_tables and vt_playback benches at typ, slow and fast.
+
+| row | figure | from |
+| --- | --- | --- |
+| playback_low, playback_high, playback_z, sum_back | low_excess, high_excess, z_excess, sum_excess | the specification |
+| vt_end, vt_fixture, vt_timing | end_excess, fixture_excess, timing_excess | the specification |
+| ramp_rate, ramp_end, c_comp_charge | rate_excess, end_excess, c_comp_excess of the ramp bench | the project |
+| vt_dc_end | dc_end_excess | the project |
+
+The 16 mA configuration also plants four faults in a copy of the project.
+
+| fault | what it does | caught by |
+| --- | --- | --- |
+| enable_taken_as_active_low_in_sweep_plan | the three-state sweep takes the enable level of the driving sweeps | playback_z |
+| enable_written_active_low | the writer gives every driven model Enable Active-Low | playback_z |
+| osdi_load_left_out | no extraction session loads the kit's OSDI files | the extraction must print "Unknown model type psp103va" |
+| sub_row_left_out | the sub! row is removed from netlist.toml | the extraction must print "node sub! of XR in subcircuit sg13g2_SecondaryProtection is not declared global" |
+
+`make check` runs `signoff run` on each of the three configurations after `make ihp`. In the last signoff runs of the three configurations on this machine (build/signoff/CELL/report.json) every row was met with the verdict PASS. The worst vt_timing figures were 0.411 (4 mA, fast), 0.507 (16 mA, fast) and 0.459 (30 mA, typ), and the 16 mA configuration caught each of its four faults. playback_z rose to 495.6 at fast under enable_written_active_low and to 493.9 under enable_taken_as_active_low_in_sweep_plan.
 
 ## Regression
 

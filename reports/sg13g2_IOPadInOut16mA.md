@@ -56,7 +56,17 @@ Found: the piecewise pulldown keeps the POWER clamp (the three-state current abo
 
 ## On-die structures
 
-The extraction's record build/ibis/sg13g2_IOPadInOut16mA.report.json holds no fit of the three-state current under "structures", so no termination or pull can be named here.
+A straight line is fitted to the three-state current on 0.1 Vc to 0.9 Vc at every corner. A conductance above 10 uS at any corner is a termination, and the voltage where the fit crosses zero names its rail (within 10 % of Vc from 0 V or from Vc, otherwise a split reference).
+
+No termination or pull was found: the fitted conductance stays at or below 10 uS at every corner (typ 343.1 pS crossing zero at 0.388 V, slow 1.901 nS crossing zero at 0.565 V, fast 90.2 pS crossing zero at 1.26 V).
+
+| corner | Vc (V) | conductance | intercept (A) | zero crossing (V) | points | largest residual (A) | termination |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | 3.30 | 343.1 pS | -1.3306e-10 | 0.3878 | 53 | 1.682e-10 | no |
+| slow | 3.00 | 1.901 nS | -1.0746e-09 | 0.5653 | 49 | 5.517e-10 | no |
+| fast | 3.60 | 90.2 pS | -1.1335e-10 | 1.257 | 57 | 2.978e-11 | no |
+
+At fast the three-state current on 0 to 0.30 V, which a POWER clamp table ending at Vtyp would leave between the clamp tables, is at most -2.1923e-10 A (at 0.000 V, 4.38e-06 of the playback bound). The written POWER clamp axis reaches the highest Vc, so this current is in the model.
 
 ## V-t tables
 
@@ -151,15 +161,17 @@ Left out of the file, so not converted: the rising edge at fast.
 
 Held by the file but not converted, because the converter solves both edges of a column and turns an NA column into NaN sources: the falling edge at fast. These stand in signoff/pending.
 
-No plot of tt was drawn, because the plot is drawn only at tt, which is not a corner of sg13g2_IOPadInOut16mA.
+Both edges at typ of the transistor, the written model and pybis2spice into pybis2spice's load:
+
+![V-t playback of sg13g2_IOPadInOut16mA at typ](sg13g2_IOPadInOut16mA_vt_playback_typ.png)
 
 The runs that made these records:
 
 | corner | command | transistor side | transistor (s) | model (s) | pybis2spice (s) | fixtures (s) | window (ns) | step (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | `ivwatch vt sg13g2_IOPadInOut16mA --corner typ` | simulated | 22 | 0 | 0 | 0 | 15 | 10 |
-| slow | `ivwatch vt sg13g2_IOPadInOut16mA --corner slow` | simulated | 24 | 0 | 0 | 0 | 20 | 10 |
-| fast | `ivwatch vt sg13g2_IOPadInOut16mA --corner fast` | simulated | 16 | 0 | 0 | 0 | 12 | 10 |
+| typ | `ivwatch vt sg13g2_IOPadInOut16mA --corner typ` | read from the cache | 0 | 0 | 0 | 0 | 15 | 10 |
+| slow | `ivwatch vt sg13g2_IOPadInOut16mA --corner slow` | read from the cache | 0 | 0 | 0 | 0 | 20 | 10 |
+| fast | `ivwatch vt sg13g2_IOPadInOut16mA --corner fast` | read from the cache | 0 | 0 | 0 | 0 | 12 | 10 |
 
 ## Ramp and C_comp
 
@@ -240,7 +252,7 @@ The extraction simulates dantenna_tt0 (the copy of dantenna) with tt = 0. `ivwat
 
 ## Regression
 
-The summaries of this extraction were compared with the accepted ones in tests/cases/sg13g2_IOPadInOut16mA/ (`ivwatch regress`), 2778 values at fast, slow, typ on the 50 mV grid. Nothing moved past the playback bound. 3 inputs differ from the accepted ones.
+The summaries of this extraction were compared with the accepted ones in tests/cases/sg13g2_IOPadInOut16mA/ (`ivwatch regress`), 2778 values at fast, slow, typ on the 50 mV grid. Nothing moved past the playback bound. No input, condition or setting differs from the accepted ones.
 
 ## Time and memory
 
@@ -248,8 +260,8 @@ Each corner ran in its own process with one ngspice thread. The sweep and transi
 
 | corner | load (s) | sweeps (s) | scaled-multiplier sweeps (s) | C_comp, both methods (s) | transients (s) | peak memory (MB) | playback load (s) | playback sweeps (s) | ramp bench (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | 1 | 3 | 0 | 3.0 | 11 | 174 | 2 | 0 | 7 |
-| slow | 1 | 2 | 0 | 2.8 | 13 | 166 | 2 | 1 | 8 |
-| fast | 2 | 2 | 0 | 2.8 | 12 | 174 | 2 | 1 | 9 |
+| typ | 1 | 3 | 0 | 3.0 | 11 | 174 | 1 | 0 | 5 |
+| slow | 1 | 2 | 0 | 2.8 | 13 | 166 | 1 | 0 | 8 |
+| fast | 2 | 2 | 0 | 2.8 | 12 | 174 | 1 | 0 | 5 |
 
-The last extraction read every corner from the caches and took 1 s in all: 0.4 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 0.2 s to subtract and choose rows and 0.11 s to write the model.
+The last extraction read every corner from the caches and took 1 s in all: 0.2 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 0.2 s to subtract and choose rows and 0.07 s to write the model.

@@ -56,7 +56,17 @@ Found: the piecewise pulldown keeps the POWER clamp (the three-state current abo
 
 ## On-die structures
 
-The extraction's record build/ibis/sg13g2_IOPadInOut30mA.report.json holds no fit of the three-state current under "structures", so no termination or pull can be named here.
+A straight line is fitted to the three-state current on 0.1 Vc to 0.9 Vc at every corner. A conductance above 10 uS at any corner is a termination, and the voltage where the fit crosses zero names its rail (within 10 % of Vc from 0 V or from Vc, otherwise a split reference).
+
+No termination or pull was found: the fitted conductance stays at or below 10 uS at every corner (typ 344.5 pS crossing zero at 0.4 V, slow 2.113 nS crossing zero at 1.1 V, fast 106.1 pS crossing zero at 1.43 V).
+
+| corner | Vc (V) | conductance | intercept (A) | zero crossing (V) | points | largest residual (A) | termination |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | 3.30 | 344.5 pS | -1.3775e-10 | 0.3999 | 53 | 1.674e-10 | no |
+| slow | 3.00 | 2.113 nS | -2.3298e-09 | 1.103 | 49 | 5.788e-10 | no |
+| fast | 3.60 | 106.1 pS | -1.5171e-10 | 1.43 | 57 | 5.842e-11 | no |
+
+At fast the three-state current on 0 to 0.30 V, which a POWER clamp table ending at Vtyp would leave between the clamp tables, is at most -3.8400e-10 A (at 0.000 V, 7.68e-06 of the playback bound). The written POWER clamp axis reaches the highest Vc, so this current is in the model.
 
 ## V-t tables
 
@@ -154,15 +164,17 @@ pybis2spice converts the same file into its own subcircuit, which was run into 5
 
 Every edge of every corner that ran was converted.
 
-No plot of tt was drawn, because the plot is drawn only at tt, which is not a corner of sg13g2_IOPadInOut30mA.
+Both edges at typ of the transistor, the written model and pybis2spice into pybis2spice's load:
+
+![V-t playback of sg13g2_IOPadInOut30mA at typ](sg13g2_IOPadInOut30mA_vt_playback_typ.png)
 
 The runs that made these records:
 
 | corner | command | transistor side | transistor (s) | model (s) | pybis2spice (s) | fixtures (s) | window (ns) | step (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | `ivwatch vt sg13g2_IOPadInOut30mA --corner typ` | simulated | 19 | 0 | 0 | 0 | 12 | 10 |
-| slow | `ivwatch vt sg13g2_IOPadInOut30mA --corner slow` | simulated | 31 | 0 | 0 | 0 | 20 | 10 |
-| fast | `ivwatch vt sg13g2_IOPadInOut30mA --corner fast` | simulated | 20 | 0 | 0 | 0 | 12 | 10 |
+| typ | `ivwatch vt sg13g2_IOPadInOut30mA --corner typ` | read from the cache | 0 | 0 | 0 | 0 | 12 | 10 |
+| slow | `ivwatch vt sg13g2_IOPadInOut30mA --corner slow` | read from the cache | 0 | 0 | 0 | 0 | 20 | 10 |
+| fast | `ivwatch vt sg13g2_IOPadInOut30mA --corner fast` | read from the cache | 0 | 0 | 0 | 0 | 12 | 10 |
 
 ## Ramp and C_comp
 
@@ -243,7 +255,7 @@ The extraction simulates dantenna_tt0 (the copy of dantenna) with tt = 0. `ivwat
 
 ## Regression
 
-The summaries of this extraction were compared with the accepted ones in tests/cases/sg13g2_IOPadInOut30mA/ (`ivwatch regress`), 2778 values at fast, slow, typ on the 50 mV grid. Nothing moved past the playback bound. 3 inputs differ from the accepted ones.
+The summaries of this extraction were compared with the accepted ones in tests/cases/sg13g2_IOPadInOut30mA/ (`ivwatch regress`), 2778 values at fast, slow, typ on the 50 mV grid. Nothing moved past the playback bound. No input, condition or setting differs from the accepted ones.
 
 ## Time and memory
 
@@ -251,8 +263,8 @@ Each corner ran in its own process with one ngspice thread. The sweep and transi
 
 | corner | load (s) | sweeps (s) | scaled-multiplier sweeps (s) | C_comp, both methods (s) | transients (s) | peak memory (MB) | playback load (s) | playback sweeps (s) | ramp bench (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | 2 | 3 | 0 | 4.2 | 16 | 210 | 3 | 2 | 11 |
-| slow | 2 | 3 | 0 | 4.8 | 19 | 210 | 2 | 3 | 11 |
-| fast | 2 | 4 | 0 | 5.1 | 17 | 235 | 2 | 1 | 10 |
+| typ | 2 | 3 | 0 | 4.2 | 16 | 210 | 1 | 0 | 10 |
+| slow | 2 | 3 | 0 | 4.8 | 19 | 210 | 1 | 0 | 11 |
+| fast | 2 | 4 | 0 | 5.1 | 17 | 235 | 1 | 0 | 10 |
 
-The last extraction read every corner from the caches and took 1 s in all: 0.4 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 0.4 s to subtract and choose rows and 0.12 s to write the model.
+The last extraction read every corner from the caches and took 1 s in all: 0.4 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 0.4 s to subtract and choose rows and 0.10 s to write the model.

@@ -56,35 +56,45 @@ Found: the piecewise pulldown keeps the POWER clamp (the three-state current abo
 
 ## On-die structures
 
-The extraction's record build/ibis/sg13g2_IOPadInOut4mA.report.json holds no fit of the three-state current under "structures", so no termination or pull can be named here.
+A straight line is fitted to the three-state current on 0.1 Vc to 0.9 Vc at every corner. A conductance above 10 uS at any corner is a termination, and the voltage where the fit crosses zero names its rail (within 10 % of Vc from 0 V or from Vc, otherwise a split reference).
+
+No termination or pull was found: the fitted conductance stays at or below 10 uS at every corner (typ 341.9 pS crossing zero at 0.377 V, slow 1.719 nS crossing zero at -0.000721 V, fast 76.55 pS crossing zero at 1.05 V).
+
+| corner | Vc (V) | conductance | intercept (A) | zero crossing (V) | points | largest residual (A) | termination |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | 3.30 | 341.9 pS | -1.2903e-10 | 0.3774 | 53 | 1.689e-10 | no |
+| slow | 3.00 | 1.719 nS | 1.2401e-12 | -0.0007213 | 49 | 5.285e-10 | no |
+| fast | 3.60 | 76.55 pS | -8.0460e-11 | 1.051 | 57 | 4.056e-11 | no |
+
+At fast the three-state current on 0 to 0.30 V, which a POWER clamp table ending at Vtyp would leave between the clamp tables, is at most -7.9108e-11 A (at 0.000 V, 1.58e-06 of the playback bound). The written POWER clamp axis reaches the highest Vc, so this current is in the model.
 
 ## V-t tables
 
-Each corner's session steps c2p in 100 ps into 200 ohm to 0 V and into 200 ohm to Vcc for both edges, after its DC sweeps, with a time step limit of 10 ps. Time zero of every waveform is c2p's 50 % point. A waveform has settled when the last tenth of its window stays within 0.2 % of its swing from the operating point at the final c2p level. A waveform that has not settled is left out of the file. The tables' end is the load-line solution of the written I-V tables for the fixture, and the end figure is its distance from the DC end in units of 2 % of the DC range.
+Each corner's session steps c2p in 100 ps into 200 ohm to 0 V and into 200 ohm to Vcc for both edges, after its DC sweeps, with a time step limit of 5 ps. Time zero of every waveform is c2p's 50 % point. A waveform has settled when the last tenth of its window stays within 0.2 % of its swing from the operating point at the final c2p level. A waveform that has not settled is left out of the file. The tables' end is the load-line solution of the written I-V tables for the fixture, and the end figure is its distance from the DC end in units of 2 % of the DC range.
 
 | corner | waveform | DC start (V) | DC end (V) | tables' end (V) | end figure | last time (ns) | points | last tenth (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | rising into 200 ohm to 0 V | 0.0000 | 0.7764 | 0.7764 | 0.001 | 19 | 1927 | 0.000 |
-| typ | rising into 200 ohm to Vcc | 2.5183 | 3.3000 | 3.3000 | 0.000 | 19 | 1927 | 0.000 |
-| typ | falling into 200 ohm to 0 V | 0.7764 | 0.0000 | 0.0000 | 0.000 | 19 | 1927 | 0.000 |
-| typ | falling into 200 ohm to Vcc | 3.3000 | 2.5183 | 2.5183 | 0.002 | 19 | 1927 | 0.000 |
-| slow | rising into 200 ohm to 0 V | 0.0000 | 0.4644 | 0.4644 | 0.001 | 19 | 1923 | 0.000 |
-| slow | rising into 200 ohm to Vcc | 2.5343 | 3.0000 | 3.0000 | 0.000 | 19 | 1923 | 0.000 |
-| slow | falling into 200 ohm to 0 V | 0.4644 | 0.0000 | 0.0000 | 0.000 | 19 | 1920 | 0.000 |
-| slow | falling into 200 ohm to Vcc | 3.0000 | 2.5343 | 2.5343 | 0.002 | 19 | 1920 | 0.000 |
-| fast | rising into 200 ohm to 0 V | 0.0000 | 1.1911 | 1.1911 | 0.001 | 19 | 1940 | 0.000 |
-| fast | rising into 200 ohm to Vcc | 2.4276 | 3.6000 | 3.6000 | 0.000 | 19 | 1935 | 0.000 |
-| fast | falling into 200 ohm to 0 V | 1.1911 | 0.0000 | 0.0000 | 0.000 | 19 | 1934 | 0.000 |
-| fast | falling into 200 ohm to Vcc | 3.6000 | 2.4276 | 2.4275 | 0.003 | 19 | 1933 | 0.000 |
+| typ | rising into 200 ohm to 0 V | 0.0000 | 0.7764 | 0.7764 | 0.001 | 19 | 3817 | 0.000 |
+| typ | rising into 200 ohm to Vcc | 2.5183 | 3.3000 | 3.3000 | 0.000 | 19 | 3817 | 0.000 |
+| typ | falling into 200 ohm to 0 V | 0.7764 | 0.0000 | 0.0000 | 0.000 | 19 | 3814 | 0.000 |
+| typ | falling into 200 ohm to Vcc | 3.3000 | 2.5183 | 2.5183 | 0.002 | 19 | 3814 | 0.000 |
+| slow | rising into 200 ohm to 0 V | 0.0000 | 0.4644 | 0.4644 | 0.001 | 19 | 3809 | 0.000 |
+| slow | rising into 200 ohm to Vcc | 2.5343 | 3.0000 | 3.0000 | 0.000 | 19 | 3809 | 0.000 |
+| slow | falling into 200 ohm to 0 V | 0.4644 | 0.0000 | 0.0000 | 0.000 | 19 | 3807 | 0.000 |
+| slow | falling into 200 ohm to Vcc | 3.0000 | 2.5343 | 2.5343 | 0.002 | 19 | 3807 | 0.000 |
+| fast | rising into 200 ohm to 0 V | 0.0000 | 1.1911 | 1.1911 | 0.001 | 19 | 3822 | 0.000 |
+| fast | rising into 200 ohm to Vcc | 2.4276 | 3.6000 | 3.6000 | 0.000 | 19 | 3822 | 0.000 |
+| fast | falling into 200 ohm to 0 V | 1.1911 | 0.0000 | 0.0000 | 0.000 | 19 | 3819 | 0.000 |
+| fast | falling into 200 ohm to Vcc | 3.6000 | 2.4276 | 2.4275 | 0.003 | 19 | 3819 | 0.000 |
 
 The columns of each waveform share one time axis, chosen by greedy insertion from every simulated time until linear interpolation meets every simulated point within 0.1 % of its column's swing. A column whose window is shorter holds its last value.
 
 | waveform | rows | worst point (% of swing) | left out |
 | --- | --- | --- | --- |
-| rising into 200 ohm to 0 V | 99 | 0.097 | nothing |
-| rising into 200 ohm to Vcc | 98 | 0.096 | nothing |
-| falling into 200 ohm to 0 V | 96 | 0.100 | nothing |
-| falling into 200 ohm to Vcc | 97 | 0.098 | nothing |
+| rising into 200 ohm to 0 V | 98 | 0.098 | nothing |
+| rising into 200 ohm to Vcc | 106 | 0.098 | nothing |
+| falling into 200 ohm to 0 V | 103 | 0.097 | nothing |
+| falling into 200 ohm to Vcc | 102 | 0.099 | nothing |
 
 Every waveform settled at every corner, so nothing was left out.
 
@@ -92,11 +102,9 @@ The time step was checked by `ivwatch timestep`, which runs every waveform again
 
 | corner | step limit (ps) | worst waveform | moved (% of swing) | at (ns) | points, at the step and at half |
 | --- | --- | --- | --- | --- | --- |
-| typ | 10 | falling into 200 ohm to 0 V | 0.0716 | 0.69 | 2040, 4025 |
-| slow | 10 | rising into 200 ohm to Vcc | 0.0773 | 1.35 | 2035, 4020 |
-| fast | 10 | falling into 200 ohm to 0 V | 0.1041 | 0.39 | 2048, 4030 |
-
-The check fails at fast, where halving moves a waveform by more than 0.1 % of its swing. The V-t tables there are still written from the runs at the step limit.
+| typ | 5 | rising into 200 ohm to Vcc | 0.0475 | 0.72 | 4028, 8017 |
+| slow | 5 | falling into 200 ohm to 0 V | 0.0178 | 1.55 | 4018, 8017 |
+| fast | 5 | rising into 200 ohm to 0 V | 0.0382 | 0.55 | 4033, 8019 |
 
 The node voltages of the two loaded edges at typ were kept at 4 times of the window (1.9, 3.8, 9.5, 19.0 ns), and the internal nets are ranked by how far they move from the second time to the last, leaving out the nets that follow the pad. In the edge rising into 200 ohm to 0 V the pad moves from 0.7764 V at 3.8 ns to 0.7764 V at 19.0 ns. The net that still moves most, and so sets the tail, is xdut.xgatedec.xngate_nor._net0 (one node), from 0.3718 V to 0.3220 V. Next come xdut.xleveldown.padres_n (0.0001 to 0.0000 V) and xdut.ngate (0.0000 to 0.0000 V). In the edge falling into 200 ohm to Vcc the pad moves from 2.5183 V at 3.8 ns to 2.5183 V at 19.0 ns. The net that still moves most, and so sets the tail, is xdut.xgatedec.xpgate_nand._net0 (one node), from 0.8635 V to 0.9117 V. Next come xdut.xgatedec.pgate_core (1.2000 to 1.2000 V) and xdut.pgate (3.3000 to 3.3000 V).
 
@@ -106,47 +114,47 @@ The node voltages of the two loaded edges at typ were kept at 4 times of the win
 
 | corner | waveform | swing (V) | fixture figure | worst at (ns) | worst sine of the edge |
 | --- | --- | --- | --- | --- | --- |
-| typ | rising into 200 ohm to 0 V | 0.7764 | 0.135 | 0.806 | 0.823 |
-| typ | rising into 200 ohm to 3.3 V | 0.7817 | 0.159 | 0.683 | 0.823 |
-| typ | falling into 200 ohm to 0 V | 0.7764 | 0.106 | 0.548 | 0.822 |
-| typ | falling into 200 ohm to 3.3 V | 0.7817 | 0.107 | 0.648 | 0.822 |
-| slow | rising into 200 ohm to 0 V | 0.4644 | 0.229 | 1.507 | 0.897 |
-| slow | rising into 200 ohm to 3 V | 0.4657 | 0.157 | 1.267 | 0.897 |
-| slow | falling into 200 ohm to 0 V | 0.4644 | 0.158 | 1.434 | 0.896 |
-| slow | falling into 200 ohm to 3 V | 0.4657 | 0.121 | 1.944 | 0.896 |
-| fast | rising into 200 ohm to 0 V | 1.1911 | 0.131 | 0.597 | 0.770 |
-| fast | rising into 200 ohm to 3.6 V | 1.1724 | 0.361 | 0.524 | 0.770 |
-| fast | falling into 200 ohm to 0 V | 1.1911 | 0.529 | 0.348 | 0.770 |
-| fast | falling into 200 ohm to 3.6 V | 1.1724 | 0.248 | 0.488 | 0.770 |
+| typ | rising into 200 ohm to 0 V | 0.7764 | 0.226 | 0.809 | 0.823 |
+| typ | rising into 200 ohm to 3.3 V | 0.7817 | 0.239 | 0.689 | 0.823 |
+| typ | falling into 200 ohm to 0 V | 0.7764 | 0.170 | 0.710 | 0.822 |
+| typ | falling into 200 ohm to 3.3 V | 0.7817 | 0.137 | 0.945 | 0.822 |
+| slow | rising into 200 ohm to 0 V | 0.4644 | 0.319 | 1.688 | 0.897 |
+| slow | rising into 200 ohm to 3 V | 0.4657 | 0.147 | 1.228 | 0.897 |
+| slow | falling into 200 ohm to 0 V | 0.4644 | 0.130 | 1.255 | 0.896 |
+| slow | falling into 200 ohm to 3 V | 0.4657 | 0.244 | 1.805 | 0.896 |
+| fast | rising into 200 ohm to 0 V | 1.1911 | 0.341 | 0.537 | 0.770 |
+| fast | rising into 200 ohm to 3.6 V | 1.1724 | 0.309 | 0.492 | 0.770 |
+| fast | falling into 200 ohm to 0 V | 1.1911 | 0.219 | 0.262 | 0.770 |
+| fast | falling into 200 ohm to 3.6 V | 1.1724 | 0.169 | 0.547 | 0.770 |
 
 The model is then played into loads that no fixture uses, against the transistor into the same load. Times are counted from time zero of the V-t tables. Each crossing cell gives the transistor's time, the model's time and the timing figure of that level, which is the difference over the larger of 10 % of the transistor's delay and 4 ps. A model that never crosses counts the whole window. The voltage difference is the worst over the window and gates nothing.
 
 | corner | load | edge | model | 20 % (ps) | 50 % (ps) | 80 % (ps) | timing figure | voltage difference (% of swing) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | 50 ohm to Vc/2 | rising | written | 667.0 / 660.4 (0.098) | 769.2 / 790.5 (0.277) | 922.9 / 933.8 (0.119) | 0.277 | 4.34 |
-| typ | 50 ohm to Vc/2 | rising | pybis2spice | 667.0 / 666.4 (0.008) | 769.2 / 796.9 (0.360) | 922.9 / 939.5 (0.180) | 0.360 | 5.56 |
-| typ | 50 ohm to Vc/2 | falling | written | 665.1 / 652.6 (0.187) | 729.0 / 731.6 (0.035) | 794.0 / 818.9 (0.314) | 0.314 | 7.53 |
-| typ | 50 ohm to Vc/2 | falling | pybis2spice | 665.1 / 658.2 (0.103) | 729.0 / 737.0 (0.109) | 794.0 / 824.2 (0.381) | 0.381 | 9.25 |
+| typ | 50 ohm to Vc/2 | rising | written | 667.0 / 661.1 (0.089) | 769.2 / 790.7 (0.280) | 922.9 / 933.9 (0.120) | 0.280 | 4.40 |
+| typ | 50 ohm to Vc/2 | rising | pybis2spice | 667.0 / 666.5 (0.007) | 769.2 / 797.4 (0.367) | 922.9 / 939.5 (0.180) | 0.367 | 5.66 |
+| typ | 50 ohm to Vc/2 | falling | written | 665.1 / 652.6 (0.188) | 729.0 / 731.8 (0.038) | 794.0 / 819.0 (0.316) | 0.316 | 7.58 |
+| typ | 50 ohm to Vc/2 | falling | pybis2spice | 665.1 / 658.4 (0.101) | 729.0 / 737.0 (0.109) | 794.0 / 824.2 (0.381) | 0.381 | 9.35 |
 | typ | 200 ohm parallel to 10 pF | rising | written | 1354.6 / 1353.7 (0.007) | 2278.3 / 2289.8 (0.050) | 4070.9 / 4108.5 (0.092) | 0.092 | 0.46 |
-| typ | 200 ohm parallel to 10 pF | falling | written | 962.2 / 975.9 (0.143) | 1491.5 / 1510.6 (0.128) | 2480.6 / 2499.1 (0.074) | 0.143 | 1.05 |
-| typ | 50 ohm line of 0.5 ns into 5 pF | rising | written | 3563.5 / 3562.6 (0.003) | 7710.2 / 7723.3 (0.017) | 12216.4 / 12215.7 (0.001) | 0.017 | 1.24 |
-| typ | 50 ohm line of 0.5 ns into 5 pF | falling | written | 3431.4 / 3435.2 (0.011) | 7563.0 / 7585.8 (0.030) | 11936.4 / 11962.5 (0.022) | 0.030 | 1.59 |
-| slow | 50 ohm to Vc/2 | rising | written | 1282.3 / 1273.7 (0.067) | 1450.8 / 1489.3 (0.265) | 1688.2 / 1714.7 (0.157) | 0.265 | 4.74 |
-| slow | 50 ohm to Vc/2 | rising | pybis2spice | 1282.3 / 1278.7 (0.028) | 1450.8 / 1494.8 (0.304) | 1688.2 / 1720.0 (0.188) | 0.304 | 5.46 |
-| slow | 50 ohm to Vc/2 | falling | written | 1505.6 / 1486.8 (0.125) | 1623.7 / 1631.3 (0.047) | 1732.0 / 1774.1 (0.243) | 0.243 | 7.50 |
-| slow | 50 ohm to Vc/2 | falling | pybis2spice | 1505.6 / 1490.6 (0.100) | 1623.7 / 1636.4 (0.078) | 1732.0 / 1780.3 (0.279) | 0.279 | 8.65 |
-| slow | 200 ohm parallel to 10 pF | rising | written | 2126.2 / 2125.4 (0.003) | 3065.6 / 3072.5 (0.022) | 4891.7 / 4909.1 (0.036) | 0.036 | 0.33 |
-| slow | 200 ohm parallel to 10 pF | falling | written | 1850.4 / 1868.5 (0.098) | 2476.5 / 2501.7 (0.102) | 3670.6 / 3694.3 (0.065) | 0.102 | 1.19 |
-| slow | 50 ohm line of 0.5 ns into 5 pF | rising | written | 5757.1 / 5764.0 (0.012) | 11512.5 / 11529.4 (0.015) | 19694.7 / 19730.2 (0.018) | 0.018 | 0.88 |
-| slow | 50 ohm line of 0.5 ns into 5 pF | falling | written | 5815.8 / 5821.4 (0.010) | 11526.4 / 11553.9 (0.024) | 19482.1 / 19608.5 (0.065) | 0.065 | 1.04 |
-| fast | 50 ohm to Vc/2 | rising | written | 450.6 / 443.7 (0.153) | 521.3 / 532.4 (0.214) | 632.3 / 636.6 (0.068) | 0.214 | 3.52 |
-| fast | 50 ohm to Vc/2 | rising | pybis2spice | 450.6 / 448.8 (0.040) | 521.3 / 537.6 (0.312) | 632.3 / 641.5 (0.145) | 0.312 | 5.33 |
-| fast | 50 ohm to Vc/2 | falling | written | 364.5 / 354.6 (0.272) | 403.5 / 402.5 (0.024) | 447.7 / 466.0 (0.409) | 0.409 | 7.70 |
-| fast | 50 ohm to Vc/2 | falling | pybis2spice | 364.5 / 360.4 (0.113) | 403.5 / 407.5 (0.101) | 447.7 / 471.2 (0.525) | 0.525 | 10.21 |
-| fast | 200 ohm parallel to 10 pF | rising | written | 1052.3 / 1052.0 (0.003) | 1949.4 / 1965.7 (0.084) | 3679.1 / 3726.3 (0.128) | 0.128 | 0.55 |
-| fast | 200 ohm parallel to 10 pF | falling | written | 631.1 / 641.0 (0.158) | 1097.6 / 1112.1 (0.133) | 1932.0 / 1948.0 (0.082) | 0.158 | 0.88 |
-| fast | 50 ohm line of 0.5 ns into 5 pF | rising | written | 2094.4 / 2102.0 (0.036) | 4921.2 / 4921.5 (0.001) | 8839.1 / 8838.7 (0.000) | 0.036 | 1.48 |
-| fast | 50 ohm line of 0.5 ns into 5 pF | falling | written | 1935.6 / 1941.6 (0.031) | 4751.0 / 4756.8 (0.012) | 8604.0 / 8636.1 (0.037) | 0.037 | 1.93 |
+| typ | 200 ohm parallel to 10 pF | falling | written | 962.2 / 976.0 (0.144) | 1491.5 / 1510.7 (0.129) | 2480.6 / 2499.2 (0.075) | 0.144 | 1.05 |
+| typ | 50 ohm line of 0.5 ns into 5 pF | rising | written | 3563.5 / 3562.5 (0.003) | 7710.2 / 7723.5 (0.017) | 12216.4 / 12215.8 (0.000) | 0.017 | 1.24 |
+| typ | 50 ohm line of 0.5 ns into 5 pF | falling | written | 3431.4 / 3435.4 (0.011) | 7563.0 / 7585.9 (0.030) | 11936.4 / 11963.3 (0.023) | 0.030 | 1.59 |
+| slow | 50 ohm to Vc/2 | rising | written | 1282.3 / 1274.9 (0.058) | 1450.8 / 1489.1 (0.264) | 1688.2 / 1715.0 (0.158) | 0.264 | 4.74 |
+| slow | 50 ohm to Vc/2 | rising | pybis2spice | 1282.3 / 1279.7 (0.021) | 1450.8 / 1495.1 (0.305) | 1688.2 / 1720.2 (0.190) | 0.305 | 5.47 |
+| slow | 50 ohm to Vc/2 | falling | written | 1505.6 / 1487.3 (0.121) | 1623.7 / 1631.3 (0.047) | 1732.0 / 1774.2 (0.244) | 0.244 | 7.54 |
+| slow | 50 ohm to Vc/2 | falling | pybis2spice | 1505.6 / 1492.0 (0.090) | 1623.7 / 1636.6 (0.079) | 1732.0 / 1779.7 (0.276) | 0.276 | 8.61 |
+| slow | 200 ohm parallel to 10 pF | rising | written | 2126.2 / 2125.5 (0.003) | 3065.6 / 3072.5 (0.022) | 4891.7 / 4909.1 (0.036) | 0.036 | 0.33 |
+| slow | 200 ohm parallel to 10 pF | falling | written | 1850.4 / 1868.8 (0.099) | 2476.5 / 2501.9 (0.103) | 3670.6 / 3694.5 (0.065) | 0.103 | 1.20 |
+| slow | 50 ohm line of 0.5 ns into 5 pF | rising | written | 5757.1 / 5762.2 (0.009) | 11512.5 / 11529.5 (0.015) | 19694.7 / 19730.5 (0.018) | 0.018 | 0.88 |
+| slow | 50 ohm line of 0.5 ns into 5 pF | falling | written | 5815.8 / 5822.1 (0.011) | 11526.4 / 11553.9 (0.024) | 19482.1 / 19608.9 (0.065) | 0.065 | 1.04 |
+| fast | 50 ohm to Vc/2 | rising | written | 450.6 / 443.8 (0.150) | 521.3 / 529.8 (0.164) | 632.3 / 636.4 (0.066) | 0.164 | 3.28 |
+| fast | 50 ohm to Vc/2 | rising | pybis2spice | 450.6 / 449.5 (0.023) | 521.3 / 534.5 (0.253) | 632.3 / 641.4 (0.144) | 0.253 | 4.96 |
+| fast | 50 ohm to Vc/2 | falling | written | 364.5 / 355.1 (0.259) | 403.5 / 402.2 (0.032) | 447.7 / 466.1 (0.411) | 0.411 | 7.81 |
+| fast | 50 ohm to Vc/2 | falling | pybis2spice | 364.5 / 361.8 (0.075) | 403.5 / 406.6 (0.077) | 447.7 / 471.1 (0.523) | 0.523 | 10.31 |
+| fast | 200 ohm parallel to 10 pF | rising | written | 1052.3 / 1051.8 (0.004) | 1949.4 / 1965.5 (0.083) | 3679.1 / 3726.2 (0.128) | 0.128 | 0.55 |
+| fast | 200 ohm parallel to 10 pF | falling | written | 631.1 / 641.0 (0.157) | 1097.6 / 1112.1 (0.132) | 1932.0 / 1947.9 (0.082) | 0.157 | 0.88 |
+| fast | 50 ohm line of 0.5 ns into 5 pF | rising | written | 2094.4 / 2101.9 (0.036) | 4921.2 / 4921.4 (0.000) | 8839.1 / 8838.4 (0.001) | 0.036 | 1.49 |
+| fast | 50 ohm line of 0.5 ns into 5 pF | falling | written | 1935.6 / 1941.5 (0.030) | 4751.0 / 4756.6 (0.012) | 8604.0 / 8636.0 (0.037) | 0.037 | 1.94 |
 
 pybis2spice converts the same file into its own subcircuit, which was run into 50 ohm to Vc/2. Its figures are shown beside the model's and gate nothing. The converter makes these choices of its own, which the written model does not:
 
@@ -156,15 +164,17 @@ pybis2spice converts the same file into its own subcircuit, which was run into 5
 
 Every edge of every corner that ran was converted.
 
-No plot of tt was drawn, because the plot is drawn only at tt, which is not a corner of sg13g2_IOPadInOut4mA.
+Both edges at typ of the transistor, the written model and pybis2spice into pybis2spice's load:
+
+![V-t playback of sg13g2_IOPadInOut4mA at typ](sg13g2_IOPadInOut4mA_vt_playback_typ.png)
 
 The runs that made these records:
 
 | corner | command | transistor side | transistor (s) | model (s) | pybis2spice (s) | fixtures (s) | window (ns) | step (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | `ivwatch vt sg13g2_IOPadInOut4mA --corner typ` | simulated | 19 | 0 | 0 | 0 | 40 | 10 |
-| slow | `ivwatch vt sg13g2_IOPadInOut4mA --corner slow` | simulated | 32 | 1 | 0 | 0 | 60 | 10 |
-| fast | `ivwatch vt sg13g2_IOPadInOut4mA --corner fast` | simulated | 19 | 0 | 0 | 0 | 30 | 10 |
+| typ | `ivwatch vt sg13g2_IOPadInOut4mA --corner typ` | read from the cache | 0 | 1 | 0 | 0 | 40 | 10 |
+| slow | `ivwatch vt sg13g2_IOPadInOut4mA --corner slow` | read from the cache | 0 | 1 | 0 | 0 | 60 | 10 |
+| fast | `ivwatch vt sg13g2_IOPadInOut4mA --corner fast` | read from the cache | 0 | 0 | 0 | 0 | 30 | 10 |
 
 ## Ramp and C_comp
 
@@ -172,12 +182,12 @@ Each edge is a 100 ps step on c2p, into R_load to ground (rising) or to Vcc (fal
 
 | corner | edge | DC start (V) | DC end (V) | tables' end (V) | end figure | 20 % (ns) | 80 % (ns) | dV/dt | last tenth (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | rising | 0.0000 | 0.7764 | 0.7764 | 0.001 | 0.838 | 1.007 | 0.4659/0.1688n | 0.00 |
-| typ | falling | 3.3000 | 2.5183 | 2.5183 | 0.002 | 0.734 | 0.875 | 0.4690/0.1403n | 0.00 |
-| slow | rising | 0.0000 | 0.4644 | 0.4644 | 0.001 | 1.559 | 1.810 | 0.2786/0.2511n | 0.00 |
-| slow | falling | 3.0000 | 2.5343 | 2.5343 | 0.002 | 1.626 | 1.848 | 0.2794/0.2227n | 0.00 |
-| fast | rising | 0.0000 | 1.1911 | 1.1911 | 0.001 | 0.568 | 0.697 | 0.7147/0.1288n | 0.00 |
-| fast | falling | 3.6000 | 2.4276 | 2.4275 | 0.003 | 0.406 | 0.511 | 0.7034/0.1048n | 0.00 |
+| typ | rising | 0.0000 | 0.7764 | 0.7764 | 0.001 | 0.838 | 1.007 | 0.4659/0.1686n | 0.00 |
+| typ | falling | 3.3000 | 2.5183 | 2.5183 | 0.002 | 0.734 | 0.875 | 0.4690/0.1401n | 0.00 |
+| slow | rising | 0.0000 | 0.4644 | 0.4644 | 0.001 | 1.559 | 1.810 | 0.2786/0.2510n | 0.00 |
+| slow | falling | 3.0000 | 2.5343 | 2.5343 | 0.002 | 1.626 | 1.849 | 0.2794/0.2226n | 0.00 |
+| fast | rising | 0.0000 | 1.1911 | 1.1911 | 0.001 | 0.568 | 0.696 | 0.7147/0.1288n | 0.00 |
+| fast | falling | 3.6000 | 2.4276 | 2.4275 | 0.003 | 0.407 | 0.511 | 0.7034/0.1046n | 0.00 |
 
 C_comp is written from the AC analysis at 1 MHz with the three-stated pad at Vtyp/2. The second method is the charge that the pad draws while it is ramped by 0.1 Vtyp around Vtyp/2 in 10 ns and held for 10 ns, less the static current of the three-state sweep.
 
@@ -191,9 +201,9 @@ The ramp bench (`benches/ramp.py`, run by `ivwatch ramp`) simulates the same edg
 
 | corner | rate_excess | end_excess | c_comp_excess | rising measured (V/ns) | falling measured (V/ns) |
 | --- | --- | --- | --- | --- | --- |
-| typ | 0.003 | 0.006 | 0.007 | 2.7604 | 3.3423 |
-| slow | 0.001 | 0.005 | 0.006 | 1.1095 | 1.2547 |
-| fast | 0.008 | 0.005 | 0.006 | 5.5468 | 6.7141 |
+| typ | 0.002 | 0.006 | 0.007 | 2.7630 | 3.3476 |
+| slow | 0.002 | 0.005 | 0.006 | 1.1099 | 1.2553 |
+| fast | 0.002 | 0.005 | 0.006 | 5.5493 | 6.7254 |
 
 ## Netlist rows
 
@@ -234,14 +244,14 @@ The Liberty input_voltage group of the pad gives the rails, so Vinl and Vinh are
 
 ## Diode transit time
 
-The extraction simulates dantenna_tt0 (the copy of dantenna) with tt = 0. `ivwatch diode sg13g2_IOPadInOut4mA --corner typ` ran the four waveforms of typ again with tt at 0.01 of the kit's value and compared them with the extraction's own. The largest move is 0.00073 % of the swing. The comparison gates nothing.
+The extraction simulates dantenna_tt0 (the copy of dantenna) with tt = 0. `ivwatch diode sg13g2_IOPadInOut4mA --corner typ` ran the four waveforms of typ again with tt at 0.01 of the kit's value and compared them with the extraction's own. The largest move is 0.0078 % of the swing. The comparison gates nothing.
 
 | waveform | largest move (% of swing) | at (ns) |
 | --- | --- | --- |
-| rising into 200 ohm to 0 V | 0.00024 | 0.81 |
+| rising into 200 ohm to 0 V | 0.00026 | 0.80 |
 | rising into 200 ohm to Vcc | 0.00073 | 0.73 |
-| falling into 200 ohm to 0 V | 6.6e-05 | 0.69 |
-| falling into 200 ohm to Vcc | 0.00059 | 1.01 |
+| falling into 200 ohm to 0 V | 6.6e-05 | 0.68 |
+| falling into 200 ohm to Vcc | 0.0078 | 0.93 |
 
 ## Regression
 
@@ -253,8 +263,8 @@ Each corner ran in its own process with one ngspice thread. The sweep and transi
 
 | corner | load (s) | sweeps (s) | scaled-multiplier sweeps (s) | C_comp, both methods (s) | transients (s) | peak memory (MB) | playback load (s) | playback sweeps (s) | ramp bench (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | 1 | 1 | 0 | 2.2 | 7 | 132 | 2 | 1 | 5 |
-| slow | 2 | 1 | 0 | 1.4 | 8 | 132 | 2 | 1 | 5 |
-| fast | 2 | 1 | 0 | 1.5 | 7 | 132 | 2 | 1 | 5 |
+| typ | 1 | 1 | 0 | 2.2 | 15 | 132 | 2 | 0 | 8 |
+| slow | 2 | 1 | 0 | 1.4 | 15 | 132 | 2 | 0 | 9 |
+| fast | 2 | 1 | 0 | 1.5 | 12 | 132 | 2 | 0 | 7 |
 
-The last extraction read every corner from the caches and took 1 s in all: 0.4 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 0.3 s to subtract and choose rows and 0.12 s to write the model.
+The last extraction read every corner from the caches and took 1 s in all: 0.4 s to prepare the netlist and plan, 0.0 s to simulate or read the cache, 0.3 s to subtract and choose rows and 0.11 s to write the model.
