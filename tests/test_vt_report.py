@@ -207,14 +207,14 @@ def test_report_plot_is_drawn_from_the_npz_or_removed(tmp_path):
     stale = out_dir / vt_report.plot_name(CELL)
     stale.write_bytes(PNG_SIGNATURE)
 
-    plot = cli.draw_vt_plot(build, CELL, found, out_dir, "ivwatch report vt_pad")
-    assert plot == {"reason": f"{vt_report.arrays_path(build, CELL)} does not exist"}
+    plot = cli.draw_vt_plot(build, CELL, found, out_dir, "ivwatch report vt_pad", "tt")
+    assert plot == {"reason": f"{vt_report.arrays_path(build, CELL)} does not exist", "corner": "tt"}
     assert not stale.exists()
 
     np.savez(vt_report.arrays_path(build, CELL), **edge_arrays({"transistor": 1e-9, "model": 1.05e-9,
                                                                 "pybis2spice": 1.3e-9}))
-    plot = cli.draw_vt_plot(build, CELL, found, out_dir, "ivwatch report vt_pad")
-    assert plot == {"image": "vt_pad_vt_playback_tt.png"}
+    plot = cli.draw_vt_plot(build, CELL, found, out_dir, "ivwatch report vt_pad", "tt")
+    assert plot == {"image": "vt_pad_vt_playback_tt.png", "corner": "tt"}
     assert stale.read_bytes().startswith(PNG_SIGNATURE)
     assert stale.stat().st_size > 1000
 
