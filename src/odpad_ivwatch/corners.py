@@ -259,6 +259,10 @@ def read_corners(pad_path, kit_root=None, input_group=None) -> dict:
     if kit_root is None:
         kit_root = os.environ.get("PDK_ROOT") or DEFAULT_KIT_ROOT
     liberty_dir = _liberty_dir(pad["liberty_dir"], Path(kit_root), pad_path)
+    try:
+        kits.check_liberty(kits.load_kit(pad["kit"]), pad.get("liberty_cell", pad["cell"]))
+    except kits.KitError as error:
+        raise CornerError(f"pad file {pad_path}: {error}") from None
 
     supplies = pad["supplies"]
     pins = supplies["pins"]
