@@ -487,3 +487,7 @@ The IHP kit and the sg13g2_io bidirectional pads
      - minor
      - The fault removes the files from the one list that both loads and keys them, so the copy misses the cache and stops at the load.
      - the ``osdi_load_left_out`` fault
+   * - The step adds three extractions, three trip checks, three signoff runs and four faults to CI.
+     - minor
+     - With empty caches the three extractions took 143 s in all on 2 cores (``taskset -c 6,7`` while other work ran on the remaining cores; budget 3 minutes). In CI the three signoff runs took 72, 61 and 68 s for their spec rows and 51 s for the 16 mA pad's four faults. The whole ``make check`` took 3489 s on 2 cores (budget 60 minutes), against 1824 s for the clean-clone run of 41fcd88. The difference is the machine's and not the change's: gpiov2's spec rows took 646 s in this run against 464 s then, and run side by side on 2 cores each, the tree before this step (62c4c5a) and after it took 769 and 763 s for them.
+     - ``.ci/run`` on a clean clone of cb80c98 under ``taskset -c 0,1`` with an empty HOME and CI=true: 587 tests passed, every regression gate found nothing moved, and all five signoff runs ended in SIGNOFF PASS
