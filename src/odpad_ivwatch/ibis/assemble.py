@@ -78,8 +78,8 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substituti
     if driver:
         rising = ramps["typ"]["rising"]
         notes += [
-            f"The waveforms follow a 100 ps step on OUT, and time zero is its 50 % point. Each edge "
-            f"runs into {rising['r_load']:g} ohm to ground and into {rising['r_load']:g} ohm to Vcc. A column "
+            f"The waveforms follow a 100 ps step on {pad['data']['pin']}, and time zero is its 50 % point. "
+            f"Each edge runs into {rising['r_load']:g} ohm to ground and into {rising['r_load']:g} ohm to Vcc. A column "
             f"ends at its corner's window and holds its last value beyond it. Rows were chosen so that "
             f"linear interpolation meets every simulated point within {100 * ROW_SHARE:g} % of the swing. The I-V "
             f"tables hold rows on both sides of every fixture's DC end.",
@@ -225,8 +225,8 @@ def threshold_notes(pad, columns, thresholds):
     crossings = "; ".join(f"{columns[c].name} {thresholds[c]['rising_half_v']:.4f} V rising and "
                           f"{thresholds[c]['falling_half_v']:.4f} V falling" for c in CORNERS)
     widest = max(abs(thresholds[c]["hysteresis_v"]) for c in CORNERS)
-    hysteresis = ("No hysteresis was found: the two directions cross within "
-                  f"{1000 * widest:.2f} mV of each other at every corner." if widest <= 0.5e-3 else
+    hysteresis = ("No hysteresis was found: at every corner the two directions cross within 0.5 mV, the step "
+                  "of the sweeps, of each other." if widest <= 0.5e-3 else
                   f"The directions differ by up to {1000 * widest:.2f} mV, which is the receiver's hysteresis.")
     return [
         f"Vinl and Vinh are measured, because the Liberty input_voltage group of the pad gives the rails. With the "
