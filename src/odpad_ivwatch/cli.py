@@ -285,7 +285,7 @@ def kit_records(build, cell, pad, kit, corner):
 
     from . import netlist
 
-    copies = [row for row in netlist.load_config("netlist.toml").get("copy", []) if row["kit"] == kit["name"]]
+    copies = netlist.kit_rows(netlist.load_config("netlist.toml"), "copy", kit)
     if not kit.get("osdi") and not copies and "thresholds" not in pad:
         return None
 

@@ -28,7 +28,7 @@ def run(pad_path, build="build", corner_name="typ", netlist_config="netlist.toml
     pad_path, build = Path(pad_path).resolve(), Path(build).resolve()
     pad = corners.load_pad(pad_path)
     kit = kits.of_pad(pad)
-    rows = [row for row in netlist.load_config(netlist_config).get("copy", []) if row["kit"] == kit["name"]]
+    rows = netlist.kit_rows(netlist.load_config(netlist_config), "copy", kit)
     if not rows:
         raise DiodeCheckError(f"kit {kit['name']} has no copy row to compare")
     columns = corners.read_corners(pad_path)

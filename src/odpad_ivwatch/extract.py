@@ -284,21 +284,24 @@ def run_worker(job):
             except thresholds.ThresholdError as error:
                 raise ExtractError(str(error)) from None
             progress(f"{label}: threshold sweeps {time.monotonic() - scaled:.0f} s")
+        measured_at = time.monotonic()
         capacitance = sweep.c_comp(session, job["levels"]["z"], job["vtyp_mv"], label)
         charge = transient.charge_ramp(session, job["levels"]["z"], job["vtyp_mv"], job["pad_node"],
                                        f"{label} three-state charge ramp")
         finished = time.monotonic()
-        progress(f"{label}: C_comp by AC and charge {finished - scaled:.0f} s")
+        progress(f"{label}: C_comp by AC and charge {finished - measured_at:.0f} s")
         arrays = dict(varied_arrays, **measured)
         for mode, curve in curves.items():
             arrays[f"{mode}_mv"] = curve.voltage_mv
             arrays[f"{mode}_a"] = curve.current
         for name in ("time", "voltage", "current"):
             arrays[f"charge_{name}"] = charge[name]
+        seconds = {"load": loaded - started, "sweeps": swept - mark, "c_comp": finished - measured_at,
+                   "multipliers": scaled - swept}
+        if measured:
+            seconds["thresholds"] = measured_at - scaled
         meta = dict(common, c_comp=capacitance, refined_mv=refined, multipliers=varied_names,
-                    points={mode: len(curve.voltage_mv) for mode, curve in curves.items()},
-                    seconds={"load": loaded - started, "sweeps": swept - mark, "c_comp": finished - scaled,
-                             "multipliers": scaled - swept})
+                    points={mode: len(curve.voltage_mv) for mode, curve in curves.items()}, seconds=seconds)
         output["sweep"] = (arrays, meta)
 
     if "transient" in job["run"]:

@@ -73,8 +73,6 @@ def load_kit(name, folder=None):
     for section, allowed in KEYS.items():
         table = kit if not section else kit.get(section)
         if table is None:
-            if section in REQUIRED[""]:
-                raise KitError(f"kit file {path} has no [{section}] section")
             continue
         where = f"[{section}]" if section else "the top level"
         if not isinstance(table, dict):
@@ -159,7 +157,8 @@ def library_lines(kit, corner):
         try:
             lines.append((f"{folder}/{library}", section.format(**names)))
         except KeyError as error:
-            raise KitError(f"kit {kit['name']}: section {section} names {error}, which a corner does not give") from None
+            raise KitError(f"kit {kit['name']}: section {section} names {error}, which a corner does not "
+                           f"give") from None
     return lines
 
 

@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .kit import expand
+
 ROW_FIELDS = ("kit", "subckt", "instance", "before", "after", "reason")
 COPY_FIELDS = ("kit", "device", "library", "name", "parameters", "reason", "note")
 
@@ -174,8 +176,6 @@ def device_copy(row, kit, scale=None):
     The model cards go inside the copy, so that the copy travels with every subcircuit that uses it.
     With scale, each of the row's parameters is the kit's own value times the factor instead.
     """
-    from .kit import expand
-
     library = expand(f"{kit['models']['folder']}/{row['library']}")
     cards = read_library_cards(library)
     device = row["device"].lower()
@@ -256,8 +256,6 @@ def prepare(cell, config_path, out_dir, kit, source=None, copy_scale=None):
     copy_scale sets the parameters of every copy row to the kit's values times the factor, for a
     comparison with the row's own values.
     """
-    from .kit import expand
-
     config = load_config(config_path)
     source_path = Path(source) if source else expand(kit["netlist"]["source"])
     subckts = read_subckts(source_path)

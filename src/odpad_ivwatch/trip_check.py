@@ -106,11 +106,15 @@ def run(pad_path, build="build", corner_name="tt", log=print):
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "transient.spice").write_text(text)
     nodes = {view["figure"]: (deck.model_probe(view).pad_node, output_node(view, output)) for view in views}
-    key = cache.key({"kind": "trip ramp", "deck": text.replace(str(netlist_path), "PREPARED_NETLIST"),
-                     "netlist": cache.file_hash(netlist_path), "models": extract.model_names(pad, corner),
-                     "plans": plans, "step_ns": trip.RAMP_STEP_NS,
-                     "ngspice": cache.file_hash(cache.ngspice_library()),
-                     **({"osdi": extract.osdi_names(pad)} if extract.osdi_names(pad) else {})})[0]
+    parts = {"kind": "trip ramp", "deck": text.replace(str(netlist_path), "PREPARED_NETLIST"),
+             "netlist": cache.file_hash(netlist_path), "models": extract.model_names(pad, corner),
+             "plans": plans, "step_ns": trip.RAMP_STEP_NS, "ngspice": cache.file_hash(cache.ngspice_library())}
+
+    # a kit without OSDI files keys as before they entered
+    osdi = extract.osdi_names(pad)
+    if osdi:
+        parts["osdi"] = osdi
+    key = cache.key(parts)[0]
     drives = {edge: {f"vdrive_{tag}": points for tag, points in plans[edge].items()} for edge in trip.DIRECTIONS}
     wanted = ["time"] + [node for pair in nodes.values() for node in pair]
     arrays, hit = ramp_runs(build / CACHE, key, run_dir, pad, corner, text, drives, wanted, None, log)
