@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .deck import SETTINGS
 from .thresholds import COARSE_MV, FINE_TENTHS, RAIL_SHARE
-from .transient import FIXTURES
+from .waveforms import waveform_title
 
 COLUMNS = ("typ", "min", "max")
 
@@ -112,11 +112,6 @@ def structures_section(summary):
 
     found = summary["structures"]
 
-    # name a record that holds no fit instead of failing
-    if "fits" not in found:
-        return ["## On-die structures", "",
-                f"The extraction's record build/ibis/{summary['cell']}.report.json holds no fit of the three-state "
-                f"current under \"structures\", so no termination or pull can be named here.", ""]
     low, high = found["fit_span"]
     lines = [
         "## On-die structures",
@@ -255,12 +250,6 @@ def ramp_section(summary, checks, data_pin="OUT"):
     return lines
 
 
-def fixture_title(name, r_fixture=50):
-    """Words for a waveform name, such as 'rising into 50 ohm to 0 V' for rising_gnd."""
-    edge, _, fixture = name.partition("_")
-    return f"{edge} into {r_fixture:g} ohm to {FIXTURES.get(fixture, fixture)}"
-
-
 def waveform_section(summary, timesteps, tail, data_pin="OUT", r_fixture=50):
     """The V-t tables: settling, end values, rows, the time step and the node that sets the tail."""
     waves = summary["waveforms"]
@@ -281,7 +270,7 @@ def waveform_section(summary, timesteps, tail, data_pin="OUT", r_fixture=50):
     ]
     for name, corner in waves["corners"].items():
         for wave, entry in corner.items():
-            lines.append(f"| {name} | {fixture_title(wave, r_fixture)} | {entry['v_start']:.4f} | "
+            lines.append(f"| {name} | {waveform_title(wave, r_fixture)} | {entry['v_start']:.4f} | "
                          f"{entry['v_end']:.4f} | {entry['v_tables']:.4f} | {entry['end_excess']:.3f} | "
                          f"{entry['window_ns']:.0f} | {entry['points']} | {100 * entry['settle_share']:.3f} |")
     lines += [
@@ -295,11 +284,11 @@ def waveform_section(summary, timesteps, tail, data_pin="OUT", r_fixture=50):
     ]
     for wave, table in waves["tables"].items():
         gone = "; ".join(f"{column}: {reason}" for column, reason in table["left_out"].items()) or "nothing"
-        lines.append(f"| {fixture_title(wave, r_fixture)} | {table['rows']} | {100 * table['worst_share']:.3f} | "
+        lines.append(f"| {waveform_title(wave, r_fixture)} | {table['rows']} | {100 * table['worst_share']:.3f} | "
                      f"{gone} |")
     lines.append("")
     if waves["left_out"]:
-        gone = "; ".join(f"{entry['corner']} {fixture_title(entry['waveform'], r_fixture)} ({entry['reason']})"
+        gone = "; ".join(f"{entry['corner']} {waveform_title(entry['waveform'], r_fixture)} ({entry['reason']})"
                          for entry in waves["left_out"])
         lines += [f"Left out of the file: {gone}.", ""]
     else:
@@ -315,7 +304,7 @@ def waveform_section(summary, timesteps, tail, data_pin="OUT", r_fixture=50):
         ]
         for name, record in timesteps.items():
             worst = max(record["waveforms"].items(), key=lambda item: item[1]["share"])
-            lines.append(f"| {name} | {worst[1]['step_ps']:g} | {fixture_title(worst[0], r_fixture)} | "
+            lines.append(f"| {name} | {worst[1]['step_ps']:g} | {waveform_title(worst[0], r_fixture)} | "
                          f"{100 * worst[1]['share']:.4f} | {worst[1]['at_ns']:.2f} | "
                          f"{worst[1]['points'][0]}, {worst[1]['points'][1]} |")
         lines.append("")
@@ -464,7 +453,7 @@ def diode_section(copies, diode, pad_name, corner, r_fixture=50):
         "| --- | --- | --- |",
     ]
     for name, entry in diode["waveforms"].items():
-        lines.append(f"| {fixture_title(name, r_fixture)} | {100 * entry['share']:.2g} | {entry['at_ns']:.2f} |")
+        lines.append(f"| {waveform_title(name, r_fixture)} | {100 * entry['share']:.2g} | {entry['at_ns']:.2f} |")
     lines.append("")
     return lines
 
