@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from odpad_ivwatch import playback, ramp_check  # noqa: E402
+from odpad_ivwatch.verify import playback, ramp_check  # noqa: E402
 
 
 def main():

@@ -8,9 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from odpad_ivwatch import playback, vt_playback  # noqa: E402
+from odpad_ivwatch.verify import playback, vt_playback  # noqa: E402
 from odpad_ivwatch.ibis.parse import IbisParseError  # noqa: E402
-from odpad_ivwatch.session import SimulationError  # noqa: E402
+from odpad_ivwatch.spice.session import SimulationError  # noqa: E402
 
 
 def main():

@@ -24,6 +24,6 @@ def small_pad(cell):
 
 
 def small_corner():
-    from odpad_ivwatch.corners import Corner
+    from odpad_ivwatch.kit.corners import Corner
 
     return Corner("typ", "tt", "tt", None, 25.0, {"VDDIO": 3300, "VCCD": 1800, "VSSIO": 0}, 3300, 1800, 0.8, 2.5, "OE_N")

@@ -14,16 +14,22 @@ def pad_file(name):
 
 
 def extract(arguments):
-    from . import extract as extraction
-    from .corners import CornerError
-    from .netlist import NetlistError
-    from .session import SimulationError
+    from .extract import extraction, transient
+    from .extract.job import ExtractError
+    from .kit.corners import CornerError
+    from .kit.netlist import NetlistError
+    from .report import report
+    from .spice.session import SimulationError
 
     try:
         summary = extraction.run(pad_file(arguments.pad), build=arguments.build, workers=arguments.workers)
-    except (extraction.ExtractError, extraction.transient.TransientError, CornerError, NetlistError,
-            SimulationError) as error:
+    except (ExtractError, transient.TransientError, CornerError, NetlistError, SimulationError) as error:
         sys.exit(f"ivwatch: {error}")
+
+    # the extraction's record beside the model
+    record_path = Path(arguments.build) / "ibis" / f"{summary['cell']}.report.json"
+    report.write_summary(summary, record_path)
+    print(f"wrote {record_path}")
     if summary["kind"] == "input models":
         print_models(summary)
         return
@@ -74,8 +80,8 @@ def stand_in(arguments, bench):
     The kit's own section of the combined models stands in for signoff's header, or nothing for a
     pad whose netlist carries its own models.
     """
-    from . import extract as extraction
-    from .corners import load_pad, read_corners
+    from .extract import job
+    from .kit.corners import load_pad, read_corners
 
     path = pad_file(arguments.pad)
     pad = load_pad(path)
@@ -83,13 +89,13 @@ def stand_in(arguments, bench):
     run_dir = Path(arguments.build) / bench / pad["cell"] / corner.name
     run_dir.mkdir(parents=True, exist_ok=True)
     header = run_dir / "header.spice"
-    header.write_text(f'{extraction.models_line(pad, corner)}\n.temp {corner.temp:g}\n')
+    header.write_text(f'{job.models_line(pad, corner)}\n.temp {corner.temp:g}\n')
     netlist_path = Path(arguments.build) / "netlist" / f"{pad['cell']}.spice"
-    return path, corner, run_dir, header, netlist_path, extraction.osdi_files(pad)
+    return path, corner, run_dir, header, netlist_path, job.osdi_files(pad)
 
 
 def playback(arguments):
-    from . import playback as bench
+    from .verify import playback as bench
 
     path, corner, run_dir, header, netlist_path, osdi = stand_in(arguments, "playback")
     record, misses = bench.run(corner.name, header, netlist_path, path, arguments.build, run_dir, osdi=osdi)
@@ -102,10 +108,10 @@ def playback(arguments):
 
 
 def ramp(arguments):
-    from . import ramp_check
+    from .verify import ramp_check
 
-    from .corners import load_pad
-    from .sweep import is_input
+    from .kit.corners import load_pad
+    from .extract.sweep import is_input
 
     if is_input(load_pad(pad_file(arguments.pad))):
         sys.exit(f"ivwatch: {arguments.pad} is an input pad, which has no [Ramp] to check")
@@ -122,10 +128,10 @@ def ramp(arguments):
 
 
 def vt(arguments):
-    from . import vt_check, vt_playback
+    from .verify import vt_check, vt_playback
     from .ibis.parse import IbisParseError
-    from .playback import PlaybackError
-    from .session import Session, SimulationError
+    from .verify.playback import PlaybackError
+    from .spice.session import Session, SimulationError
 
     failures = (vt_check.VtCheckError, vt_playback.VtPlaybackError, PlaybackError, IbisParseError, SimulationError)
     path, corner, run_dir, header, netlist_path, osdi = stand_in(arguments, "vt")
@@ -165,10 +171,10 @@ def vt(arguments):
 
 
 def check_trips(arguments):
-    from . import trip_check
-    from .session import SimulationError
+    from .verify import trip_check
+    from .spice.session import SimulationError
 
-    from .corners import load_pad
+    from .kit.corners import load_pad
 
     path = pad_file(arguments.pad)
     try:
@@ -195,7 +201,7 @@ def check_trips(arguments):
 
 
 def check_diode(arguments):
-    from . import diode_check
+    from .verify import diode_check
 
     try:
         record = diode_check.run(pad_file(arguments.pad), arguments.build, arguments.corner)
@@ -232,9 +238,11 @@ def write_report(arguments):
     import json
     import os
 
-    from . import kit as kits
-    from . import regress, report, vt_report, waveforms
-    from .corners import load_pad
+    from .kit import kits
+    from .regress import regress
+    from .report import report, vt_report
+    from .extract import waveforms
+    from .kit.corners import load_pad
 
     pad = load_pad(pad_file(arguments.pad))
     kit = kits.of_pad(pad)
@@ -283,7 +291,7 @@ def kit_records(build, cell, pad, kit, corner):
     """
     import json
 
-    from . import netlist
+    from .kit import netlist
 
     copies = netlist.kit_rows(netlist.load_config("netlist.toml"), "copy", kit)
     if not kit.get("osdi") and not copies and "thresholds" not in pad:
@@ -306,7 +314,8 @@ def write_models_report(arguments, cell, build, summary, playback, command):
     import json
     import os
 
-    from . import models_report, regress
+    from .report import models_report
+    from .regress import regress
 
     path = build / "trip" / cell / "tt" / "trip_check.json"
     trip_record = json.loads(path.read_text()) if path.is_file() else (None, f"{path} does not exist")
@@ -328,7 +337,7 @@ def write_models_report(arguments, cell, build, summary, playback, command):
 
 def draw_vt_plot(build, cell, records, out_dir, command, corner):
     """The typ column's V-t playback plot beside the report: its file name, or the reason it was not drawn."""
-    from . import plots, vt_report
+    from .report import plots, vt_report
 
     out = Path(out_dir) / vt_report.plot_name(cell, corner)
     arrays = vt_report.arrays_path(build, cell, corner)
@@ -351,9 +360,9 @@ def draw_vt_plot(build, cell, records, out_dir, command, corner):
 def list_misses(arguments):
     import time
 
-    from . import misses
+    from .report import misses
 
-    from .corners import has_models, load_pad
+    from .kit.corners import has_models, load_pad
 
     pads = {}
     for name in arguments.pads:
@@ -389,7 +398,9 @@ def list_misses(arguments):
 def plot(arguments):
     import numpy as np
 
-    from . import corners, extract, plots, subtract, sweep
+    from .kit import corners
+    from .extract import extraction, job, subtract, sweep
+    from .report import plots
     from .ibis.model import model_named
     from .ibis.parse import read_ibs
 
@@ -398,7 +409,7 @@ def plot(arguments):
     columns = corners.read_corners(path)
     cell = pad["cell"]
     build = Path(arguments.build)
-    ibs_path = build / "ibis" / extract.ibs_name(cell)
+    ibs_path = build / "ibis" / extraction.ibs_name(cell)
     if not ibs_path.is_file():
         sys.exit(f"ivwatch: {ibs_path} does not exist; run ivwatch extract {arguments.pad} first")
     model = read_ibs(ibs_path)
@@ -419,7 +430,7 @@ def plot(arguments):
             if not raw.is_file():
                 sys.exit(f"ivwatch: {raw} does not exist; run ivwatch extract {arguments.pad} first")
             with np.load(raw) as arrays:
-                grid_tables[column] = subtract.subtract(corner.name, corner.vcc_mv, extract.curves_of(arrays),
+                grid_tables[column] = subtract.subtract(corner.name, corner.vcc_mv, job.curves_of(arrays),
                                                         vlow_mv, modes).tables
             points = build / "playback" / cell / corner.name / "transistor.npz"
             if points.is_file():
@@ -449,7 +460,8 @@ def print_piecewise(arguments):
 
 
 def accept(arguments):
-    from . import corners, regress
+    from .kit import corners
+    from .regress import regress
 
     path = pad_file(arguments.pad)
     pad = corners.load_pad(path)
@@ -467,7 +479,9 @@ def accept(arguments):
 def run_regress(arguments):
     import time
 
-    from . import corners, regress
+    from .kit import corners
+    from .extract import sweep
+    from .regress import regress
 
     path = pad_file(arguments.pad)
     pad = corners.load_pad(path)
@@ -500,7 +514,7 @@ def run_regress(arguments):
         facts = report_facts(change, names, fresh_dir, runs if change else {}, started, ngspice)
         out = Path(arguments.report)
         out.parent.mkdir(parents=True, exist_ok=True)
-        modes = regress.sweep.pad_modes(corners.load_pad(path))
+        modes = sweep.pad_modes(corners.load_pad(path))
         out.write_text(regress.markdown(cell, moves, changes, names, points, arguments.tolerance,
                                         "ivwatch " + " ".join(sys.argv[1:]), facts, modes))
         print(f"wrote {out}")
@@ -530,7 +544,8 @@ def run_models_regress(arguments, pad, build):
     """Compare every model's fresh summaries with its accepted ones; exit 1 on a move."""
     import time
 
-    from . import regress
+    from .extract import sweep
+    from .regress import regress
 
     cell = pad["cell"]
     started = time.monotonic()
@@ -561,7 +576,7 @@ def run_models_regress(arguments, pad, build):
         out = Path(arguments.report)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(regress.markdown_models(cell, found, arguments.tolerance, "ivwatch " + " ".join(sys.argv[1:]),
-                                               facts, regress.sweep.INPUT_MODES))
+                                               facts, sweep.INPUT_MODES))
         print(f"wrote {out}")
     if moved:
         sys.exit(1)
@@ -570,7 +585,7 @@ def run_models_regress(arguments, pad, build):
 def time_flows(arguments):
     import shutil
 
-    from . import perf
+    from .report import perf
 
     command = "ivwatch " + " ".join(sys.argv[1:])
     try:
@@ -587,7 +602,7 @@ def time_flows(arguments):
 
 
 def check_timestep(arguments):
-    from . import timestep
+    from .verify import timestep
 
     try:
         records = timestep.run(pad_file(arguments.pad), arguments.corner or [], build=arguments.build,
@@ -614,7 +629,7 @@ def named_corner(columns, name):
 
 
 def corner_cell(path):
-    from .corners import load_pad
+    from .kit.corners import load_pad
 
     return load_pad(path)["cell"]
 

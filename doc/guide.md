@@ -1,37 +1,109 @@
 # User guide
 
-odpad_ivwatch turns a kit's transistor netlist of an I/O pad into the I-V tables, the V-t tables and the [Ramp] of an IBIS model and proves them by simulation. You run one extraction for a pad, which simulates every corner in its own libngspice session. The written file is read back by two parsers. signoff then plays each corner's column of the model back against the same netlist at pad voltages that no sweep used, simulates the ramp edges and C_comp again to compare them with the file, and holds the end of every written waveform to the load line of the written I-V tables. The written waveforms are then played back through switching coefficients, as a signal-integrity simulator uses them, in their own fixtures and at three loads that no fixture uses.
+odpad_ivwatch characterises the I/O pads of open kits with ngspice and writes IBIS models from its own simulations. You run one extraction for a pad, which simulates every corner (typ, min and max) in its own libngspice session. For an output pad the session first checks that the pad switches and then sweeps the transistor netlist driving low, driving high and three-stated. The three-state current is subtracted from the driving curves over the whole pad range, the clamp tables are chopped from the three-state curve, and [Pulldown], [Pullup], [GND Clamp] and [POWER Clamp] are written with typ, min and max columns into one .ibs file. After the sweeps the session steps OUT rising and falling into 50 ohm to ground and into 50 ohm to Vcc. These four transients give the [Rising Waveform] and [Falling Waveform] tables and [Ramp], and a slow ramp of the three-stated pad gives a second measure of C_comp.
+
+A pad file without an enable and a data pin is an input pad. It is written as an Input model with its clamp tables alone, or as several Input models of one pin under a [Model Selector], and its extraction also sweeps the pad up and down for the buffer's trip points and checks the on-die structure that the pad file states for each model. Beside the written tables every extraction computes the piecewise subtraction of s2ibis and reports where it would count clamp current twice, fits the three-state curve for terminations, and reports how far [GND Clamp] moves when a substituted kit device is scaled. Each corner's tables before row choice are kept as a regression summary, which CI compares with the accepted one.
+
+The written file is read back by the project's strict parser and by pyibis-ami. signoff then plays each corner's column of the model back against the same netlist at pad voltages that no sweep used, simulates the ramp edges, their DC ends and C_comp again to compare them with the file, and holds the end of every written waveform to the load line of the written I-V tables. The written waveforms are then played back through switching coefficients, as a signal-integrity simulator uses them, in their own fixtures and at three loads that no fixture uses, and pybis2spice converts the file and runs it as a client that nobody here wrote.
 
 ## Flow
 
 | step | module | reads | writes |
 | --- | --- | --- | --- |
-| corners | corners.py, kit.py | the pad file, its kit file and the kit's Liberty headers | one corner per IBIS column |
-| netlist | netlist.py | the SPICE netlist that the kit file names and the kit's rows of netlist.toml | build/netlist/CELL.spice |
-| sweep | session.py, sweep.py, decks/pad.spice | pad file, corner, prepared netlist, the kit's model library sections and OSDI files | raw curves, cached in build/raw/ |
-| thresholds | thresholds.py | the pad file's `[thresholds]`, the three-stated pad swept up and down | measured Vinl and Vinh of every corner |
-| subtract | subtract.py | raw curves | per-corner tables, the piecewise tables and where the two paths differ |
-| structures | structures.py | three-state curves | the fitted conductance of every corner and the verdict |
-| sensitivity | sensitivity.py | the `sensitivity` table of a substitution row in netlist.toml, varied three-state sweeps | how far [GND Clamp] moves with the substituted device scaled |
-| assemble | tables.py | per-corner tables | typ/min/max tables on one voltage axis |
-| switch check | transient.py | pad file, corner, prepared netlist | the pad's levels with OUT low and high into 1 kohm to Vcc/2, or a stop |
-| transients | transient.py, decks/pad.spice | pad file, corner, prepared netlist | four waveforms and the charge ramp, cached in build/raw/ |
-| V-t tables | waveforms.py | waveforms | the settle figures, one time axis a waveform, what was left out |
-| ramp | ramp.py | waveforms, tables | [Ramp], the fixture ends, C_comp by charge |
-| write | ibis/assemble.py, ibis/write.py | tables, ramp, C_comp, pad file | build/ibis/CELL.ibs, CELL.report.json and CELL.written.json |
-| summary | summary.py | per-corner tables, rows, inputs | build/summary/CELL/CORNER.json |
-| regress | regress.py | build/summary/CELL/, tests/cases/CELL/ | every moved value and every changed input |
+| corners | kit/corners.py, kit/kits.py | the pad file, its kit file and the kit's Liberty headers | one corner per IBIS column |
+| netlist | kit/netlist.py | the SPICE netlist that the kit file names and the kit's rows of netlist.toml | build/netlist/CELL.spice |
+| sweep | extract/job.py, spice/session.py, extract/sweep.py, spice/decks/pad.spice | pad file, corner, prepared netlist, the kit's model library sections and OSDI files | raw curves, cached in build/raw/ |
+| thresholds | extract/thresholds.py | the pad file's `[thresholds]`, the three-stated pad swept up and down | measured Vinl and Vinh of every corner |
+| trip points | extract/trip.py, extract/input_models.py | the pad file's `[trip]`, the pad swept up and down | the trip points of every corner and model, and each model's structure check |
+| subtract | extract/subtract.py | raw curves | per-corner tables, the piecewise tables and where the two paths differ |
+| structures | extract/structures.py | three-state curves | the fitted conductance of every corner and the verdict |
+| sensitivity | extract/sensitivity.py | the `sensitivity` table of a substitution row in netlist.toml, varied three-state sweeps | how far [GND Clamp] moves with the substituted device scaled |
+| assemble | extract/tables.py | per-corner tables | typ/min/max tables on one voltage axis |
+| switch check | extract/transient.py | pad file, corner, prepared netlist | the pad's levels with OUT low and high into 1 kohm to Vcc/2, or a stop |
+| transients | extract/transient.py, spice/decks/pad.spice | pad file, corner, prepared netlist | four waveforms and the charge ramp, cached in build/raw/ |
+| V-t tables | extract/waveforms.py | waveforms | the settle figures, one time axis a waveform, what was left out |
+| ramp | extract/ramp.py, spice/crossing.py | waveforms, tables | [Ramp], the fixture ends, C_comp by charge |
+| write | extract/assemble.py, ibis/write.py | tables, ramp, C_comp, pad file | build/ibis/CELL.ibs and CELL.written.json |
+| record | extract/record.py, cli.py | the extraction's figures | build/ibis/CELL.report.json, written by `ivwatch extract` after the extraction |
+| summary | extract/summary.py | per-corner tables, rows, inputs | build/summary/CELL/CORNER.json |
+| regress | regress/regress.py | build/summary/CELL/, tests/cases/CELL/ | every moved value and every changed input |
 | read back | ibis/parse.py, ibis/peer.py | .ibs, CELL.written.json | refusals with their line, the peer's complaints, differences |
-| playback | playback.py, benches/playback.py, decks/playback_*.spice | .ibs, raw curves, netlist | the four figures and the miss list |
-| ramp check | ramp_check.py, benches/ramp.py | .ibs, netlist | rate, end and C_comp figures |
-| V-t end and fixture check | vt_check.py, vt_playback.py, benches/vt_tables.py, decks/vt_*.spice | .ibs, the extraction's waveforms, netlist | the end figures of every waveform and the switching-coefficient model in each fixture |
-| V-t playback | vt_playback.py, pybis2spice_client.py, benches/vt_playback.py | .ibs, netlist | crossing times of the model and of pybis2spice's subcircuit against the transistor at three loads |
-| time step check | timestep.py | pad file, corner, prepared netlist | how far halving the step limit moves each waveform |
-| diode check | diode_check.py | the kit's copy rows of netlist.toml, pad file, corner | how far the waveforms move with the copied diodes at a hundredth of the kit's transit time |
-| misses | misses.py | playback run folders, raw curves | every miss with its cause, reports/playback_misses.md |
-| plots | plots.py | .ibs, raw curves, playback run folders | PNG plots in build/plots/CELL/ |
+| playback | verify/playback.py, benches/playback.py, spice/decks/playback_*.spice | .ibs, raw curves, netlist | the four figures and the miss list |
+| ramp check | verify/ramp_check.py, benches/ramp.py | .ibs, netlist | rate, end and C_comp figures |
+| V-t end and fixture check | verify/vt_check.py, verify/vt_playback.py, benches/vt_tables.py, spice/decks/vt_*.spice | .ibs, the extraction's waveforms, netlist | the end figures of every waveform and the switching-coefficient model in each fixture |
+| V-t playback | verify/vt_playback.py, verify/model_run.py, verify/pybis2spice_client.py, spice/loads.py, kit/vt_settings.py, benches/vt_playback.py | .ibs, netlist, the pad file's `[vt_playback]` table | crossing times of the model and of pybis2spice's subcircuit against the transistor at three loads |
+| time step check | verify/timestep.py | pad file, corner, prepared netlist | how far halving the step limit moves each waveform |
+| trip check | verify/trip_check.py | pad file, corner, prepared netlist | the ramp's crossings against the DC trip points or the measured Vinl and Vinh |
+| diode check | verify/diode_check.py | the kit's copy rows of netlist.toml, pad file, corner | how far the waveforms move with the copied diodes at a hundredth of the kit's transit time |
+| misses | report/misses.py | playback run folders, raw curves | every miss with its cause, reports/playback_misses.md |
+| plots | report/plots.py | .ibs, raw curves, playback run folders | PNG plots in build/plots/CELL/ |
 
-The prepared netlist holds only the subcircuits that the cell uses (95 for gpiov2, 22 for each sg13g2_io pad), with the rows of netlist.toml that belong to the cell's kit applied (see Kits). signoff simulates that same file (library key `schematic`). A pad file may instead name its own netlist (`netlist`, beside the pad file) and set `models = "own"` when that netlist carries its own device models, so that no kit library is loaded. The two termination test pads below do this.
+Module paths are given under src/odpad_ivwatch/ (see Layout), and benches/ sits at the top of the tree. The prepared netlist holds only the subcircuits that the cell uses (95 for gpiov2, 22 for each sg13g2_io pad), with the rows of netlist.toml that belong to the cell's kit applied (see Kits). signoff simulates that same file (library key `schematic`). A pad file may instead name its own netlist (`netlist`, beside the pad file) and set `models = "own"` when that netlist carries its own device models, so that no kit library is loaded. The two termination test pads below do this.
+
+## Layout
+
+The package under src/odpad_ivwatch/ is split by stage. A module imports only from its own folder or from a folder above it in this table, so the data flows one way and a step is found by its stage. ibis/ imports no module of spice/, so the file format does not depend on the simulation.
+
+| folder | stage | holds |
+| --- | --- | --- |
+| kit/ | what a kit and a pad give | kits.py (the kit files), corners.py (the pad files and Liberty headers), netlist.py (netlist preparation), vt_settings.py (the pad file's `[vt_playback]` table: loads, windows and left-out edges) |
+| spice/ | running ngspice | deck.py with the deck templates in spice/decks/, session.py (the libngspice session), cache.py (the content-keyed cache), crossing.py (the crossing search), loads.py (the load writers) |
+| ibis/ | the file format | model.py (the model object), write.py, parse.py (the strict reader), peer.py (the peer comparison) |
+| extract/ | simulation to tables | job.py (the one corner job of every pad: cache keys, the worker and the parallel simulation), extraction.py (run and rerun of a pad, driven or input), input_models.py (the tables, structure check and trip points of the models under a [Model Selector]), sweep.py, transient.py, subtract.py, tables.py, waveforms.py, structures.py, sensitivity.py, ramp.py, trip.py, thresholds.py, summary.py (the per-corner regression summary), assemble.py (the IBIS model object from the tables), record.py (the extraction's record) |
+| verify/ | played back against the transistor | playback.py, vt_playback.py, vt_check.py, ramp_check.py, trip_check.py, timestep.py, diode_check.py, pybis2spice_client.py, model_run.py (the behavioural model run and the crossing comparison that the V-t playback and the pybis2spice client share) |
+| regress/ | watching | regress.py (regress, accept and the re-runs under a change) |
+| report/ | reading | report.py, models_report.py, vt_report.py, plots.py, misses.py, perf.py |
+| cli.py | the command line | runs the stages in order |
+
+A driven pad is a pad with one model of three modes, and an input pad is a pad with one or more models of one mode each, so every pad runs through the one corner job of extract/job.py. `ivwatch regress` with a change re-runs every pad through the same job (extraction.rerun). The crossing search serves [Ramp] in the extraction and the V-t playback alike, so it sits in spice/, above both. The left-out edges are pad-file data and are read in kit/. `ivwatch extract` runs the extraction and then writes the extraction's record, build/ibis/CELL.report.json, which the extraction itself does not write.
+
+tests/test_layout.py enforces the rule. It walks every import of the package, imports inside functions included, and fails on an import from a later stage, on an import of spice/ from ibis/ and on an import circle. It also plants an import of extract/ in a kit/ module of a temporary copy and expects that failure. The tests follow the same folders (tests/kit/, tests/spice/, tests/ibis/, tests/extract/, tests/verify/, tests/regress/ and tests/report/), while tests/conftest.py, tests/cases/ and tests/faults/ stay at the top.
+
+The split moved no value. With the cache filled before it, the extraction after it (`ivwatch extract` of each of the seven pads) read every sweep and transient from the cache, because no cache key changed, and wrote the same .ibs files byte for byte, the same regression summaries and the same prepared netlists for all seven pads (gpiov2, xres4v2, both termination test pads and the three sg13g2_io pads). The records in build/ibis/CELL.report.json differ only in their timings. The one corner job was also run with an empty cache on xres4v2, sg13g2_IOPadInOut4mA and test_pad_r1k_gnd, and it stored every sweep and transient under the key of the old job with arrays identical to the old ones, and wrote the same .ibs files. A pad of several models now times its scaled-multiplier sweeps apart from its I-V sweeps, and the models report adds the two. The prepared netlist's first line keeps its text "prepared by odpad_ivwatch.netlist", because the netlist's hash keys every cache and summary. It names the project's netlist preparation, not a module path.
+
+## Commands
+
+Every command runs from the tree as `PYTHONPATH=src .venv/bin/python -m odpad_ivwatch COMMAND`, written `ivwatch COMMAND` in this guide. The package is never installed into the venv, so every copy of the tree runs its own sources.
+
+| command | does |
+| --- | --- |
+| `extract PAD` | prepares the netlist, sweeps every corner and steps it into the ramp loads (or reads both caches) and writes build/ibis/CELL.ibs, with the cell's name in lower case, then the extraction's record build/ibis/CELL.report.json |
+| `check PAD` | reads build/ibis/CELL.ibs with the strict parser and with pyibis-ami and fails on any complaint of either, or on any value that differs from the one written by more than its printed precision |
+| `playback PAD --corner C` | plays corner C's column back against the transistor netlist and prints its figures and every miss |
+| `ramp PAD --corner C` | simulates corner C's ramp edges and charge ramp again and prints the ramp bench's figures |
+| `vt PAD --corner C` | runs both V-t benches at corner C outside signoff into build/vt/CELL/C/: the end figures, the switching-coefficient model in each fixture, the model and pybis2spice at the three playback loads |
+| `trip PAD [--corner C]` | ramps each threshold mode's pad at 1 V/ms across its DC trip points (default tt) and fails when a crossing differs from the DC trip point by more than 10 mV. For a pad with `[thresholds]` it ramps across the measured Vinl and Vinh (default typ) and compares where the output enters its band |
+| `diode PAD [--corner C]` | runs the corner's four waveforms again (default typ) with the copied antenna diodes at a hundredth of the kit's transit time and prints how far they move from the extraction's, in % of the swing |
+| `timestep PAD [--corner C]` | runs every waveform again at half the step limit, in one session a corner, and fails when one moves by more than 0.1 % of its swing |
+| `report PAD` | writes reports/CELL.md from the last extraction, the playback and the ramp bench of every corner, and the V-t, trip and diode runs where they exist |
+| `piecewise PAD` | prints every grid point where the piecewise and whole-curve subtraction differ by more than the playback bound, with both values |
+| `misses PAD... [--report F] [--pending P]` | lists every playback miss of the pads with its cause, writes them as markdown, or checks the `case:` rows of a pending list |
+| `regress PAD [--corner C] [--temp T] [--process P] [--reltol R] [--gmin G] [--tolerance X] [--report F]` | compares build/summary/CELL/ with the accepted summaries in tests/cases/CELL/ and prints every value that moved past the playback bound, then every changed input; with a change it first runs the sweeps again under it in build/regress/ |
+| `accept PAD` | copies build/summary/CELL/ over tests/cases/CELL/ and prints what it replaced; nothing else writes tests/cases/ |
+| `perf PAD [--report F]` | extracts PAD with an empty cache into build/perf/, runs the hand flow (one `ngspice -b` a corner on the whole kit netlist, the same points) and compares the times and the currents |
+| `plots PAD` | writes PNG plots of every table and corner (written rows, grid points, unseen transistor points, linear and log current) to build/plots/CELL/ |
+
+PAD is a name under pads/ or the path of a pad file, such as `tests/cases/pads/test_pad_r1k_gnd.toml`. Besides the model, `ivwatch extract` writes the model as written, at full precision, to build/ibis/CELL.written.json and one regression summary a corner to build/summary/CELL/.
+
+The make targets run these commands with the venv.
+
+| target | runs |
+| --- | --- |
+| `make ibis` | creates .venv, installs what the package imports and extracts gpiov2, or the pad that `PAD=` names |
+| `make check` | the tests, then the extraction, regression gate and `ivwatch check` of gpiov2, then `make cases`, `make inputs` and `make ihp`, then `signoff run` on signoff/gpiov2.toml, signoff/xres4v2.toml and each of the three sg13g2_io configurations |
+| `make cases` | both termination test pads of tests/cases/pads/ through extraction, regression, both parsers and playback at every corner, and fails when their misses and the `case:` rows of signoff/pending disagree |
+| `make inputs` | xres4v2's extraction, regression gate, both parsers and `ivwatch trip` at tt |
+| `make ihp` | the extraction, regression gate, both parsers and `ivwatch trip` at typ of each sg13g2_io pad |
+| `make trip` | xres4v2's extraction and `ivwatch trip` at tt |
+| `make regress` | gpiov2's extraction and the regression gate alone |
+| `make playback`, `make ramp` | those two benches for gpiov2 at tt, ss and ff |
+| `make plots` | `ivwatch plots` of gpiov2 and both test pads |
+| `make unit TESTS=...` | pytest on the named test files, for the own-test faults |
+| `make reports` | fresh extractions, benches and reports of every pad, as described below |
+
+`make ibis PAD=sky130_fd_io__top_xres4v2` writes build/ibis/sky130_fd_io__top_xres4v2.ibs with its three models. `make ibis PAD=sg13g2_IOPadInOut16mA` writes build/ibis/sg13g2_iopadinout16ma.ibs, because IBIS requires the file name in lower case. `make check` compares the summaries of every pad with the accepted ones in tests/cases/ through `ivwatch regress` and fails on any table value that moved. Every signoff run must end in SIGNOFF PASS, and `make check` fails when any of its steps fails. `.ci/run` installs the missing system packages, calls `make check`, and then fails when tests/cases/ differs from the commit.
+
+To see the plots of gpiov2 and both test pads, run `make ibis cases playback` and then `make plots`, and open build/plots/. `make reports` extracts every pad afresh, runs its playback and ramp bench and gpiov2's V-t benches at every corner and the time step check of gpiov2, and rewrites the committed reports, with the regression example that runs tt again at 100 C. It also extracts xres4v2, plays it back at every corner, runs its trip check and writes its report and the same regression example. For each sg13g2_io pad it runs the extraction, the playback, ramp and V-t benches at typ, slow and fast, the time step check, `ivwatch trip` and `ivwatch diode` at typ and the report. A pad whose time step or trip check is unmet still gets its report, which names the check, and the target fails after the last pad.
 
 ## Corners
 
@@ -47,7 +119,7 @@ The kit ships no ff Liberty for this pad at 3.6 V, so the max column is a 5.5 V 
 
 ## Kits
 
-Everything that belongs to a kit and not to a pad is kept in a kit file under kits/ (kits/sky130.toml and kits/ihp-sg13g2.toml), which kit.py reads and checks for unknown or missing keys.
+Everything that belongs to a kit and not to a pad is kept in a kit file under kits/ (kits/sky130.toml and kits/ihp-sg13g2.toml), which kit/kits.py reads and checks for unknown or missing keys.
 
 | key | holds | sky130 | ihp-sg13g2 |
 | --- | --- | --- | --- |
@@ -135,13 +207,13 @@ Two test pads check this end to end. Each is a small subcircuit in tests/cases/p
 
 ## ESD substitution
 
-The substituted ESD device (netlist.toml) conducts below about -0.4 V on the pad, so it feeds [GND Clamp], and signoff simulates the same substituted file, so playback cannot see its error. The row of netlist.toml therefore names the kit device that carries the instance multiplier and the factors 0.5 and 2. In each corner's session, after the main sweeps, the multiplier of every flattened instance is altered and read back (`show`), the three-state sweep from vlow to 0 V is run again on the corner's own grid points, and the multiplier is restored. The report and the .ibs [Notes] give, per corner and factor, the pad voltage where the GND clamp table moves most against the playback bound, with the move. `tests/test_sensitivity.py` checks the altered multiplier against a second netlist written with that multiplier.
+The substituted ESD device (netlist.toml) conducts below about -0.4 V on the pad, so it feeds [GND Clamp], and signoff simulates the same substituted file, so playback cannot see its error. The row of netlist.toml therefore names the kit device that carries the instance multiplier and the factors 0.5 and 2. In each corner's session, after the main sweeps, the multiplier of every flattened instance is altered and read back (`show`), the three-state sweep from vlow to 0 V is run again on the corner's own grid points, and the multiplier is restored. The report and the .ibs [Notes] give, per corner and factor, the pad voltage where the GND clamp table moves most against the playback bound, with the move. `tests/extract/test_sensitivity.py` checks the altered multiplier against a second netlist written with that multiplier.
 
 ## Transients, V-t tables and [Ramp]
 
 Right after the load each corner's session checks that the pad switches. The fixture branch is set to 1 kohm to Vcc/2, and the operating points with OUT low and OUT high (enable on) must differ by more than half of Vcc. Otherwise the extraction stops with "the pad did not switch", the pad voltages and the levels it used, before any sweep. gpiov2 sits at 0.017 and 3.246 V at tt. A pad file whose enable levels are exchanged leaves the pad three-stated at Vcc/2 for both levels and is refused here.
 
-Every deck carries a fixture branch from the pad through Rfixture to the drive source. The DC sweeps and the AC analysis see it at 1 uohm, which moves no current by more than 1e-5 of itself (`tests/test_transient.py` sweeps a 160 mA test driver both ways). For a transient, Rfixture is altered to R_fixture and the source to the fixture voltage. After the DC sweeps each session runs four transients.
+Every deck carries a fixture branch from the pad through Rfixture to the drive source. The DC sweeps and the AC analysis see it at 1 uohm, which moves no current by more than 1e-5 of itself (`tests/extract/test_transient.py` sweeps a 160 mA test driver both ways). For a transient, Rfixture is altered to R_fixture and the source to the fixture voltage. After the DC sweeps each session runs four transients.
 
 | waveform | OUT | fixture | written as |
 | --- | --- | --- | --- |
@@ -172,7 +244,7 @@ A pad file that gives neither `[enable]` nor `[data]` is an input pad. Its one m
 
 ### Several models under [Model Selector]
 
-An input pad can be written as several models of one pin, under one [Model Selector] whose first entry is the default. `pads/sky130_fd_io__top_xres4v2.toml` does this for the kit's reset pad. The pad file names the selector with `selector`, and each `[[model]]` entry gives:
+An input pad can be written as several models of one pin, under one [Model Selector] whose first entry is the default. `pads/sky130_fd_io__top_xres4v2.toml` does this for the kit's reset pad with three models: xres4v2_vddio and xres4v2_vcchib in its two threshold modes (EN_VDDIO_SIG_H at VDDIO or at 0 V), and xres4v2_vddio_pullup with its weak pull-up joined to the pad, which lands in [POWER Clamp]. The pad file names the selector with `selector`, and each `[[model]]` entry gives:
 
 | key | holds |
 | --- | --- |
@@ -199,6 +271,8 @@ The pad file's `[trip]` table names the buffer output (XRES_H_N) and its supply 
 A bidirectional pad whose pad file has `[thresholds]` gets its Vinl and Vinh measured instead (see The sg13g2_io pads). `ivwatch trip PAD` then ramps the pad across each of them the same way, with the output off, and its default corner is typ.
 
 ## Reading the file back
+
+The written file is read by two parsers. The project's own, `odpad_ivwatch.ibis.parse`, refuses with a line number everything that IBIS 5.0 does not allow and that the checks in `tests/cases/ibis/` name. The peer is the IBIS parser of pyibis-ami 10.1.0, the parser of PyBERT, which `make check` runs through `ivwatch check`. A warning from either fails. The PyPI package named pybis is an openBIS client and reads no IBIS, so it is not used. The pyibis-ami wheel ships no .ibs file, so tests/fixtures/ holds no IBIS file from elsewhere, and none was available.
 
 The extraction reads its own file through the strict parser before it keeps it, and deletes it when the parser refuses it. `ivwatch check` then reads it with both parsers and compares every table value, C_comp and the ramp with CELL.written.json to the printed precision (half a unit in the fourth digit). The strict parser refuses, with the line, an unknown or unread keyword, a missing required keyword or subparameter ([Ramp] of an I/O model among them), a number with a bad, garbled or detached scale suffix, an I-V table of more than 100 or fewer than 2 rows, NA in the first or last row of a column or in a typ value, [Voltage Range] or [Temperature Range] out of step with the columns, a [File Name] that is not the file's, a model that the [Pin] list names but the file does not hold, and a line longer than 120 characters. It reads [Rising Waveform] and [Falling Waveform] and refuses a block without R_fixture or V_fixture, a fixture subparameter it does not read (C_fixture, L_fixture, R_dut, L_dut, C_dut), more than 1000 or fewer than 2 rows, a time axis that does not increase or does not start at 0, a typ column that is NA, a row cut short, and a waveform on an Input model. `tests/cases/ibis/` holds one file for each refusal, made by `generate.py` from the writer's output. The vt_tables bench reads the file through `read_tables`, which makes the same table and waveform checks but needs neither [Ramp] nor any particular waveform, so a fault in one part of the file fails the figures of that part. pyibis-ami 10.1.0 skips the waveform keywords, so only the strict parser compares the waveforms with what was written.
 
@@ -238,11 +312,11 @@ The operating points come from signoff's header and netlist with the enable pin 
 
 ## V-t playback
 
-A simulator does not use the written waveforms as they stand. For each edge and column it solves two switching coefficients, Ku(t) for the pullup and Kd(t) for the pulldown, from the two waveforms of the edge, so that the model reproduces both fixtures. vt_playback.py does the same from the written file alone. At every row time of either waveform of the edge it solves the two equations
+A simulator does not use the written waveforms as they stand. For each edge and column it solves two switching coefficients, Ku(t) for the pullup and Kd(t) for the pulldown, from the two waveforms of the edge, so that the model reproduces both fixtures. verify/vt_playback.py does the same from the written file alone. At every row time of either waveform of the edge it solves the two equations
 
     (V_fixture - V) / R_fixture = Ku I_pullup(Vcc - V) + Kd I_pulldown(V) + I_gnd_clamp(V) + I_power_clamp(Vcc - V) + C_comp dV/dt
 
-one for each fixture, with V of a waveform held at its last value beyond its last row and dV/dt from the rows (second order, on the uneven axis). A time at which the two equations are nearly parallel (the sine of their angle below 0.05) is refused with its time, because an error in either row would then move the coefficients by about that error over the sine. gpiov2's rows stay above 0.37. The behavioural model is a subcircuit (decks/vt_buffer.spice) with the four tables as B-sources, the pullup and pulldown multiplied by Ku and Kd from PWL voltage sources, C_comp to ground and a 1 Tohm resistor that gives the pad a DC path behind a line load. The tables extend along their end segments, as pwl() does.
+one for each fixture, with V of a waveform held at its last value beyond its last row and dV/dt from the rows (second order, on the uneven axis). A time at which the two equations are nearly parallel (the sine of their angle below 0.05) is refused with its time, because an error in either row would then move the coefficients by about that error over the sine. gpiov2's rows stay above 0.37. The behavioural model is a subcircuit (spice/decks/vt_buffer.spice) with the four tables as B-sources, the pullup and pulldown multiplied by Ku and Kd from PWL voltage sources, C_comp to ground and a 1 Tohm resistor that gives the pad a DC path behind a line load. The tables extend along their end segments, as pwl() does.
 
 The vt_tables bench plays the corner's column into each fixture of its waveforms and compares the model with the extraction's own transient, which the extraction keeps beside its sweeps in build/extract/CELL/CORNER.waveforms.npz. The vt_playback bench runs the transistor netlist from signoff's header and netlist, and the model, into three loads that no fixture uses. The pad file's `[vt_playback]` table gives them.
 
@@ -318,7 +392,7 @@ Vtyp is 3.3 V and vlow is -3.6 V, as for gpiov2. Playback takes the enable from 
 
 V_fixture of the fixture to Vcc is the column's iovdd. The V-t playback runs at a step limit of 10 ps for every cell. Into 50 ohm the 4 mA driver swings only 0.2 V, 6 % of Vcc at typ, which is too little for [Ramp] to tell a switching pad from one that does not switch, so its fixtures are 200 ohm. At a 10 ps step limit, halving the step moved the 4 mA pad's fast falling edge into 200 ohm to 0 V by 0.104 % of its swing, past the 0.1 % limit (`ivwatch timestep`), so its transients run at 5 ps. At 5 ps the largest move was 0.048 % at typ (`ivwatch timestep sg13g2_IOPadInOut4mA`). The 16 mA and 30 mA pads moved by at most 0.054 % and 0.039 % at 10 ps. The 30 mA pad's V-t playback window at typ is 12 ns, because with 15 ns its falling edge into the line stopped with "timestep too small" at 15.6 ns, long after the edge had settled.
 
-The switch check runs into 1 kohm to Vc/2, as for gpiov2. The 4 mA pad, the weakest, sits at 0.427 V with c2p low and 2.522 V with c2p high at slow (tests/test_switch_check_ihp.py), 2.095 V apart where 1.5 V is needed.
+The switch check runs into 1 kohm to Vc/2, as for gpiov2. The 4 mA pad, the weakest, sits at 0.427 V with c2p low and 2.522 V with c2p high at slow (tests/extract/test_switch_check_ihp.py), 2.095 V apart where 1.5 V is needed.
 
 ### Measured thresholds
 
@@ -375,7 +449,7 @@ Each cell has its own signoff configuration, signoff/sg13g2_IOPadInOut4mA.toml, 
 | ramp_rate, ramp_end, c_comp_charge | rate_excess, end_excess, c_comp_excess of the ramp bench | the project |
 | vt_dc_end | dc_end_excess | the project |
 
-The 16 mA configuration also plants four faults in a copy of the project.
+The 16 mA configuration also plants four faults in a copy of the project. The 4 mA and 30 mA configurations plant none.
 
 | fault | what it does | caught by |
 | --- | --- | --- |
@@ -398,7 +472,7 @@ With `--temp`, `--process`, `--reltol` or `--gmin` (and `--corner` to choose cor
 
 In that example every table of tt moved, and both clamp tables weakened when hot ([GND Clamp] at -0.75 V from -64.8 mA to -5.5 mA). That current flows through the drain-bulk junctions of the output NMOS devices, whose kit models conduct less at 100 C.
 
-`make check` runs `ivwatch regress` after the extraction of gpiov2 and of each test pad, so CI fails on any move. `.ci/run` then fails when tests/cases/ differs from the commit. When a change of the kit, the method or the settings moves a table on purpose, run `make ibis`, then `ivwatch accept PAD`, read what it printed and commit the new summaries with the change.
+`make check` runs `ivwatch regress` after the extraction of every pad (gpiov2, both test pads in `make cases`, xres4v2 in `make inputs` and the sg13g2_io pads in `make ihp`), so CI fails on any move. `.ci/run` then fails when tests/cases/ differs from the commit. When a change of the kit, the method or the settings moves a table on purpose, run `make ibis`, then `ivwatch accept PAD`, read what it printed and commit the new summaries with the change.
 
 ## Performance
 
@@ -410,32 +484,54 @@ reports/sky130_fd_io__top_gpiov2_performance.md holds the last run. In that run 
 
 A corner's raw sweeps and its transients are kept in build/raw/ under two keys. Both hold the content hashes of every file the corner's `.lib` sections read, named by their place under `$PDK_ROOT`, of every OSDI file where the kit has them, the prepared netlist (by content, not path), the corner's Liberty file, the deck text with the kit's and the netlist's paths replaced by names, the settings and the libngspice library. A copy of the kit or of the tree elsewhere therefore finds the same cache, and an edited model file misses it. The sweep key adds the pad file without its `[transients]`, `[ramp]`, `[ibis]` and `[vt_playback]` tables and the sweep plan with every mode's levels and the multipliers of the sensitivity sweeps. The transient key adds the pad file without those tables, the levels, the corner's own four fixtures with its window and step, and the probe times of the node voltages. A new window therefore runs the transients of its corner alone, and a change to the three-state sweep's levels runs the sweeps alone. A change to subtraction, row choice, ramp measurement or the writer simulates nothing. The worker of a corner loads the deck once and runs whatever of the two its cache lacks.
 
+## Sign-off
+
+`make check` runs `signoff run` on five configurations, one for gpiov2, one for xres4v2 and one for each sg13g2_io pad. Each runs the project's command benches at every corner of the limits it includes, and signoff then plants each fault of the configuration's list (from tests/faults/) in a copy of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
+
+`signoff run signoff/gpiov2.toml` runs four benches at every corner of the locked specification, signoff/gpiov2.limits.toml.
+
+| bench | rows |
+| --- | --- |
+| benches/playback.py | the four playback rows, playback_low, playback_high, playback_z and sum_back |
+| benches/ramp.py | the project's own rows ramp_rate, ramp_end and c_comp_charge in signoff/gpiov2.toml |
+| benches/vt_tables.py | vt_end of signoff/gpiov2_vt.limits.toml (the end of every written waveform against the load line of the written I-V tables), the project's row vt_dc_end (the same end against the transistor's own DC operating point) and vt_fixture of signoff/gpiov2_vt_playback.limits.toml (the switching-coefficient model played into each fixture) |
+| benches/vt_playback.py | vt_timing of signoff/gpiov2_vt_playback.limits.toml (the transistor and the model in three loads that no fixture uses), and pybis2spice's subcircuit in one of those loads |
+
+The locked limits file is copied unchanged from the specification and must not be edited. signoff/gpiov2_vt.limits.toml and signoff/gpiov2_vt_playback.limits.toml hold the V-t rows as the specification gives them and are not locked yet.
+
+`signoff run signoff/xres4v2.toml` runs the playback bench for xres4v2's three models at every corner of signoff/xres4v2.limits.toml, which holds the specification's six rows as it gives them and is not locked yet. They bound each model's z_excess and sum_excess.
+
+The configurations of the sg13g2_io pads are described in The sg13g2_io pads.
+
 ## Faults
 
-Each fault under tests/faults/ is a patch that signoff plants in a copy of the project and its build.
+Each fault under tests/faults/ is a patch that signoff plants in a copy of the project and its build. Every patch was remade against the stage folders when the package was split, and the part column names the file that it changes.
 
 | fault | part | fails |
 | --- | --- | --- |
-| pullup left GND-relative | tables.py | playback_high |
-| three-state curve subtracted twice | subtract.py | playback_low |
+| pullup left GND-relative | extract/tables.py | playback_high |
+| three-state curve subtracted twice | extract/subtract.py | playback_low |
 | currents written in mA under an A header | ibis/write.py | playback_low |
-| min and max columns exchanged | tables.py | playback_low |
-| enable polarity inverted in the sweep plan, so the three-state sweep drives | sweep.py | playback_z |
-| three-state current taken as zero | subtract.py | playback_z |
-| three-state sweep removed | sweep.py | `make ibis` stops with "three-state sweep is missing" |
+| min and max columns exchanged | extract/tables.py | playback_low |
+| enable polarity inverted in the sweep plan, so the three-state sweep drives | extract/sweep.py | playback_z |
+| three-state current taken as zero | extract/subtract.py | playback_z |
+| three-state sweep removed | extract/sweep.py | `make ibis` stops with "three-state sweep is missing" |
 | [Pulldown] printed with 101 rows | ibis/write.py | `make ibis` stops with the strict parser's "more than 100 rows" |
-| [Ramp] measured from 10 % to 90 % | ramp.py | ramp_rate |
+| [Ramp] measured from 10 % to 90 % | extract/ramp.py | ramp_rate |
 | enable levels exchanged in the pad file, so the pad never switches | pads/sky130_fd_io__top_gpiov2.toml | `make ibis` stops with "the pad did not switch" |
 | V_fixture written as 0 V, also for the fixture to Vcc | ibis/write.py | vt_end |
-| the min column's waveforms written 1 ns late | waveforms.py | vt_fixture at ss |
-| the model side of vt_playback terminated at Vc instead of Vc/2 | vt_playback.py | vt_timing |
+| the min column's waveforms written 1 ns late | extract/waveforms.py | vt_fixture at ss |
+| the model side of vt_playback terminated at Vc instead of Vc/2 | spice/loads.py | vt_timing |
 | every waveform row after 20 ns dropped by the writer | ibis/write.py | vt_end |
-| GND clamp subtraction dropped from the piecewise pulldown | subtract.py | `make unit TESTS=tests/test_piecewise.py` fails the difference report's test |
-| termination verdict read under a misspelt key | structures.py | `make unit TESTS=tests/test_structures.py` fails the report's termination test |
-| one ff pulldown value (pad 1.65 V) scaled by 1.1 | subtract.py | `make regress` says "moved: ff pulldown at pad 1.650 V" |
-| enable polarity inverted in the sweep plan of sg13g2_IOPadInOut16mA, the patch of the fifth row | sweep.py | playback_z |
-| Enable written Active-Low for every driven model | ibis/assemble.py | playback_z |
-| the kit's OSDI files left out of every extraction session | extract.py | `make ibis PAD=sg13g2_IOPadInOut16mA` stops with "Unknown model type psp103va" |
+| GND clamp subtraction dropped from the piecewise pulldown | extract/subtract.py | `make unit TESTS=tests/extract/test_piecewise.py` fails the difference report's test |
+| termination verdict read under a misspelt key | extract/structures.py | `make unit TESTS=tests/extract/test_structures.py` fails the report's termination test |
+| one ff pulldown value (pad 1.65 V) scaled by 1.1 | extract/subtract.py | `make regress` says "moved: ff pulldown at pad 1.650 V" |
+| [GND Clamp] written as I(V) instead of I(V) - I(0), so the pull-up's current at 0 V stands in both clamp tables | extract/subtract.py | pullup_z |
+| the weak pull-up's join left out of xres4v2_vddio_pullup in the pad file | pads/sky130_fd_io__top_xres4v2.toml | `make ibis PAD=sky130_fd_io__top_xres4v2` stops with "expected a pull-up to VDDIO, found none" |
+| rising and falling trip points exchanged | extract/input_models.py | `make trip` says "differ from the transient ramp by more than 10 mV" |
+| enable polarity inverted in the sweep plan of sg13g2_IOPadInOut16mA, the patch of the fifth row | extract/sweep.py | playback_z |
+| Enable written Active-Low for every driven model | extract/assemble.py | playback_z |
+| the kit's OSDI files left out of every extraction session | extract/job.py | `make ibis PAD=sg13g2_IOPadInOut16mA` stops with "Unknown model type psp103va" |
 | the row that ties sub! to 0 V removed | netlist.toml | `make ibis PAD=sg13g2_IOPadInOut16mA` stops with "node sub! of XR in subcircuit sg13g2_SecondaryProtection is not declared global" |
 
-signoff/gpiov2.toml plants the first seventeen faults, and signoff/sg13g2_IOPadInOut16mA.toml the last four (enable_taken_as_active_low_in_sweep_plan, enable_written_active_low, osdi_load_left_out and sub_row_left_out).
+signoff/gpiov2.toml plants the first seventeen faults, signoff/xres4v2.toml the next three (gnd_clamp_without_zero_current, pullup_join_left_out and trip_points_exchanged), and signoff/sg13g2_IOPadInOut16mA.toml the last four (enable_taken_as_active_low_in_sweep_plan, enable_written_active_low, osdi_load_left_out and sub_row_left_out).
