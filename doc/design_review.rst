@@ -295,7 +295,7 @@ V-t tables
      - minor
      - The tt window is 200 ns. The extraction's last lines and the report name every waveform left out, with its figure.
      - ``make ibis``; ``extract/test_waveforms.py::test_unsettled_columns_are_left_out``
-   * - The brief asked for the switch check into 50 ohm to Vcc/2. The plan's later review of the sg13g2_io pads (its finding 23) found that only a driver under 50 ohm passes that load, so the 4 mA pad would stop at every corner.
+   * - The brief asked for the switch check into 50 ohm to Vcc/2. The plan's later review of the sg13g2_io pads found that only a driver under 50 ohm passes that load, so the 4 mA pad would stop at every corner.
      - minor
      - The check loads the pad with 1 kohm to Vcc/2, as the plan now says. gpiov2 gives 0.017 and 3.246 V at tt and 0.022 and 2.934 V at ss, and a three-stated pad sits at Vcc/2 for both levels, so the enable fault is still refused.
      - ``extract/test_transient.py::test_switch_check_in_ngspice``, the ``pad_enable_levels_exchanged`` fault
@@ -507,7 +507,7 @@ The package split by stage
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - 32. The shared crossing search had no legal home. ramp.py's crossing search serves [Ramp] in the extraction and the V-t playback in verify/, so placing it in verify/ would make extract/ import verify/, against the layout's own rule.
+   * - The shared crossing search had no legal home. ramp.py's crossing search serves [Ramp] in the extraction and the V-t playback in verify/, so placing it in verify/ would make extract/ import verify/, against the layout's own rule.
      - serious
      - A spice/ folder, the stage after kit/, holds deck rendering, the session, the cache, the crossing search (``spice/crossing.py``) and the load writers (``spice/loads.py``). ``extract/ramp.py`` and ``verify/model_run.py`` both import the search from there.
      - ``test_layout.py::test_package_follows_the_layout``, ``test_import_inside_a_function_counts``; ``verify/test_vt_playback.py::test_first_crossing_starts_at_the_first_sample_on_the_starting_side``; the ``vt_playback_terminated_at_vc`` fault, remade against ``spice/loads.py``
@@ -515,7 +515,7 @@ The package split by stage
      - minor
      - The package is split into the stage folders kit/, spice/, ibis/, extract/, verify/, regress/ and report/, and a module imports only from its own folder or an earlier one. Every pad runs through the one corner job of ``extract/job.py``, and ``extract/input_models.py`` keeps only the tables, structure check and trip points of the models under a [Model Selector]. The crossing search and the load writers are in spice/, the behavioural model run that the V-t playback and the pybis2spice client share is ``verify/model_run.py``, the left-out edges are read in ``kit/vt_settings.py``, and the assembly of the IBIS model object is ``extract/assemble.py``. ``ivwatch extract`` writes the extraction's record, build/ibis/CELL.report.json, after the extraction, which no longer writes it. No value moved. With the cache filled before the split, ``ivwatch extract`` of each pad after it read every sweep and transient from the cache and wrote the same .ibs files byte for byte, the same regression summaries and the same prepared netlists for all seven pads, and the records differ only in their timings.
      - ``test_layout.py::test_package_follows_the_layout``, ``test_kit_importing_extract_fails``; ``ivwatch regress`` of every pad in ``make check`` (nothing moved); every fault of the signoff configurations, remade against the moved files
-   * - 36. The byte-for-byte claim of the move. The prepared netlist's first line named the module that prepared it, and the netlist's hash keys every cache and summary, so a module path of the new layout in that line would have changed the key of every cache and summary.
+   * - The prepared netlist's first line named the module that prepared it, and the netlist's hash keys every cache and summary, so a module path of the new layout in that line would have changed the key of every cache and summary.
      - minor
      - The line keeps its text, "prepared by odpad_ivwatch.netlist", which names the project's netlist preparation and not a module path.
      - ``kit/test_netlist_rows.py::test_gpiov2_header_unchanged``

@@ -1,7 +1,9 @@
 """Stage layout of the package"""
 
 import ast
+import builtins
 import shutil
+import symtable
 from pathlib import Path
 
 import pytest
@@ -116,6 +118,33 @@ def walk(package):
     return faults
 
 
+def undefined_names(package):
+    """Names that a module reads but neither defines, imports nor finds among the builtins.
+
+    A name that a move carried to another module and that its old readers still use shows here,
+    in a function that no test runs as well as in one that every test runs.
+    """
+    known = set(dir(builtins)) | {"__file__", "__name__"}
+    found = []
+    for path in sorted(Path(package).rglob("*.py")):
+        module = symtable.symtable(path.read_text(), str(path), "exec")
+        defined = {symbol.get_name() for symbol in module.get_symbols()
+                   if symbol.is_assigned() or symbol.is_imported() or symbol.is_namespace()}
+
+        def visit(table):
+            for child in table.get_children():
+                for symbol in child.get_symbols():
+                    name = symbol.get_name()
+                    if symbol.is_global() and not symbol.is_declared_global() and name not in defined | known:
+                        found.append(f"{path.relative_to(package)}: {child.get_name()} reads {name}")
+                visit(child)
+
+        visit(module)
+        found += [f"{path.relative_to(package)}: reads {symbol.get_name()}" for symbol in module.get_symbols()
+                  if symbol.is_referenced() and symbol.get_name() not in defined | known]
+    return found
+
+
 def stage_faults(package):
     """The faults of a walk other than the circles that an upward import also closes."""
     return [fault for fault in walk(package) if not fault.startswith("import circle:")]
@@ -133,6 +162,17 @@ def planted(tmp_path, relative, line):
 def test_package_follows_the_layout():
     print("walking the imports of every module of the package")
     assert walk(PACKAGE) == []
+
+
+def test_every_name_is_defined():
+    print("looking for names that a module reads and nothing defines")
+    assert undefined_names(PACKAGE) == []
+
+
+def test_name_left_behind_fails(tmp_path):
+    print("planting a function that reads a name its module does not import")
+    copy = planted(tmp_path, "verify/vt_check.py", "def later(pad):\n    return vt_settings.read_loads(pad)")
+    assert undefined_names(copy) == ["verify/vt_check.py: later reads vt_settings"]
 
 
 def test_kit_importing_extract_fails(tmp_path):

@@ -161,11 +161,12 @@ def dc_end_figures(entries, ends):
 def bench(corner_name, header, netlist_path, pad_path, build, run_dir, expect=None, session=None, osdi=()):
     """The corner's column: end figures against the file's I-V tables and the transistor, and the
     switching-coefficient model in each fixture against the extraction's own transient."""
-    from . import vt_playback
-    from ..extract import waveforms
+    from ..kit import vt_settings
     from ..kit.corners import read_corners
-    from .playback import bench_corner
     from ..spice.session import Session
+    from ..extract import waveforms
+    from . import vt_playback
+    from .playback import bench_corner
 
     header, netlist_path, pad_path, build, run_dir = (
         Path(path).resolve() for path in (header, netlist_path, pad_path, build, run_dir))
