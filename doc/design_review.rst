@@ -514,7 +514,11 @@ The package split by stage
    * - The flat package of 36 modules had two import circles (extract.py with input_models.py, vt_playback.py with pybis2spice_client.py) and two imports that ran back up. The extraction imported the V-t playback for the left-out edges, which are pad-file data, and it imported the report writer. ibis/assemble.py imported the extraction's tables, so the file format depended on the simulation. Input pads ran through a parallel corner job that borrowed fifteen names from the first.
      - minor
      - The package is split into the stage folders kit/, spice/, ibis/, extract/, verify/, regress/ and report/, and a module imports only from its own folder or an earlier one. Every pad runs through the one corner job of ``extract/job.py``, and ``extract/input_models.py`` keeps only the tables, structure check and trip points of the models under a [Model Selector]. The crossing search and the load writers are in spice/, the behavioural model run that the V-t playback and the pybis2spice client share is ``verify/model_run.py``, the left-out edges are read in ``kit/vt_settings.py``, and the assembly of the IBIS model object is ``extract/assemble.py``. ``ivwatch extract`` writes the extraction's record, build/ibis/CELL.report.json, after the extraction, which no longer writes it. No value moved. With the cache filled before the split, ``ivwatch extract`` of each pad after it read every sweep and transient from the cache and wrote the same .ibs files byte for byte, the same regression summaries and the same prepared netlists for all seven pads, and the records differ only in their timings.
-     - ``test_layout.py::test_package_follows_the_layout``, ``test_kit_importing_extract_fails``; ``ivwatch regress`` of every pad in ``make check`` (nothing moved); every fault of the signoff configurations, remade against the moved files
+     - ``test_layout.py::test_package_follows_the_layout``, ``test_kit_importing_extract_fails``; ``ivwatch regress`` of every pad in ``make check`` (nothing moved); every fault of the signoff configurations, remade against the moved files. ``.ci/run`` on clean clones of 873e0d6 (after the split) and 1a81f72 (before it), run side by side under ``taskset -c 2,3`` and ``taskset -c 0,1`` with an empty HOME and CI=true and nothing else running: 596 and 587 tests passed, every regression gate found nothing moved, all five signoff runs ended in SIGNOFF PASS with the 24 faults caught, and ``make check`` took 3658 s and 3672 s. Both are over the budget of 60 minutes on 2 cores, by 58 s and 72 s. An hour earlier the tree before the split took 3464 s, also beside another CI run of the project on two other cores, so the machine alone moves the time by about 6 %
+   * - The first clean-clone CI after the split stopped in gpiov2's vt_tables bench on "name 'vt_settings' is not defined". ``verify/vt_check.py`` read the left-out edges from their new module without importing it, in a function that only signoff's bench runs, so every test passed.
+     - minor
+     - The import is in place. The layout test also walks every function of the package for names that it reads and that nothing defines, imports or provides as a builtin.
+     - ``test_layout.py::test_every_name_is_defined``, ``test_name_left_behind_fails``; the vt_end, vt_fixture and vt_dc_end rows of ``signoff run signoff/gpiov2.toml``
    * - The prepared netlist's first line named the module that prepared it, and the netlist's hash keys every cache and summary, so a module path of the new layout in that line would have changed the key of every cache and summary.
      - minor
      - The line keeps its text, "prepared by odpad_ivwatch.netlist", which names the project's netlist preparation and not a module path.

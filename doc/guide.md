@@ -57,7 +57,7 @@ The package under src/odpad_ivwatch/ is split by stage. A module imports only fr
 
 A driven pad is a pad with one model of three modes, and an input pad is a pad with one or more models of one mode each, so every pad runs through the one corner job of extract/job.py. `ivwatch regress` with a change re-runs every pad through the same job (extraction.rerun). The crossing search serves [Ramp] in the extraction and the V-t playback alike, so it sits in spice/, above both. The left-out edges are pad-file data and are read in kit/. `ivwatch extract` runs the extraction and then writes the extraction's record, build/ibis/CELL.report.json, which the extraction itself does not write.
 
-tests/test_layout.py enforces the rule. It walks every import of the package, imports inside functions included, and fails on an import from a later stage, on an import of spice/ from ibis/ and on an import circle. It also plants an import of extract/ in a kit/ module of a temporary copy and expects that failure. The tests follow the same folders (tests/kit/, tests/spice/, tests/ibis/, tests/extract/, tests/verify/, tests/regress/ and tests/report/), while tests/conftest.py, tests/cases/ and tests/faults/ stay at the top.
+tests/test_layout.py enforces the rule. It walks every import of the package, imports inside functions included, and fails on an import from a later stage, on an import of spice/ from ibis/ and on an import circle. It also plants an import of extract/ in a kit/ module of a temporary copy and expects that failure. A second walk looks for names that a module reads and nothing defines or imports, which is what a moved name leaves behind in a function that only signoff runs. The tests follow the same folders (tests/kit/, tests/spice/, tests/ibis/, tests/extract/, tests/verify/, tests/regress/ and tests/report/), while tests/conftest.py, tests/cases/ and tests/faults/ stay at the top.
 
 The split moved no value. With the cache filled before it, the extraction after it (`ivwatch extract` of each of the seven pads) read every sweep and transient from the cache, because no cache key changed, and wrote the same .ibs files byte for byte, the same regression summaries and the same prepared netlists for all seven pads (gpiov2, xres4v2, both termination test pads and the three sg13g2_io pads). The records in build/ibis/CELL.report.json differ only in their timings. The one corner job was also run with an empty cache on xres4v2, sg13g2_IOPadInOut4mA and test_pad_r1k_gnd, and it stored every sweep and transient under the key of the old job with arrays identical to the old ones, and wrote the same .ibs files. A pad of several models now times its scaled-multiplier sweeps apart from its I-V sweeps, and the models report adds the two. The prepared netlist's first line keeps its text "prepared by odpad_ivwatch.netlist", because the netlist's hash keys every cache and summary. It names the project's netlist preparation, not a module path.
 
