@@ -3,6 +3,8 @@
 PAD := sky130_fd_io__top_gpiov2
 INPUT_PAD := sky130_fd_io__top_xres4v2
 IHP_PADS := sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
+IHP_INPUT_PAD := sg13g2_IOPadIn
+IHP_INPUT_PADS := $(IHP_INPUT_PAD) sg13g2_IOPadAnalog
 CASES := tests/cases/pads/test_pad_r1k_gnd.toml tests/cases/pads/test_pad_r1k_vcc.toml
 CORNERS := tt ss ff
 PYTHON_SYSTEM ?= /usr/bin/python3.13
@@ -11,7 +13,7 @@ PYTHON := $(VENV)/bin/python
 IVWATCH := PYTHONPATH=src $(PYTHON) -m odpad_ivwatch
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: ibis check test unit cases inputs ihp trip regress signoff playback ramp plots reports venv clean
+.PHONY: ibis check test unit cases inputs ihp ihp-inputs trip regress signoff playback ramp plots reports venv clean
 
 ibis: $(VENV)/.installed
 	$(IVWATCH) extract $(PAD)
@@ -24,9 +26,10 @@ check: $(VENV)/.installed
 	$(MAKE) cases
 	$(MAKE) inputs
 	$(MAKE) ihp
+	$(MAKE) ihp-inputs
 	signoff run signoff/gpiov2.toml
 	signoff run signoff/xres4v2.toml
-	for cell in $(IHP_PADS); do signoff run signoff/$$cell.toml || exit 1; done
+	for cell in $(IHP_PADS) $(IHP_INPUT_PADS); do signoff run signoff/$$cell.toml || exit 1; done
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
@@ -59,6 +62,14 @@ ihp: $(VENV)/.installed
 			&& $(IVWATCH) trip $$pad --corner typ || exit 1; \
 	done
 
+# the sg13g2_io input and analog pads: extraction, regression gate and both readers, and the input
+# pad's measured Vinl and Vinh against a slow transient ramp
+ihp-inputs: $(VENV)/.installed
+	for pad in $(IHP_INPUT_PADS); do \
+		$(IVWATCH) extract $$pad && $(IVWATCH) regress $$pad && $(IVWATCH) check $$pad || exit 1; \
+	done
+	$(IVWATCH) trip $(IHP_INPUT_PAD) --corner typ
+
 trip: $(VENV)/.installed
 	$(IVWATCH) extract $(INPUT_PAD)
 	$(IVWATCH) trip $(INPUT_PAD) --corner tt
@@ -78,10 +89,11 @@ plots: $(VENV)/.installed
 	for pad in $(PAD) $(CASES); do $(IVWATCH) plots $$pad || exit 1; done
 
 # the committed reports, from fresh extractions, playback and ramp benches of every pad, the V-t
-# benches and time step check of gpiov2's and the sg13g2_io pads' transients, and the threshold ramp
-# and diode transit-time check of the sg13g2_io pads at typ. An sg13g2_io pad whose time step or
-# threshold ramp check is unmet still gets its report, which names the check, and the target fails
-# once every sg13g2_io pad has been written.
+# benches and time step check of gpiov2's and the sg13g2_io pads' transients, the threshold ramp and
+# diode transit-time check of the sg13g2_io I/O pads at typ, the threshold ramp of sg13g2_IOPadIn,
+# and the list of every playback miss. An sg13g2_io pad whose time step or threshold ramp check is
+# unmet still gets its report, which names the check, and the target fails once every sg13g2_io pad
+# has been written.
 reports: $(VENV)/.installed
 	$(IVWATCH) extract $(PAD)
 	for corner in $(CORNERS); do \
@@ -99,7 +111,6 @@ reports: $(VENV)/.installed
 	for corner in $(CORNERS); do $(IVWATCH) playback $(INPUT_PAD) --corner $$corner || exit 1; done
 	$(IVWATCH) trip $(INPUT_PAD) --corner tt
 	$(IVWATCH) report $(INPUT_PAD)
-	$(IVWATCH) misses $(PAD) $(CASES) $(INPUT_PAD) --report reports/playback_misses.md
 	for pad in $(PAD) $(INPUT_PAD); do \
 		status=0; $(IVWATCH) regress $$pad --corner tt --temp 100 \
 			--report reports/$${pad}_regress_tt_temp100.md || status=$$?; [ $$status -le 1 ] || exit 1; \
@@ -115,6 +126,15 @@ reports: $(VENV)/.installed
 		$(IVWATCH) trip $$pad --corner typ || failed="$$failed $$pad:trip"; \
 		$(IVWATCH) diode $$pad --corner typ && $(IVWATCH) report $$pad || exit 1; \
 	done; \
+	for pad in $(IHP_INPUT_PADS); do \
+		$(IVWATCH) extract $$pad || exit 1; \
+		for corner in typ slow fast; do $(IVWATCH) playback $$pad --corner $$corner || exit 1; done; \
+		if [ $$pad = $(IHP_INPUT_PAD) ]; then \
+			$(IVWATCH) trip $$pad --corner typ || failed="$$failed $$pad:trip"; \
+		fi; \
+		$(IVWATCH) report $$pad || exit 1; \
+	done; \
+	$(IVWATCH) misses $(PAD) $(CASES) $(INPUT_PAD) $(IHP_PADS) $(IHP_INPUT_PADS) --report reports/playback_misses.md || exit 1; \
 	[ -z "$$failed" ] || { echo "reports: unmet checks:$$failed"; exit 1; }
 
 venv: $(VENV)/.installed

@@ -523,3 +523,43 @@ The package split by stage
      - minor
      - The line keeps its text, "prepared by odpad_ivwatch.netlist", which names the project's netlist preparation and not a module path.
      - ``kit/test_netlist_rows.py::test_gpiov2_header_unchanged``
+
+The sg13g2_io input and analog pads
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The analog pad's clamps also float (finding 30 of the plan's review). sg13g2_Clamp_N20N0D and sg13g2_Clamp_P20N0D each hold an rppd (XRoff) whose third terminal is sub!. With only the secondary protection's row the preparation refuses the analog pad ("node sub! of XRoff in subcircuit sg13g2_Clamp_N20N0D"), and with the clamps' node put back by hand the three-state sweep at typ meets a singular matrix at xdut.xpclamp.sub! and falls back on a transient operating point, which the session refuses.
+     - serious
+     - A substitution row may name a kit device and one of its terminals instead of one instance. The ihp-sg13g2 row ties the third terminal of every rppd on sub! in the subcircuits a cell uses, and the prepared netlist's header names each edited instance. The prepared netlists of the three bidirectional pads, whose only rppd is XR, are byte for byte what they were, so none of their cache keys or summaries changed.
+     - ``kit/test_netlist_rows.py::test_no_undeclared_global_node_after_preparation`` (every sg13g2 pad file), ``test_analog_pad_rows_tie_every_poly_resistor``, ``test_secondary_protection_row_alone_leaves_the_clamps_floating``, ``test_floating_clamp_node_stops_the_sweep``, ``test_device_row_refusals``; the ``clamp_sub_rows_left_out`` and ``sub_row_left_out`` faults; ``ivwatch regress`` of the three bidirectional pads (nothing moved, 0 inputs changed)
+   * - The exchanged-threshold fault could not fail its check (finding 31). p2c enters its 10 % and 90 % bands at 0.5880 and 0.5895 V at typ, so an exchange moves each threshold by about 1.1 mV, inside the 10 mV of the ramp check.
+     - serious
+     - The writer refuses a Vinl at or above its Vinh in any column, and the strict reader refuses it in [Model] and in each column of [Model Spec], each naming the model. The fault exchanges the measured values in the extraction and must be stopped by the writer.
+     - the ``vinl_vinh_exchanged`` fault of ``signoff/sg13g2_IOPadIn.toml``; ``ibis/test_ibis.py::test_writer_refuses_vinl_at_or_above_vinh`` (equal, 0.1 mV above and 0.1 mV below, in each column); the cases ``input_thresholds_exchanged.ibs`` and ``input_spec_min_equal.ibs``
+   * - The writer and the strict reader had no rules for a model without thresholds. A Terminator would have been written with "Vinl = NA", and the reader took Vinl and Vinh from any model type. A refusal of a keyword named the type but not the model, and the peer comparison checked neither Model_type nor Vinl and Vinh.
+     - minor
+     - Terminator, Series and Series_switch hold no thresholds: the writer writes neither Vinl nor Vinh nor [Model Spec] for them and refuses a finite one, and the reader refuses either in [Model] and in [Model Spec] before it reads the value. Every refusal of a keyword by model type names the model, with its article (a Terminator, an Input). The comparison of ``ivwatch check`` compares Model_type and Vinl and Vinh with both readers. pyibis-ami 10.1.0 reads the written Terminator with no complaint.
+     - ``ibis/test_ibis.py::test_terminator_round_trip``, ``test_writer_refuses_on_terminator``, the seven ``terminator_*.ibs`` cases; ``ibis/test_peer.py::test_peer_reads_terminator``, ``test_model_type_and_thresholds_are_compared``; the ``vinl_written_into_terminator`` fault; ``ivwatch check sg13g2_IOPadAnalog``
+   * - The threshold plan refused every pad without an enable, so the input pad's Vinl and Vinh could not be measured, and the slow ramp of ``ivwatch trip`` took the output-off levels of the pad file's enable, which an input pad lacks.
+     - minor
+     - The plan and the ramp serve an input pad with no levels to set. The report and [Notes] say "with the output off" only of a pad that has one.
+     - ``extract/test_thresholds.py::test_input_pad_plan_and_a_p2c_stuck_at_its_rail``; ``ivwatch trip sg13g2_IOPadIn --corner typ`` (0.0 and -0.1 mV from the DC values)
+   * - The report of an input pad of the ihp-sg13g2 kit said that the diode transit-time comparison "was not run, because build/diode/... does not exist", though the pad has no waveforms for it to compare, and it printed the data-leak figure of an input pad as nan.
+     - minor
+     - The diode section says that the comparison does not apply to a pad without waveforms and that C_comp was not simulated with the kit's transit time. The data-leak column says none for an input pad.
+     - ``report/test_report_kit.py::test_input_pad_report_sets_c_comp_beside_liberty``
+   * - The kit's Liberty gives sg13g2_IOPadIn's pad pin 220.7 fF at typ, 2.09 times the AC C_comp of the extraction (105.8 fF, and 105.8 fF by charge), and 2.17 times at fast. The kit's library is the reference that a timing engineer reads first.
+     - minor
+     - None in the model, which keeps its own measured C_comp: the difference is a fact about the kit's library. The report sets C_comp, the clamp currents and the Liberty capacitance of the same corner side by side, with the run that made each. The Liberty reader converts by the library's capacitive_load_unit and refuses a value without one.
+     - ``kit/test_corners.py::test_pin_capacitance_of_the_kit_at_typ``, ``test_pin_capacitance_in_farads``, ``test_pin_capacitance_refusals``; ``extract/test_record.py::test_clamp_currents_on_the_grid_and_past_it``; reports/sg13g2_IOPadIn.md
+   * - The structure fit had no case on the analog pad, whose large clamps are off MOSFETs on the pad.
+     - minor
+     - None needed: the fit of the analog pad's own typ sweep is 345.5 pS, and with 9.9 uS or 10.1 uS to ground added it finds no termination or a termination to GND, on either side of the 10 uS threshold.
+     - ``extract/test_structures.py::test_analog_pad_clamps_against_the_threshold``

@@ -35,8 +35,9 @@ def extract(arguments):
         return
     left_out = []
     for name, corner in summary["corners"].items():
+        leak = f"{corner['data_leak']:.3g}" if summary["kind"] == "output" else "none (no data pin)"
         print(f"{name}: C_comp {corner['c_comp_f'] * 1e12:.3f} pF by AC, {corner['c_comp_charge_f'] * 1e12:.3f} pF "
-              f"by charge, data leak {corner['data_leak']:.3g}, grid excess {corner['grid_excess']}")
+              f"by charge, data leak {leak}, grid excess {corner['grid_excess']}")
         for edge, entry in corner["ramp"].items():
             if "error" in entry:
                 left_out.append(f"{name} {edge}: {entry['error']}")

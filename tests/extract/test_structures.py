@@ -166,3 +166,38 @@ def test_input_pad_survey_from_its_clamp_tables():
     print(f"  {structures.describe(verdict)}")
     assert verdict["termination"] and verdict["kind"] == "GND"
     assert verdict["lands_in"] == ["POWER Clamp"]
+
+
+def analog_pad_three_state(folder):
+    """The three-state curve of sg13g2_IOPadAnalog at typ, on the prepared netlist of the kit."""
+    from conftest import kit_pad_session
+
+    session, _, _ = kit_pad_session(ROOT / "pads" / "sg13g2_IOPadAnalog.toml", folder)
+    curve = sweep.pad_current(session, -1000, 4300, 50, "analog pad three-state")
+    return curve.voltage_mv, curve.current
+
+
+analog_pad_three_state.__test__ = False
+
+
+@pytest.fixture(scope="module")
+def analog_curve(tmp_path_factory):
+    return in_fresh_process(analog_pad_three_state, tmp_path_factory.mktemp("analog"))
+
+
+@pytest.mark.parametrize("added_s, expected", [(0.0, False), (9.9e-6, False), (10.1e-6, True)])
+def test_analog_pad_clamps_against_the_threshold(analog_curve, added_s, expected):
+    print(f"sg13g2_IOPadAnalog at typ with {added_s * 1e6:g} uS to GND added, against the 10 uS threshold")
+    voltage_mv, current = analog_curve
+    pad = Curve(voltage_mv, current)
+    alone = structures.fit("typ", "typ", 3300, pad)
+    print(f"  the clamps alone: {structures.siemens(alone.conductance_s)}, largest |I| on the span "
+          f"{np.max(np.abs(current[(voltage_mv >= 330) & (voltage_mv <= 2970)])) * 1e9:.3g} nA")
+    assert abs(alone.conductance_s) < 1e-8
+    added = Curve(voltage_mv, current + added_s * voltage_mv / 1000)
+    names = {"typ": "typ", "min": "slow", "max": "fast"}
+    verdict = structures.survey({column: (names[column], 3300, added) for column in names}, VTYP_MV)
+    print(f"  {structures.describe(verdict)}")
+    assert verdict["termination"] is expected
+    if expected:
+        assert verdict["kind"] == "GND"

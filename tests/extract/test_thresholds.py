@@ -143,3 +143,26 @@ def test_located_missing_sweep():
     arrays = corner_sweeps(1.65, 1.45)
     del arrays["threshold_falling_fine_out"]
     expect_error(lambda: located(arrays, SUPPLY_V, "partial"), "threshold_falling_fine_out")
+
+
+# The input pad sg13g2_IOPadIn
+
+def test_input_pad_plan_and_a_p2c_stuck_at_its_rail():
+    print("sg13g2_IOPadIn: the threshold plan of an input pad, then a p2c that never leaves its low rail")
+    from conftest import ROOT
+
+    from odpad_ivwatch.extract import job
+    from odpad_ivwatch.kit.corners import load_pad, read_corners
+
+    path = ROOT / "pads" / "sg13g2_IOPadIn.toml"
+    corner = read_corners(path)["typ"]
+    plan = job.threshold_plan(load_pad(path), corner)
+    print(f"  plan: {plan}")
+    assert plan == {"node": "p2c", "supply_v": pytest.approx(1.2)}
+    arrays = corner_sweeps(0.5887, 0.5887)
+    arrays["threshold_rising_coarse_out"] = np.zeros(len(arrays["threshold_rising_coarse_out"]))
+    arrays["threshold_rising_fine_out"] = np.zeros(len(arrays["threshold_rising_fine_out"]))
+    with pytest.raises(job.ExtractError) as caught:
+        job.measured_thresholds(arrays, {"thresholds": plan, "corner": corner})
+    print("  raised:", caught.value)
+    assert str(caught.value) == "typ rising in 0.5 mV steps: the output never stays within 10 % of its rail"

@@ -345,7 +345,7 @@ def refused_line(path, start):
     return next(number for number, line in enumerate(lines, start=1) if line.startswith(start))
 
 
-ALL_CASES = generator.CASES + generator.SELECTOR_CASES
+ALL_CASES = generator.CASES + generator.SELECTOR_CASES + generator.INPUT_CASES + generator.TERMINATOR_CASES
 
 
 @pytest.mark.parametrize("case", ALL_CASES, ids=[case[0] for case in ALL_CASES])
@@ -512,6 +512,67 @@ def test_writer_refuses_driver_parts_on_input():
         format_ibs(model)
 
 
+# Terminator
+def make_terminator_model():
+    model = make_input_model()
+    model.model_type = "Terminator"
+    model.vinl = dict.fromkeys(("typ", "min", "max"), math.nan)
+    model.vinh = dict(model.vinl)
+    return model
+
+
+def test_terminator_round_trip(tmp_path):
+    print("checking that a Terminator is written with its clamps and C_comp alone and reads back")
+    model = make_terminator_model()
+    path = tmp_path / FILE_NAME
+    write_ibs(model, path)
+    text = path.read_text()
+    for absent in ("Vinl", "Vinh", "[Model Spec]", "Polarity", "Enable", "[Pulldown]", "[Pullup]", "[Ramp]",
+                   "Waveform]"):
+        assert absent not in text, absent
+    back = read_ibs(path)
+    assert (back.model_type, back.ramp, back.waveforms) == ("Terminator", None, [])
+    assert [table.keyword for table in back.tables] == ["GND Clamp", "POWER Clamp"]
+    assert all(math.isnan(back.vinl[corner]) and math.isnan(back.vinh[corner]) for corner in ("typ", "min", "max"))
+    assert back.c_comp == pytest.approx(model.c_comp, rel=1e-12)
+    assert format_ibs(model_from_json(model_to_json(back))) == text
+
+
+@pytest.mark.parametrize("keyword", ["Pulldown", "Pullup", "Ramp", "waveforms", "Vinl", "Vinh"])
+def test_writer_refuses_on_terminator(keyword):
+    print(f"checking that the writer refuses {keyword} in a Terminator, naming the model")
+    model = make_terminator_model()
+    if keyword in ("Pulldown", "Pullup"):
+        model.tables = [table for table in make_model().tables if table.keyword == keyword] + model.tables
+        pattern = rf"\[Model\] gpiov2_io: a Terminator model may not hold a \[{keyword}\] table"
+    elif keyword == "Ramp":
+        model.ramp = make_ramp()
+        pattern = r"\[Model\] gpiov2_io: a Terminator model may not hold a \[Ramp\]"
+    elif keyword == "waveforms":
+        model.waveforms = make_waveforms()
+        pattern = r"\[Model\] gpiov2_io: a Terminator model may not hold waveforms"
+    else:
+        setattr(model, keyword.lower(), {"typ": math.nan, "min": 0.8, "max": math.nan})
+        pattern = rf"\[Model\] gpiov2_io: a Terminator model has no input thresholds, so it may not hold {keyword} \(min\)"
+    with pytest.raises(ValueError, match=pattern):
+        format_ibs(model)
+
+
+@pytest.mark.parametrize("corner", ["typ", "min", "max"])
+@pytest.mark.parametrize("gap_v", [0.0, -1e-4, 1e-4])
+def test_writer_refuses_vinl_at_or_above_vinh(corner, gap_v):
+    print(f"Vinh - Vinl = {gap_v * 1000:g} mV in the {corner} column")
+    model = make_input_model()
+    model.vinl = dict(model.vinl, **{corner: 0.5893})
+    model.vinh = dict(model.vinh, **{corner: 0.5893 + gap_v})
+    if gap_v > 0:
+        format_ibs(model)
+        return
+    with pytest.raises(ValueError, match=rf"\[Model\] gpiov2_io: Vinl 0\.5893 V is not below Vinh [0-9.]+ V in the "
+                                         rf"{corner} column"):
+        format_ibs(model)
+
+
 def test_clamps_are_optional_for_the_reader(tmp_path, good_text):
     print("checking that the reader, like IBIS, does not require the clamp tables")
     start = good_text.index("[GND Clamp]")
@@ -580,7 +641,7 @@ def test_reader_refuses_more(tmp_path):
     for old, new, pattern in (
         ("Polarity            Non-Inverting", "Polarity            Inverted", "Polarity Inverted"),
         ("Model_type          I/O", "Model_type          I/O_diff", r"needs an \[External Model\]"),
-        ("Model_type          I/O", "Model_type          Series", r"\[Pulldown\] is not allowed in an Series model"),
+        ("Model_type          I/O", "Model_type          Series", r"Vinl is not allowed in a Series model"),
         ("Model_type          I/O", "Model_type          Bidirectional", "unknown Model_type"),
         ("Enable              Active-Low", "Enable              Active-Low\nC_comp 1p 1p 1p",
          "C_comp is given twice"),
@@ -602,10 +663,17 @@ def test_reader_refuses_more(tmp_path):
         assert text != good_text, old
         refuse(tmp_path, text, pattern)
 
+    # a Series model without thresholds still may not hold a driver's table
+    series = good_text.replace("Model_type          I/O", "Model_type          Series", 1)
+    series = re.sub(r"(?m)^Vin[lh] .*\n", "", series)
+    series = re.sub(r"(?ms)^\[Model Spec\]\n.*?\n\n", "", series)
+    refuse(tmp_path, series, r"\[Model\] gpiov2_io: \[Pulldown\] is not allowed in a Series model")
+
 
 def test_reader_refuses_series_on_pin(tmp_path):
     print("checking that a [Pin] may not name a Series model")
     text = format_ibs(make_input_model()).replace("Model_type          Input", "Model_type          Series")
+    text = re.sub(r"(?ms)^\[Model Spec\]\n.*?\n\n", "", re.sub(r"(?m)^Vin[lh] .*\n", "", text))
     refuse(tmp_path, text, "may not name the Series model gpiov2_io")
 
 

@@ -274,3 +274,45 @@ def test_model_missing_from_file_is_reported(tmp_path):
         in differences
     assert "pyibis-ami: [Model] padin_c: holds the models ['padin_a', 'padin_b', 'padin_b_pullup'], not 'padin_c'" \
         in differences
+
+
+# Terminator
+GOOD_TERMINATOR = CASE_FOLDER / "good_terminator.ibs"
+
+
+def test_peer_reads_terminator():
+    print("checking that pyibis-ami reads good_terminator.ibs without complaint, with no Vinl or Vinh")
+    view = read_with_pyibisami(GOOD_TERMINATOR)
+    print(f"  complaints: {view.complaints or 'none'}, Model_type {view.model_type}")
+    assert view.complaints == []
+    assert (view.model_name, view.model_type, view.vinl, view.vinh) == ("nokit_term", "Terminator", None, None)
+    assert sorted(view.tables) == ["GND Clamp", "POWER Clamp"]
+    assert compare(generator.good_terminator_model(), GOOD_TERMINATOR) == []
+
+
+def test_model_type_and_thresholds_are_compared(tmp_path):
+    print("a file that says Input with thresholds where a Terminator was written differs for both readers")
+    text = GOOD_TERMINATOR.read_text().replace(
+        "Model_type          Terminator\n", "Model_type          Input\nVinl =              800.0m\nVinh =              2.000\n")
+    path = tmp_path / "good_terminator.ibs"
+    path.write_text(text)
+    differences = compare(generator.good_terminator_model(), path)
+    for line in differences:
+        print(f"  {line}")
+    assert "strict reader: Model_type Input, written Terminator" in differences
+    assert "pyibis-ami: Model_type 'Input', written Terminator" in differences
+    assert "strict reader: Vinl typ: read 0.8, written NA" in differences
+    assert "pyibis-ami: Vinl: read 0.8, written NA" in differences
+
+
+def test_moved_threshold_is_compared(tmp_path):
+    print("a Vinh moved past its printed precision in [Model] is reported by both readers")
+    written = generator.good_input_model()
+    text = format_ibs(written).replace("Vinh =              2.000", "Vinh =              2.010")
+    path = tmp_path / "good_input.ibs"
+    path.write_text(text)
+    differences = compare(written, path)
+    for line in differences:
+        print(f"  {line}")
+    assert any(line.startswith("pyibis-ami: Vinh: read") for line in differences)
+    assert not any(line.startswith("strict reader: Vinh typ") for line in differences)

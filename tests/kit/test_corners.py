@@ -12,6 +12,7 @@ from odpad_ivwatch.kit.corners import (
     Corner,
     CornerError,
     load_pad,
+    pin_capacitance,
     read_corners,
     read_liberty_header,
 )
@@ -236,3 +237,113 @@ def test_pad_file_without_enable(tmp_path):
 
 def test_missing_pad_file(tmp_path):
     expect_error(lambda: load_pad(tmp_path / "none.toml"), "none.toml", "does not exist")
+
+
+# Input and Terminator pads of the sg13g2_io kit
+
+IHP_IN = ROOT / "pads" / "sg13g2_IOPadIn.toml"
+IHP_ANALOG = ROOT / "pads" / "sg13g2_IOPadAnalog.toml"
+
+
+@pytest.fixture(autouse=True)
+def ihp_kit_file(kit_folder):
+    """The ihp-sg13g2 kit file beside the sky130 copy, for the pads of that kit."""
+    (kit_folder / "ihp-sg13g2.toml").write_text((ROOT / "kits" / "ihp-sg13g2.toml").read_text())
+
+
+def pad_text_with(path, tmp_path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1, old
+    copy = tmp_path / path.name
+    copy.write_text(text.replace(old, new))
+    return copy
+
+
+def test_terminator_corners_have_no_thresholds():
+    found = read_corners(IHP_ANALOG)
+    for column, corner in found.items():
+        print(f"  {column}: {corner.name} Vcc {corner.vcc_mv} mV, Vinl {corner.vinl}, Vinh {corner.vinh}")
+        assert corner.vinl != corner.vinl and corner.vinh != corner.vinh
+    assert [found[c].name for c in ("typ", "min", "max")] == ["typ", "slow", "fast"]
+    assert [found[c].vcc_mv for c in ("typ", "min", "max")] == [3300, 3000, 3600]
+    assert read_corners(IHP_IN)["typ"].vinh == pytest.approx(3.3)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('model_type = "Terminator"', 'model_type = "Output"', ("model_type 'Output' is not one of Input, Terminator",)),
+    ('model_type = "Terminator"', 'model_type = "Terminator"\nliberty_input_voltage = "pad"',
+     ("a Terminator has no input thresholds", "liberty_input_voltage")),
+    ('[levels]', '[levels]\n\n[thresholds]\noutput = "padres"\nsupply = "vdd"',
+     ("a Terminator has no input thresholds", "thresholds")),
+    ('[levels]', '[levels]\n\n[enable]\npin = "padres"\non = "vdd"\noff = "0"\n\n[data]\npin = "pad"\nlow = "0"\nhigh = "vdd"',
+     ("model_type is for a pad of one input model",)),
+])
+def test_model_type_refusals(tmp_path, old, new, words):
+    path = pad_text_with(IHP_ANALOG, tmp_path, old, new)
+    expect_error(lambda: load_pad(path), *words)
+
+
+def test_input_pad_without_its_group_is_refused(tmp_path):
+    path = pad_text_with(IHP_IN, tmp_path, 'liberty_input_voltage = "pad"\n', "")
+    expect_error(lambda: read_corners(path), "missing liberty_input_voltage")
+
+
+LIBERTY_PIN = """library (nokit_io) {
+  %s
+  nom_temperature : 25;
+  cell (nokit_in) {
+    pin (pad) {
+      direction : input;
+      %s
+    }
+    pin (p2c) {
+      direction : output;
+      capacitance : 9.9;
+    }
+  }
+}
+"""
+
+
+def write_liberty(tmp_path, unit, pin):
+    path = tmp_path / "nokit.lib"
+    path.write_text(LIBERTY_PIN % (unit, pin))
+    return path
+
+
+@pytest.mark.parametrize("unit, scale", [("capacitive_load_unit (1,pf);", 1e-12), ("capacitive_load_unit (1,ff);", 1e-15),
+                                         ('capacitive_load_unit (10, "ff");', 1e-14)])
+def test_pin_capacitance_in_farads(tmp_path, unit, scale):
+    path = write_liberty(tmp_path, unit, "capacitance : 0.25; rise_capacitance : 0.3; fall_capacitance : 0.2;")
+    found = pin_capacitance(path, "nokit_in", "pad")
+    print(f"  {unit}: {found}")
+    assert found["capacitance"] == pytest.approx(0.25 * scale)
+    assert found["rise_capacitance"] == pytest.approx(0.3 * scale)
+    assert found["fall_capacitance"] == pytest.approx(0.2 * scale)
+
+
+def test_pin_capacitance_reads_the_named_pin_only(tmp_path):
+    path = write_liberty(tmp_path, "capacitive_load_unit (1,pf);", "max_capacitance : 500;")
+    found = pin_capacitance(path, "nokit_in", "pad")
+    print(f"  a pin with max_capacitance alone: {found}")
+    assert found == {"capacitance": None, "rise_capacitance": None, "fall_capacitance": None}
+    assert pin_capacitance(path, "nokit_in", "p2c")["capacitance"] == pytest.approx(9.9e-12)
+
+
+@pytest.mark.parametrize("unit, pin, cell, words", [
+    ("", "capacitance : 0.25;", "nokit_in", ("no capacitive_load_unit",)),
+    ("capacitive_load_unit (1,uf);", "capacitance : 0.25;", "nokit_in", ("capacitive_load_unit 'uf'",)),
+    ("capacitive_load_unit (1,pf);", "capacitance : 0.2x5;", "nokit_in", ("capacitance value '0.2x5' is not a number",)),
+    ("capacitive_load_unit (1,pf);", "capacitance : 0.25;", "nokit_out", ("has no cell (nokit_out) group",)),
+])
+def test_pin_capacitance_refusals(tmp_path, unit, pin, cell, words):
+    path = write_liberty(tmp_path, unit, pin)
+    expect_error(lambda: pin_capacitance(path, cell, "pad"), *words)
+
+
+def test_pin_capacitance_of_the_kit_at_typ():
+    corner = read_corners(IHP_IN)["typ"]
+    found = pin_capacitance(corner.liberty, "sg13g2_IOPadIn", "pad")
+    print(f"  {corner.liberty.name}: {found}")
+    assert found["capacitance"] == pytest.approx(220.657e-15)
+    assert pin_capacitance(corner.liberty, "sg13g2_IOPadAnalog", "pad")["capacitance"] is None

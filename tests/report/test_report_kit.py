@@ -117,3 +117,54 @@ def test_sky130_report_has_no_kit_sections():
     assert "into 50 ohm to 0 V" in text and "steps OUT in 100 ps" in text
     for heading in ("## Netlist rows", "## OSDI files", "## Input thresholds", "## Diode transit time"):
         assert heading not in text, heading
+
+
+# Input and Terminator pads
+
+def input_summary(model_type):
+    found = summary()
+    found.update(kind="input", model_type=model_type)
+    for entry in found["corners"].values():
+        entry["points"] = {"z": 211}
+        entry["transient_seconds"] = {}
+        entry["switch_v"] = None
+    found["rows"] = {"gnd_clamp": 5, "power_clamp": 6}
+    liberty = {"capacitance": 220.657e-15, "rise_capacitance": 222.681e-15, "fall_capacitance": 218.632e-15}
+    found["pad_capacitance"] = {
+        name: {"c_comp_f": 105.8e-15 if name == "typ" else 101.6e-15, "c_comp_charge_f": 105.9e-15,
+               "liberty_file": f"nokit_{name}.lib", "liberty_f": liberty if model_type == "Input" else
+               dict.fromkeys(liberty), "currents_a": {"-3.3": -1.0e-3, "-1": -77.2e-6, "4.3": 90.2e-6, "6.6": None}}
+        for name in CORNERS}
+    if model_type == "Terminator":
+        del found["thresholds"]
+    return found
+
+
+def render_input(model_type, pad):
+    return report.markdown(input_summary(model_type), playback(), None, "ivwatch report inpad", 8, "inpad",
+                           kit=kits.load_kit("ihp-sg13g2"), pad=pad, records=records(diode="not run"))
+
+
+def test_input_pad_report_sets_c_comp_beside_liberty():
+    print("an Input pad of the ihp-sg13g2 kit: C_comp, Liberty's capacitance and the clamp currents, by hand")
+    pad = {"cell": "inpad", "kit": "ihp-sg13g2", "thresholds": {"output": "p2c", "supply": "vdd"}}
+    text = render_input("Input", pad)
+    section = text.split("## C_comp against the kit's Liberty")[1].split("\n## ")[0]
+    print(section)
+    assert "| typ | 105.8 | 105.9 | 220.7 | 222.7, 218.6 | -1 mA | -77.2 uA | 90.2 uA | not swept | nokit_typ.lib |" \
+        in section
+    # 220.657 / 105.8 = 2.0856 and 220.657 / 101.6 = 2.1718, the least and the greatest ratio
+    assert "2.09 to 2.17 times the AC C_comp" in section
+    assert "written as an Input model" in text
+    assert "with the output off" not in text
+    assert "does not apply and was not run" in text.split("## Diode transit time")[1]
+    assert "| none |" in text.split("## Figures by corner")[1].split("\n## ")[0]
+
+
+def test_terminator_report_names_its_type():
+    print("a Terminator pad: the report names the type, and a Liberty pin without capacitance is said so")
+    text = render_input("Terminator", {"cell": "inpad", "kit": "ihp-sg13g2"})
+    assert "written as a Terminator model with its clamp tables alone and without Vinl and Vinh" in text
+    assert "## Input thresholds" not in text
+    assert "gives the pad pin no capacitance at any corner" in text
+    assert "| typ | 105.8 | 105.9 | none | none, none |" in text

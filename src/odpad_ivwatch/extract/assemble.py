@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..kit.corners import is_terminator
 from ..kit.kits import library_lines, of_pad
 from ..spice.deck import SETTINGS
 from ..ibis.model import CORNERS, IbisModel, IbisRamp, IbisTable, IbisWaveform
@@ -62,6 +63,10 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substituti
         notes.append("The pulldown and pullup are the driving sweeps less the three-state sweep over the "
                      "whole pad range, as the IBIS-Users messages of 9 September 2004 and 19 March 2008 "
                      "advise. The clamps were then chopped from the three-state sweep.")
+    elif is_terminator(pad):
+        notes.append("The pad has neither a driver nor an input buffer, so it is written as a Terminator model "
+                     "without thresholds. The clamps were chopped from the sweep of the pad with its other pins "
+                     f"open ({', '.join(pad.get('open', [])) or 'none'}).")
     else:
         notes.append("The pad has no driver. The clamps were chopped from the sweep of the pad with its "
                      "input enabled.")
@@ -131,7 +136,7 @@ def ibis_model(pad, columns, table_set, results, netlist_path, ramps, substituti
         pin_name=pad["pad"],
         signal_name=pad["pad"],
         model_name=pad.get("model", cell),
-        model_type="I/O" if driver else "Input",
+        model_type="I/O" if driver else pad.get("model_type", "Input"),
         polarity="Non-Inverting" if driver else "",
         enable=("Active-Low" if pad["enable"].get("active", "low") == "low" else "Active-High") if driver else "",
         c_comp={c: float(results[c]["sweep"][1]["c_comp"]) for c in CORNERS},
@@ -229,8 +234,9 @@ def threshold_notes(pad, columns, thresholds):
                   "of the sweeps, of each other." if widest <= 0.5e-3 else
                   f"The directions differ by up to {1000 * widest:.2f} mV, which is the receiver's hysteresis.")
     return [
-        f"Vinl and Vinh are measured, because the Liberty input_voltage group of the pad gives the rails. With the "
-        f"output off, the pad was swept up and down in 5 mV steps and each threshold located in 0.5 mV steps. Vinl "
+        f"Vinl and Vinh are measured, because the Liberty input_voltage group of the pad gives the rails. "
+        f"{'With the output off, the' if 'enable' in pad else 'The'} pad was swept up and down in 5 mV steps and "
+        f"each threshold located in 0.5 mV steps. Vinl "
         f"is the highest pad voltage at which {settings['output']} stays within 10 % of {settings['supply']} from "
         f"its low rail on the falling sweep, and Vinh the lowest at which it stays within 10 % of its high rail on "
         f"the rising sweep: {values}.",

@@ -109,7 +109,7 @@ def run(pad_path, build="build", netlist_config="netlist.toml", workers=None, lo
             log(f"  {column} ({meta['corner']}) {part}s: {state}")
 
     # tables and the model object of the pad, or of every model under its selector
-    substitutions = netlist.applied(netlist_path, kits.of_pad(pad), netlist_config)
+    substitutions = netlist.applied(netlist_path, kits.of_pad(pad), netlist_config, netlist_source(pad, pad_path))
     extracted = {"pad": pad, "jobs": jobs, "results": results, "netlist_path": netlist_path,
                  "substitutions": substitutions, "vtyp_mv": vtyp_mv, "vlow_mv": vlow_mv,
                  "folder": build / "extract" / cell, "timings": timings, "log": log}
@@ -228,6 +228,10 @@ def pad_model(columns, pad, jobs, results, netlist_path, substitutions, vtyp_mv,
     summary["sensitivity"] = moved
     summary["substitutions"] = substitutions
     summary["models"] = pad.get("models", "kit")
+    if sweep.is_input(pad) and pad.get("models", "kit") == "kit":
+        summary["pad_capacitance"] = record.pad_capacitance(
+            pad, columns, {column: curves_of(results[column]["sweep"][0])["z"] for column in columns}, charge,
+            {column: results[column]["sweep"][1]["c_comp"] for column in columns}, vtyp_mv)
 
     # the regression summary of every corner
     entries = {}

@@ -233,8 +233,6 @@ def threshold_plan(pad, corner):
         return None
     if not isinstance(settings, dict) or any(key not in settings for key in ("output", "supply")):
         raise ExtractError("the pad file's [thresholds] needs output and supply")
-    if sweep.is_input(pad):
-        raise ExtractError("[thresholds] measures the input of a bidirectional pad, which needs [enable] and [data]")
     if settings["output"] not in pad.get("open", []):
         raise ExtractError(f"[thresholds] output {settings['output']} must be listed as open in the pad file")
     supply = pad["supplies"]["pins"].get(settings["supply"])

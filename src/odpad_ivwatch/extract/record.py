@@ -1,5 +1,6 @@
 """The extraction's record"""
 
+from ..kit import corners as kit_corners
 from ..spice.deck import SETTINGS
 
 COLUMNS = ("typ", "min", "max")
@@ -36,6 +37,7 @@ def extraction_summary(pad, columns, corner_tables, table_set, results, timings,
         "ngspice": results["typ"]["sweep"][1]["ngspice"],
         "settings": SETTINGS,
         "kind": "input" if "enable" not in pad else "output",
+        "model_type": "I/O" if "enable" in pad else pad.get("model_type", "Input"),
         "step_ps": transients.get("step_ps"),
         "corners": corners,
         "rows": {name: len(table.rows_mv) for name, table in table_set.tables.items()},
@@ -53,3 +55,26 @@ def piecewise_record(differences, spans):
         "spans": [dict({key: value for key, value in span.items() if key != "worst"},
                        worst=vars(span["worst"])) for span in spans],
     }
+
+
+def clamp_voltages_mv(vtyp_mv):
+    """Pad voltages at which an input pad's record keeps its three-state current: -Vtyp, -1 V, Vtyp + 1 V
+    and 2 Vtyp, the same at every corner."""
+    return [-vtyp_mv, -1000, vtyp_mv + 1000, 2 * vtyp_mv]
+
+
+def pad_capacitance(pad, columns, curves, charge, c_comp, vtyp_mv):
+    """C_comp of each corner beside the kit's Liberty capacitance of the pad pin, and the three-state
+    current at the clamp voltages, None where the sweep did not reach one."""
+    record = {}
+    for column in COLUMNS:
+        corner = columns[column]
+        curve = curves[column]
+        currents = {}
+        for millivolts in clamp_voltages_mv(vtyp_mv):
+            inside = curve.voltage_mv[0] <= millivolts <= curve.voltage_mv[-1]
+            currents[f"{millivolts / 1000:g}"] = float(curve.at(millivolts)) if inside else None
+        liberty = kit_corners.pin_capacitance(corner.liberty, pad.get("liberty_cell", pad["cell"]), pad["pad"])
+        record[corner.name] = {"c_comp_f": float(c_comp[column]), "c_comp_charge_f": float(charge[column]),
+                               "liberty_file": corner.liberty.name, "liberty_f": liberty, "currents_a": currents}
+    return record

@@ -1,4 +1,4 @@
-"""Input thresholds of a bidirectional pad"""
+"""Input thresholds of a pad's input buffer"""
 
 import numpy as np
 

@@ -103,6 +103,9 @@ RECEIVER_MODEL_TYPES = (
     "Input", "I/O", "I/O_open_drain", "I/O_open_sink", "I/O_open_source", "Input_ECL", "I/O_ECL",
 )
 
+# Model types that have no input thresholds, so hold neither Vinl nor Vinh
+NO_THRESHOLD_MODEL_TYPES = ("Terminator", "Series", "Series_switch")
+
 POLARITIES = ("Non-Inverting", "Inverting")
 ENABLES = ("Active-High", "Active-Low")
 
@@ -122,6 +125,11 @@ MODEL_FIELDS = (
 
 # Fields that each saved version lacks against the present one
 NEWER_FIELDS = {1: ("waveforms", "selector", "siblings"), 2: ("selector", "siblings")}
+
+
+def with_article(model_type):
+    """A Model_type with its article, as in an Input model or a Terminator model."""
+    return f"{'an' if model_type[:1] in 'AEIOU' else 'a'} {model_type}"
 
 
 def all_models(model: IbisModel) -> list[IbisModel]:

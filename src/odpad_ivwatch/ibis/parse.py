@@ -19,6 +19,7 @@ from .model import (
     MAX_WAVEFORM_ROWS,
     MODEL_TYPES,
     NO_RAMP_MODEL_TYPES,
+    NO_THRESHOLD_MODEL_TYPES,
     POLARITIES,
     RECEIVER_MODEL_TYPES,
     SINKING_MODEL_TYPES,
@@ -30,6 +31,7 @@ from .model import (
     IbisTable,
     IbisWaveform,
     ModelSelector,
+    with_article,
 )
 
 
@@ -370,10 +372,12 @@ class Reader:
         voltages, columns = self.grid(section, section.body, MAX_TABLE_ROWS, self.millivolts, "voltages")
         return IbisTable(section.keyword, voltages, columns)
 
-    def waveform(self, section, model_type):
+    def waveform(self, section, fields):
         keyword = section.keyword
+        model_type = fields["model_type"]
         if model_type in NO_RAMP_MODEL_TYPES:
-            self.fail(section.line, f"[{keyword}] is not allowed in an {model_type} model")
+            self.fail(section.line, f"[Model] {fields['model_name']}: [{keyword}] is not allowed in "
+                                    f"{with_article(model_type)} model")
 
         # Read the fixture, which comes ahead of the table
         fixture = {}
@@ -488,6 +492,7 @@ class Reader:
         fields["model_name"] = name
 
         given = {}
+        thresholds = {}
         for line, text in section.body:
             match = re.fullmatch(r"([^\s=]+)\s*=?\s*(.*)", text)
             if not match:
@@ -511,9 +516,10 @@ class Reader:
             else:
                 if len(values) != 1:
                     self.fail(line, f"{subparameter} takes one value")
-                value = self.number(line, values[0])
                 if subparameter in ("Vinl", "Vinh"):
-                    fields[f"model_{subparameter.lower()}"] = value
+                    thresholds[subparameter] = (line, values[0])
+                else:
+                    self.number(line, values[0])
 
         # Check the named values
         if "Model_type" not in given:
@@ -525,6 +531,12 @@ class Reader:
             message = f"Model_type {model_type} needs an [External Model], which this reader does not read"
             self.fail(given["Model_type"], message)
         fields["model_type"] = model_type
+        # Refuse the thresholds of a model type that has none before reading their values
+        for subparameter, (line, value) in thresholds.items():
+            if model_type in NO_THRESHOLD_MODEL_TYPES:
+                self.fail(line, f"[Model] {name}: {subparameter} is not allowed in {with_article(model_type)} model, "
+                                f"which has no input thresholds")
+            fields[f"model_{subparameter.lower()}"] = self.number(line, value)
         for subparameter, allowed in (("Polarity", POLARITIES), ("Enable", ENABLES)):
             if subparameter in given and fields[subparameter.lower()] not in allowed:
                 value = fields[subparameter.lower()]
@@ -533,8 +545,11 @@ class Reader:
             self.fail(section.line, f"[Model] {name} lacks C_comp")
 
     def model_spec(self, section, fields):
-        for _, name, corners in self.subparameters(section, CANONICAL_SPEC):
+        for line, name, corners in self.subparameters(section, CANONICAL_SPEC):
             if name in ("Vinl", "Vinh"):
+                if fields["model_type"] in NO_THRESHOLD_MODEL_TYPES:
+                    self.fail(line, f"[Model] {fields['model_name']}: [Model Spec] {name} is not allowed in "
+                                    f"{with_article(fields['model_type'])} model, which has no input thresholds")
                 fields[name.lower()] = corners
 
     def ratio(self, line, text, label):
@@ -677,15 +692,17 @@ class Reader:
             self.fail(section.line, f"[Model Selector] {name} lists no model")
         return SelectorBlock(name, section.line, rows)
 
-    def allowed(self, section, model_type):
+    def allowed(self, section, fields):
         """Refuse a driver's keyword in a model that does not drive that way, as the writer does."""
         keyword = section.keyword
+        model_type = fields["model_type"]
         if (
             (keyword == "Pulldown" and model_type not in SINKING_MODEL_TYPES)
             or (keyword == "Pullup" and model_type not in SOURCING_MODEL_TYPES)
             or (keyword == "Ramp" and model_type in NO_RAMP_MODEL_TYPES)
         ):
-            self.fail(section.line, f"[{keyword}] is not allowed in an {model_type} model")
+            self.fail(section.line, f"[Model] {fields['model_name']}: [{keyword}] is not allowed in "
+                                    f"{with_article(model_type)} model")
 
     def walk(self, keywords) -> Walk:
         """Read the sections of the given keywords, the file's own fields apart from each model's."""
@@ -737,13 +754,13 @@ class Reader:
             elif keyword in ("Temperature Range", "Voltage Range"):
                 block.fields[keyword.lower().replace(" ", "_")] = self.corner_range(section)
             elif keyword in TABLE_KEYWORDS:
-                self.allowed(section, block.fields["model_type"])
+                self.allowed(section, block.fields)
                 block.tables[keyword] = self.table(section)
             elif keyword == "Ramp":
-                self.allowed(section, block.fields["model_type"])
+                self.allowed(section, block.fields)
                 block.ramp = self.ramp(section)
             elif keyword in WAVEFORM_EDGES:
-                block.waveforms.append(self.waveform(section, block.fields["model_type"]))
+                block.waveforms.append(self.waveform(section, block.fields))
         return Walk(seen, fields, pins, selector, blocks)
 
     def check_model(self, block, complete):
@@ -759,8 +776,17 @@ class Reader:
                 typical = block.fields.get(f"model_{name}", math.nan)
                 block.fields[name] = {"typ": typical, "min": math.nan, "max": math.nan}
             if model_type in RECEIVER_MODEL_TYPES and math.isnan(block.fields[name]["typ"]):
-                message = f"lacks {name.capitalize()}, which an {model_type} model needs"
+                message = f"lacks {name.capitalize()}, which {with_article(model_type)} model needs"
                 self.fail(block.line, f"[Model] {block.fields['model_name']} {message}")
+
+        # Refuse a Vinl at or above its Vinh, in [Model] and in each column of [Model Spec]
+        pairs = [("[Model]", block.fields.get("model_vinl", math.nan), block.fields.get("model_vinh", math.nan))]
+        pairs += [(f"[Model Spec] {corner}", block.fields["vinl"][corner], block.fields["vinh"][corner])
+                  for corner in CORNERS]
+        for where, low, high in pairs:
+            if low >= high:
+                self.fail(block.line, f"[Model] {block.fields['model_name']}: Vinl {low:g} V is not below Vinh "
+                                      f"{high:g} V in {where}")
         if not complete:
             return
         needed = []
@@ -772,7 +798,7 @@ class Reader:
             needed.append("Ramp")
         for keyword in needed:
             if keyword not in block.seen:
-                self.fail(block.line, f"missing [{keyword}] for an {model_type} model")
+                self.fail(block.line, f"missing [{keyword}] for {with_article(model_type)} model")
 
     def check_selector(self, selector, blocks):
         if selector is None:

@@ -27,6 +27,10 @@ PEER_SKIPPED = "(Skipped.)"
 @dataclass
 class PeerView:
     model_name: str = ""
+    model_type: str = ""
+    # Vinl and Vinh of [Model], None where the peer found none
+    vinl: float | None = None
+    vinh: float | None = None
     # keyword -> rows of (volts, [typ, min, max]) with None for NA
     tables: dict = field(default_factory=dict)
     c_comp: list | None = None
@@ -101,6 +105,9 @@ def view_model(parsed, model_name, view):
         if key in raw:
             view.tables[keyword] = [(volts, list(currents)) for volts, currents in raw[key]]
     view.c_comp = raw.get("c_comp")
+    view.model_type = raw.get("model_type", "")
+    view.vinl = raw.get("vinl")
+    view.vinh = raw.get("vinh")
     view.ramp = raw.get("ramp")
     view.waveforms = {key: raw[key] for key in PEER_WAVEFORMS if key in raw}
     return view
@@ -251,10 +258,15 @@ def strict_differences(written: IbisModel, read: IbisModel):
     differences = []
     if read.model_name != written.model_name:
         differences.append(f"[Model] {read.model_name}, written {written.model_name}")
-    for corner in CORNERS:
-        difference = value_difference(f"C_comp {corner}", read.c_comp[corner], written.c_comp[corner])
-        if difference:
-            differences.append(difference)
+    if read.model_type != written.model_type:
+        differences.append(f"Model_type {read.model_type}, written {written.model_type}")
+    for name in ("c_comp", "vinl", "vinh"):
+        label = "C_comp" if name == "c_comp" else name.capitalize()
+        for corner in CORNERS:
+            difference = value_difference(f"{label} {corner}", getattr(read, name)[corner],
+                                          getattr(written, name)[corner])
+            if difference:
+                differences.append(difference)
 
     differences += tables_differences(written, {table.keyword: table_rows(table) for table in read.tables})
     differences += waveform_differences(written.waveforms, read.waveforms)
@@ -286,6 +298,14 @@ def peer_differences(written: IbisModel, view: PeerView):
     differences = []
     if view.model_name != written.model_name:
         return [f"[Model] {view.model_name!r}, written {written.model_name}"]
+    if view.model_type != written.model_type:
+        differences.append(f"Model_type {view.model_type!r}, written {written.model_type}")
+
+    # Compare Vinl and Vinh of [Model], which the peer reads as its typ values; a Terminator has neither
+    for name in ("vinl", "vinh"):
+        difference = value_difference(name.capitalize(), getattr(view, name), getattr(written, name)["typ"])
+        if difference:
+            differences.append(difference)
 
     # Compare C_comp, where the peer takes an NA min or max as typ
     c_comp = view.c_comp or []

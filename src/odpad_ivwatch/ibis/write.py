@@ -20,6 +20,7 @@ from .model import (
     MAX_WAVEFORM_ROWS,
     MODEL_TYPES,
     NO_RAMP_MODEL_TYPES,
+    NO_THRESHOLD_MODEL_TYPES,
     POLARITIES,
     RECEIVER_MODEL_TYPES,
     SINKING_MODEL_TYPES,
@@ -33,6 +34,7 @@ from .model import (
     ModelSelector,
     all_models,
     waveform_name,
+    with_article,
 )
 
 SUFFIX_BY_EXPONENT = {
@@ -331,11 +333,23 @@ def check_model(model: IbisModel):
         raise ValueError(f"Polarity {model.polarity!r} or Enable {model.enable!r} is not IBIS")
 
     # Require the thresholds of a receiver, which the IBIS Quality Specification Version 3.0,
-    # section 5.2.2, needs for Input and I/O models
+    # section 5.2.2, needs for Input and I/O models, and refuse them where the type has none
     if model.model_type in RECEIVER_MODEL_TYPES:
         for name in ("vinl", "vinh"):
             if not finite(getattr(model, name)["typ"]):
-                raise ValueError(f"an {model.model_type} model needs a finite typ {name.capitalize()}")
+                raise ValueError(f"{with_article(model.model_type)} model needs a finite typ {name.capitalize()}")
+    elif model.model_type in NO_THRESHOLD_MODEL_TYPES:
+        for name in ("vinl", "vinh"):
+            given = [corner for corner in CORNERS if finite(getattr(model, name)[corner])]
+            if given:
+                raise ValueError(f"{with_article(model.model_type)} model has no input thresholds, so it may not hold "
+                                 f"{name.capitalize()} ({', '.join(given)})")
+
+    # Refuse a Vinl at or above its Vinh, which no receiver can have
+    for corner in CORNERS:
+        low, high = model.vinl[corner], model.vinh[corner]
+        if finite(low) and finite(high) and low >= high:
+            raise ValueError(f"Vinl {low:g} V is not below Vinh {high:g} V in the {corner} column")
 
     # Check the tables
     tables = {}
@@ -351,17 +365,17 @@ def check_model(model: IbisModel):
         if model.model_type in types:
             needed.append(keyword)
         elif keyword in tables:
-            raise ValueError(f"an {model.model_type} model may not hold a [{keyword}] table")
+            raise ValueError(f"{with_article(model.model_type)} model may not hold a [{keyword}] table")
     missing = [keyword for keyword in TABLE_KEYWORDS if keyword in needed and keyword not in tables]
     if missing:
-        raise ValueError(f"an {model.model_type} model needs the tables {missing}")
+        raise ValueError(f"{with_article(model.model_type)} model needs the tables {missing}")
 
     # Check the ramp, which IBIS requires of every driver
     if model.ramp is None:
         if model.model_type not in NO_RAMP_MODEL_TYPES:
-            raise ValueError(f"an {model.model_type} model needs a [Ramp]")
+            raise ValueError(f"{with_article(model.model_type)} model needs a [Ramp]")
     elif model.model_type in NO_RAMP_MODEL_TYPES:
-        raise ValueError(f"an {model.model_type} model may not hold a [Ramp]")
+        raise ValueError(f"{with_article(model.model_type)} model may not hold a [Ramp]")
     else:
         check_ramp(model.ramp)
 
@@ -369,7 +383,7 @@ def check_model(model: IbisModel):
     if not isinstance(model.waveforms, list):
         raise ValueError(f"waveforms must be a list, found {type(model.waveforms).__name__}")
     if model.waveforms and model.model_type in NO_RAMP_MODEL_TYPES:
-        raise ValueError(f"an {model.model_type} model may not hold waveforms")
+        raise ValueError(f"{with_article(model.model_type)} model may not hold waveforms")
     for index, waveform in enumerate(model.waveforms, start=1):
         if not isinstance(waveform, IbisWaveform):
             raise ValueError(f"waveform {index} must be an IbisWaveform, found {type(waveform).__name__}")
@@ -436,17 +450,14 @@ def format_model(model: IbisModel, tables):
     ]
     lines += [row(label, [value]) for label, value in (("Polarity", model.polarity), ("Enable", model.enable))
               if value]
+    # a model type without thresholds writes neither Vinl nor Vinh, and so no [Model Spec]
+    thresholds = model.model_type not in NO_THRESHOLD_MODEL_TYPES
+    if thresholds:
+        lines += [row("Vinl =", [format_number(model.vinl["typ"])]), row("Vinh =", [format_number(model.vinh["typ"])])]
+    lines += [row("|", CORNERS), corner_row("C_comp", model.c_comp), ""]
+    if thresholds:
+        lines += ["[Model Spec]", row("|", CORNERS), corner_row("Vinl", model.vinl), corner_row("Vinh", model.vinh), ""]
     lines += [
-        row("Vinl =", [format_number(model.vinl["typ"])]),
-        row("Vinh =", [format_number(model.vinh["typ"])]),
-        row("|", CORNERS),
-        corner_row("C_comp", model.c_comp),
-        "",
-        "[Model Spec]",
-        row("|", CORNERS),
-        corner_row("Vinl", model.vinl),
-        corner_row("Vinh", model.vinh),
-        "",
         row("|", CORNERS),
         corner_row("[Temperature Range]", model.temperature_range),
         corner_row("[Voltage Range]", model.voltage_range),
@@ -485,8 +496,6 @@ def format_ibs(model: IbisModel) -> str:
         try:
             tables.append(check_model(each))
         except ValueError as error:
-            if len(models) == 1:
-                raise
             raise ValueError(f"[Model] {each.model_name}: {error}") from None
     names = [each.model_name for each in models]
     twice = sorted({name for name in names if names.count(name) > 1})

@@ -1,5 +1,6 @@
 """Pad corners from Liberty"""
 
+import math
 import os
 import re
 import tomllib
@@ -101,7 +102,34 @@ def load_pad(path) -> dict:
 
     if isinstance(pad.get("model"), list):
         _check_models(pad, path)
+    _check_model_type(pad, path)
     return pad
+
+
+# Model types that a pad file may ask of an input pad; a pad with [enable] is an I/O model
+INPUT_MODEL_TYPES = ("Input", "Terminator")
+
+
+def _check_model_type(pad, path):
+    """Refuse a model_type that the pad cannot be written as, and thresholds on a Terminator."""
+    if "model_type" not in pad:
+        return
+    if "enable" in pad or isinstance(pad.get("model"), list):
+        raise CornerError(f"pad file {path}: model_type is for a pad of one input model, without [enable] or "
+                          f"[[model]] entries")
+    if pad["model_type"] not in INPUT_MODEL_TYPES:
+        raise CornerError(f"pad file {path}: model_type {pad['model_type']!r} is not one of "
+                          f"{', '.join(INPUT_MODEL_TYPES)}")
+    if pad["model_type"] == "Terminator":
+        given = [key for key in ("liberty_input_voltage", "thresholds") if key in pad]
+        if given:
+            raise CornerError(f"pad file {path}: a Terminator has no input thresholds, so it may not give "
+                              f"{' or '.join(given)}")
+
+
+def is_terminator(pad):
+    """True for a pad written as a Terminator model: clamps and C_comp, no thresholds."""
+    return pad.get("model_type") == "Terminator"
 
 
 def _check_models(pad, path):
@@ -210,12 +238,12 @@ def read_liberty_header(path, input_group, pad_pin, three_state=True, cell=None)
             raise CornerError(f"Liberty file {path} gives voltage_map {name} twice with different values")
         voltage_map[name] = volts
 
-    # Read input thresholds
-    group = _group(header, "input_voltage", input_group)
+    # Read input thresholds, which a pad without any (input_group None) leaves not a number
+    levels = {"vil": math.nan, "vih": math.nan}
+    group = _group(header, "input_voltage", input_group) if input_group is not None else ""
     if group is None:
         raise CornerError(f"Liberty file {path} has no input_voltage ({input_group}) group in its library header")
-    levels = {}
-    for key in ("vil", "vih"):
+    for key in ("vil", "vih") if input_group is not None else ():
         found = re.search(rf"\b{key}\s*:\s*([^;\n]+);", _top_level(group))
         if found is None:
             raise CornerError(f"Liberty file {path} has no {key} in input_voltage ({input_group})")
@@ -246,6 +274,46 @@ def read_liberty_header(path, input_group, pad_pin, three_state=True, cell=None)
     }
 
 
+# Liberty's capacitive_load_unit names a multiple of one of these units
+CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
+CAPACITIVE_LOAD_UNIT = re.compile(r"\bcapacitive_load_unit\s*\(\s*([^,()\s]+)\s*,\s*\"?(\w+)\"?\s*\)")
+PIN_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+
+def pin_capacitance(path, cell, pin) -> dict:
+    """capacitance, rise_capacitance and fall_capacitance of a cell's pin in farads, None where the pin
+    gives none; a value needs the library's capacitive_load_unit."""
+    path = Path(path)
+    try:
+        text = _clean(path.read_text(encoding="utf-8", errors="replace"))
+    except FileNotFoundError:
+        raise CornerError(f"Liberty file {path} does not exist") from None
+    first_cell = CELL_START.search(text)
+    header = text[:first_cell.start() if first_cell else len(text)]
+    scope = _group(text, "cell", cell, len(header))
+    if scope is None:
+        raise CornerError(f"Liberty file {path} has no cell ({cell}) group")
+    group = _group(scope, "pin", pin)
+    if group is None:
+        raise CornerError(f"Liberty file {path} has no pin ({pin}) group in cell ({cell})")
+    attributes = _top_level(group)
+    found = {}
+    for name in PIN_CAPACITANCES:
+        match = re.search(rf"(?<![\w_]){name}\s*:\s*([^;\n]+);", attributes)
+        found[name] = None if match is None else _number(match.group(1), path, f"pin ({pin}) {name}")
+    if all(value is None for value in found.values()):
+        return found
+    unit = CAPACITIVE_LOAD_UNIT.search(header)
+    if unit is None:
+        raise CornerError(f"Liberty file {path} gives pin ({pin}) a capacitance but no capacitive_load_unit")
+    scale = CAPACITANCE_UNITS.get(unit.group(2).lower())
+    if scale is None:
+        raise CornerError(f"Liberty file {path}: capacitive_load_unit {unit.group(2)!r} is not one of "
+                          f"{', '.join(CAPACITANCE_UNITS)}")
+    scale *= _number(unit.group(1), path, "capacitive_load_unit")
+    return {name: None if value is None else value * scale for name, value in found.items()}
+
+
 def read_corners(pad_path, kit_root=None, input_group=None) -> dict:
     """Corners of every column; Vinl and Vinh from input_group, by default the pad's or its first model's."""
     pad_path = Path(pad_path)
@@ -254,7 +322,7 @@ def read_corners(pad_path, kit_root=None, input_group=None) -> dict:
         input_group = pad["model"][0]["liberty_input_voltage"] if has_models(pad) else pad.get("liberty_input_voltage")
     if "liberty_dir" not in pad:
         raise CornerError(f"pad file {pad_path} is missing liberty_dir")
-    if input_group is None:
+    if input_group is None and not is_terminator(pad):
         raise CornerError(f"pad file {pad_path} is missing liberty_input_voltage")
     if kit_root is None:
         kit_root = os.environ.get("PDK_ROOT") or DEFAULT_KIT_ROOT

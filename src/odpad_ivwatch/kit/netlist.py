@@ -7,7 +7,9 @@ from pathlib import Path
 
 from .kits import expand
 
-ROW_FIELDS = ("kit", "subckt", "instance", "before", "after", "reason")
+ROW_FIELDS = ("kit", "before", "after", "reason")
+# a substitution names one instance of a subcircuit, or a terminal of every instance of a kit device
+ROW_PLACES = (("subckt", "instance"), ("device", "terminal"))
 COPY_FIELDS = ("kit", "device", "library", "name", "parameters", "reason", "note")
 
 
@@ -104,10 +106,39 @@ def closure(subckts, top, kit):
     return order
 
 
-def apply_substitution(subckts, row):
+def device_hits(subckts, order, row):
+    """(subcircuit, instance) of every instance of the row's device in the used subcircuits whose
+    terminal holds the row's text before, in the order of the subcircuits."""
+    hits = []
+    for name in order:
+        for card in subckts[name].lines:
+            words = card.split()
+            if not words or words[0][0].lower() != "x" or instance_master(words).lower() != row["device"].lower():
+                continue
+            nodes = [word for word in words[1:] if "=" not in word][:-1]
+            if len(nodes) < row["terminal"]:
+                raise NetlistError(f"substitution: {words[0]} of {subckts[name].name} has {len(nodes)} terminals, "
+                                   f"so it has no terminal {row['terminal']}")
+            if nodes[row["terminal"] - 1] == row["before"]:
+                hits.append((subckts[name].name, words[0]))
+    return hits
+
+
+def apply_substitution(subckts, order, row):
+    """Apply one row to the used subcircuits; return the (subcircuit, instance) of every card it edits."""
+    if "device" in row:
+        hits = device_hits(subckts, order, row)
+        for subckt, instance in hits:
+            lines = subckts[subckt.lower()].lines
+            index = next(place for place, card in enumerate(lines) if card.split() and card.split()[0] == instance)
+            words = lines[index].split()
+            positions = [place for place, word in enumerate(words) if place and "=" not in word]
+            words[positions[row["terminal"] - 1]] = row["after"]
+            lines[index] = " ".join(words)
+        return hits
     key = row["subckt"].lower()
-    if key not in subckts:
-        raise NetlistError(f"substitution names subcircuit {row['subckt']}, which is not in the netlist")
+    if key not in order:
+        return []
     lines = subckts[key].lines
     hits = [index for index, card in enumerate(lines)
             if card.split() and card.split()[0].lower() == row["instance"].lower()]
@@ -118,6 +149,7 @@ def apply_substitution(subckts, row):
         raise NetlistError(
             f"substitution: '{row['before']}' not found once in {row['instance']} of {row['subckt']}")
     lines[hits[0]] = card.replace(row["before"], row["after"])
+    return [(subckts[key].name, row["instance"])]
 
 
 def load_config(path):
@@ -128,6 +160,14 @@ def load_config(path):
             for field in fields:
                 if not str(row.get(field, "")).strip():
                     raise NetlistError(f"{path}: a {kind} row has no {field}")
+    for row in config.get("substitution", []):
+        places = [place for place in ROW_PLACES if any(key in row for key in place)]
+        if len(places) != 1 or any(not str(row.get(key, "")).strip() for key in places[0]):
+            raise NetlistError(f"{path}: a substitution row needs subckt and instance, or device and terminal")
+        if "terminal" in row and (not isinstance(row["terminal"], int) or isinstance(row["terminal"], bool)
+                                  or row["terminal"] < 1):
+            raise NetlistError(f"{path}: the substitution of {row['device']} gives terminal {row['terminal']!r}, "
+                               f"which is not a terminal number from 1")
     for row in config.get("copy", []):
         if not isinstance(row["parameters"], dict):
             raise NetlistError(f"{path}: the copy of {row['device']} gives parameters that are not a table")
@@ -260,9 +300,9 @@ def prepare(cell, config_path, out_dir, kit, source=None, copy_scale=None):
     source_path = Path(source) if source else expand(kit["netlist"]["source"])
     subckts = read_subckts(source_path)
     order = closure(subckts, cell, kit)
-    rows = [row for row in kit_rows(config, "substitution", kit) if row["subckt"].lower() in order]
-    for row in rows:
-        apply_substitution(subckts, row)
+    edits = []
+    for row in kit_rows(config, "substitution", kit):
+        edits.extend((row, subckt, instance) for subckt, instance in apply_substitution(subckts, order, row))
     copies = []
     for row in kit_rows(config, "copy", kit):
         if apply_copy(subckts, order, row):
@@ -277,8 +317,8 @@ def prepare(cell, config_path, out_dir, kit, source=None, copy_scale=None):
     # hash keys every cache and summary, so the text stays when the module moves.
     body = [f"* {cell}, prepared by odpad_ivwatch.netlist from {source_path.name}",
             f"* {len(order)} subcircuits; substitutions listed in netlist.toml"]
-    for row in rows:
-        body.append(f"* {row['subckt']} {row['instance']}: '{row['before']}' -> '{row['after']}'")
+    for row, subckt, instance in edits:
+        body.append(f"* {subckt} {instance}: '{row['before']}' -> '{row['after']}'")
     for row, _ in copies:
         settings = ", ".join(f"{key}={value}" if copy_scale is None else f"{key} of the kit times {copy_scale:g}"
                              for key, value in row["parameters"].items())
@@ -316,13 +356,24 @@ def subckt_ports(path, cell):
     raise NetlistError(f"cell {cell} is not defined in {path}")
 
 
-def applied(netlist_path, kit, config_path="netlist.toml"):
-    """The rows of the configuration that apply to a prepared netlist."""
+def applied(netlist_path, kit, config_path="netlist.toml", source=None):
+    """The rows of the configuration that apply to a prepared netlist, one entry an edited instance.
+
+    A device row is looked up in the source netlist, where its instances still hold the text before.
+    """
     present = read_subckts(netlist_path)
     config = load_config(config_path)
     rows = []
+    original = None
     for row in kit_rows(config, "substitution", kit):
-        if row["subckt"].lower() in present:
+        if "device" in row:
+            if original is None:
+                original = read_subckts(Path(source) if source else expand(kit["netlist"]["source"]))
+            order = [name for name in reversed(list(present)) if name in original]
+            fields = {key: row[key] for key in ("before", "after", "note") if key in row}
+            rows.extend(dict(subckt=subckt, instance=instance, **fields)
+                        for subckt, instance in device_hits(original, order, row))
+        elif row["subckt"].lower() in present:
             rows.append({key: row[key] for key in ("subckt", "instance", "before", "after", "note") if key in row})
     for row in kit_rows(config, "copy", kit):
         if row["name"].lower() in present:

@@ -330,12 +330,14 @@ def thresholds_section(summary, settings, trip, pad_name, corner):
     found = summary.get("thresholds")
     if not found:
         return []
+    driven = summary.get("kind", "output") == "output"
     output, supply = settings["output"], settings["supply"]
     lines = [
         "## Input thresholds",
         "",
-        f"The Liberty input_voltage group of the pad gives the rails, so Vinl and Vinh are measured on {output} "
-        f"with the output off, by `ivwatch extract {pad_name}`. The pad is swept up and down in {COARSE_MV:g} mV "
+        f"The Liberty input_voltage group of the pad gives the rails, so Vinl and Vinh are measured on {output}"
+        f"{' with the output off' if driven else ''}, by `ivwatch extract {pad_name}`. The pad is swept up and "
+        f"down in {COARSE_MV:g} mV "
         f"steps and again in {FINE_TENTHS / 10:g} mV steps near each threshold. Vinh is the pad voltage from which "
         f"{output} stays within {100 * RAIL_SHARE:g} % of {supply} from its high rail on the rising sweep, and "
         f"Vinl the same for the low rail on the falling sweep. The measured values are written to the model. The hysteresis is the rising half-supply "
@@ -377,13 +379,18 @@ def thresholds_section(summary, settings, trip, pad_name, corner):
     return lines
 
 
-def diode_section(copies, diode, pad_name, corner, r_fixture=50):
+def diode_section(copies, diode, pad_name, corner, r_fixture=50, transients=True):
     """How far the waveforms move with the copied diodes' transit time restored in part."""
     if not copies:
         return []
     names = words(f"{row['name']} (the copy of {row['device']})" for row in copies)
     command = f"`ivwatch diode {pad_name} --corner {corner}`"
     lines = ["## Diode transit time", ""]
+    if not transients:
+        return lines + [f"The extraction simulates {names} with tt = 0. The pad has no waveforms, so {command}, "
+                        f"which compares waveforms, does not apply and was not run. The transit time enters only "
+                        f"the diffusion charge, which the DC sweeps do not see; the AC and charge-ramp C_comp at "
+                        f"Vtyp/2 were not run with the kit's tt.", ""]
     if isinstance(diode, str):
         return lines + [f"The extraction simulates {names} with tt = 0. The comparison with part of the kit's "
                         f"transit time ({command}) was not run, because {diode}.", ""]
@@ -413,7 +420,58 @@ def kit_sections(summary, kit, pad, records, pad_name):
     lines += osdi_section(kit, records["osdi"], pad_name, corner)
     if "thresholds" in pad:
         lines += thresholds_section(summary, pad["thresholds"], records["trip"], pad_name, corner)
-    lines += diode_section(records["copies"], records["diode"], pad_name, corner, r_fixture)
+    lines += pad_capacitance_section(summary, pad_name)
+    lines += diode_section(records["copies"], records["diode"], pad_name, corner, r_fixture,
+                           transients=summary.get("kind", "output") == "output")
+    return lines
+
+
+def pad_capacitance_section(summary, pad_name):
+    """An input pad's C_comp and clamp currents beside the kit's Liberty capacitance of its pad pin."""
+    found = summary.get("pad_capacitance")
+    if not found:
+        return []
+    voltages = list(next(iter(found.values()))["currents_a"])
+
+    def farads(value):
+        return "none" if value is None else f"{value * 1e15:.1f}"
+
+    def amperes(value):
+        if value is None:
+            return "not swept"
+        for scale, unit in ((1e-3, "mA"), (1e-6, "uA"), (1e-9, "nA")):
+            if abs(value) >= scale:
+                return f"{value / scale:.3g} {unit}"
+        return f"{value / 1e-12:.3g} pA"
+
+    lines = [
+        "## C_comp against the kit's Liberty",
+        "",
+        f"C_comp and the three-state currents are this extraction's (`ivwatch extract {pad_name}`): C_comp at Vtyp/2 "
+        f"by AC at 1 MHz and by the charge drawn on a slow ramp of 0.1 Vtyp around Vtyp/2, and the currents from "
+        f"the pad sweep of each corner. The Liberty figures are the capacitance, rise_capacitance and "
+        f"fall_capacitance of the pad pin in the kit's library of the same corner, read by the same run. They are "
+        f"facts about the kit's library, stated beside the model, and gate nothing.",
+        "",
+        "| corner | C_comp by AC (fF) | C_comp by charge (fF) | Liberty capacitance (fF) | Liberty rise, fall (fF) | "
+        + " | ".join(f"I at {volts} V" for volts in voltages) + " | Liberty file |",
+        "| --- | --- | --- | --- | --- | " + " | ".join("---" for _ in voltages) + " | --- |",
+    ]
+    for name, entry in found.items():
+        liberty = entry["liberty_f"]
+        lines.append(f"| {name} | {farads(entry['c_comp_f'])} | {farads(entry['c_comp_charge_f'])} | "
+                     f"{farads(liberty['capacitance'])} | {farads(liberty['rise_capacitance'])}, "
+                     f"{farads(liberty['fall_capacitance'])} | "
+                     + " | ".join(amperes(entry["currents_a"][volts]) for volts in voltages)
+                     + f" | {entry['liberty_file']} |")
+    ratios = [entry["liberty_f"]["capacitance"] / entry["c_comp_f"] for entry in found.values()
+              if entry["liberty_f"]["capacitance"] is not None and entry["c_comp_f"] > 0]
+    lines.append("")
+    if ratios:
+        lines += [f"The kit's Liberty capacitance is {min(ratios):.2f} to {max(ratios):.2f} times the AC C_comp of "
+                  f"the same corner.", ""]
+    else:
+        lines += ["The kit's Liberty gives the pad pin no capacitance at any corner.", ""]
     return lines
 
 
@@ -500,8 +558,12 @@ def markdown(summary, playback, checks, command, cores, pad_name=None, regressio
         "",
     ]
     if not output:
-        lines += ["The pad file gives no enable and no data pin, so the pad is written as an Input model with its "
-                  "clamp tables alone, and it has no switch check, no transients and no [Ramp].", ""]
+        model_type = summary.get("model_type", "Input")
+        kind = ("an Input model with its clamp tables alone" if model_type == "Input" else
+                f"a {model_type} model with its clamp tables alone and without Vinl and Vinh, because it has no "
+                f"input buffer")
+        lines += [f"The pad file gives no enable and no data pin, so the pad is written as {kind}, and it has no "
+                  f"switch check, no transients and no [Ramp].", ""]
     lines += [
         "## Figures by corner",
         "",
@@ -512,7 +574,7 @@ def markdown(summary, playback, checks, command, cores, pad_name=None, regressio
         figures = playback[name]["figures"]
         values = " | ".join(f"{figures[figure]:.3f}" for figure in figure_names)
         lines.append(f"| {name} | {corner['vcc']:.2f} | {corner['temp']:g} | {values} | {playback[name]['misses']} | "
-                     f"{corner['c_comp_f'] * 1e12:.3f} | {corner['data_leak']:.2g} |")
+                     f"{corner['c_comp_f'] * 1e12:.3f} | {f'{corner["data_leak"]:.2g}' if output else 'none'} |")
     lines.append("")
     if output:
         lines += [

@@ -144,8 +144,8 @@ def run(pad_path, build="build", corner_name="tt", log=print):
 
 
 def run_thresholds(pad_path, build="build", corner_name="typ", log=print):
-    """Ramp a bidirectional pad slowly across its measured Vinl and Vinh with the output off, and compare
-    where the output enters its band with the DC values."""
+    """Ramp a pad slowly across its measured Vinl and Vinh, a bidirectional pad's output off, and compare
+    where the input buffer's output enters its band with the DC values."""
     from ..extract import sweep, thresholds
     from .playback import liberty_enable
 
@@ -170,10 +170,10 @@ def run_thresholds(pad_path, build="build", corner_name="typ", log=print):
     if not netlist_path.is_file():
         raise TripCheckError(f"{netlist_path} does not exist; run the extraction first")
 
-    # one ramp a direction, the output off by the Liberty enable
+    # one ramp a direction, the output of a pad that has one off by the Liberty enable
     vc_v = corner.vcc_mv / 1000
     plans = {edge: trip.ramp_plan(dc[(pad["model"], edge)], edge, vc_v) for edge in trip.DIRECTIONS}
-    levels = sweep.mode_levels(pad, corner, "z", liberty_enable(corner, pad))
+    levels = None if sweep.is_input(pad) else sweep.mode_levels(pad, corner, "z", liberty_enable(corner, pad))
     text = deck.render(pad, corner, str(netlist_path), job.models_line(pad, corner), deck.sweep_drive())
     run_dir = build / "trip" / cell / corner.name
     run_dir.mkdir(parents=True, exist_ok=True)

@@ -5,12 +5,13 @@ a change to the writer or to a case below, and commit what it writes:
 
     .venv/bin/python tests/cases/ibis/generate.py
 
-good.ibs is the writer's text of a small made-up model, and good_input.ibs that of an Input
-model of the same pad. good_selector.ibs is the writer's text of three made-up Input models of
-another pad, which share its one pin under a [Model Selector]. Each other file is the writer's
-text of the first model (CASES) or of the selector file (SELECTOR_CASES) under the file's own
-name with one edit, and the reader must refuse it with the message and at the line that its case
-gives.
+good.ibs is the writer's text of a small made-up model, good_input.ibs that of an Input model of
+the same pad and good_terminator.ibs that of a Terminator model of it. good_selector.ibs is the
+writer's text of three made-up Input models of another pad, which share its one pin under a
+[Model Selector]. Each other file is the writer's text of the first model (CASES), of the
+Input model (INPUT_CASES), of the Terminator (TERMINATOR_CASES) or of the selector file
+(SELECTOR_CASES) under the file's own name with one edit, and the reader must refuse it with the
+message and at the line that its case gives.
 """
 
 import sys
@@ -34,6 +35,7 @@ from odpad_ivwatch.ibis.write import format_ibs  # noqa: E402
 GOOD = "good.ibs"
 GOOD_INPUT = "good_input.ibs"
 GOOD_SELECTOR = "good_selector.ibs"
+GOOD_TERMINATOR = "good_terminator.ibs"
 
 
 def table(keyword, millivolts, currents, min_scale, max_scale):
@@ -120,6 +122,16 @@ def good_input_model(file_name=GOOD_INPUT):
     model.tables = [table for table in model.tables if "Clamp" in table.keyword]
     model.ramp = None
     model.waveforms = []
+    return model
+
+
+def good_terminator_model(file_name=GOOD_TERMINATOR):
+    """The Input model of good_input.ibs as a Terminator: the same clamps and C_comp, no thresholds."""
+    model = good_input_model(file_name)
+    model.model_name = "nokit_term"
+    model.model_type = "Terminator"
+    model.vinl = {"typ": float("nan"), "min": float("nan"), "max": float("nan")}
+    model.vinh = dict(model.vinl)
     return model
 
 
@@ -455,8 +467,53 @@ SELECTOR_CASES = [
 ]
 
 
+WAVEFORM_BLOCK = ("[Rising Waveform]\nR_fixture = 50.00\nV_fixture = 0\n| time  V(typ)  V(min)  V(max)\n"
+                  "0  12.30m  NA  NA\n1n  1.600  NA  NA\n")
+SPEC_BLOCK = "[Model Spec]\n|  typ  min  max\nVinl  800.0m  750.0m  850.0m\n"
+
+# The cases of the Input model, in the form of CASES: Vinl at or above Vinh, which no receiver has
+INPUT_CASES = [
+    ("input_thresholds_exchanged.ibs",
+     chain(replace("Vinl =              800.0m", "Vinl =              2.000"),
+           replace("Vinh =              2.000", "Vinh =              800.0m")),
+     r"\[Model\] nokit_io: Vinl 2 V is not below Vinh 0\.8 V in \[Model\]", "[Model] "),
+    ("input_spec_min_equal.ibs", replace("Vinl                800.0m      750.0m", "Vinl                800.0m      1.900"),
+     r"\[Model\] nokit_io: Vinl 1\.9 V is not below Vinh 1\.9 V in \[Model Spec\] min", "[Model] "),
+]
+
+# The cases of the Terminator, in the form of CASES: every keyword that a model without a driver
+# and without thresholds may not hold, each refused with the model named
+TERMINATOR_CASES = [
+    ("terminator_pulldown.ibs", replace("[GND Clamp]", PULLDOWN_BLOCK + "\n[GND Clamp]"),
+     r"\[Model\] nokit_term: \[Pulldown\] is not allowed in a Terminator model", "[Pulldown]"),
+    ("terminator_pullup.ibs",
+     replace("[GND Clamp]", PULLDOWN_BLOCK.replace("Pulldown", "Pullup") + "\n[GND Clamp]"),
+     r"\[Model\] nokit_term: \[Pullup\] is not allowed in a Terminator model", "[Pullup]"),
+    ("terminator_ramp.ibs", replace("[End]", RAMP_BLOCK + "\n[End]"),
+     r"\[Model\] nokit_term: \[Ramp\] is not allowed in a Terminator model", "[Ramp]"),
+    ("terminator_waveform.ibs", replace("[End]", WAVEFORM_BLOCK + "\n[End]"),
+     r"\[Model\] nokit_term: \[Rising Waveform\] is not allowed in a Terminator model", "[Rising Waveform]"),
+    ("terminator_vinl.ibs", replace("Model_type          Terminator\n",
+                                    "Model_type          Terminator\nVinl =              800.0m\n"),
+     r"\[Model\] nokit_term: Vinl is not allowed in a Terminator model", "Vinl"),
+    ("terminator_vinh.ibs", replace("Model_type          Terminator\n",
+                                    "Model_type          Terminator\nVinh =              2.000\n"),
+     r"\[Model\] nokit_term: Vinh is not allowed in a Terminator model", "Vinh"),
+    ("terminator_spec_vinl.ibs", replace("[Temperature Range]", SPEC_BLOCK + "\n|  typ  min  max\n[Temperature Range]"),
+     r"\[Model\] nokit_term: \[Model Spec\] Vinl is not allowed in a Terminator model", "Vinl"),
+]
+
+
 def case_text(name, edit):
     return edit(good_text(name))
+
+
+def input_case_text(name, edit):
+    return edit(format_ibs(good_input_model(name)))
+
+
+def terminator_case_text(name, edit):
+    return edit(format_ibs(good_terminator_model(name)))
 
 
 def selector_case_text(name, edit):
@@ -469,9 +526,14 @@ def generate(folder=FOLDER):
         GOOD: good_text(),
         GOOD_INPUT: format_ibs(good_input_model()),
         GOOD_SELECTOR: good_selector_text(),
+        GOOD_TERMINATOR: format_ibs(good_terminator_model()),
     }
     for name, edit, _, _ in CASES:
         written[name] = case_text(name, edit)
+    for name, edit, _, _ in INPUT_CASES:
+        written[name] = input_case_text(name, edit)
+    for name, edit, _, _ in TERMINATOR_CASES:
+        written[name] = terminator_case_text(name, edit)
     for name, edit, _, _ in SELECTOR_CASES:
         written[name] = selector_case_text(name, edit)
     for name, text in written.items():

@@ -13,8 +13,10 @@ odpad_ivwatch writes IBIS models of the I/O pads of open kits from its own ngspi
 | `sg13g2_IOPadInOut4mA` | ihp-sg13g2 | sg13g2_inout4ma, an I/O model | [reports/sg13g2_IOPadInOut4mA.md](reports/sg13g2_IOPadInOut4mA.md) |
 | `sg13g2_IOPadInOut16mA` | ihp-sg13g2 | sg13g2_inout16ma, an I/O model | [reports/sg13g2_IOPadInOut16mA.md](reports/sg13g2_IOPadInOut16mA.md) |
 | `sg13g2_IOPadInOut30mA` | ihp-sg13g2 | sg13g2_inout30ma, an I/O model | [reports/sg13g2_IOPadInOut30mA.md](reports/sg13g2_IOPadInOut30mA.md) |
+| `sg13g2_IOPadIn` | ihp-sg13g2 | sg13g2_iopadin, an Input model with Vinl and Vinh measured on p2c | [reports/sg13g2_IOPadIn.md](reports/sg13g2_IOPadIn.md) |
+| `sg13g2_IOPadAnalog` | ihp-sg13g2 | sg13g2_iopadanalog, a Terminator model: clamp tables and C_comp, no thresholds | [reports/sg13g2_IOPadAnalog.md](reports/sg13g2_IOPadAnalog.md) |
 
-Each pad is written into its own .ibs file. [reports/playback_misses.md](reports/playback_misses.md) lists every playback miss of every pad and model. The gpiov2 drive modes and the sg13g2_io cells that are not extracted stand in the pending list.
+Each pad is written into its own .ibs file. [reports/playback_misses.md](reports/playback_misses.md) lists every playback miss of every pad and model. The gpiov2 drive modes and the sg13g2_io cells that are not extracted (the TriOut and Out pads) stand in the pending list.
 
 ## Set-up and use
 
@@ -29,7 +31,7 @@ make check    # runs the tests, every pad's extraction, regression gate and both
 
 ## Sign-off
 
-`make check` ends with `signoff run` on five configurations: signoff/gpiov2.toml, signoff/xres4v2.toml, and signoff/sg13g2_IOPadInOut4mA.toml, signoff/sg13g2_IOPadInOut16mA.toml and signoff/sg13g2_IOPadInOut30mA.toml. Each runs the project's benches at every corner of its limits and then plants each fault of its list in a copy of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, [signoff/pending](signoff/pending), which lists what is open. The locked limits file, signoff/gpiov2.limits.toml, is copied unchanged from the specification and must not be edited. The benches, rows and faults of each configuration are given in the guide's section Sign-off.
+`make check` ends with `signoff run` on seven configurations: signoff/gpiov2.toml, signoff/xres4v2.toml, signoff/sg13g2_IOPadInOut4mA.toml, signoff/sg13g2_IOPadInOut16mA.toml, signoff/sg13g2_IOPadInOut30mA.toml, signoff/sg13g2_IOPadIn.toml and signoff/sg13g2_IOPadAnalog.toml. Each runs the project's benches at every corner of its limits and then plants each fault of its list in a copy of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, [signoff/pending](signoff/pending), which lists what is open. The locked limits file, signoff/gpiov2.limits.toml, is copied unchanged from the specification and must not be edited. The benches, rows and faults of each configuration are given in the guide's section Sign-off.
 
 ## Peer tools
 

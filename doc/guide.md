@@ -2,7 +2,7 @@
 
 odpad_ivwatch characterises the I/O pads of open kits with ngspice and writes IBIS models from its own simulations. You run one extraction for a pad, which simulates every corner (typ, min and max) in its own libngspice session. For an output pad the session first checks that the pad switches and then sweeps the transistor netlist driving low, driving high and three-stated. The three-state current is subtracted from the driving curves over the whole pad range, the clamp tables are chopped from the three-state curve, and [Pulldown], [Pullup], [GND Clamp] and [POWER Clamp] are written with typ, min and max columns into one .ibs file. After the sweeps the session steps OUT rising and falling into 50 ohm to ground and into 50 ohm to Vcc. These four transients give the [Rising Waveform] and [Falling Waveform] tables and [Ramp], and a slow ramp of the three-stated pad gives a second measure of C_comp.
 
-A pad file without an enable and a data pin is an input pad. It is written as an Input model with its clamp tables alone, or as several Input models of one pin under a [Model Selector], and its extraction also sweeps the pad up and down for the buffer's trip points and checks the on-die structure that the pad file states for each model. Beside the written tables every extraction computes the piecewise subtraction of s2ibis and reports where it would count clamp current twice, fits the three-state curve for terminations, and reports how far [GND Clamp] moves when a substituted kit device is scaled. Each corner's tables before row choice are kept as a regression summary, which CI compares with the accepted one.
+A pad file without an enable and a data pin is an input pad. It is written as an Input model with its clamp tables alone, as several Input models of one pin under a [Model Selector], or, for a pad with no input buffer, as a Terminator model without thresholds. The extraction of an input pad with a buffer also sweeps the pad up and down for the buffer's trip points or thresholds, and that of a pad of several models checks the on-die structure that the pad file states for each model. Beside the written tables every extraction computes the piecewise subtraction of s2ibis and reports where it would count clamp current twice, fits the three-state curve for terminations, and reports how far [GND Clamp] moves when a substituted kit device is scaled. Each corner's tables before row choice are kept as a regression summary, which CI compares with the accepted one.
 
 The written file is read back by the project's strict parser and by pyibis-ami. signoff then plays each corner's column of the model back against the same netlist at pad voltages that no sweep used, simulates the ramp edges, their DC ends and C_comp again to compare them with the file, and holds the end of every written waveform to the load line of the written I-V tables. The written waveforms are then played back through switching coefficients, as a signal-integrity simulator uses them, in their own fixtures and at three loads that no fixture uses, and pybis2spice converts the file and runs it as a client that nobody here wrote.
 
@@ -90,10 +90,11 @@ The make targets run these commands with the venv.
 | target | runs |
 | --- | --- |
 | `make ibis` | creates .venv, installs what the package imports and extracts gpiov2, or the pad that `PAD=` names |
-| `make check` | the tests, then the extraction, regression gate and `ivwatch check` of gpiov2, then `make cases`, `make inputs` and `make ihp`, then `signoff run` on signoff/gpiov2.toml, signoff/xres4v2.toml and each of the three sg13g2_io configurations |
+| `make check` | the tests, then the extraction, regression gate and `ivwatch check` of gpiov2, then `make cases`, `make inputs`, `make ihp` and `make ihp-inputs`, then `signoff run` on signoff/gpiov2.toml, signoff/xres4v2.toml and each of the five sg13g2_io configurations |
 | `make cases` | both termination test pads of tests/cases/pads/ through extraction, regression, both parsers and playback at every corner, and fails when their misses and the `case:` rows of signoff/pending disagree |
 | `make inputs` | xres4v2's extraction, regression gate, both parsers and `ivwatch trip` at tt |
-| `make ihp` | the extraction, regression gate, both parsers and `ivwatch trip` at typ of each sg13g2_io pad |
+| `make ihp` | the extraction, regression gate, both parsers and `ivwatch trip` at typ of each sg13g2_io bidirectional pad |
+| `make ihp-inputs` | the extraction, regression gate and both parsers of sg13g2_IOPadIn and sg13g2_IOPadAnalog, and `ivwatch trip` at typ of sg13g2_IOPadIn |
 | `make trip` | xres4v2's extraction and `ivwatch trip` at tt |
 | `make regress` | gpiov2's extraction and the regression gate alone |
 | `make playback`, `make ramp` | those two benches for gpiov2 at tt, ss and ff |
@@ -103,7 +104,7 @@ The make targets run these commands with the venv.
 
 `make ibis PAD=sky130_fd_io__top_xres4v2` writes build/ibis/sky130_fd_io__top_xres4v2.ibs with its three models. `make ibis PAD=sg13g2_IOPadInOut16mA` writes build/ibis/sg13g2_iopadinout16ma.ibs, because IBIS requires the file name in lower case. `make check` compares the summaries of every pad with the accepted ones in tests/cases/ through `ivwatch regress` and fails on any table value that moved. Every signoff run must end in SIGNOFF PASS, and `make check` fails when any of its steps fails. `.ci/run` installs the missing system packages, calls `make check`, and then fails when tests/cases/ differs from the commit.
 
-To see the plots of gpiov2 and both test pads, run `make ibis cases playback` and then `make plots`, and open build/plots/. `make reports` extracts every pad afresh, runs its playback and ramp bench and gpiov2's V-t benches at every corner and the time step check of gpiov2, and rewrites the committed reports, with the regression example that runs tt again at 100 C. It also extracts xres4v2, plays it back at every corner, runs its trip check and writes its report and the same regression example. For each sg13g2_io pad it runs the extraction, the playback, ramp and V-t benches at typ, slow and fast, the time step check, `ivwatch trip` and `ivwatch diode` at typ and the report. A pad whose time step or trip check is unmet still gets its report, which names the check, and the target fails after the last pad.
+To see the plots of gpiov2 and both test pads, run `make ibis cases playback` and then `make plots`, and open build/plots/. `make reports` extracts every pad afresh, runs its playback and ramp bench and gpiov2's V-t benches at every corner and the time step check of gpiov2, and rewrites the committed reports, with the regression example that runs tt again at 100 C. It also extracts xres4v2, plays it back at every corner, runs its trip check and writes its report and the same regression example. For each sg13g2_io bidirectional pad it runs the extraction, the playback, ramp and V-t benches at typ, slow and fast, the time step check, `ivwatch trip` and `ivwatch diode` at typ and the report. For sg13g2_IOPadIn and sg13g2_IOPadAnalog it runs the extraction, the playback at typ, slow and fast, `ivwatch trip` at typ of sg13g2_IOPadIn and the report. A pad whose time step or trip check is unmet still gets its report, which names the check, and the target fails after the last pad. Last it writes reports/playback_misses.md with the misses of every pad.
 
 ## Corners
 
@@ -141,15 +142,17 @@ The ihp-sg13g2 kit's diode models dantenna and dpantenna carry the remark that t
 
 The netlist rows stay in netlist.toml, each with its kit and its reason, because the second line of every prepared netlist names that file and the prepared netlist's hash keys every cache and summary. The move to kit files therefore left the sky130 pads' prepared netlists, cache keys and summary tables as they were. `ivwatch regress` on gpiov2, xres4v2 and both test pads found nothing moved and only the pad_file hash changed, and every sweep and transient was read from the cache (runs of `ivwatch extract` and `ivwatch regress` on this machine).
 
-A row is one of two kinds. A `[[substitution]]` row edits one instance line of a subcircuit, from the text `before` to the text `after`. A `[[copy]]` row gives a kit device a copy under its own name, with model parameters set, and points every instance of the device in the cell's subcircuits at the copy. The model cards are copied from the kit's library into the copy's subcircuit, so the prepared netlist that signoff simulates carries them too.
+A row is one of two kinds. A `[[substitution]]` row edits instance lines from the text `before` to the text `after`. It names either one instance of one subcircuit (`subckt` and `instance`), or a kit device and one of its terminals (`device` and `terminal`, counted from 1), and then edits that terminal of every instance of the device, in every subcircuit that the cell uses, whose terminal holds `before`. The prepared netlist's header names each edited instance. A `[[copy]]` row gives a kit device a copy under its own name, with model parameters set, and points every instance of the device in the cell's subcircuits at the copy. The model cards are copied from the kit's library into the copy's subcircuit, so the prepared netlist that signoff simulates carries them too.
 
 | kit | row | where | change | reason |
 | --- | --- | --- | --- | --- |
 | sky130 | substitution | XI1 of sky130_fd_io__signal_5_sym_hv_local_5term | W = 5.4 um becomes W = 17.5 um with m = 5.4/17.5 | the kit's model bins start at W = 17.495 um (see ESD substitution) |
-| ihp-sg13g2 | substitution | XR of sg13g2_SecondaryProtection | `sub!` becomes `0` | the substrate node sub! is never declared global and floats |
+| ihp-sg13g2 | substitution | the third terminal of every rppd: XR of sg13g2_SecondaryProtection, and XRoff of sg13g2_Clamp_N20N0D and sg13g2_Clamp_P20N0D in sg13g2_IOPadAnalog | `sub!` becomes `0` | the substrate node sub! is never declared global and floats |
 | ihp-sg13g2 | copy | dantenna of diodes.lib, simulated as dantenna_tt0 | tt = 0 on the model cards darea, dperim and dcorner | the kit's transit time makes the transients stiff |
 
-The poly resistor XR of the secondary protection takes its substrate terminal from sub!, which the kit netlist never declares global, so every instance has a floating node. The operating point then meets a singular matrix at every corner ("check node x1.xleveldown.xsecondprot.sub!"), gmin and source stepping fail, and ngspice falls back on a transient operating point that succeeds. Without the row the sweeps would therefore return every point. Tying the node to 0 V moves the pad current by up to 202 uA at typ (driving low at -0.25 V). The node is tied inside the subcircuit, because signoff's netlist reader keeps no top-level source that could drive a global node.
+Every rppd poly resistor of the kit netlist takes its substrate terminal from sub!, which the kit netlist never declares global, so every instance has a floating node. For the secondary protection's XR the operating point then meets a singular matrix at every corner ("check node x1.xleveldown.xsecondprot.sub!"), gmin and source stepping fail, and ngspice falls back on a transient operating point that succeeds. Without the row the sweeps would therefore return every point. Tying the node to 0 V moves the pad current by up to 202 uA at typ (driving low at -0.25 V). The node is tied inside the subcircuit, because signoff's netlist reader keeps no top-level source that could drive a global node.
+
+The row first named XR of the secondary protection alone. sg13g2_IOPadAnalog's clamps, sg13g2_Clamp_N20N0D and sg13g2_Clamp_P20N0D, hold one rppd each (XRoff, which holds the clamp gates off), also on sub!. With that row alone the preparation refuses the analog pad on "node sub! of XRoff in subcircuit sg13g2_Clamp_N20N0D", and with the clamps' node put back by hand the three-state sweep at typ meets a singular matrix at node xdut.xpclamp.sub! and falls back on a transient operating point, which the session refuses (tests/kit/test_netlist_rows.py). The row therefore names the device and its terminal. The prepared netlists of the three bidirectional pads, whose only rppd is XR, are byte for byte what they were, so their cache keys and summaries are unchanged, and a test prepares every sg13g2 pad file and finds no node ending in "!" that the kit netlist does not declare.
 
 The antenna diode model darea has rs = 219 kohm and tt = 700.9 ns. With it a 40 ns edge of sg13g2_IOPadInOut16mA at typ into 50 ohm crawls at 2.18 ns with femtosecond steps, and the unloaded pad stops with "timestep too small" on the internal node of the diode on the n-clamp's gate. tt enters only the diffusion charge, so the DC sweeps with and without the copy are identical. How far the transit time moves the waveforms is measured by `ivwatch diode` (see The sg13g2_io pads).
 
@@ -242,6 +245,8 @@ C_comp is written from the AC analysis at 1 MHz with the three-stated pad at Vty
 
 A pad file that gives neither `[enable]` nor `[data]` is an input pad. Its one mode is the pad with its other inputs at their static levels, swept from vlow to Vc - vlow on the same grid and refinement rule. The clamps are chopped as for gpiov2, and the pad is written as an Input model with [GND Clamp], [POWER Clamp], C_comp, Vinl and Vinh and no [Ramp] or waveforms. It gets no switch check and no transients, and its playback has z_excess and sum_excess alone. The two termination test pads run this way, with their driver held off by static levels on OUT and OE_N.
 
+The pad file's `model_type` may name the type of such a pad's one model: `Input`, the default, or `Terminator` for a pad with no input buffer and so no threshold. A Terminator holds [GND Clamp], [POWER Clamp] and C_comp, and neither Vinl nor Vinh, so its pad file gives neither `liberty_input_voltage` nor `[thresholds]`, and its corners carry no thresholds. `model_type` with `[enable]` or `[[model]]` entries, another type, or a Terminator with thresholds is refused when the pad file is read. An input pad whose pad file has `[thresholds]` gets its Vinl and Vinh measured on the buffer's output, as the bidirectional sg13g2_io pads do.
+
 ### Several models under [Model Selector]
 
 An input pad can be written as several models of one pin, under one [Model Selector] whose first entry is the default. `pads/sky130_fd_io__top_xres4v2.toml` does this for the kit's reset pad with three models: xres4v2_vddio and xres4v2_vcchib in its two threshold modes (EN_VDDIO_SIG_H at VDDIO or at 0 V), and xres4v2_vddio_pullup with its weak pull-up joined to the pad, which lands in [POWER Clamp]. The pad file names the selector with `selector`, and each `[[model]]` entry gives:
@@ -268,13 +273,13 @@ The pad file's `[trip]` table names the buffer output (XRES_H_N) and its supply 
 
 `ivwatch trip PAD --corner tt` checks the DC trip points of each threshold mode against a second simulation. The pad moves quickly from the rail on the right side of the hysteresis to 15 mV before the trip point, holds for 1 us, and then ramps at 1 V/ms across 30 mV. The ramp's crossing must agree with the DC trip point within 10 mV in both directions. A ramp that does not cross disagrees. The rate is far below the 30 V/ms that the RC filter ahead of the buffer (about 163 ns at tt) would allow, because the VCCHIB mode's rising trip lags its DC value by 18.9 mV at 10 V/ms and 10.2 mV at 3 V/ms (runs of `ivwatch trip` at tt with the rate changed).
 
-A bidirectional pad whose pad file has `[thresholds]` gets its Vinl and Vinh measured instead (see The sg13g2_io pads). `ivwatch trip PAD` then ramps the pad across each of them the same way, with the output off, and its default corner is typ.
+A pad whose pad file has `[thresholds]` gets its Vinl and Vinh measured instead (see The sg13g2_io pads). `ivwatch trip PAD` then ramps the pad across each of them the same way, a bidirectional pad with its output off, and its default corner is typ.
 
 ## Reading the file back
 
 The written file is read by two parsers. The project's own, `odpad_ivwatch.ibis.parse`, refuses with a line number everything that IBIS 5.0 does not allow and that the checks in `tests/cases/ibis/` name. The peer is the IBIS parser of pyibis-ami 10.1.0, the parser of PyBERT, which `make check` runs through `ivwatch check`. A warning from either fails. The PyPI package named pybis is an openBIS client and reads no IBIS, so it is not used. The pyibis-ami wheel ships no .ibs file, so tests/fixtures/ holds no IBIS file from elsewhere, and none was available.
 
-The extraction reads its own file through the strict parser before it keeps it, and deletes it when the parser refuses it. `ivwatch check` then reads it with both parsers and compares every table value, C_comp and the ramp with CELL.written.json to the printed precision (half a unit in the fourth digit). The strict parser refuses, with the line, an unknown or unread keyword, a missing required keyword or subparameter ([Ramp] of an I/O model among them), a number with a bad, garbled or detached scale suffix, an I-V table of more than 100 or fewer than 2 rows, NA in the first or last row of a column or in a typ value, [Voltage Range] or [Temperature Range] out of step with the columns, a [File Name] that is not the file's, a model that the [Pin] list names but the file does not hold, and a line longer than 120 characters. It reads [Rising Waveform] and [Falling Waveform] and refuses a block without R_fixture or V_fixture, a fixture subparameter it does not read (C_fixture, L_fixture, R_dut, L_dut, C_dut), more than 1000 or fewer than 2 rows, a time axis that does not increase or does not start at 0, a typ column that is NA, a row cut short, and a waveform on an Input model. `tests/cases/ibis/` holds one file for each refusal, made by `generate.py` from the writer's output. The vt_tables bench reads the file through `read_tables`, which makes the same table and waveform checks but needs neither [Ramp] nor any particular waveform, so a fault in one part of the file fails the figures of that part. pyibis-ami 10.1.0 skips the waveform keywords, so only the strict parser compares the waveforms with what was written.
+The extraction reads its own file through the strict parser before it keeps it, and deletes it when the parser refuses it. `ivwatch check` then reads it with both parsers and compares the Model_type, Vinl and Vinh (pyibis-ami gives the [Model] values alone), every table value, C_comp and the ramp with CELL.written.json to the printed precision (half a unit in the fourth digit). A written Terminator must read back without Vinl and Vinh from both. The strict parser refuses, with the line, an unknown or unread keyword, a missing required keyword or subparameter ([Ramp] of an I/O model among them), a number with a bad, garbled or detached scale suffix, an I-V table of more than 100 or fewer than 2 rows, NA in the first or last row of a column or in a typ value, [Voltage Range] or [Temperature Range] out of step with the columns, a [File Name] that is not the file's, a model that the [Pin] list names but the file does not hold, and a line longer than 120 characters. It reads [Rising Waveform] and [Falling Waveform] and refuses a block without R_fixture or V_fixture, a fixture subparameter it does not read (C_fixture, L_fixture, R_dut, L_dut, C_dut), more than 1000 or fewer than 2 rows, a time axis that does not increase or does not start at 0, a typ column that is NA, a row cut short, and a waveform on an Input model. Every refusal of a keyword that a model type may not hold names the model. A Terminator may hold no [Pulldown], [Pullup], [Ramp], waveform, Vinl or Vinh, in [Model] or in [Model Spec]. In every model the strict parser refuses a Vinl at or above its Vinh, in [Model] and in each column of [Model Spec], and the writer refuses to write one. `tests/cases/ibis/` holds one file for each refusal, made by `generate.py` from the writer's output. The vt_tables bench reads the file through `read_tables`, which makes the same table and waveform checks but needs neither [Ramp] nor any particular waveform, so a fault in one part of the file fails the figures of that part. pyibis-ami 10.1.0 skips the waveform keywords, so only the strict parser compares the waveforms with what was written.
 
 ## Playback
 
@@ -349,7 +354,7 @@ In a clone with an empty transistor cache, `signoff sim signoff/gpiov2.toml vt_p
 
 The three bidirectional pads of the ihp-sg13g2 kit, sg13g2_IOPadInOut4mA, sg13g2_IOPadInOut16mA and sg13g2_IOPadInOut30mA, run through the same flow as gpiov2. Each cell is written as one I/O model into its own .ibs (build/ibis/sg13g2_iopadinout4ma.ibs and so on) with I-V tables, [Ramp], C_comp by AC and by charge, and V-t tables into both fixtures. Each is played back against the transistor netlist, its V-t tables are played into the three loads of gpiov2, and its regression summaries are accepted in tests/cases/CELL/ and gated by CI. `ivwatch report` writes its report to reports/CELL.md. An extraction of one cell with empty caches takes about 20 s on 8 cores (`ivwatch extract`).
 
-The TriOut and Out pads use the same drivers as the InOut pad of their strength (sg13g2_Clamp_N2N2D and sg13g2_Clamp_P2N2D at 4 mA, N8N8D and P8N8D at 16 mA, N15N15D and P15N15D at 30 mA) and are not extracted. A TriOut pad lacks only the input buffer of its InOut pad, and an Out pad drives the gates through sg13g2_GateLevelUpInv with no enable. sg13g2_IOPadIn and sg13g2_IOPadAnalog are not extracted either, and signoff/pending lists them (plan:sg13g2-io).
+The TriOut and Out pads use the same drivers as the InOut pad of their strength (sg13g2_Clamp_N2N2D and sg13g2_Clamp_P2N2D at 4 mA, N8N8D and P8N8D at 16 mA, N15N15D and P15N15D at 30 mA) and are not extracted, and signoff/pending lists them (plan:sg13g2-io). A TriOut pad lacks only the input buffer of its InOut pad, and an Out pad drives the gates through sg13g2_GateLevelUpInv with no enable. The input and analog pads are described in The sg13g2_io input and analog pads.
 
 ### Corners
 
@@ -460,6 +465,49 @@ The 16 mA configuration also plants four faults in a copy of the project. The 4 
 
 `make check` runs `signoff run` on each of the three configurations after `make ihp`. In the last signoff runs of the three configurations on this machine (build/signoff/CELL/report.json) every row was met with the verdict PASS. The worst vt_timing figures were 0.411 (4 mA, fast), 0.507 (16 mA, fast) and 0.459 (30 mA, typ), and the 16 mA configuration caught each of its four faults. playback_z rose to 495.6 at fast under enable_written_active_low and to 493.9 under enable_taken_as_active_low_in_sweep_plan.
 
+## The sg13g2_io input and analog pads
+
+sg13g2_IOPadIn is the kit's input pad: the DCN and DCP diodes on pad and sg13g2_LevelDown, whose secondary protection and inverter drive p2c in the vdd domain. sg13g2_IOPadAnalog has no buffer: it holds the large clamps sg13g2_Clamp_N20N0D and sg13g2_Clamp_P20N0D, whose gates an rppd resistor holds off, the same two diodes, and the secondary protection, whose resistor leads to padres, the core-side analog pin. Both run through the kit file, the OSDI loading, the netlist rows and the corner job of the bidirectional pads, at typ, slow and fast, and each cell gets its own .ibs, regression summaries in tests/cases/CELL/, report and signoff configuration.
+
+| cell | pad file | model | Model_type | tables | thresholds | pins held |
+| --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_IOPadIn | pads/sg13g2_IOPadIn.toml | sg13g2_iopadin | Input | [GND Clamp], [POWER Clamp], C_comp | Vinl and Vinh measured on p2c | p2c open |
+| sg13g2_IOPadAnalog | pads/sg13g2_IOPadAnalog.toml | sg13g2_iopadanalog | Terminator | [GND Clamp], [POWER Clamp], C_comp | none | padres open |
+
+An analog pin has no threshold, so the analog pad is written as a Terminator, a Model_type of IBIS Version 5.0 (Section 6, [Model]). pyibis-ami 10.1.0 reads the written file with no complaint (`ivwatch check sg13g2_IOPadAnalog`), so no refusal of the type stands in signoff/pending.
+
+Each pad is swept from vlow to Vc - vlow on the flow's grid and refinement rule, and the clamps are chopped as for every pad. C_comp comes from an AC analysis at Vtyp/2 and again from the charge on a slow ramp of 0.1 Vtyp around it. The on-die structure fit finds no termination on either pad: the fitted conductance on 0.1 Vc to 0.9 Vc stays at or below 2.3 nS at every corner (2.26 nS for the analog pad at slow, in the reports), and tests/extract/test_structures.py fits the analog pad's own typ sweep with 9.9 uS and 10.1 uS to ground added on either side of the 10 uS threshold. No netlist row of the kit asks for the sensitivity sweeps, so the pads have none.
+
+sg13g2_IOPadIn's Vinl and Vinh are measured on p2c as for the bidirectional pads, without an output to turn off, and take the place of the Liberty input_voltage (pad) group, which gives the rails. `ivwatch extract sg13g2_IOPadIn` found typ 0.5880 and 0.5895 V, slow 0.5600 and 0.5615 V and fast 0.6125 and 0.6150 V, the values of the bidirectional pads, and no hysteresis. `ivwatch trip sg13g2_IOPadIn --corner typ` ramped the pad at 1 V/ms across each of them, and p2c entered its band at 0.5880 V falling and 0.5894 V rising, within 0.1 mV of the DC values. An exchange of Vinl and Vinh would move each by only about 1.1 mV, inside the ramp check's 10 mV, so the writer and the strict reader refuse a Vinl at or above its Vinh and name the model.
+
+Playback of each corner (`ivwatch playback CELL --corner C`, 1.0 is the bound) found no miss.
+
+| cell | corner | z_excess | sum_excess | C_comp by AC | C_comp by charge |
+| --- | --- | --- | --- | --- | --- |
+| sg13g2_IOPadIn | typ | 0.435 | 0.436 | 105.8 fF | 105.8 fF |
+| sg13g2_IOPadIn | slow | 0.445 | 0.446 | 109.7 fF | 109.8 fF |
+| sg13g2_IOPadIn | fast | 0.372 | 0.373 | 101.6 fF | 101.6 fF |
+| sg13g2_IOPadAnalog | typ | 0.399 | 0.368 | 255.9 fF | 256.0 fF |
+| sg13g2_IOPadAnalog | slow | 0.422 | 0.458 | 270.1 fF | 270.2 fF |
+| sg13g2_IOPadAnalog | fast | 0.449 | 0.432 | 243.8 fF | 243.9 fF |
+
+The input pad's diodes are weak, so its clamp tables lie near the 50 uA floor over much of the range. At typ sg13g2_IOPadIn draws -1.00 mA at -3.3 V, -77.2 uA at -1.0 V, 90.2 uA at 4.3 V and 1.24 mA at 6.6 V, and sg13g2_IOPadAnalog -85.4 mA, -5.65 mA, 13.3 mA and 207 mA. The report of sg13g2_IOPadIn sets these currents and C_comp beside the pad pin's capacitance in the kit's Liberty of the same corner, which is 220.7 fF at typ (220.9 fF at slow, 220.5 fF at fast), 2.09 to 2.17 times the AC C_comp. This is a fact about the kit's library, and it gates nothing. The kit's Liberty gives the analog pad's pin no capacitance.
+
+Both cells' extraction, the playback at typ, slow and fast and the trip check at typ took 38 s with empty caches on 2 cores (`taskset -c 0,1`, `ivwatch --build` into an empty folder, nothing else running), against a budget of 2 minutes.
+
+### Sign-off
+
+signoff/sg13g2_IOPadIn.toml and signoff/sg13g2_IOPadAnalog.toml each include signoff/sg13g2_io_input.limits.toml, the specification's rows for these pads: playback_z (z_excess) and sum_back (sum_excess), each at most 1.0 at typ, slow and fast. It is not locked yet. Each runs the playback bench at every corner and plants its faults.
+
+| fault | configuration | what it does | caught by |
+| --- | --- | --- | --- |
+| power_clamp_gnd_relative | both | the writer gives the [POWER Clamp] axis as the pad voltage of each row instead of Vcc less it | playback_z |
+| vinl_vinh_exchanged | sg13g2_IOPadIn | the measured Vinl and Vinh are exchanged on their way into the model | `make ibis PAD=sg13g2_IOPadIn` stops with the writer's "[Model] sg13g2_iopadin: Vinl 0.5895 V is not below Vinh 0.588 V in the typ column" |
+| vinl_written_into_terminator | sg13g2_IOPadAnalog | the writer writes Vinl and Vinh, as NA, into every model type | `make ibis PAD=sg13g2_IOPadAnalog` stops with the strict reader's "[Model] sg13g2_iopadanalog: Vinl is not allowed in a Terminator model" |
+| clamp_sub_rows_left_out | sg13g2_IOPadAnalog | the sub! row narrowed to the secondary protection's resistor, as it was before the analog pad | `make ibis PAD=sg13g2_IOPadAnalog` stops with "node sub! of XRoff in subcircuit sg13g2_Clamp_" |
+
+`make check` runs both configurations after `make ihp-inputs`.
+
 ## Regression
 
 The extraction writes one summary a corner to build/summary/CELL/CORNER.json once the model has been written and read back. It deletes the old folder before it simulates anything, so a failed extraction leaves no summary behind. A summary holds the four tables of the corner after subtraction and before row choice, at every 50 mV point of each table's span on the table's own axis. These spans depend only on Vtyp, the corner's Vc and the lowest pad voltage, so every run has the same voltages. The written rows of the corner's column are added for information. So are the corner's process, supplies and temperature, the settings, ngspice's version, and the content hash of every model file the deck reads, of every OSDI file loaded, of the prepared netlist, of the pad file, of the corner's Liberty file, of the deck and of libngspice. Currents are kept to seven significant digits and hashes to 16 hex digits. An output pad's summary also holds its four waveforms on a fixed time grid that depends only on the corner's window (0.1 ns steps to 5 ns, 0.5 ns steps to 20 ns, then 2 ns steps), with voltages to six digits, the DC start and end and the settle figure. A waveform value has moved when it differs from the accepted one by more than 1 % of the accepted waveform's swing, and regress prints it by corner, edge, fixture and time.
@@ -486,7 +534,7 @@ A corner's raw sweeps and its transients are kept in build/raw/ under two keys. 
 
 ## Sign-off
 
-`make check` runs `signoff run` on five configurations, one for gpiov2, one for xres4v2 and one for each sg13g2_io pad. Each runs the project's command benches at every corner of the limits it includes, and signoff then plants each fault of the configuration's list (from tests/faults/) in a copy of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
+`make check` runs `signoff run` on seven configurations, one for gpiov2, one for xres4v2 and one for each sg13g2_io pad. Each runs the project's command benches at every corner of the limits it includes, and signoff then plants each fault of the configuration's list (from tests/faults/) in a copy of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 `signoff run signoff/gpiov2.toml` runs four benches at every corner of the locked specification, signoff/gpiov2.limits.toml.
 
@@ -501,7 +549,7 @@ The locked limits file is copied unchanged from the specification and must not b
 
 `signoff run signoff/xres4v2.toml` runs the playback bench for xres4v2's three models at every corner of signoff/xres4v2.limits.toml, which holds the specification's six rows as it gives them and is not locked yet. They bound each model's z_excess and sum_excess.
 
-The configurations of the sg13g2_io pads are described in The sg13g2_io pads.
+The configurations of the sg13g2_io pads are described in The sg13g2_io pads and The sg13g2_io input and analog pads.
 
 ## Faults
 
@@ -534,4 +582,9 @@ Each fault under tests/faults/ is a patch that signoff plants in a copy of the p
 | the kit's OSDI files left out of every extraction session | extract/job.py | `make ibis PAD=sg13g2_IOPadInOut16mA` stops with "Unknown model type psp103va" |
 | the row that ties sub! to 0 V removed | netlist.toml | `make ibis PAD=sg13g2_IOPadInOut16mA` stops with "node sub! of XR in subcircuit sg13g2_SecondaryProtection is not declared global" |
 
-signoff/gpiov2.toml plants the first seventeen faults, signoff/xres4v2.toml the next three (gnd_clamp_without_zero_current, pullup_join_left_out and trip_points_exchanged), and signoff/sg13g2_IOPadInOut16mA.toml the last four (enable_taken_as_active_low_in_sweep_plan, enable_written_active_low, osdi_load_left_out and sub_row_left_out).
+| [POWER Clamp] axis written as the pad voltage, GND-relative | extract/assemble.py | playback_z of sg13g2_IOPadIn and of sg13g2_IOPadAnalog |
+| measured Vinl and Vinh exchanged | extract/extraction.py | `make ibis PAD=sg13g2_IOPadIn` stops with the writer's refusal of Vinl at or above Vinh |
+| Vinl and Vinh written into every model type | ibis/write.py | `make ibis PAD=sg13g2_IOPadAnalog` stops with the strict reader's "Vinl is not allowed in a Terminator model" |
+| the sub! row narrowed to the secondary protection's resistor | netlist.toml | `make ibis PAD=sg13g2_IOPadAnalog` stops with "node sub! of XRoff in subcircuit sg13g2_Clamp_" |
+
+signoff/gpiov2.toml plants the first seventeen faults, signoff/xres4v2.toml the next three (gnd_clamp_without_zero_current, pullup_join_left_out and trip_points_exchanged), signoff/sg13g2_IOPadInOut16mA.toml the next four (enable_taken_as_active_low_in_sweep_plan, enable_written_active_low, osdi_load_left_out and sub_row_left_out), signoff/sg13g2_IOPadIn.toml power_clamp_gnd_relative and vinl_vinh_exchanged, and signoff/sg13g2_IOPadAnalog.toml power_clamp_gnd_relative, vinl_written_into_terminator and clamp_sub_rows_left_out.
