@@ -5,6 +5,7 @@ INPUT_PAD := sky130_fd_io__top_xres4v2
 IHP_PADS := sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
 IHP_INPUT_PAD := sg13g2_IOPadIn
 IHP_INPUT_PADS := $(IHP_INPUT_PAD) sg13g2_IOPadAnalog
+LIBERTY_KIT := ihp-sg13g2
 CASES := tests/cases/pads/test_pad_r1k_gnd.toml tests/cases/pads/test_pad_r1k_vcc.toml
 CORNERS := tt ss ff
 PYTHON_SYSTEM ?= /usr/bin/python3.13
@@ -13,10 +14,29 @@ PYTHON := $(VENV)/bin/python
 IVWATCH := PYTHONPATH=src $(PYTHON) -m odpad_ivwatch
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: ibis check test unit cases inputs ihp ihp-inputs trip regress signoff playback ramp plots reports venv clean
+.PHONY: models ibis liberty libraries liberty-report check test unit cases inputs ihp ihp-inputs trip regress signoff playback ramp plots reports venv clean
+
+# the main job: one pad's IBIS model and the kit's pad libraries
+models: ibis liberty
 
 ibis: $(VENV)/.installed
 	$(IVWATCH) extract $(PAD)
+
+# the sg13g2_io pad libraries at every corner, their comparison with the kit's own tables, and the
+# small design that Yosys maps with each of them
+liberty: libraries
+	$(IVWATCH) kit-tables $(LIBERTY_KIT)
+	$(IVWATCH) map $(LIBERTY_KIT)
+
+libraries: $(VENV)/.installed
+	$(IVWATCH) liberty $(LIBERTY_KIT)
+
+# the committed report and typ library of the pad libraries; the report states the verdict of a fresh
+# signoff run, whatever it is
+liberty-report: liberty
+	signoff run signoff/sg13g2_io_liberty.toml || true
+	$(IVWATCH) liberty-report $(LIBERTY_KIT)
+	cp build/liberty/sg13g2_io_typ.lib liberty/sg13g2_io_typ.lib
 
 check: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
@@ -27,9 +47,11 @@ check: $(VENV)/.installed
 	$(MAKE) inputs
 	$(MAKE) ihp
 	$(MAKE) ihp-inputs
+	$(MAKE) liberty
 	signoff run signoff/gpiov2.toml
 	signoff run signoff/xres4v2.toml
 	for cell in $(IHP_PADS) $(IHP_INPUT_PADS); do signoff run signoff/$$cell.toml || exit 1; done
+	signoff run signoff/sg13g2_io_liberty.toml
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q

@@ -563,3 +563,59 @@ The sg13g2_io input and analog pads
      - minor
      - None needed: the fit of the analog pad's own typ sweep is 345.5 pS, and with 9.9 uS or 10.1 uS to ground added it finds no termination or a termination to GND, on either side of the 10 uS threshold.
      - ``extract/test_structures.py::test_analog_pad_clamps_against_the_threshold``
+
+Liberty for the sg13g2_io signal pads
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Both edges of a grid point in one transient started the second edge from a state that had not settled. sg13g2_IOPadInOut30mA at typ, 0.02 ns into 1 pF: after a window of 2 ns the rising pad stood at 3.263 V, within the 2 % band, but its pre-driver had not settled, and the falling edge gave a slew of 571 ps against 879 ps from the DC operating point, which signoff's arcs check measured.
+     - serious
+     - Each edge is its own transient from the DC operating point, as signoff's arcs check runs them, and a grid point, both edges together, is one cache entry. The fall slew at that point is now 878.5 ps.
+     - the arcs check of ``signoff run signoff/sg13g2_io_liberty.toml``
+   * - The plan counted about 6 minutes on 2 cores for the characterisation. At the project's reltol of 1e-4 and a step limit of a hundredth of the window, one grid point of a pad arc took 1.2 to 1.7 s, so the ten cells at three corners would have taken about 20 minutes on 2 cores.
+     - minor
+     - An edge of the pad runs at reltol = 1e-3, the setting of signoff's own arc runs, with the step limit at a sixtieth of the window. Against reltol = 1e-4 with a hundredth, the delays and slews of sg13g2_IOPadInOut16mA at typ moved by at most 0.3 % at twelve points, and 60 against 100 steps moved sg13g2_IOPadOut30mA's by at most 0.3 %. An edge of p2c keeps 1e-4, because at 1e-3 its fall slew at 3.5 ns and 0.024 pF moved from 132.6 ps (a 5 ps step limit) to 142.1 ps.
+     - the arcs check; the budget row in signoff/pending where the characterisation is over its 10 minutes
+   * - The first window of an edge was too short for many points of the weak pads at slow, and each retry doubles the window and runs the edge again.
+     - minor
+     - The first window is three times the cell's settle_ns_per_pf times the load, at least 3 ns after the input ramp; the retries fell from 136 of 1425 points to 29.
+     - ``ivwatch liberty ihp-sg13g2`` (the tries kept with each cached point)
+   * - The precharge switch closed with an on-resistance of 1 mohm onto a pad 0.38 V from its source, and ngspice stopped with "Timestep too small" (sg13g2_IOPadInOut16mA at slow).
+     - minor
+     - The switch closes at 1 ohm, which still charges 30 pF in 30 ps.
+     - ``ivwatch liberty ihp-sg13g2``
+   * - A core pin ramped with the driver off and the pad switch open left the pad tied only by reverse-biased junctions, and the operating point fell back to a transient one.
+     - minor
+     - The pad is held at 0 V through the switch while a core pin ramps.
+     - ``ivwatch liberty ihp-sg13g2``
+   * - The key of a pin capacitance named the pin and the ramp but not the sources, so a fault that ramps the pad with its driver on would have read the cached capacitance and passed.
+     - serious
+     - The key holds the whole plan of the ramp, as a grid point's key holds its plans.
+     - the ``pad_capacitance_with_driver_on`` fault
+   * - The shared signoff ``levels`` of the pad, 10 % and 90 % of iovdd, made signoff drive the input pad of sg13g2_IOPadIn between 0.33 V and 2.97 V, and its delays to p2c moved by up to 100 % at grid points.
+     - minor
+     - sg13g2_IOPadIn has a [[cell]] entry that drives its pad from rail to rail, as the characterisation does.
+     - the arcs check
+   * - Halfway between the five pad transitions the rising pad-to-p2c delay lay 5.6 ps from the straight line between its neighbours at typ, where signoff allows 2.4 ps, because it crosses zero near a pad edge of 0.6 ns.
+     - minor
+     - The pad transitions of that arc hold every midpoint, nine points in all.
+     - the arcs check
+   * - signoff's logic check pulls a disabled pad with a conductance that it scales as about 0.32 pF over its step time (8.8 uS at steps of 36 ns, 2.35 uS at 135 ns). A pad of 0.11 to 0.24 pF therefore reaches the same 0.645 V and 2.339 V (sg13g2_IOPadInOut30mA at typ) whatever step_ns is, and the z state of the six TriOut and InOut cells fails at every corner.
+     - minor
+     - The command can't serve a pad of this capacitance, so the items stand in signoff/pending with a reason that starts with 'tool:'. The project's own check stands in: ``ivwatch liberty`` stops when a disabled pad draws 1 uA or more at 0 V or at Vc with c2p low or high, and every one draws at most 6.6 nA (sg13g2_IOPadInOut30mA at slow), so it follows a pull of 8.8 uS to within 1 mV.
+     - ``extract/test_characterise.py::test_disabled_pad_just_past_the_limit``; the record of ``ivwatch liberty ihp-sg13g2``; the logic row of signoff/pending
+   * - signoff's arcs check found the enable fall slew of sg13g2_IOPadTriOut30mA at typ, between the grid points at 0.4857 ns and 2.125 pF, 6.6 % from the table (473.8 against 507.3 ps). Its first deck had stopped on the operating point of its second transient ("Timestep too small" on the dantenna_tt0 diode of the n-clamp's gate), and its retry deck drops trtol = 0.15 for ngspice's default of 7. The same retry deck run again with trtol = 1 gives 481.6 ps, and the project's own run gives 478.0 ps.
+     - minor
+     - The item stands in signoff/pending with a reason that starts with 'tool:'. A test runs the point again by the characterisation's own method and holds all four tables to it within 5 % or 2 ps.
+     - ``extract/test_liberty_points.py::test_enable_fall_slew_between_points``; the arcs row of signoff/pending
+   * - The kit's library is far from ngspice on the same netlist in places: for sg13g2_IOPadIn its rising pad-to-p2c delay stays near 83 ps at large pad slews, where the run gives about -0.79 ns at 3.5 ns and 0.024 pF, and its pad capacitance is 220.7 fF where the charge over the swing gives 110 fF.
+     - minor
+     - None in the libraries, which hold the project's own runs. The report states each fact with its point, and the kit comparison's median stays within its bound.
+     - reports/sg13g2_io_liberty.md; ``ivwatch kit-tables ihp-sg13g2``

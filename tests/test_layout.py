@@ -13,11 +13,11 @@ from conftest import ROOT
 PACKAGE = ROOT / "src" / "odpad_ivwatch"
 
 # the stages in the order of the layout table; a module imports from its own stage or an earlier one
-STAGES = ("kit", "spice", "ibis", "extract", "verify", "regress", "report")
+STAGES = ("kit", "spice", "ibis", "liberty", "extract", "verify", "regress", "report")
 TOP = ("cli", "__main__", "__init__")
 
-# the file format imports no simulation module
-BARRED = {"ibis": {"spice"}}
+# the file formats import no simulation module
+BARRED = {"ibis": {"spice"}, "liberty": {"spice"}}
 
 
 class LayoutError(Exception):

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
 
@@ -635,6 +636,117 @@ def corner_cell(path):
     return load_pad(path)["cell"]
 
 
+def liberty(arguments):
+    """Characterise the kit's signal pads and write one Liberty library a corner to BUILD/liberty/."""
+    import json
+
+    from .extract import characterise, liberty_assemble
+    from .liberty.write import write_library
+
+    started = time.monotonic()
+    try:
+        kit, settings, corners, results = characterise.run(arguments.kit, arguments.build, workers=arguments.workers)
+        folder = Path(arguments.build) / "liberty"
+        record = {"kit": arguments.kit, "corners": {}}
+        for corner in corners.values():
+            name = f"{settings['name']}_{corner.name}"
+            written = liberty_assemble.library(kit, settings, corner, settings["cells"], results[corner.name], name)
+            path = folder / f"{name}.lib"
+            generator = (f"Written by `ivwatch liberty {arguments.kit}` of odpad_ivwatch from its own ngspice runs of "
+                         f"the kit's netlist at {corner.name} ({corner.liberty.name} gives the supplies and "
+                         f"temperature).\nDelays 50 % to 50 %, slews 10 % to 90 %, input edges straight ramps.")
+            write_library(written, path, generator)
+            record["corners"][corner.name] = {
+                "library": str(path), "liberty": corner.liberty.name,
+                "cells": {cell["name"]: {"arcs": [{key: arc[key] for key in ("name", "type", "related", "pin",
+                                                                               "transitions", "loads")}
+                                                  for arc in characterise.cell_arcs(cell, settings)],
+                                         "capacitance_f": results[corner.name][cell["name"]]["capacitances"],
+                                         "disabled_a": results[corner.name][cell["name"]]["floating"]}
+                          for cell in settings["cells"]}}
+            print(f"wrote {path} with {len(written.cells)} cells")
+    except (characterise.CharacteriseError, ValueError) as error:
+        sys.exit(f"ivwatch: {error}")
+    record["seconds"] = time.monotonic() - started
+    (Path(arguments.build) / "liberty" / "record.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"liberty: {record['seconds']:.0f} s")
+
+
+def kit_tables(arguments):
+    """Compare each written library with the kit's library of the same corner."""
+    from .extract import characterise
+    from .kit import kits
+    from .verify import kit_tables as comparison
+
+    kit = kits.load_kit(arguments.kit)
+    settings = characterise.library_settings(kit)
+    failed = []
+    for corner in characterise.kit_corners(kit, settings).values():
+        written = Path(arguments.build) / "liberty" / f"{settings['name']}_{corner.name}.lib"
+        try:
+            record = comparison.compare(written, corner.liberty)
+        except comparison.KitTablesError as error:
+            sys.exit(f"ivwatch: {corner.name}: {error}")
+        for line in comparison.summary_lines(record, corner.name):
+            print(line)
+        if record["median"] > record["limit"]:
+            failed.append(f"{corner.name} {100 * record['median']:.1f} %")
+    if failed:
+        sys.exit(f"ivwatch: the median relative error against the kit's tables exceeds "
+                 f"{100 * comparison.MEDIAN_LIMIT:g} % at {', '.join(failed)}")
+
+
+def map_pads(arguments):
+    """Map the small pad design with each written library in Yosys and print the pads that stat counts."""
+    from .extract import characterise
+    from .kit import kits
+    from .verify import liberty_map
+
+    kit = kits.load_kit(arguments.kit)
+    settings = characterise.library_settings(kit)
+    for corner in characterise.kit_corners(kit, settings).values():
+        path = Path(arguments.build) / "liberty" / f"{settings['name']}_{corner.name}.lib"
+        try:
+            stdcell = settings.get("stdcell", {}).get(corner.name)
+            record = liberty_map.run(path, Path(arguments.build) / "liberty" / "map" / corner.name,
+                                     kits.expand(stdcell) if stdcell else None)
+        except liberty_map.MapError as error:
+            sys.exit(f"ivwatch: {corner.name}: {error}")
+        pads = ", ".join(f"{entry['count']} {name} of {entry['area']:g} um2" for name, entry in record["pads"].items())
+        print(f"map {corner.name}: Yosys counts {pads}, chip area {record['chip_area']:.1f} um2")
+
+
+def liberty_report(arguments):
+    """Write reports/NAME.md from the last characterisation, the kit comparison and the last signoff run."""
+    import json
+
+    from .extract import characterise
+    from .kit import kits
+    from .report import liberty_report as writer
+    from .verify import kit_tables as comparison
+
+    kit = kits.load_kit(arguments.kit)
+    settings = characterise.library_settings(kit)
+    build = Path(arguments.build)
+    record_path = build / "liberty" / "record.json"
+    if not record_path.is_file():
+        sys.exit(f"ivwatch: {record_path} does not exist; run ivwatch liberty {arguments.kit} first")
+    record = json.loads(record_path.read_text())
+    comparisons, facts = {}, {}
+    for corner in characterise.kit_corners(kit, settings).values():
+        written = build / "liberty" / f"{settings['name']}_{corner.name}.lib"
+        try:
+            comparisons[corner.name] = comparison.compare(written, corner.liberty)
+        except comparison.KitTablesError as error:
+            sys.exit(f"ivwatch: {corner.name}: {error}")
+        facts[corner.name] = writer.kit_facts(written, corner.liberty)
+    text = writer.markdown(record, comparisons, facts, build / "signoff" / f"{settings['name']}_liberty" / "report.json",
+                           f"ivwatch liberty-report {arguments.kit}")
+    path = Path("reports") / f"{settings['name']}_liberty.md"
+    path.write_text(text + "\n")
+    print(f"wrote {path}")
+
+
 def main(argv=None):
     arguments = command_parser().parse_args(argv)
     arguments.run(arguments)
@@ -709,6 +821,19 @@ def command_parser():
     command.add_argument("--corner", action="append", help="check only this corner (repeatable)")
     command.add_argument("--workers", type=int, default=None)
     command.set_defaults(run=check_timestep)
+    command = commands.add_parser("liberty", help="characterise a kit's signal pads and write BUILD/liberty/*.lib")
+    command.add_argument("kit")
+    command.add_argument("--workers", type=int, default=None)
+    command.set_defaults(run=liberty)
+    command = commands.add_parser("kit-tables", help="compare the written libraries with the kit's own tables")
+    command.add_argument("kit")
+    command.set_defaults(run=kit_tables)
+    command = commands.add_parser("liberty-report", help="write the report of the pad libraries")
+    command.add_argument("kit")
+    command.set_defaults(run=liberty_report)
+    command = commands.add_parser("map", help="map a small design with each written pad library in Yosys")
+    command.add_argument("kit")
+    command.set_defaults(run=map_pads)
     command = commands.add_parser("perf", help="time the extraction with an empty cache against the hand flow and the limit")
     command.add_argument("pad")
     command.add_argument("--workers", type=int, default=None)

@@ -11,7 +11,7 @@ COLUMNS = ("typ", "min", "max")
 # Sections and keys of a kit file; the [osdi] section is for kits with compiled Verilog-A models
 KEYS = {
     "": ("name", "manufacturer", "description", "signoff_reference", "column_note", "notes", "netlist", "models",
-         "osdi", "liberty", "corners"),
+         "osdi", "liberty", "corners", "library"),
     "netlist": ("source", "devices", "device_prefixes"),
     "models": ("folder", "sections", "description"),
     "osdi": ("folder", "files", "reason"),

@@ -20,18 +20,18 @@ Each pad is written into its own .ibs file. [reports/playback_misses.md](reports
 
 ## Set-up and use
 
-You need the sky130A and ihp-sg13g2 kits under `$PDK_ROOT` (default `/opt/pdk`), Python 3.13 with its venv module, libngspice and the `signoff` command. Two commands do all the set-up:
+You need the sky130A and ihp-sg13g2 kits under `$PDK_ROOT` (default `/opt/pdk`), Python 3.13 with its venv module, libngspice, Yosys, OpenSTA and the `signoff` command. Two commands do all the set-up:
 
 ```sh
-make ibis     # creates .venv, installs what the package imports, writes build/ibis/sky130_fd_io__top_gpiov2.ibs
-make check    # runs the tests, every pad's extraction, regression gate and both IBIS parsers, then signoff of every pad
+make models   # creates .venv, installs what the package imports, writes build/ibis/sky130_fd_io__top_gpiov2.ibs and build/liberty/sg13g2_io_*.lib
+make check    # runs the tests, every pad's extraction, regression gate and both IBIS parsers, the pad libraries with their checks, then signoff of every configuration
 ```
 
-`make ibis` creates .venv, installs what the package imports and extracts one pad, gpiov2 unless `PAD=` names another, into build/ with its model, the extraction's record and one regression summary a corner. `make check` runs the tests, every pad's extraction with its regression gate against the accepted summaries in tests/cases/ and both parsers, and `signoff run` on every configuration, and fails when any of them fails. Every other command and make target is described in the guide's section Commands.
+`make models` creates .venv, installs what the package imports and extracts one pad, gpiov2 unless `PAD=` names another, into build/ with its model, the extraction's record and one regression summary a corner. It then writes the Liberty libraries of the ten sg13g2_io signal pads at typ, slow and fast (sg13g2_IOPadIn and the Out, TriOut and InOut pads of 4, 16 and 30 mA), compares them with the kit's own tables and maps a small design with each in Yosys. sg13g2_IOPadAnalog has no logic function and the supply, corner and filler cells have no signal pin, so the libraries leave them out. `make check` runs the tests, every pad's extraction with its regression gate against the accepted summaries in tests/cases/ and both parsers, the libraries with their kit comparison and Yosys mapping, and `signoff run` on every configuration, and fails when any of them fails. Every other command and make target is described in the guide's section Commands, and the libraries in its section Liberty. [reports/sg13g2_io_liberty.md](reports/sg13g2_io_liberty.md) reports them, and liberty/sg13g2_io_typ.lib is the committed typ library.
 
 ## Sign-off
 
-`make check` ends with `signoff run` on seven configurations: signoff/gpiov2.toml, signoff/xres4v2.toml, signoff/sg13g2_IOPadInOut4mA.toml, signoff/sg13g2_IOPadInOut16mA.toml, signoff/sg13g2_IOPadInOut30mA.toml, signoff/sg13g2_IOPadIn.toml and signoff/sg13g2_IOPadAnalog.toml. Each runs the project's benches at every corner of its limits and then plants each fault of its list in a copy of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, [signoff/pending](signoff/pending), which lists what is open. The locked limits file, signoff/gpiov2.limits.toml, is copied unchanged from the specification and must not be edited. The benches, rows and faults of each configuration are given in the guide's section Sign-off.
+`make check` ends with `signoff run` on eight configurations: signoff/gpiov2.toml, signoff/xres4v2.toml, signoff/sg13g2_IOPadInOut4mA.toml, signoff/sg13g2_IOPadInOut16mA.toml, signoff/sg13g2_IOPadInOut30mA.toml, signoff/sg13g2_IOPadIn.toml, signoff/sg13g2_IOPadAnalog.toml and, for the libraries, signoff/sg13g2_io_liberty.toml. Each runs the project's benches at every corner of its limits and then plants each fault of its list in a copy of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, [signoff/pending](signoff/pending), which lists what is open. The locked limits file, signoff/gpiov2.limits.toml, is copied unchanged from the specification and must not be edited. The benches, rows and faults of each configuration are given in the guide's section Sign-off.
 
 ## Peer tools
 

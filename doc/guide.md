@@ -42,17 +42,18 @@ Module paths are given under src/odpad_ivwatch/ (see Layout), and benches/ sits 
 
 ## Layout
 
-The package under src/odpad_ivwatch/ is split by stage. A module imports only from its own folder or from a folder above it in this table, so the data flows one way and a step is found by its stage. ibis/ imports no module of spice/, so the file format does not depend on the simulation.
+The package under src/odpad_ivwatch/ is split by stage. A module imports only from its own folder or from a folder above it in this table, so the data flows one way and a step is found by its stage. ibis/ and liberty/ import no module of spice/, so the file formats do not depend on the simulation.
 
 | folder | stage | holds |
 | --- | --- | --- |
 | kit/ | what a kit and a pad give | kits.py (the kit files), corners.py (the pad files and Liberty headers), netlist.py (netlist preparation), vt_settings.py (the pad file's `[vt_playback]` table: loads, windows and left-out edges) |
 | spice/ | running ngspice | deck.py with the deck templates in spice/decks/, session.py (the libngspice session), cache.py (the content-keyed cache), crossing.py (the crossing search), loads.py (the load writers) |
 | ibis/ | the file format | model.py (the model object), write.py, parse.py (the strict reader), peer.py (the peer comparison) |
-| extract/ | simulation to tables | job.py (the one corner job of every pad: cache keys, the worker and the parallel simulation), extraction.py (run and rerun of a pad, driven or input), input_models.py (the tables, structure check and trip points of the models under a [Model Selector]), sweep.py, transient.py, subtract.py, tables.py, waveforms.py, structures.py, sensitivity.py, ramp.py, trip.py, thresholds.py, summary.py (the per-corner regression summary), assemble.py (the IBIS model object from the tables), record.py (the extraction's record) |
-| verify/ | played back against the transistor | playback.py, vt_playback.py, vt_check.py, ramp_check.py, trip_check.py, timestep.py, diode_check.py, pybis2spice_client.py, model_run.py (the behavioural model run and the crossing comparison that the V-t playback and the pybis2spice client share) |
+| liberty/ | the Liberty format | model.py (library, cell, pin, timing and table), write.py, parse.py (the reader of written and kit libraries), table.py (bilinear interpolation inside a grid) |
+| extract/ | simulation to tables | job.py (the one corner job of every pad: cache keys, the worker and the parallel simulation), extraction.py (run and rerun of a pad, driven or input), input_models.py (the tables, structure check and trip points of the models under a [Model Selector]), sweep.py, transient.py, subtract.py, tables.py, waveforms.py, structures.py, sensitivity.py, ramp.py, trip.py, thresholds.py, summary.py (the per-corner regression summary), assemble.py (the IBIS model object from the tables), record.py (the extraction's record), characterise.py (the Liberty characterisation: decks, grids, edges, capacitances and the disabled pad), liberty_assemble.py (the library object of a corner) |
+| verify/ | played back against the transistor | playback.py, vt_playback.py, vt_check.py, ramp_check.py, trip_check.py, timestep.py, diode_check.py, pybis2spice_client.py, model_run.py (the behavioural model run and the crossing comparison that the V-t playback and the pybis2spice client share), kit_tables.py (the comparison with the kit's Liberty tables), liberty_map.py (the Yosys mapping, with its design in verify/designs/) |
 | regress/ | watching | regress.py (regress, accept and the re-runs under a change) |
-| report/ | reading | report.py, models_report.py, vt_report.py, plots.py, misses.py, perf.py |
+| report/ | reading | report.py, models_report.py, vt_report.py, plots.py, misses.py, perf.py, liberty_report.py |
 | cli.py | the command line | runs the stages in order |
 
 A driven pad is a pad with one model of three modes, and an input pad is a pad with one or more models of one mode each, so every pad runs through the one corner job of extract/job.py. `ivwatch regress` with a change re-runs every pad through the same job (extraction.rerun). The crossing search serves [Ramp] in the extraction and the V-t playback alike, so it sits in spice/, above both. The left-out edges are pad-file data and are read in kit/. `ivwatch extract` runs the extraction and then writes the extraction's record, build/ibis/CELL.report.json, which the extraction itself does not write.
@@ -81,6 +82,10 @@ Every command runs from the tree as `PYTHONPATH=src .venv/bin/python -m odpad_iv
 | `regress PAD [--corner C] [--temp T] [--process P] [--reltol R] [--gmin G] [--tolerance X] [--report F]` | compares build/summary/CELL/ with the accepted summaries in tests/cases/CELL/ and prints every value that moved past the playback bound, then every changed input; with a change it first runs the sweeps again under it in build/regress/ |
 | `accept PAD` | copies build/summary/CELL/ over tests/cases/CELL/ and prints what it replaced; nothing else writes tests/cases/ |
 | `perf PAD [--report F]` | extracts PAD with an empty cache into build/perf/, runs the hand flow (one `ngspice -b` a corner on the whole kit netlist, the same points) and compares the times and the currents |
+| `liberty KIT` | characterises every signal pad of the kit's `[library]` at every corner (or reads the cache) and writes build/liberty/NAME_CORNER.lib and its record build/liberty/record.json |
+| `kit-tables KIT` | compares each written library with the kit's library of the same corner and fails when a corner's median relative error exceeds 25 % |
+| `map KIT` | maps a small design with each written library in Yosys and fails unless `stat -liberty` counts its pads with their area |
+| `liberty-report KIT` | writes reports/NAME_liberty.md from the last characterisation, the kit comparison and the last signoff run of the libraries |
 | `plots PAD` | writes PNG plots of every table and corner (written rows, grid points, unseen transistor points, linear and log current) to build/plots/CELL/ |
 
 PAD is a name under pads/ or the path of a pad file, such as `tests/cases/pads/test_pad_r1k_gnd.toml`. Besides the model, `ivwatch extract` writes the model as written, at full precision, to build/ibis/CELL.written.json and one regression summary a corner to build/summary/CELL/.
@@ -89,8 +94,12 @@ The make targets run these commands with the venv.
 
 | target | runs |
 | --- | --- |
+| `make models` | the README's main job: `make ibis` and `make liberty` |
 | `make ibis` | creates .venv, installs what the package imports and extracts gpiov2, or the pad that `PAD=` names |
-| `make check` | the tests, then the extraction, regression gate and `ivwatch check` of gpiov2, then `make cases`, `make inputs`, `make ihp` and `make ihp-inputs`, then `signoff run` on signoff/gpiov2.toml, signoff/xres4v2.toml and each of the five sg13g2_io configurations |
+| `make libraries` | `ivwatch liberty ihp-sg13g2` alone, the build of the library faults |
+| `make liberty` | the libraries, then `ivwatch kit-tables` and `ivwatch map` |
+| `make liberty-report` | `make liberty`, `signoff run signoff/sg13g2_io_liberty.toml`, the report and the committed typ library liberty/sg13g2_io_typ.lib |
+| `make check` | the tests, then the extraction, regression gate and `ivwatch check` of gpiov2, then `make cases`, `make inputs`, `make ihp`, `make ihp-inputs` and `make liberty`, then `signoff run` on signoff/gpiov2.toml, signoff/xres4v2.toml, each of the five sg13g2_io configurations and signoff/sg13g2_io_liberty.toml |
 | `make cases` | both termination test pads of tests/cases/pads/ through extraction, regression, both parsers and playback at every corner, and fails when their misses and the `case:` rows of signoff/pending disagree |
 | `make inputs` | xres4v2's extraction, regression gate, both parsers and `ivwatch trip` at tt |
 | `make ihp` | the extraction, regression gate, both parsers and `ivwatch trip` at typ of each sg13g2_io bidirectional pad |
@@ -508,6 +517,83 @@ signoff/sg13g2_IOPadIn.toml and signoff/sg13g2_IOPadAnalog.toml each include sig
 
 `make check` runs both configurations after `make ihp-inputs`.
 
+## Liberty
+
+The ten signal pads of the ihp-sg13g2 kit are also written as Liberty, one library a corner, so that OpenSTA times a design through them and Yosys maps a design that instantiates them. `ivwatch liberty ihp-sg13g2` characterises every cell at typ, slow and fast and writes build/liberty/sg13g2_io_typ.lib, sg13g2_io_slow.lib and sg13g2_io_fast.lib. The cells keep the kit's names, so a design can use either the kit's library or these.
+
+| cell | pins | arcs |
+| --- | --- | --- |
+| sg13g2_IOPadIn | pad input, p2c output (function pad) | pad to p2c, combinational |
+| sg13g2_IOPadOut4mA, 16mA, 30mA | c2p input, pad output (function c2p) | c2p to pad, combinational |
+| sg13g2_IOPadTriOut4mA, 16mA, 30mA | c2p and c2p_en inputs, pad three-state output (three_state !c2p_en) | c2p to pad; c2p_en to pad, three_state_enable |
+| sg13g2_IOPadInOut4mA, 16mA, 30mA | as TriOut with pad inout, and p2c output | as TriOut, and pad to p2c |
+
+vdd, vss, iovdd and iovss are pg_pins. Every arc is positive_unate and has cell_rise, cell_fall, rise_transition and fall_transition on input transition (index_1, ns) and load (index_2, pF). The pins and kinds are in the kit file's `[library]` section, with the LEF file that gives each cell's area.
+
+### Header
+
+The supplies (voltage_map), nom_process, nom_voltage, nom_temperature, operating_conditions and the input_voltage and output_voltage groups come from the kit's Liberty header of the same corner, as do current_unit and leakage_power_unit. The units are ns, pF, V and kohm. Delays run from 50 % to 50 % of each pin's own supply (vdd for c2p, c2p_en and p2c, iovdd for pad), and slews from 10 % to 90 %, the kit's own thresholds. A delay is written as measured and can be negative. With a slow pad edge p2c crosses its 50 % point before the pad does, because the input buffer switches at about 0.59 V of the pad's 3.3 V.
+
+### Grids
+
+| arc | input transition (ns) | load (pF) |
+| --- | --- | --- |
+| c2p and c2p_en to pad | 0.02, 0.06687, 0.2236, 0.7477, 2.5 | five points, evenly from 1 to 10 (TriOut, InOut and Out4mA), 1 to 15 (Out16mA) or 2 to 30 (Out30mA) |
+| pad to p2c | 0.12, 0.1994, 0.2789, 0.4635, 0.6481, 1.077, 1.506, 2.503, 3.5 | 0.024, 0.078, 0.132, 0.186, 0.24 |
+
+Every grid spans the kit's own index range of the cell, so no kit entry lies outside it. The transitions are spaced evenly on a log axis and the loads on a linear one. The pad transitions of the pad-to-p2c arc hold the midpoints too, because the rising delay crosses zero near a pad edge of 0.6 ns and bends there: halfway between the five first points (1.077 ns at 0.105 pF) signoff found it 5.6 ps from the straight line between its neighbours at typ, where 2.4 ps were allowed.
+
+### Characterisation
+
+Each cell and corner is one libngspice session on the prepared netlist of the IBIS flow, with the OSDI files and the rows of netlist.toml. Every input is a PWL source, every output carries a load capacitor, and the pad has a fixture of its own: an ideal source behind a switch (1 ohm closed, 1 Tohm open). Each edge of each grid point is one transient from the DC operating point, with a straight-ramp input from 0.5 ns.
+
+| arc | before the edge | the edge |
+| --- | --- | --- |
+| c2p to pad | c2p_en at vdd, switch open | c2p ramps |
+| c2p_en to pad | c2p at the final level, the pad held at the other rail through the switch, released 0.1 ns before the edge | c2p_en ramps up |
+| pad to p2c | any driver off, switch closed | the pad source ramps |
+
+The window after the input ramp is 3 ns, or three times the cell's settle_ns_per_pf times the load where that is longer. It doubles, up to five tries, until the output has crossed all three levels and ends within 2 % of its rail. An edge that still has not settled stops the run with the cell, corner, arc, edge and point, and nothing is filled in. An edge of the pad runs at reltol = 1e-3, the setting of signoff's own arc runs, with the step limit at a sixtieth of the window. An edge of p2c runs at the sweeps' reltol = 1e-4 with a hundredth of the window, because its slews of tens of ps moved by up to 7 % at 1e-3. Each grid point, both edges together, is cached by content in build/raw/liberty/, so a fault in the writer simulates nothing again.
+
+The capacitance of c2p and c2p_en, of the input pad and of a three-state or bidirectional pad with its driver off is the charge drawn over the swing on a 10 ns ramp, the mean of the rising and the falling ramp. A core pin is ramped with the pad held at 0 V through the switch. For every TriOut and InOut cell the run also takes the disabled pad's current at 0 V and at Vc with c2p low and high, and it stops when one reaches 1 uA, because such a pad would not float.
+
+With empty caches `ivwatch liberty ihp-sg13g2` ran 1665 grid points of two edges each and took 712 s on 2 cores (`taskset -c 0,1`, while signoff ran on six other cores), over its budget of 10 minutes. signoff/pending names the excess. The libraries it wrote were byte for byte those of the runs that had filled the cache before.
+
+### Against the kit's tables
+
+`ivwatch kit-tables ihp-sg13g2` reads each written library and the kit's library of the same corner. For every cell, arc (combinational and three_state_enable) and table kind it takes each entry of the kit's table whose index lies inside the written grid, interpolates the written table there (bilinearly, never past the grid), and prints the median and worst relative error per cell and arc, and the median over every entry of the corner. A kit entry outside the written grid is counted and named. `make check` fails when a corner's median exceeds 25 %, because the netlist has no parasitics. signoff's reference check does not cover these cells, because the kit ships none of its cells at the corner.
+
+On the libraries of the commit that added them, the median was 5.8 % at typ, 6.1 % at slow and 5.9 % at fast, over 3192 kit entries a corner and none outside the grids (`ivwatch kit-tables ihp-sg13g2`). The kit's delays lie above ngspice's for the pad arcs, by up to 19 % for the enable fall at 0.02 ns and 1 pF. The rising pad-to-p2c delay of sg13g2_IOPadIn is the one far case: at 3.5 ns and 0.024 pF the kit gives 83 ps where the run gives -790 ps at typ. reports/sg13g2_io_liberty.md names these points.
+
+### Mapping in Yosys
+
+`ivwatch map ihp-sg13g2` maps a small design (src/odpad_ivwatch/verify/designs/pad_counter.v, a 4-bit counter whose three inputs pass through sg13g2_IOPadIn and whose four outputs pass through sg13g2_IOPadOut16mA) with each written library read as -lib and the kit's standard cells of the same corner, and fails unless `stat -liberty` counts the seven pads with their area.
+
+### Sign-off
+
+signoff/sg13g2_io_liberty.toml includes signoff/sg13g2_io_liberty.limits.toml, the specification's corners, and names each corner's library, every written cell, the prepared netlist as schematic and the committed typ library, liberty/sg13g2_io_typ.lib, as a rebuilt view. signoff's liberty check reads each library in OpenSTA and Yosys and compares its pins, area, conditions and senses with the netlist, its logic check drives every cell through its input vectors, and its arcs check runs its own ngspice transients at a grid point and between points of every table.
+
+| fault | part | fails |
+| --- | --- | --- |
+| the pad loads written in fF under a pF unit | extract/liberty_assemble.py | arcs |
+| cell_rise and cell_fall exchanged in the writer | liberty/write.py | arcs |
+| the pad capacitance of a three-state pad measured with its driver on | extract/characterise.py | arcs |
+| the kit comparison reading index_1 as the load | verify/kit_tables.py | `make unit TESTS=tests/verify/test_kit_tables.py` fails the hand-made case |
+
+Each library fault names the one arcs item that it must fail (sg13g2_IOPadOut16mA's rising c2p-to-pad delay at typ, or the capacitance of sg13g2_IOPadTriOut16mA's pad), so that signoff simulates that item alone and not the whole check again.
+
+Three items of signoff cannot pass on these pads, and each stands in signoff/pending with a reason that starts with 'tool:', with the project's own check beside it:
+
+| item | why signoff cannot serve it | own check |
+| --- | --- | --- |
+| logic: the z state of the six TriOut and InOut cells | the check pulls a disabled pad with a conductance that it scales as about 0.32 pF over its step time, so a pad of 0.11 to 0.24 pF reaches the same 66 to 80 % of the rail whatever step_ns is | `ivwatch liberty` stops when a disabled pad draws 1 uA or more at 0 V or at Vc with c2p low or high; every one draws at most 6.6 nA |
+| arcs: sg13g2_IOPadTriOut30mA's enable fall slew between points at typ | the check's first deck stops on an operating point, and its retry deck runs at ngspice's default trtol of 7, which moves the slew from 481.6 ps to 507.3 ps | tests/extract/test_liberty_points.py runs the point again and holds the four tables to it within 5 % or 2 ps |
+| faults: the pad capacitance measured with the driver on | the arcs check compares the capacitance of input pins alone, so no item holds a three-state pad's | tests/extract/test_liberty_points.py holds two three-state pads' capacitance to a 0.33 V ramp around Vc/2 within 10 %, and catches the fault |
+
+With these rows open, `signoff run signoff/sg13g2_io_liberty.toml` ends in SIGNOFF OPEN, not PASS.
+
+The three_state_disable arcs are not written. Into a load capacitor alone the disabled pad never moves, signoff does not simulate that timing type, and the kit's own disable tables repeat the delay as the transition, so they come with the timed paths and stand in signoff/pending until then.
+
 ## Regression
 
 The extraction writes one summary a corner to build/summary/CELL/CORNER.json once the model has been written and read back. It deletes the old folder before it simulates anything, so a failed extraction leaves no summary behind. A summary holds the four tables of the corner after subtraction and before row choice, at every 50 mV point of each table's span on the table's own axis. These spans depend only on Vtyp, the corner's Vc and the lowest pad voltage, so every run has the same voltages. The written rows of the corner's column are added for information. So are the corner's process, supplies and temperature, the settings, ngspice's version, and the content hash of every model file the deck reads, of every OSDI file loaded, of the prepared netlist, of the pad file, of the corner's Liberty file, of the deck and of libngspice. Currents are kept to seven significant digits and hashes to 16 hex digits. An output pad's summary also holds its four waveforms on a fixed time grid that depends only on the corner's window (0.1 ns steps to 5 ns, 0.5 ns steps to 20 ns, then 2 ns steps), with voltages to six digits, the DC start and end and the settle figure. A waveform value has moved when it differs from the accepted one by more than 1 % of the accepted waveform's swing, and regress prints it by corner, edge, fixture and time.
@@ -534,7 +620,7 @@ A corner's raw sweeps and its transients are kept in build/raw/ under two keys. 
 
 ## Sign-off
 
-`make check` runs `signoff run` on seven configurations, one for gpiov2, one for xres4v2 and one for each sg13g2_io pad. Each runs the project's command benches at every corner of the limits it includes, and signoff then plants each fault of the configuration's list (from tests/faults/) in a copy of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
+`make check` runs `signoff run` on eight configurations, one for gpiov2, one for xres4v2, one for each sg13g2_io pad and one for the sg13g2_io libraries. Each runs the project's command benches at every corner of the limits it includes, and signoff then plants each fault of the configuration's list (from tests/faults/) in a copy of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 `signoff run signoff/gpiov2.toml` runs four benches at every corner of the locked specification, signoff/gpiov2.limits.toml.
 
