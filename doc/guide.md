@@ -557,7 +557,7 @@ The window after the input ramp is 3 ns, or three times the cell's settle_ns_per
 
 The capacitance of c2p and c2p_en, of the input pad and of a three-state or bidirectional pad with its driver off is the charge drawn over the swing on a 10 ns ramp, the mean of the rising and the falling ramp. A core pin is ramped with the pad held at 0 V through the switch. For every TriOut and InOut cell the run also takes the disabled pad's current at 0 V and at Vc with c2p low and high, and it stops when one reaches 1 uA, because such a pad would not float.
 
-With empty caches `ivwatch liberty ihp-sg13g2` ran 1665 grid points of two edges each and took 712 s on 2 cores (`taskset -c 0,1`, while signoff ran on six other cores), over its budget of 10 minutes. signoff/pending names the excess. The libraries it wrote were byte for byte those of the runs that had filled the cache before.
+With empty caches `ivwatch liberty ihp-sg13g2` ran 1665 grid points of two edges each and took 699 s on 2 cores in the clean-clone CI of the commit that added it, alone on the machine, and 712 s under `taskset -c 0,1` while signoff ran on six other cores, over its budget of 10 minutes. signoff/pending names the excess. The libraries it wrote were byte for byte those of the runs that had filled the cache before.
 
 ### Against the kit's tables
 
