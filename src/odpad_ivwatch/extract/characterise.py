@@ -39,7 +39,6 @@ SETTINGS = dict(deck.SETTINGS)
 PAD_RELTOL = "1e-3"
 
 KINDS = ("in", "out", "triout", "inout")
-TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 class CharacteriseError(Exception):
