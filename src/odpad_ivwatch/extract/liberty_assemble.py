@@ -140,7 +140,6 @@ def library(kit, settings, corner, cells, results, name):
     operating = {name: dict(values) for name, values in kit_library.operating_conditions.items()}
     if len(operating) != 1:
         raise CharacteriseError(f"{corner.liberty} has {len(operating)} operating_conditions groups, not one")
-    operating = {name: values for name, values in operating.items()}
     return Library(name, f"characterised by odpad_ivwatch at {corner.name}", header, voltage_map,
                    {re.sub(r"\W", "_", name): values for name, values in operating.items()}, template_groups,
                    dict(kit_library.input_voltages), dict(kit_library.output_voltages), written)
